@@ -1,0 +1,198 @@
+"""MOS transistor: vertical poly fingers across one diffusion row, pins on met2."""
+
+import math
+
+from slicetile.cell import Cell
+from slicetile.kit import RuleError, format_number, load_kit
+from slicetile.primitives.route import Sketch, check_count, check_length, cut_row, limit, rule_dbu, snap_down, stretch
+
+# kind: source/drain implant, well, threshold marker, spacing of a poly contact to the diffusion
+KINDS = {
+    "nmos": ("nsdm", None, None, "polycon_diff_space"),
+    "pmos": ("psdm", "nwell", None, "polycon_pdiff_space"),
+    "pmos_lvt": ("psdm", "nwell", "lvtn", "polycon_pdiff_space"),
+}
+
+# met2 pins: tall enough for a via2 with met3 on all sides, long enough for met3's area
+PIN_WIDTH = 0.33
+PIN_LENGTH = 0.75
+
+
+def mos(kit, kind, w, l, fingers=1, multiplier=1, dummies=0, layout=None, name=None):
+    """One transistor of fingers x multiplier gates of width w and length l (um).
+
+    Pins d (met2, above), g (met2, below the gates) and s (met2, below g); port b has no pin.
+    Dummies need an even number of gates, so that both ends of the row are source.
+    """
+    kit = load_kit(kit)
+    _check(kit, kind, w, l, fingers, multiplier, dummies)
+    sketch = _draw(kit, kind, kit.to_dbu(w), kit.to_dbu(l), fingers * multiplier, dummies)
+
+    if name is None:
+        name = f"{kind}_w{_tag(w)}_l{_tag(l)}_f{fingers}"
+        name += f"_m{multiplier}" if multiplier > 1 else ""
+        name += f"_d{dummies}" if dummies else ""
+    cell = Cell(name, kit, layout)
+    for port in ("d", "g", "s", "b"):
+        cell.add_port(port)
+    outline = sketch.bbox()
+    sketch.draw(cell, -outline.left, -outline.bottom)
+    cell.add_device("m0", kind, ["d", "g", "s", "b"], w=w, l=l, m=fingers * multiplier)
+    return cell
+
+
+def _check(kit, kind, w, l, fingers, multiplier, dummies):
+    if kind not in KINDS or kind not in kit.devices:
+        known = ", ".join(kind for kind in KINDS if kind in kit.devices)
+        raise RuleError(f"unknown MOS kind {kind!r} for kit {kit.name}; known: {known}")
+    check_length(kit, "mos w", w)
+    check_length(kit, "mos l", l)
+    if w < kit.rule("diff_width_mos") - 1e-9:
+        raise RuleError(f"mos w = {w} um is under {limit(kit, 'diff_width_mos')}")
+    if l < kit.rule("poly_width") - 1e-9:
+        raise RuleError(f"mos l = {l} um is under {limit(kit, 'poly_width')}")
+    if kind == "pmos_lvt" and l < kit.rule("pfet_lvt_length") - 1e-9:
+        raise RuleError(f"pmos_lvt l = {l} um is under {limit(kit, 'pfet_lvt_length')}")
+    check_count("mos fingers", fingers, 1)
+    check_count("mos multiplier", multiplier, 1)
+    check_count("mos dummies", dummies, 0)
+    if dummies and fingers * multiplier % 2:
+        raise RuleError(
+            f"mos with dummies needs an even number of gates so that both ends are source; "
+            f"fingers x multiplier = {fingers * multiplier}"
+        )
+
+
+def _draw(kit, kind, width, length, gates, dummies):
+    implant, well, marker, polycon_key = KINDS[kind]
+
+    def rule(key):
+        return rule_dbu(kit, key)
+
+    grid = kit.to_dbu(kit.grid)
+    licon, licon_space = rule("licon_size"), rule("licon_space")
+    mcon, mcon_space = rule("mcon_size"), rule("mcon_space")
+    cut, enclose, enclose_end = rule("via_size"), rule("met1_enc_via"), rule("met1_enc_via_end")
+    li_end = rule("li_enc_licon_end")
+    met1_end = rule("met1_enc_mcon_end")
+    poly_end = rule("poly_enc_licon_end")
+    pin_width, pin_length = kit.to_dbu(PIN_WIDTH), kit.to_dbu(PIN_LENGTH)
+    sketch = Sketch()
+
+    # columns and gates along x
+    total = gates + 2 * dummies
+    strip = max(licon, mcon + 2 * rule("met1_enc_mcon"), cut + 2 * enclose)
+    pitch = length + licon + 2 * rule("licon_gate_space")
+    end = max(rule("diff_ext_gate"), rule("licon_gate_space") + licon + rule("diff_enc_licon_end"))
+    gate_left = [end + index * pitch for index in range(total)]
+    centre = [end + index * pitch - rule("licon_gate_space") - licon // 2 for index in range(total + 1)]
+    diff_right = gate_left[-1] + length + end
+    sources = list(range(dummies, dummies + gates + 1, 2))
+    if dummies:
+        sources = list(range(dummies)) + sources + list(range(total - dummies + 1, total + 1))
+    drains = list(range(dummies + 1, dummies + gates + 1, 2))
+
+    # contacts up each column
+    licon_rows = cut_row(rule("diff_enc_licon_end"), width - rule("diff_enc_licon_end"), licon, licon_space, grid)
+    li_low, li_high = licon_rows[0] - li_end, licon_rows[-1] + licon + li_end
+    li_length = _ceil_to(kit.rule("li_area") / kit.rule("li_width") / kit.dbu, grid)
+    if li_high - li_low < li_length:
+        grow = _ceil_to((li_length - (li_high - li_low)) / 2, grid)
+        li_low, li_high = li_low - grow, li_high + grow
+    mcon_rows = cut_row(li_low, li_high, mcon, mcon_space, grid)
+    met1_low, met1_high = mcon_rows[0] - met1_end, mcon_rows[-1] + mcon + met1_end
+
+    # gate contacts below the row, clear of the diffusion, the column li and the column met1
+    contact_top = min(
+        -rule(polycon_key),
+        li_low - rule("li_space") - li_end,
+        met1_low - rule("met1_space") - (enclose_end - (licon - cut) // 2),
+    )
+    contact_top = snap_down(contact_top, grid)
+    contact_low = contact_top - licon
+    bar_low, bar_high = contact_low - poly_end, contact_top + poly_end
+    via_low = contact_low + (licon - cut) // 2
+    pad_low, pad_high = via_low - enclose_end, via_low + cut + enclose_end
+
+    # met2 pins: g under the gates, s under g, d over the row
+    gate_pin_low = snap_down(via_low + cut // 2 - pin_width // 2, grid)
+    source_pin_high = gate_pin_low - rule("met2_space")
+    source_pin_low = source_pin_high - pin_width
+    source_via = snap_down(source_pin_low + (pin_width - cut) // 2, grid)
+    drain_pin_low = width + rule("poly_endcap")
+    drain_via = snap_down(drain_pin_low + (pin_width - cut) // 2, grid)
+
+    # diffusion, implant, well and threshold marker
+    sketch.add("diff", 0, 0, diff_right, width)
+    margin = rule("implant_enc_diff")
+    sketch.add(implant, -margin, -margin, diff_right + margin, width + margin)
+    if well:
+        margin = rule("nwell_enc_pdiff")
+        low_x, high_x = stretch(-margin, diff_right + margin, rule("nwell_width"), diff_right // 2, grid)
+        low_y, high_y = stretch(-margin, width + margin, rule("nwell_width"), width // 2, grid)
+        sketch.add(well, low_x, low_y, high_x, high_y)
+    if marker:
+        margin = rule("lvtn_enc_gate")
+        sketch.add(marker, -margin, -margin, diff_right + margin, width + margin)
+
+    # poly fingers, the gate bar and the dummy bars
+    for left in gate_left:
+        sketch.add("poly", left, bar_low, left + length, width + rule("poly_endcap"))
+    first, last = gate_left[dummies], gate_left[dummies + gates - 1] + length
+    reach = licon // 2 + rule("poly_enc_licon")
+    sketch.add("poly", min(first, centre[drains[0]] - reach), bar_low, max(last, centre[drains[-1]] + reach), bar_high)
+    dummy_sets = []
+    if dummies:
+        dummy_sets = [(0, dummies - 1, 0, dummies), (total - dummies, total - 1, total - dummies, total)]
+    contacts = [centre[column] for column in drains]
+    for first_gate, last_gate, first_column, last_column in dummy_sets:
+        low, high = gate_left[first_gate], gate_left[last_gate] + length
+        middle = snap_down((low + high) // 2, grid)
+        sketch.add("poly", min(low, middle - reach), bar_low, max(high, middle + reach), bar_high)
+        contacts.append(middle)
+        # tie the dummy gates to the source columns either side on met1
+        sketch.add("met1", centre[first_column] - strip // 2, pad_low, centre[last_column] + strip // 2, pad_high)
+
+    # poly contacts: licon, li, mcon and met1, with npc around them all
+    for x in contacts:
+        left = x - licon // 2
+        sketch.add("licon", left, contact_low, left + licon, contact_top)
+        sketch.add("li", left, contact_low - li_end, left + licon, contact_top + li_end)
+        sketch.add("mcon", left, contact_low, left + licon, contact_top)
+    npc = rule("npc_enc_polycon")
+    sketch.add("npc", min(contacts) - licon // 2 - npc, contact_low - npc, max(contacts) + licon // 2 + npc, contact_top + npc)
+    for column in drains:
+        x = centre[column]
+        sketch.add("met1", x - strip // 2, pad_low, x + strip // 2, pad_high)
+        sketch.add("via", x - cut // 2, via_low, x + cut // 2, via_low + cut)
+
+    # source and drain columns
+    for column in range(total + 1):
+        x = centre[column]
+        for y in licon_rows:
+            sketch.add("licon", x - licon // 2, y, x + licon // 2, y + licon)
+        sketch.add("li", x - licon // 2, li_low, x + licon // 2, li_high)
+        for y in mcon_rows:
+            sketch.add("mcon", x - mcon // 2, y, x + mcon // 2, y + mcon)
+        if column in drains:
+            sketch.add("met1", x - strip // 2, met1_low, x + strip // 2, drain_via + cut + enclose_end)
+            sketch.add("via", x - cut // 2, drain_via, x + cut // 2, drain_via + cut)
+        else:
+            sketch.add("met1", x - strip // 2, source_via - enclose_end, x + strip // 2, met1_high)
+            sketch.add("via", x - cut // 2, source_via, x + cut // 2, source_via + cut)
+
+    # pins, each joining every column of its terminal
+    reach = cut // 2 + rule("met2_enc_via_end")
+    for port, columns, low in (("d", drains, drain_pin_low), ("s", sources, source_pin_low), ("g", drains, gate_pin_low)):
+        xs = [centre[column] for column in columns]
+        left, right = stretch(min(xs) - reach, max(xs) + reach, pin_length, diff_right // 2, grid)
+        sketch.pin(port, "met2", left, low, right, low + pin_width)
+    return sketch
+
+
+def _ceil_to(value, grid):
+    return math.ceil(round(value / grid, 6)) * grid
+
+
+def _tag(value):
+    return format_number(value).replace(".", "p")

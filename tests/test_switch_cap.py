@@ -1,0 +1,112 @@
+import pytest
+
+from slicetile.kit import KitError, RuleError, load_kit
+from slicetile.primitives.mimcap import mim_capacitance
+from slicetile.primitives.switch_cap import switch_cap
+from slicetile.spice import netlist_text
+
+KIT = load_kit("sky130")
+
+
+def instance(cell, name):
+    (found,) = [item for item in cell.instances if item.name == name]
+    return found
+
+
+# limits
+
+def test_dummy_half_width_below_minimum_fails():
+    with pytest.raises(RuleError, match="diff_width_mos"):
+        switch_cap(KIT, 0.83, 0.35, 100, dummy=True)
+
+
+def test_dummy_half_width_at_minimum_passes():
+    cell = switch_cap(KIT, 0.84, 0.35, 100, dummy=True)
+    assert instance(cell, "dum").cell.devices[0].params["w"] == 0.42
+
+
+def test_dummy_half_width_off_grid_fails():
+    with pytest.raises(RuleError, match="grid"):
+        switch_cap(KIT, 0.845, 0.35, 100, dummy=True)
+
+
+def test_switch_width_limit_without_dummy():
+    with pytest.raises(RuleError, match="diff_width_mos"):
+        switch_cap(KIT, 0.415, 0.35, 100)
+    assert switch_cap(KIT, 0.42, 0.35, 100).instances[0].cell.devices[0].params["w"] == 0.42
+
+
+def test_switch_length_limit():
+    with pytest.raises(RuleError, match="pfet_lvt_length"):
+        switch_cap(KIT, 1.0, 0.345, 100, dummy=True)
+    switch_cap(KIT, 1.0, 0.35, 100, dummy=True)
+
+
+def test_capacitance_limit():
+    smallest = mim_capacitance(KIT, 2.0, 2.0)
+    with pytest.raises(RuleError, match="min_side"):
+        switch_cap(KIT, 1.0, 0.35, smallest - 0.05)
+    switch_cap(KIT, 1.0, 0.35, smallest)
+
+
+def test_bad_arguments():
+    with pytest.raises(RuleError, match="True or False"):
+        switch_cap(KIT, 1.0, 0.35, 100, dummy="yes")
+    with pytest.raises(RuleError, match="positive"):
+        switch_cap(KIT, -1.0, 0.35, 100, dummy=True)
+    with pytest.raises(RuleError, match="number in fF"):
+        switch_cap(KIT, 1.0, 0.35, None)
+    with pytest.raises(KitError, match="nokit"):
+        switch_cap("nokit", 1.0, 0.35, 100)
+
+
+# netlist
+
+def test_netlist_with_dummy():
+    cell = switch_cap(KIT, 1.0, 0.35, 100, dummy=True, name="sample")
+    assert cell.ports == ["in", "top", "bot", "clk_n", "clk", "vdd"]
+    lines = netlist_text(cell).splitlines()
+    assert ".subckt sample in top bot clk_n clk vdd" in lines
+    assert "Xsw top clk_n in vdd pmos_lvt_w0p5_l0p35_f2" in lines
+    assert "Xdum top clk top vdd pmos_lvt_w0p5_l0p35_f1" in lines
+    assert "Xcap top bot mimcap_6p925x6p925" in lines
+    assert "Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 m=2" in lines
+    assert "Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 m=1" in lines
+
+
+def test_netlist_without_dummy():
+    cell = switch_cap(KIT, 1.0, 0.35, 100, name="plain")
+    assert cell.ports == ["in", "top", "bot", "clk_n", "vdd"]
+    lines = netlist_text(cell).splitlines()
+    assert "Xsw top clk_n in vdd pmos_lvt_w1_l0p35_f1" in lines
+    assert not any(line.startswith("Xdum") for line in lines)
+
+
+def test_dummy_holds_half_the_gate():
+    cell = switch_cap(KIT, 2.0, 0.5, 50, dummy=True)
+    switch = instance(cell, "sw").cell.devices[0].params
+    dummy = instance(cell, "dum").cell.devices[0].params
+    assert dummy["l"] == switch["l"]
+    assert 2 * dummy["w"] * dummy["m"] == pytest.approx(switch["w"] * switch["m"])
+
+
+@pytest.mark.parametrize("request_ff", [30, 100, 250])
+def test_capacitance_within_one_grid_step(request_ff):
+    cap = instance(switch_cap(KIT, 1.0, 0.35, request_ff), "cap").cell.devices[0].params
+    value = mim_capacitance(KIT, cap["w"], cap["l"])
+    step = value - mim_capacitance(KIT, cap["w"] - KIT.grid, cap["l"] - KIT.grid)
+    assert 0 <= value - request_ff <= step
+
+
+# pins
+
+def test_pin_layers():
+    cell = switch_cap(KIT, 1.0, 0.35, 100, dummy=True)
+    layers = {port: sorted({pin.layer for pin in pins}) for port, pins in cell.pins.items()}
+    assert layers == {
+        "in": ["met2"], "clk_n": ["met2"], "clk": ["met2"], "vdd": ["met2"], "top": ["met4"], "bot": ["met3"],
+    }
+    for pins in cell.pins.values():
+        for pin in pins:
+            sides = sorted([pin.box.width() * KIT.dbu, pin.box.height() * KIT.dbu])
+            assert sides[0] >= 0.3 - 1e-9 and sides[1] >= 0.6 - 1e-9
