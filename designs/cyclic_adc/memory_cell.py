@@ -14,7 +14,7 @@ from slicetile.primitives.route import via
 
 SIZING = Path(__file__).parent / "sizing"
 
-PORTS = ["vdd", "vss", "bus", "hold", "cmp", "bp", "ap", "an", "nc", "w_n", "f_n", "b_n", "h_n", "c_n"]
+PORTS = ["vdd", "vss", "bus", "hold", "cmp", "bp", "ap", "an", "nc", "pc", "w_n", "f_n", "b_n", "h_n", "c_n"]
 
 # device: terminals d, g, s, b
 NMOS_ROW = [
@@ -27,14 +27,15 @@ PMOS_ROW = [
     ("bus_switch", "d", "b_n", "bus", "vdd"),
     ("hold_switch", "d", "h_n", "hold", "vdd"),
     ("compare_switch", "d", "c_n", "cmp", "vdd"),
-    ("branch_source", "g", "pg", "vdd", "vdd"),
+    ("branch_cascode_p", "g", "pc", "pq", "vdd"),
+    ("branch_source", "pq", "pg", "vdd", "vdd"),
     ("gate_switch", "pg", "w_n", "ap", "vdd"),
     ("gate_off", "pg", "f_n", "vdd", "vdd"),
     ("sink_off", "s", "f_n", "vdd", "vdd"),
 ]
 
 # channel tracks, bottom to top; vss lowest so that it can pass under the capacitor
-TRACKS = ["vss", "d", "s", "g", "pg", "bus", "hold", "cmp", "bp", "ap", "an", "nc", "w_n", "f_n", "b_n", "h_n", "c_n", "vdd"]
+TRACKS = ["vss", "d", "s", "g", "pg", "pq", "bus", "hold", "cmp", "bp", "ap", "an", "nc", "pc", "w_n", "f_n", "b_n", "h_n", "c_n", "vdd"]
 
 GAP = 1.6          # between devices, room for the s and g pads of neighbours
 PAD_W, PAD_H = 0.4, 0.6

@@ -1,0 +1,133 @@
+import re
+import tomllib
+
+import pytest
+
+from designs.cyclic_adc import memory_cell as design
+from slicetile.cell import new_layout
+from slicetile.kit import RuleError, load_kit
+from slicetile.primitives.mimcap import mim_capacitance
+from slicetile.spice import netlist_text
+
+KIT = load_kit("sky130")
+SIZING_FILE = design.SIZING / "sky130.toml"
+
+
+def instance(cell, name):
+    (found,) = [item for item in cell.instances if item.name == name]
+    return found
+
+
+def sizing_file():
+    with open(SIZING_FILE, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def garbled_copy(folder, pattern, new):
+    """The sizing file written to folder with the one line matching pattern replaced."""
+    text, count = re.subn(pattern, new, SIZING_FILE.read_text(), flags=re.M)
+    assert count == 1
+    (folder / "sky130.toml").write_text(text)
+
+
+# ports and devices
+
+def test_ports_in_order(memory_cell_top):
+    assert memory_cell_top.ports == design.PORTS
+    assert len(set(design.PORTS)) == len(design.PORTS)
+
+
+def test_every_port_has_a_met4_pin(memory_cell_top):
+    for port in design.PORTS:
+        assert [pin.layer for pin in memory_cell_top.pins[port]] == ["met4"], port
+
+
+def test_devices_follow_the_sizing_file(memory_cell_top):
+    devices = sizing_file()["devices"]
+    terminals = {name: nets for name, *nets in design.NMOS_ROW + design.PMOS_ROW}
+    assert set(terminals) == set(devices)
+    for name, (kind, w, l, fingers) in devices.items():
+        placed = instance(memory_cell_top, name)
+        (device,) = placed.cell.devices
+        assert device.model == KIT.device(kind), name
+        assert device.params == {"w": w, "l": l, "m": fingers}, name
+        assert [placed.nets[port] for port in ("d", "g", "s", "b")] == terminals[name], name
+
+
+def test_netlist_holds_the_sized_transistors_and_one_capacitor(memory_cell_top):
+    known = set(KIT.devices.values())
+    lines = netlist_text(memory_cell_top).splitlines()
+    models = sorted(word for line in lines if line.startswith("X") for word in line.split() if word in known)
+    expected = [KIT.device(kind) for kind, *_ in sizing_file()["devices"].values()] + [KIT.device("mim")]
+    assert models == sorted(expected)
+
+
+def test_storage_capacitor(memory_cell_top):
+    placed = instance(memory_cell_top, "cstore")
+    (device,) = placed.cell.devices
+    assert device.model == KIT.device("mim")
+    capacitance = mim_capacitance(KIT, device.params["w"], device.params["l"])
+    assert capacitance >= 200.0
+    assert capacitance == pytest.approx(200.0, rel=0.02)
+    assert placed.nets == {"c0": "g", "c1": "vss"}
+
+
+def test_schematic_sizes_match_the_file():
+    devices = sizing_file()["devices"]
+    sizes = design.schematic_sizes(design.load_sizing("sky130"))
+    assert {name: list(size) for name, *size in sizes} == devices
+
+
+def test_sizing_values():
+    sizing, data = design.load_sizing("sky130"), sizing_file()
+    assert sizing.capacitance == 200.0
+    assert sizing.vbus == data["vbus"]["volts"]
+    assert sizing.currents == data["currents"]
+
+
+# a bad sizing file
+
+def test_missing_sizing_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(design, "SIZING", tmp_path)
+    with pytest.raises(RuleError, match=r"sky130\.toml is missing"):
+        design.load_sizing("sky130")
+    layout = new_layout(KIT)
+    with pytest.raises(RuleError, match=r"sky130\.toml"):
+        design.memory_cell(KIT, layout=layout)
+    assert layout.cells() == 0
+
+
+@pytest.mark.parametrize(
+    "pattern, new",
+    [
+        (r"^capacitance = .*$", ""),
+        (r"^volts = .*$", ""),
+        (r"^\[currents\]$", ""),
+        (r"^\[storage\]$", ""),
+        (r"^transconductor = .*$", ""),
+        (r"^(volts = [0-9.]+).*$", r"\1 V"),
+        (r"^\[devices\]$", "[devices"),
+        (r"^capacitance = .*$", 'capacitance = "large"'),
+    ],
+    ids=["no capacitance", "no vbus", "no currents", "no storage table", "no transconductor",
+         "unit after a number", "open table", "text for a number"],
+)
+def test_garbled_sizing_fails(monkeypatch, tmp_path, pattern, new):
+    garbled_copy(tmp_path, pattern, new)
+    monkeypatch.setattr(design, "SIZING", tmp_path)
+    with pytest.raises(RuleError, match=r"memory cell sizing sky130\.toml"):
+        design.load_sizing("sky130")
+    with pytest.raises(RuleError, match=r"sky130\.toml"):
+        design.memory_cell(KIT)
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason="load_sizing does not check that each device entry has four values (kind, w, l, fingers); "
+    "a short entry passes it and _place_row fails later with a bare ValueError from unpacking",
+)
+def test_short_device_entry_fails(monkeypatch, tmp_path):
+    garbled_copy(tmp_path, r"^(transconductor = \[.*), *[0-9]+\]", r"\1]")
+    monkeypatch.setattr(design, "SIZING", tmp_path)
+    with pytest.raises(RuleError, match=r"sky130\.toml"):
+        design.memory_cell(KIT)
