@@ -229,6 +229,7 @@ def main(argv=None):
     parser.add_argument("--netlist", default=str(ROOT / "build" / "sky130" / "memory_cell.spice"))
     parser.add_argument("--out", default=str(ROOT / "build" / "readback"))
     parser.add_argument("--corner", action="append", help="run only these corners")
+    parser.add_argument("--report", help="also write the results as an RST table to this file")
     args = parser.parse_args(argv)
 
     netlist = Path(args.netlist)
@@ -242,6 +243,7 @@ def main(argv=None):
         print(f"readback: no corner named {', '.join(args.corner)}", file=sys.stderr)
         return 2
     failed = False
+    rows = []
     for corner in chosen:
         try:
             result = run_corner(corner, netlist.resolve(), Path(args.out).resolve(), sizing, reference)
@@ -251,11 +253,52 @@ def main(argv=None):
             continue
         verdict = "pass" if result["readback_error_pct"] <= LIMIT_PCT and result["meter_check_pct"] <= LIMIT_PCT else "FAIL"
         failed |= verdict == "FAIL"
+        rows.append((corner, verdict, result))
         print(f"{corner[0]}: {verdict} readback_error_pct = {result['readback_error_pct']:.3f} "
               f"gain_error_pct = {result['gain_error_pct']:.3f} offset_pct = {result['offset_pct']:.3f} "
               f"residual_pct = {result['residual_pct']:.3f} stand_in_pct = {result['stand_in_pct']:.3f} "
               f"gate_step_mv = {result['gate_step_mv']:.2f} meter_check_pct = {result['meter_check_pct']:.3f}")
+    if args.report:
+        write_report(Path(args.report), rows, chosen)
     return 1 if failed else 0
+
+
+def run_name():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, cwd=ROOT).stdout.strip()
+    except OSError:
+        commit, dirty = "", ""
+    when = subprocess.run(["date", "-u", "+%Y-%m-%d"], capture_output=True, text=True).stdout.strip()
+    tree = f"commit {commit}{' with uncommitted changes' if dirty else ''}" if commit else "a tree outside git"
+    return f"``benches/memory_cell_readback.py --report``, run on {when} on {tree}"
+
+
+def write_report(path, rows, chosen):
+    columns = ["corner", "verdict", "read-back error", "gain error", "constant", "residual", "stand-in static", "gate step", "meter check"]
+    lines = [
+        ".. Written by benches/memory_cell_readback.py --report; do not edit.",
+        "",
+        f"Run: {run_name()}.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - " + "\n     - ".join(columns),
+    ]
+    for corner, verdict, result in rows:
+        name, section, vdd, temp = corner
+        cells = [
+            f"{name} ({section}, {vdd} V, {temp} C)", verdict,
+            f"{result['readback_error_pct']:.2f} %", f"{result['gain_error_pct']:+.3f} %", f"{result['offset_pct']:+.2f} %",
+            f"{result['residual_pct']:.2f} %", f"{result['stand_in_pct']:.2f} %", f"{result['gate_step_mv']:.2f} mV",
+            f"{result['meter_check_pct']:.3f} %",
+        ]
+        lines.append("   * - " + "\n     - ".join(cells))
+    missing = [corner[0] for corner in chosen if corner[0] not in {row[0][0] for row in rows}]
+    if missing:
+        lines += ["", f"No figures for {', '.join(missing)}: the run failed there (see the bench's output)."]
+    path.write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

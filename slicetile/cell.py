@@ -130,6 +130,8 @@ class Cell:
 
     def place(self, child, name, nets, x=0.0, y=0.0, rotation=0, mirror=False):
         """Place child with its origin at (x, y) um; nets maps each child port to a net of this cell."""
+        if child.layout is not self.layout:
+            raise RuleError(f"instance {name} of {child.name} belongs to another layout than {self.name}; build it with layout=")
         missing = [port for port in child.ports if port not in nets]
         if missing:
             raise RuleError(f"instance {name} of {child.name} in {self.name} leaves ports {', '.join(missing)} unconnected")

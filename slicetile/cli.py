@@ -2,14 +2,15 @@
 
 import argparse
 import importlib
+import json
 import sys
 from pathlib import Path
 
 from slicetile.gds import write_gds
-from slicetile.intent import write_intent
+from slicetile.intent import intent_record
 from slicetile.kit import KitError, RuleError, load_kit
-from slicetile.lef import write_lef
-from slicetile.spice import write_spice
+from slicetile.lef import lef_text
+from slicetile.spice import netlist_text
 
 # cell name: (module, generator)
 DESIGNS = {
@@ -26,12 +27,17 @@ def build(kit_name, cells, out):
             raise RuleError(f"unknown cell '{name}'; known: {', '.join(sorted(DESIGNS))}")
         module, function = DESIGNS[name]
         cell = getattr(importlib.import_module(module), function)(kit)
-        written += [
-            write_gds(cell, out / f"{name}.gds"),
-            write_spice(cell, out / f"{name}.spice", title=f"{name} on {kit.name}"),
-            write_lef(cell, out / f"{name}.lef"),
-            write_intent(cell, out / f"{name}.intent.json"),
-        ]
+
+        # every text view is made before anything is written, so a refused cell leaves no files
+        texts = {
+            f"{name}.spice": netlist_text(cell, title=f"{name} on {kit.name}"),
+            f"{name}.lef": lef_text(cell),
+            f"{name}.intent.json": json.dumps(intent_record(cell), indent=2, sort_keys=True) + "\n",
+        }
+        written.append(write_gds(cell, out / f"{name}.gds"))
+        for file, text in texts.items():
+            (out / file).write_text(text)
+            written.append(out / file)
     return written
 
 

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from slicetile.kit import RuleError
+
 POWER = {"vdd", "vpwr", "vccd1"}
 GROUND = {"vss", "vgnd", "vssd1"}
 
@@ -25,12 +27,13 @@ def lef_text(cell):
     kit, dbu = cell.kit, cell.kit.dbu
     extent = cell.bbox()
     if extent.empty():
-        raise ValueError(f"cell {cell.name} is empty")
+        raise RuleError(f"cell {cell.name} is empty")
     if not cell.pins:
-        raise ValueError(f"cell {cell.name} has no pins")
+        raise RuleError(f"cell {cell.name} has no pins")
     shift = (0.0, 0.0)
     origin = (-extent.left * dbu, -extent.bottom * dbu)
     lines = [
+        f"# {cell.name}: written by slicetile from its generator",
         "VERSION 5.7 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
@@ -44,7 +47,7 @@ def lef_text(cell):
     for port in cell.ports:
         pins = cell.pins.get(port)
         if not pins:
-            raise ValueError(f"port {port} of {cell.name} has no pin")
+            raise RuleError(f"port {port} of {cell.name} has no pin")
         use = "POWER" if port in POWER else "GROUND" if port in GROUND else "SIGNAL"
         lines += [f"  PIN {port}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"]
         for metal in kit.metals:

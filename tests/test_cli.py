@@ -74,21 +74,11 @@ def test_missing_sizing(monkeypatch, tmp_path, capsys):
     assert written(out) == []
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="cli.main catches KitError, RuleError and OSError but not the plain ValueError that lef_text "
-    "raises for a cell without pins, so the run ends in a traceback instead of returning 1",
-)
 def test_cell_refused_by_the_lef_writer_returns_1(pinless_design, tmp_path, capsys):
     assert cli.main(["build", "--out", str(tmp_path / "out"), "bare"]) == 1
     assert "bare" in capsys.readouterr().err
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="cli.build writes the GDS and SPICE of a cell before the LEF writer refuses it, "
-    "so a failed cell leaves bare.gds and bare.spice behind",
-)
 def test_cell_refused_by_the_lef_writer_leaves_nothing(pinless_design, tmp_path):
     out = tmp_path / "out"
     # RuleError and KitError are ValueErrors too

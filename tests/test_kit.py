@@ -112,11 +112,6 @@ def test_place_checks_nets_and_grid():
     assert top.cell.child_cells() == 1
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="Cell.place does not check that the child lives in the parent's layout; it inserts the child's "
-    "cell index into the parent's layout, which then instantiates whatever cell has that index there",
-)
 def test_place_refuses_a_child_from_another_layout():
     layout = new_layout(KIT)
     top = Cell("top", KIT, layout)

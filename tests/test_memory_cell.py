@@ -121,11 +121,6 @@ def test_garbled_sizing_fails(monkeypatch, tmp_path, pattern, new):
         design.memory_cell(KIT)
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="load_sizing does not check that each device entry has four values (kind, w, l, fingers); "
-    "a short entry passes it and _place_row fails later with a bare ValueError from unpacking",
-)
 def test_short_device_entry_fails(monkeypatch, tmp_path):
     garbled_copy(tmp_path, r"^(transconductor = \[.*), *[0-9]+\]", r"\1]")
     monkeypatch.setattr(design, "SIZING", tmp_path)

@@ -64,6 +64,9 @@ def load_sizing(kit_name):
         sizing = Sizing(kit_name, devices, float(data["storage"]["capacitance"]), dict(data["currents"]), float(data["vbus"]["volts"]))
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise RuleError(f"memory cell sizing {path.name} is unreadable: {error}") from None
+    for name, entry in devices.items():
+        if len(entry) != 4 or not isinstance(entry[0], str) or not all(isinstance(value, (int, float)) for value in entry[1:]):
+            raise RuleError(f"memory cell sizing {path.name}: device {name} must be [kind, w, l, fingers], not {list(entry)}")
     needed = {row[0] for row in NMOS_ROW + PMOS_ROW}
     missing = needed - set(devices)
     if missing:

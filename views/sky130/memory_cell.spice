@@ -1,0 +1,69 @@
+* memory_cell on sky130: written by slicetile from its generator
+
+.subckt memory_cell_transconductor d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1 m=1
+.ends memory_cell_transconductor
+
+.subckt memory_cell_branch_cascode d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1
+.ends memory_cell_branch_cascode
+
+.subckt memory_cell_branch_sink d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1 m=1
+.ends memory_cell_branch_sink
+
+.subckt memory_cell_bias_source d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=2 l=2 m=2
+.ends memory_cell_bias_source
+
+.subckt memory_cell_bus_switch d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1
+.ends memory_cell_bus_switch
+
+.subckt memory_cell_hold_switch d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1
+.ends memory_cell_hold_switch
+
+.subckt memory_cell_compare_switch d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1
+.ends memory_cell_compare_switch
+
+.subckt memory_cell_branch_cascode_p d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1
+.ends memory_cell_branch_cascode_p
+
+.subckt memory_cell_branch_source d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1
+.ends memory_cell_branch_source
+
+.subckt memory_cell_gate_switch d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
+.ends memory_cell_gate_switch
+
+.subckt memory_cell_gate_off d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
+.ends memory_cell_gate_off
+
+.subckt memory_cell_sink_off d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
+.ends memory_cell_sink_off
+
+.subckt memory_cell_cstore c0 c1
+Xcap c0 c1 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+.ends memory_cell_cstore
+
+.subckt memory_cell vdd vss bus hold cmp bp ap an nc pc w_n f_n b_n h_n c_n
+Xtransconductor d g vss vss memory_cell_transconductor
+Xbranch_cascode g nc s vss memory_cell_branch_cascode
+Xbranch_sink s an vss vss memory_cell_branch_sink
+Xbias_source d bp vdd vdd memory_cell_bias_source
+Xbus_switch d b_n bus vdd memory_cell_bus_switch
+Xhold_switch d h_n hold vdd memory_cell_hold_switch
+Xcompare_switch d c_n cmp vdd memory_cell_compare_switch
+Xbranch_cascode_p g pc pq vdd memory_cell_branch_cascode_p
+Xbranch_source pq pg vdd vdd memory_cell_branch_source
+Xgate_switch pg w_n ap vdd memory_cell_gate_switch
+Xgate_off pg f_n vdd vdd memory_cell_gate_off
+Xsink_off s f_n vdd vdd memory_cell_sink_off
+Xcstore g vss memory_cell_cstore
+.ends memory_cell
