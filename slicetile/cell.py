@@ -59,6 +59,8 @@ class Cell:
         self.name = _unique_name(self.layout, name)
         self.cell = self.layout.create_cell(self.name)
         self.ports = []
+        # ports that reach the device through the substrate or a well, with no metal pin of their own
+        self.body_ports = set()
         self.pins = {}
         self.devices = []
         self.instances = []

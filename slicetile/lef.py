@@ -46,6 +46,8 @@ def lef_text(cell):
     pin_region = {metal: db.Region() for metal in kit.metals}
     for port in cell.ports:
         pins = cell.pins.get(port)
+        if not pins and port in cell.body_ports:
+            continue
         if not pins:
             raise RuleError(f"port {port} of {cell.name} has no pin")
         use = "POWER" if port in POWER else "GROUND" if port in GROUND else "SIGNAL"

@@ -35,6 +35,7 @@ def mos(kit, kind, w, l, fingers=1, multiplier=1, dummies=0, layout=None, name=N
     cell = Cell(name, kit, layout)
     for port in ("d", "g", "s", "b"):
         cell.add_port(port)
+    cell.body_ports.add("b")
     outline = sketch.bbox()
     sketch.draw(cell, -outline.left, -outline.bottom)
     cell.add_device("m0", kind, ["d", "g", "s", "b"], w=w, l=l, m=fingers * multiplier)

@@ -65,6 +65,7 @@ def polyres(kit, length, kind="res_xhigh", layout=None, name=None):
     cell = Cell(name or f"polyres_{_label(length)}", kit, layout)
     for port in ("r0", "r1", "b"):
         cell.add_port(port)
+    cell.body_ports.add("b")
 
     width = kit.rule("prec_res_width")
     head = kit.rule("prec_licon_length") + kit.rule("poly_enc_licon_end")
