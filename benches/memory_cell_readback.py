@@ -2,6 +2,7 @@
 """Write, hold and read back currents in one memory cell at the 12.5 ns state timing, on its schematic netlist."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -30,7 +31,7 @@ WARM_UP = 0.0
 PATTERN = [-2.0, 2.0, -1.0, 1.0, 0.0, 1.5, -1.5, 0.5, -0.5]
 
 # stand-in for the shared input stage
-STAND_IN = {"gma": 700e-6, "gcg": 400e-6, "cbus": 100e-15}
+STAND_IN = {"gma": 1e-3, "gcg": 500e-6, "cbus": 100e-15}
 
 
 class BenchError(RuntimeError):
@@ -230,6 +231,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "readback"))
     parser.add_argument("--corner", action="append", help="run only these corners")
     parser.add_argument("--report", help="also write the results as an RST table to this file")
+    parser.add_argument("--jobs", type=int, default=2, help="corners run at once, one ngspice thread each")
     args = parser.parse_args(argv)
 
     netlist = Path(args.netlist)
@@ -244,9 +246,12 @@ def main(argv=None):
         return 2
     failed = False
     rows = []
-    for corner in chosen:
+    out = Path(args.out).resolve()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        runs = [pool.submit(run_corner, corner, netlist.resolve(), out, sizing, reference) for corner in chosen]
+    for corner, run in zip(chosen, runs):
         try:
-            result = run_corner(corner, netlist.resolve(), Path(args.out).resolve(), sizing, reference)
+            result = run.result()
         except BenchError as error:
             print(f"{corner[0]}: FAIL {error}")
             failed = True

@@ -118,7 +118,7 @@ Changes made while building the memory cell
      - blocks settling
      - The shared input stage must present a low impedance to the bus (a common-gate input held near Vbus),
        so the bus is no integrator and the gate is the only one. The cell has no resistor. The bench stands in
-       for that stage with a conductance of 400 uS on the bus and a current gain into the branch's mirrors.
+       for that stage with a conductance of 500 uS on the bus and a current gain into the branch's mirrors.
      - Now: the read-back bench. The real input stage, its phase margin and its static error come with the
        memory bank (step 2).
    * - 12

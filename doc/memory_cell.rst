@@ -5,7 +5,7 @@ The memory cell stores a current on the gate of an NMOS transconductor and gives
 terminal ``d`` joins the transconductor's drain and a PMOS bias source of I_B = 3R (15 uA), so the cell
 sinks y = I_TC - I_B, between -2R and +2R. While the cell is written, the shared amplifier drives the
 gate until the cell sinks exactly the current arriving on the bus. At the freeze the amplifier's drive is
-cut and the gate holds its voltage on a 200 fF MIM capacitor. When the cell is read, it sinks the same
+cut and the gate holds its voltage on a 350 fF MIM capacitor. When the cell is read, it sinks the same
 current from whatever node its terminal is switched to.
 
 Design
@@ -84,10 +84,10 @@ in one 12.5 ns state, parked on the hold line for one state, and read onto the b
 the next. One write of 0 before the pattern takes the cell away from its DC point and is not judged. The
 freeze is made 0.4 ns before the end of the write state.
 
-An ideal stand-in replaces the shared input stage in this bench only: a 400 uS conductance from the bus to
-Vbus (a common-gate input) and two currents i0 exp(+-gma v / i0), with gma = 700 uS, into diode-connected
+An ideal stand-in replaces the shared input stage in this bench only: a 500 uS conductance from the bus to
+Vbus (a common-gate input) and two currents i0 exp(+-gma v / i0), with gma = 1 mS, into diode-connected
 copies of the branch's source and sink. The bias lines come from ideal currents into diode-connected
-devices, with a 0.25 V drop below vdd for the PMOS cascode's bias.
+devices, with a 0.30 V drop below vdd for the PMOS cascode's bias.
 
 The bench reports, in % of 2R:
 
