@@ -1,6 +1,6 @@
 .. Written by benches/memory_cell_readback.py --report; do not edit.
 
-Run: ``benches/memory_cell_readback.py --report``, run on 2026-12-19 on commit a2169bb with uncommitted changes.
+Run: ``benches/memory_cell_readback.py --report``, run on 2026-12-19 on commit 74f2c31 with uncommitted changes.
 
 .. list-table::
    :header-rows: 1

@@ -24,16 +24,20 @@ class Channel:
     stub_metal: str = "met3"
     width: float = 0.4
     pitch: float = 0.7
+    # extra space below a track, for nets that meet wide metal (um)
+    spacing: dict = field(default_factory=dict)
     stubs: list = field(default_factory=list)
     reach: dict = field(default_factory=dict)
 
     def track_y(self, net):
         if net not in self.nets:
             raise RuleError(f"net {net} has no track in the channel of {self.cell.name}")
-        return round(self.y0 + self.nets.index(net) * self.pitch + self.width / 2, 6)
+        index = self.nets.index(net)
+        extra = sum(self.spacing.get(name, 0.0) for name in self.nets[:index + 1])
+        return round(self.y0 + index * self.pitch + extra + self.width / 2, 6)
 
     def top(self):
-        return round(self.y0 + len(self.nets) * self.pitch, 6)
+        return round(self.y0 + len(self.nets) * self.pitch + sum(self.spacing.values()), 6)
 
     def stub(self, net, x, y):
         self.track_y(net)

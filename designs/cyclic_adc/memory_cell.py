@@ -34,8 +34,12 @@ PMOS_ROW = [
     ("sink_off", "s", "f_n", "vdd", "vdd"),
 ]
 
-# channel tracks, bottom to top; vss lowest so that it can pass under the capacitor
-TRACKS = ["vss", "d", "s", "g", "pg", "pq", "bus", "hold", "cmp", "bp", "ap", "an", "nc", "pc", "w_n", "f_n", "b_n", "h_n", "c_n", "vdd"]
+# channel tracks, bottom to top. The branch's inner nets lie lowest, so that their risers stay short.
+# The storage node g lies between vss and vdd, away from the nets that step at the freeze (s, pg, pq):
+# a neighbouring track couples several fF over the channel's length, tens of mV on the stored gate.
+# vss lies below g so that it can pass under the capacitor.
+TRACKS = ["pq", "pg", "s", "d", "vss", "g", "vdd", "bp", "nc", "pc", "an", "ap", "bus", "hold", "cmp",
+          "w_n", "f_n", "b_n", "h_n", "c_n"]
 
 GAP = 1.6          # between devices, room for the s and g pads of neighbours
 PAD_W, PAD_H = 0.4, 0.6
@@ -142,7 +146,9 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     ring_top = max(outer_edge(kit, p_box)[3], outer_edge(kit, n_box)[3])
 
     # channel above the rings
-    channel = Channel(top, kit.snap(ring_top + 1.0), list(TRACKS))
+    # g meets the capacitor's top plate, wide metal that wants more space than a track pitch gives
+    wide_space = kit.rule("met4_space_wide")
+    channel = Channel(top, kit.snap(ring_top + 1.0), list(TRACKS), spacing={"g": wide_space - kit.rule("met4_space")})
     for instance in nmos_placed + pmos_placed:
         _pads(top, kit, instance, channel)
 
@@ -157,13 +163,14 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     # storage capacitor right of the row: top plate on the g track, bottom plate down to the vss track
     cap = mimcap(kit, capacitance=sizing.capacitance, layout=layout, name=f"{name}_cstore")
     cap_x = kit.snap(outer_edge(kit, n_box)[2] + 2.0)
-    cap_y = kit.snap(channel.track_y("vss") + 0.2 + 0.6)
+    # the top plate overlaps the g track and keeps the met4 space to the vss track below it
+    cap_y = kit.snap(channel.track_y("g") - 0.2 - kit.rule("met3_enc_capm"))
     cap_instance = top.place(cap, "cstore", {"c0": "g", "c1": "vss"}, cap_x, cap_y)
     plate = top.child_pin_boxes(cap_instance, "c0")[0][1]
     tab = top.child_pin_boxes(cap_instance, "c1")[0][1]
     channel.extend("g", 0.0, plate.left * kit.dbu + 0.5)
     g_y = channel.track_y("g")
-    if not (plate.bottom * kit.dbu < g_y - 0.2 and g_y + 0.2 < plate.top * kit.dbu):
+    if not (plate.bottom * kit.dbu <= g_y - 0.2 + 1e-9 and g_y + 0.2 < plate.top * kit.dbu):
         raise RuleError("the g track misses the storage capacitor's top plate")
     tab_x = round((tab.left + tab.right) / 2 * kit.dbu, 6)
     vss_y = channel.track_y("vss")

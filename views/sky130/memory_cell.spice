@@ -9,7 +9,7 @@ Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1
 .ends memory_cell_branch_cascode
 
 .subckt memory_cell_branch_sink d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1 m=1
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1
 .ends memory_cell_branch_sink
 
 .subckt memory_cell_bias_source d g s b
@@ -29,7 +29,7 @@ Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1
 .ends memory_cell_compare_switch
 
 .subckt memory_cell_branch_cascode_p d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1
 .ends memory_cell_branch_cascode_p
 
 .subckt memory_cell_branch_source d g s b
@@ -49,7 +49,7 @@ Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
 .ends memory_cell_sink_off
 
 .subckt memory_cell_cstore c0 c1
-Xcap c0 c1 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xcap c0 c1 sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 .ends memory_cell_cstore
 
 .subckt memory_cell vdd vss bus hold cmp bp ap an nc pc w_n f_n b_n h_n c_n
