@@ -67,8 +67,9 @@ def test_storage_capacitor(memory_cell_top):
     (device,) = placed.cell.devices
     assert device.model == KIT.device("mim")
     capacitance = mim_capacitance(KIT, device.params["w"], device.params["l"])
-    assert capacitance >= 200.0
-    assert capacitance == pytest.approx(200.0, rel=0.02)
+    wanted = sizing_file()["storage"]["capacitance"]
+    assert capacitance >= wanted
+    assert capacitance == pytest.approx(wanted, rel=0.02)
     assert placed.nets == {"c0": "g", "c1": "vss"}
 
 
@@ -80,7 +81,7 @@ def test_schematic_sizes_match_the_file():
 
 def test_sizing_values():
     sizing, data = design.load_sizing("sky130"), sizing_file()
-    assert sizing.capacitance == 200.0
+    assert sizing.capacitance == data["storage"]["capacitance"]
     assert sizing.vbus == data["vbus"]["volts"]
     assert sizing.currents == data["currents"]
 
