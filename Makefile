@@ -10,6 +10,8 @@ all: views readback signoff
 
 views:
 	$(PYTHON) -m slicetile.cli build --kit $(KIT)
+	$(PYTHON) tests/cases/try_primitives_a.py
+	$(PYTHON) tests/cases/try_primitives_b.py
 
 readback: views
 	$(PYTHON) benches/memory_cell_readback.py

@@ -5,26 +5,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from trial import write_trial  # noqa: E402
 from slicetile.cell import Cell, new_layout  # noqa: E402
-from slicetile.gds import write_gds  # noqa: E402
 from slicetile.kit import load_kit  # noqa: E402
-from slicetile.lef import write_lef  # noqa: E402
 from slicetile.primitives.guard_ring import guard_ring, outer_edge  # noqa: E402
 from slicetile.primitives.mos import PIN_LENGTH, mos  # noqa: E402
 from slicetile.primitives.route import route, strap, via  # noqa: E402
-from slicetile.spice import write_spice  # noqa: E402
 
 OUT = ROOT / "build" / "try_a"
 GAP = 0.6
 
-CONFIG = """include = "signoff/cyclic_adc_sky130.limits.toml"
-[library]
-cells = [{cells}]
-layout = "build/try_a/{{cell}}.gds"
-schematic = "build/try_a/{{cell}}.spice"
-lef = "build/try_a/{{cell}}.lef"
-"""
 
 
 def copy_pins(top, instance, port, net):
@@ -115,12 +107,8 @@ def pmos_cell(kit):
 def main():
     kit = load_kit("sky130")
     cells = [nmos_cell(kit), pmos_cell(kit)]
-    for cell in cells:
-        write_gds(cell, OUT / f"{cell.name}.gds")
-        write_spice(cell, OUT / f"{cell.name}.spice")
-        write_lef(cell, OUT / f"{cell.name}.lef")
-    names = ", ".join(f'"{cell.name}"' for cell in cells)
-    (OUT / "try_a.toml").write_text(CONFIG.format(cells=names))
+    write_trial(cells, "try_a")
+    names = ", ".join(cell.name for cell in cells)
     print(f"wrote {names} to {OUT.relative_to(ROOT)}")
 
 

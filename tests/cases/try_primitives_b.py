@@ -5,28 +5,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from trial import write_trial  # noqa: E402
 from slicetile.cell import Cell  # noqa: E402
-from slicetile.gds import write_gds  # noqa: E402
 from slicetile.kit import load_kit  # noqa: E402
-from slicetile.lef import write_lef  # noqa: E402
 from slicetile.primitives.guard_ring import guard_ring, outer_edge  # noqa: E402
 from slicetile.primitives.mimcap import mimcap  # noqa: E402
 from slicetile.primitives.polyres import polyres, res_xhigh_length  # noqa: E402
 from slicetile.primitives.route import via  # noqa: E402
 from slicetile.primitives.switch_cap import switch_cap  # noqa: E402
-from slicetile.spice import write_spice  # noqa: E402
 
 OUT = ROOT / "build" / "try_b"
 RING_WIDTH = 0.33
 
-CONFIG = """include = "signoff/cyclic_adc_sky130.limits.toml"
-[library]
-cells = [{cells}]
-layout = "build/try_b/{{cell}}.gds"
-schematic = "build/try_b/{{cell}}.spice"
-lef = "build/try_b/{{cell}}.lef"
-"""
 
 
 def resistor_in_ring(kit, ohms, name):
@@ -62,13 +54,7 @@ def build():
         resistor_in_ring(kit, 20000, "try_res_20k"),
         switch_cap(kit, 1.0, 0.35, 100, dummy=True, name="try_switch_cap"),
     ]
-    OUT.mkdir(parents=True, exist_ok=True)
-    for cell in cells:
-        write_gds(cell, OUT / f"{cell.name}.gds")
-        write_spice(cell, OUT / f"{cell.name}.spice")
-        write_lef(cell, OUT / f"{cell.name}.lef")
-    names = ", ".join(f'"{cell.name}"' for cell in cells)
-    (OUT / "try_b.toml").write_text(CONFIG.format(cells=names))
+    write_trial(cells, "try_b")
     return cells
 
 
