@@ -31,7 +31,7 @@ WARM_UP = 0.0
 PATTERN = [-2.0, 2.0, -1.0, 1.0, 0.0, 1.5, -1.5, 0.5, -0.5]
 
 # stand-in for the shared input stage
-STAND_IN = {"gma": 1e-3, "gcg": 500e-6, "cbus": 100e-15}
+STAND_IN = {"gma": 0.55e-3, "gcg": 500e-6, "cbus": 100e-15}
 
 
 class BenchError(RuntimeError):
@@ -160,6 +160,17 @@ def figures(written, stand_in, read, full_scale):
     }
 
 
+def verdict(result, listed):
+    """'pass', 'FAIL', 'miss' (a listed miss, which does not fail the run) or 'FAIL: listed miss now met'.
+
+    A listed corner that meets the limit fails the run too, so that the list of misses stays true.
+    """
+    met = result["readback_error_pct"] <= LIMIT_PCT and result["meter_check_pct"] <= LIMIT_PCT
+    if listed:
+        return "FAIL: listed miss now met" if met else "miss"
+    return "pass" if met else "FAIL"
+
+
 def run_ngspice(deck, log):
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=deck.parent)
     log.write_text(result.stdout + result.stderr)
@@ -232,6 +243,7 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="run only these corners")
     parser.add_argument("--report", help="also write the results as an RST table to this file")
     parser.add_argument("--jobs", type=int, default=2, help="corners run at once, one ngspice thread each")
+    parser.add_argument("--miss", action="append", default=[], help="a corner listed as a known miss: reported, not failed")
     args = parser.parse_args(argv)
 
     netlist = Path(args.netlist)
@@ -240,6 +252,10 @@ def main(argv=None):
         return 2
     sizing = load_sizing()
     reference = sizing["currents"]["reference"]
+    unknown = [name for name in args.miss if name not in {corner[0] for corner in CORNERS}]
+    if unknown:
+        print(f"readback: no corner named {', '.join(unknown)}", file=sys.stderr)
+        return 2
     chosen = [corner for corner in CORNERS if not args.corner or corner[0] in args.corner]
     if not chosen:
         print(f"readback: no corner named {', '.join(args.corner)}", file=sys.stderr)
@@ -256,15 +272,15 @@ def main(argv=None):
             print(f"{corner[0]}: FAIL {error}")
             failed = True
             continue
-        verdict = "pass" if result["readback_error_pct"] <= LIMIT_PCT and result["meter_check_pct"] <= LIMIT_PCT else "FAIL"
-        failed |= verdict == "FAIL"
-        rows.append((corner, verdict, result))
-        print(f"{corner[0]}: {verdict} readback_error_pct = {result['readback_error_pct']:.3f} "
+        judged = verdict(result, corner[0] in args.miss)
+        failed |= judged.startswith("FAIL")
+        rows.append((corner, judged, result))
+        print(f"{corner[0]}: {judged} readback_error_pct = {result['readback_error_pct']:.3f} "
               f"gain_error_pct = {result['gain_error_pct']:.3f} offset_pct = {result['offset_pct']:.3f} "
               f"residual_pct = {result['residual_pct']:.3f} stand_in_pct = {result['stand_in_pct']:.3f} "
               f"gate_step_mv = {result['gate_step_mv']:.2f} meter_check_pct = {result['meter_check_pct']:.3f}")
     if args.report:
-        write_report(Path(args.report), rows, chosen)
+        write_report(Path(args.report), rows, chosen, netlist)
     return 1 if failed else 0
 
 
@@ -279,12 +295,17 @@ def run_name():
     return f"``benches/memory_cell_readback.py --report``, run on {when} on {tree}"
 
 
-def write_report(path, rows, chosen):
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def write_report(path, rows, chosen, netlist):
     columns = ["corner", "verdict", "read-back error", "gain error", "constant", "residual", "stand-in static", "gate step", "meter check"]
     lines = [
         ".. Written by benches/memory_cell_readback.py --report; do not edit.",
         "",
-        f"Run: {run_name()}.",
+        f"Run: {run_name()}, on the netlist ``{shown(netlist)}``.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

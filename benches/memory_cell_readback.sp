@@ -14,7 +14,7 @@ Ibp bp 0 {{ib}}
 Xbias_diode bp bp vdd vdd {bias_model} w={bias_w} l={bias_l} m={bias_m}
 Inc vdd nc {{i0}}
 Xcascode_diode nc nc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4
-Vpc_drop vdd pc_top 0.30
+Vpc_drop vdd pc_top 0.40
 Xcascode_p_diode pc pc pc_top vdd {cascode_model} w={cascode_w} l={cascode_l}
 Ipc pc 0 {{i0}}
 

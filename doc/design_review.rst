@@ -126,16 +126,28 @@ Changes made while building the memory cell
        read-back bench on an earlier sizing (not kept), a regular pfet_01v8 source put the line near 0.6 V at
        ss -40 C, the lvt switch on it did not conduct, and no write settled at ss_cold.
      - blocks the slow corner
-     - The output branch's PMOS source and its cascode are pfet_01v8_lvt, which raises the line to about 1 V.
+     - The branch's PMOS source and its cascode are pfet_01v8_lvt, and the source's gate now stays on the
+       amplifier line, so no switch has to pass it.
      - Now: the read-back bench at ss_cold.
    * - 13
-     - Without a cascode the PMOS source's gate step at the freeze coupled into the storage node. In
-       exploratory runs of the read-back bench on earlier sizings (not kept) the step was 2 to 4 mV, several
-       times the 1.5 mV budget, and showed as a gain error through the changing transconductance.
+     - Switching the PMOS source's gate at the freeze coupled its step into the storage node. In exploratory
+       runs of the read-back bench on earlier sizings (not kept) the step was 2 to 4 mV, several times the
+       1.5 mV budget, and showed as a gain error through the changing transconductance.
      - blocks the copy gain
-     - A PMOS cascode (gate pc) sits between the source and the storage node, so the step lands on the
-       cascode's source.
-     - Now: gate_step_mv in the read-back bench.
+     - The PMOS half is cut at its cascode's gate (``pcg`` to vdd) and the source's gate is not switched. A
+       small kick of ``pcg`` remains when its switch opens; a gate load on ``pcg`` keeps it small.
+     - Now: the gate step in the read-back bench, schematic and extracted.
+   * - 14
+     - The cell failed after extraction. The read-back bench on Magic's netlist at commit 823cd3a missed by
+       11 to 40 % of 2R at every corner. Wiring capacitance of 4 to 14 fF on the branch's nets slowed the
+       loop, the node between the PMOS source and its cascode drained into the storage node for about 10 ns
+       after the freeze, and the storage node coupled by 1.3 fF to ``s``, which stepped by 1.45 V.
+     - blocks the cell
+     - The PMOS cascode's gate is switched, so that node cannot drain. ``s`` is lifted to the hold line (a
+       0.8 V step) instead of vdd. The NMOS row puts the transconductor's gate pad away from ``s``, and the
+       inner nets take the lowest tracks. The branch current is 6 uA.
+     - Now: ``make readback-extracted``. Three corners pass; ss_cold is 1.01 % and stays open in
+       signoff/pending.
 
 Second review of the plan
 -------------------------

@@ -13,16 +13,24 @@ Design
 
 The cell holds only the amplifier's output branch; the input stage that senses the bus is shared by the
 four cells of a bank and is not part of this cell. The branch is a PMOS source (``branch_source``, gate
-``pg``) with a PMOS cascode (``branch_cascode_p``, gate ``pc``) into the gate node ``g``, and an NMOS
-cascode (``branch_cascode``, gate ``nc``) from ``g`` to node ``s`` over an NMOS sink (``branch_sink``,
-gate ``an``). While writing, ``pg`` is connected to the amplifier line ``ap`` and the amplifier moves the
-difference between the two halves in and out of the gate.
+``ap``) with a PMOS cascode (``branch_cascode_p``, local gate ``pcg``) into the gate node ``g``, and an
+NMOS cascode (``branch_cascode``, gate ``nc``) from ``g`` to node ``s`` over an NMOS sink
+(``branch_sink``, gate ``an``). While writing, ``cascode_switch`` connects ``pcg`` to the bias line
+``pc`` and the amplifier moves the difference between the two halves in and out of the gate.
 
-At the freeze, ``w_n`` opens the switch from ``ap`` and then ``f_n`` pulls ``pg`` to vdd and lifts ``s``
-to vdd. Both halves stop at the same edge: the PMOS source turns off, and the NMOS cascode's gate sits
-far below its source and drain. No switch touches the storage node, and every switch terminal is at Vbus
-or at a fixed potential in every state. The charge that the freeze moves lands on the cascodes' sources,
-which is why the PMOS half has a cascode at all.
+At the freeze, ``w_n`` opens ``cascode_switch`` and then ``f_n`` pulls ``pcg`` to vdd and lifts ``s`` to
+the hold line. Both cascodes turn off at that edge: the PMOS cascode's gate sits at its source's
+potential or above, and ``s`` rises until the NMOS cascode has less than a threshold voltage from its
+gate to either terminal. With the PMOS cascode off, the node ``pq`` between the PMOS source and its
+cascode rises to vdd and cannot drain into the gate while the cell holds. The source's gate stays on
+``ap``, so ``ap`` carries the gate capacitance of every cell of the bank. No switch touches the storage
+node, and every switch terminal is at Vbus or at a fixed potential in every state.
+
+Opening ``cascode_switch`` kicks ``pcg`` upwards and briefly cuts the PMOS half while the NMOS half still
+sinks, so ``g`` loses charge before ``f_n`` closes. The gate capacitance of ``cascode_load`` on ``pcg``
+keeps that kick small. Lifting ``s`` to the hold line rather than vdd cuts its step from about 1.45 V to
+0.8 V, and with it the charge that the wiring from ``s`` couples into ``g``. The hold line supplies the
+sink's current (6 uA) to every frozen cell.
 
 The terminal ``d`` has three PMOS switches, to the bus (``b_n``), the hold line (``h_n``) and a comparator
 input (``c_n``). All three nodes are held at Vbus, and the terminal moves make-before-break, so it never
@@ -58,16 +66,16 @@ Ports
      - gate line of the bias source (I_B)
    * - ap, an
      - amplifier
-     - the shared input stage's lines to the output branch's PMOS source and NMOS sink
+     - the shared input stage's lines to the gates of the output branch's PMOS source and NMOS sink
    * - nc, pc
      - bias
-     - gates of the NMOS and PMOS cascodes of the output branch
+     - gate of the NMOS cascode, and the line that ``pcg`` takes while the cell is written
    * - w_n
      - switch gate
-     - low while the cell is written (connects ``pg`` to ``ap``)
+     - low while the cell is written (connects ``pcg`` to ``pc``)
    * - f_n
      - switch gate
-     - low while the cell is frozen (``pg`` and ``s`` to vdd)
+     - low while the cell is frozen (``pcg`` to vdd, ``s`` to the hold line)
    * - b_n, h_n, c_n
      - switch gate
      - low to connect the terminal to the bus, the hold line or the comparator input
@@ -85,9 +93,14 @@ the next. One write of 0 before the pattern takes the cell away from its DC poin
 freeze is made 0.4 ns before the end of the write state.
 
 An ideal stand-in replaces the shared input stage in this bench only: a 500 uS conductance from the bus to
-Vbus (a common-gate input) and two currents i0 exp(+-gma v / i0), with gma = 1 mS, into diode-connected
+Vbus (a common-gate input) and two currents i0 exp(+-gma v / i0), with gma = 0.55 mS, into diode-connected
 copies of the branch's source and sink. The bias lines come from ideal currents into diode-connected
-devices, with a 0.30 V drop below vdd for the PMOS cascode's bias.
+devices, with a 0.40 V drop below vdd for the PMOS cascode's bias. The drop sets the source's
+drain-source voltage, and we need more than 0.3 V of it so that the source can supply a step from -2R to
++2R at ss -40 C. A larger gma settles faster at ss 85 C but rings at ss -40 C on the extracted netlist.
+
+With ``--netlist build/extracted/memory_cell.spice`` (written by ``signoff extract``) the bench runs on
+Magic's flat extraction of the cell, coupling capacitance included.
 
 The bench reports, in % of 2R:
 
@@ -108,7 +121,25 @@ error, or where a measurement is missing or unreadable.
 Results
 -------
 
+On the schematic netlist:
+
 .. include:: memory_cell_readback.rst
+
+On Magic's extraction of the layout, with coupling capacitance (``make readback-extracted``). The ss_cold
+corner is a listed miss: it is reported and kept in ``signoff/pending`` until it meets 1 %.
+
+.. include:: memory_cell_readback_extracted.rst
+
+Layout
+------
+
+.. image:: memory_cell.png
+   :width: 100%
+
+The NMOS devices sit in a p-tap ring on the left, the PMOS devices in an n-tap ring beside them, and the
+storage capacitor on the right. Above the rings runs a channel with one met4 track a net and met3 risers
+down to the devices' met2 pins. The branch's inner nets (``pq``, ``pcg``, ``s``, ``d``) take the lowest
+tracks, so that their risers stay short, and the storage node's track lies between vss and vdd.
 
 Sign-off
 --------
@@ -119,10 +150,13 @@ signoff's report (``build/signoff/cyclic_adc_sky130/report.json``). The cell has
 yet: the memory_cell bench on the extracted bank, with copy gain, bow, settling, hold drift and phase margin,
 comes with the memory bank.
 
-Not checked yet
----------------
+Open items and what is not checked yet
+--------------------------------------
 
-- The loop with a real input stage, its phase margin and its static error.
-- The read-back on the extracted netlist; the bench above runs on the schematic.
+- The extracted read-back at ss_cold is 1.01 % of 2R, over the 1 % limit: the write of +2R after -2R rings
+  and has not quite settled at the freeze. The margins elsewhere are thin too (0.98 % on the schematic at
+  ss_hot).
+- The loop with a real input stage, its phase margin and its static error are not checked.
+- The load of four source gates on ``ap`` and of the frozen cells' sinks on the hold line.
 - Mismatch, noise, and resistor and capacitor corners.
 - Hold drift over three parked states.

@@ -226,3 +226,26 @@ def test_models_need_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(readback.BenchError, match="PDK_ROOT"):
         readback.models_path()
+
+
+# verdicts, with the list of known misses
+
+def judged(error, listed=False, meter=0.05):
+    return readback.verdict({"readback_error_pct": error, "meter_check_pct": meter}, listed)
+
+
+def test_verdict_just_inside_and_just_past_the_limit():
+    assert judged(readback.LIMIT_PCT - 0.001) == "pass"
+    assert judged(readback.LIMIT_PCT + 0.001) == "FAIL"
+
+
+def test_a_bad_meter_check_fails_a_good_read_back():
+    assert judged(0.1, meter=readback.LIMIT_PCT + 0.001) == "FAIL"
+
+
+def test_a_listed_miss_is_reported_without_failing():
+    assert judged(readback.LIMIT_PCT + 0.5, listed=True) == "miss"
+
+
+def test_a_listed_miss_that_now_passes_fails_so_the_list_stays_true():
+    assert judged(readback.LIMIT_PCT - 0.5, listed=True).startswith("FAIL")

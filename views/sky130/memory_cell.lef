@@ -6,13 +6,13 @@ MACRO memory_cell
   CLASS BLOCK ;
   ORIGIN 0.585 1.640 ;
   FOREIGN memory_cell -0.585 -1.640 ;
-  SIZE 61.695 BY 24.365 ;
+  SIZE 65.225 BY 26.335 ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 0.000 10.205 1.000 10.605 ;
+        RECT 0.000 12.175 1.000 12.575 ;
     END
   END vdd
   PIN vss
@@ -20,7 +20,7 @@ MACRO memory_cell
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 0.000 8.705 1.000 9.105 ;
+        RECT 0.000 10.675 1.000 11.075 ;
     END
   END vss
   PIN bus
@@ -28,7 +28,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 14.405 1.000 14.805 ;
+        RECT 0.000 16.375 1.000 16.775 ;
     END
   END bus
   PIN hold
@@ -36,7 +36,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 15.105 1.000 15.505 ;
+        RECT 0.000 17.075 1.000 17.475 ;
     END
   END hold
   PIN cmp
@@ -44,7 +44,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 15.805 1.000 16.205 ;
+        RECT 0.000 17.775 1.000 18.175 ;
     END
   END cmp
   PIN bp
@@ -52,7 +52,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 10.905 1.000 11.305 ;
+        RECT 0.000 12.875 1.000 13.275 ;
     END
   END bp
   PIN ap
@@ -60,7 +60,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 13.705 1.000 14.105 ;
+        RECT 0.000 15.675 1.000 16.075 ;
     END
   END ap
   PIN an
@@ -68,7 +68,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 13.005 1.000 13.405 ;
+        RECT 0.000 14.975 1.000 15.375 ;
     END
   END an
   PIN nc
@@ -76,7 +76,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 11.605 1.000 12.005 ;
+        RECT 0.000 13.575 1.000 13.975 ;
     END
   END nc
   PIN pc
@@ -84,7 +84,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 12.305 1.000 12.705 ;
+        RECT 0.000 14.275 1.000 14.675 ;
     END
   END pc
   PIN w_n
@@ -92,7 +92,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 16.505 1.000 16.905 ;
+        RECT 0.000 18.475 1.000 18.875 ;
     END
   END w_n
   PIN f_n
@@ -100,7 +100,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 17.205 1.000 17.605 ;
+        RECT 0.000 19.175 1.000 19.575 ;
     END
   END f_n
   PIN b_n
@@ -108,7 +108,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 17.905 1.000 18.305 ;
+        RECT 0.000 19.875 1.000 20.275 ;
     END
   END b_n
   PIN h_n
@@ -116,7 +116,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 18.605 1.000 19.005 ;
+        RECT 0.000 20.575 1.000 20.975 ;
     END
   END h_n
   PIN c_n
@@ -124,27 +124,27 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 19.305 1.000 19.705 ;
+        RECT 0.000 21.275 1.000 21.675 ;
     END
   END c_n
   OBS
     LAYER li1 ;
       RECT -0.460 -1.460 11.120 -1.170 ;
-      RECT -0.460 -1.170 -0.170 4.615 ;
-      RECT -0.460 4.615 11.120 4.905 ;
+      RECT -0.460 -1.170 -0.170 6.585 ;
+      RECT -0.460 6.585 11.120 6.875 ;
       RECT 2.185 0.970 2.355 1.980 ;
-      RECT 3.465 0.470 3.635 0.800 ;
-      RECT 3.465 0.970 3.635 1.980 ;
-      RECT 5.605 0.970 5.775 1.980 ;
-      RECT 6.385 0.470 6.555 0.800 ;
-      RECT 6.385 0.970 6.555 1.980 ;
-      RECT 8.525 0.970 8.695 1.980 ;
+      RECT 2.965 0.470 3.135 0.800 ;
+      RECT 2.965 0.970 3.135 1.980 ;
+      RECT 5.105 0.970 5.275 1.980 ;
+      RECT 5.885 0.470 6.055 0.800 ;
+      RECT 5.885 0.970 6.055 1.980 ;
+      RECT 8.025 0.970 8.195 1.980 ;
       RECT 9.305 0.470 9.475 0.800 ;
       RECT 9.305 0.970 9.475 1.980 ;
-      RECT 10.830 -1.170 11.120 4.615 ;
-      RECT 12.620 -1.460 44.790 -1.170 ;
-      RECT 12.620 -1.170 12.910 4.615 ;
-      RECT 12.620 4.615 44.790 4.905 ;
+      RECT 10.830 -1.170 11.120 6.585 ;
+      RECT 12.620 -1.460 48.320 -1.170 ;
+      RECT 12.620 -1.170 12.910 6.585 ;
+      RECT 12.620 6.585 48.320 6.875 ;
       RECT 15.320 0.970 15.490 3.000 ;
       RECT 17.600 0.470 17.770 0.800 ;
       RECT 17.600 0.970 17.770 3.000 ;
@@ -158,12 +158,12 @@ MACRO memory_cell
       RECT 27.890 0.970 28.060 1.980 ;
       RECT 28.520 0.470 28.690 0.800 ;
       RECT 28.520 0.970 28.690 1.980 ;
-      RECT 30.770 0.970 30.940 3.000 ;
+      RECT 30.770 1.090 30.940 4.820 ;
       RECT 31.400 0.470 31.570 0.800 ;
-      RECT 31.400 0.970 31.570 3.000 ;
-      RECT 33.650 0.970 33.820 3.000 ;
+      RECT 31.400 1.090 31.570 4.820 ;
+      RECT 33.650 1.090 33.820 4.820 ;
       RECT 34.280 0.470 34.450 0.800 ;
-      RECT 34.280 0.970 34.450 3.000 ;
+      RECT 34.280 1.090 34.450 4.820 ;
       RECT 36.530 1.000 36.700 1.330 ;
       RECT 37.160 0.470 37.330 0.800 ;
       RECT 37.160 1.000 37.330 1.330 ;
@@ -173,28 +173,31 @@ MACRO memory_cell
       RECT 42.290 1.000 42.460 1.330 ;
       RECT 42.920 0.470 43.090 0.800 ;
       RECT 42.920 1.000 43.090 1.330 ;
-      RECT 44.500 -1.170 44.790 4.615 ;
+      RECT 45.170 1.090 45.340 1.420 ;
+      RECT 46.450 0.470 46.620 0.800 ;
+      RECT 46.450 1.090 46.620 1.420 ;
+      RECT 48.030 -1.170 48.320 6.585 ;
     LAYER met1 ;
       RECT -0.460 -1.460 11.120 -1.170 ;
-      RECT -0.460 -1.170 -0.170 4.615 ;
-      RECT -0.460 4.615 11.120 4.905 ;
-      RECT 0.200 4.475 0.600 4.615 ;
-      RECT 0.200 4.905 0.600 5.075 ;
+      RECT -0.460 -1.170 -0.170 6.585 ;
+      RECT -0.460 6.585 11.120 6.875 ;
+      RECT 0.200 6.445 0.600 6.585 ;
+      RECT 0.200 6.875 0.600 7.045 ;
       RECT 2.140 0.005 2.400 1.980 ;
-      RECT 3.420 0.475 3.680 0.795 ;
-      RECT 3.420 0.970 3.680 2.430 ;
-      RECT 5.560 0.005 5.820 1.980 ;
-      RECT 6.340 0.475 6.600 0.795 ;
-      RECT 6.340 0.970 6.600 2.430 ;
-      RECT 8.480 0.005 8.740 1.980 ;
+      RECT 2.920 0.475 3.180 0.795 ;
+      RECT 2.920 0.970 3.180 2.430 ;
+      RECT 5.060 0.005 5.320 1.980 ;
+      RECT 5.840 0.475 6.100 0.795 ;
+      RECT 5.840 0.970 6.100 2.430 ;
+      RECT 7.980 0.005 8.240 1.980 ;
       RECT 9.260 0.475 9.520 0.795 ;
       RECT 9.260 0.970 9.520 2.430 ;
-      RECT 10.830 -1.170 11.120 4.615 ;
-      RECT 12.620 -1.460 44.790 -1.170 ;
-      RECT 12.620 -1.170 12.910 4.615 ;
-      RECT 12.620 4.615 44.790 4.905 ;
-      RECT 13.280 4.475 13.680 4.615 ;
-      RECT 13.280 4.905 13.680 5.075 ;
+      RECT 10.830 -1.170 11.120 6.585 ;
+      RECT 12.620 -1.460 48.320 -1.170 ;
+      RECT 12.620 -1.170 12.910 6.585 ;
+      RECT 12.620 6.585 48.320 6.875 ;
+      RECT 13.280 6.445 13.680 6.585 ;
+      RECT 13.280 6.875 13.680 7.045 ;
       RECT 15.275 0.005 15.535 3.030 ;
       RECT 17.555 0.475 17.815 0.795 ;
       RECT 17.555 0.940 17.815 3.440 ;
@@ -208,12 +211,12 @@ MACRO memory_cell
       RECT 27.845 0.005 28.105 1.980 ;
       RECT 28.475 0.475 28.735 0.795 ;
       RECT 28.475 0.970 28.735 2.430 ;
-      RECT 30.725 0.005 30.985 3.030 ;
+      RECT 30.725 0.005 30.985 4.720 ;
       RECT 31.355 0.475 31.615 0.795 ;
-      RECT 31.355 0.940 31.615 3.440 ;
-      RECT 33.605 0.005 33.865 3.030 ;
+      RECT 31.355 1.190 31.615 5.410 ;
+      RECT 33.605 0.005 33.865 4.720 ;
       RECT 34.235 0.475 34.495 0.795 ;
-      RECT 34.235 0.940 34.495 3.440 ;
+      RECT 34.235 1.190 34.495 5.410 ;
       RECT 36.485 0.005 36.745 1.310 ;
       RECT 37.115 0.475 37.375 0.795 ;
       RECT 37.115 1.020 37.375 1.830 ;
@@ -223,28 +226,31 @@ MACRO memory_cell
       RECT 42.245 0.005 42.505 1.310 ;
       RECT 42.875 0.475 43.135 0.795 ;
       RECT 42.875 1.020 43.135 1.830 ;
-      RECT 44.500 -1.170 44.790 4.615 ;
+      RECT 45.125 0.005 45.385 1.400 ;
+      RECT 46.405 0.475 46.665 0.795 ;
+      RECT 46.405 1.110 46.665 2.010 ;
+      RECT 48.030 -1.170 48.320 6.585 ;
     LAYER met2 ;
-      RECT 0.200 4.475 0.600 5.075 ;
+      RECT 0.200 6.445 0.600 7.045 ;
       RECT 1.450 -0.270 1.850 0.000 ;
       RECT 1.450 0.000 2.860 0.330 ;
-      RECT 2.535 0.470 4.370 0.800 ;
-      RECT 2.535 2.105 3.710 2.435 ;
-      RECT 2.920 2.435 3.320 2.705 ;
-      RECT 3.970 0.800 4.370 1.070 ;
-      RECT 4.870 -0.270 5.270 0.000 ;
-      RECT 4.870 0.000 6.280 0.330 ;
-      RECT 5.705 0.470 7.290 0.800 ;
-      RECT 5.705 2.105 6.630 2.435 ;
-      RECT 5.970 2.435 6.370 2.705 ;
-      RECT 6.890 0.800 7.290 1.070 ;
-      RECT 7.790 -0.270 8.190 0.000 ;
-      RECT 7.790 0.000 9.200 0.330 ;
-      RECT 8.625 0.470 10.210 0.800 ;
-      RECT 8.625 2.105 9.550 2.435 ;
-      RECT 8.890 2.435 9.290 2.705 ;
+      RECT 2.285 0.470 3.870 0.800 ;
+      RECT 2.285 2.105 3.210 2.435 ;
+      RECT 2.545 2.435 2.945 2.705 ;
+      RECT 3.470 0.800 3.870 1.070 ;
+      RECT 4.370 -0.270 4.770 0.000 ;
+      RECT 4.370 0.000 5.780 0.330 ;
+      RECT 5.205 0.470 6.790 0.800 ;
+      RECT 5.205 2.105 6.130 2.435 ;
+      RECT 5.470 2.435 5.870 2.705 ;
+      RECT 6.390 0.800 6.790 1.070 ;
+      RECT 7.290 -0.270 7.690 0.000 ;
+      RECT 7.290 0.000 8.700 0.330 ;
+      RECT 8.375 0.470 10.210 0.800 ;
+      RECT 8.375 2.105 9.550 2.435 ;
+      RECT 8.765 2.435 9.165 2.705 ;
       RECT 9.810 0.800 10.210 1.070 ;
-      RECT 13.280 4.475 13.680 5.075 ;
+      RECT 13.280 6.445 13.680 7.045 ;
       RECT 14.530 -0.270 14.930 0.000 ;
       RECT 14.530 0.000 20.125 0.330 ;
       RECT 17.310 0.470 20.840 0.800 ;
@@ -272,14 +278,14 @@ MACRO memory_cell
       RECT 29.980 -0.270 30.380 0.000 ;
       RECT 29.980 0.000 31.445 0.330 ;
       RECT 30.795 0.470 32.360 0.800 ;
-      RECT 30.795 3.115 31.645 3.445 ;
-      RECT 31.020 3.445 31.420 3.715 ;
+      RECT 30.795 5.085 31.645 5.415 ;
+      RECT 31.020 5.415 31.420 5.685 ;
       RECT 31.960 0.800 32.360 1.070 ;
       RECT 32.860 -0.270 33.260 0.000 ;
       RECT 32.860 0.000 34.325 0.330 ;
       RECT 33.675 0.470 35.240 0.800 ;
-      RECT 33.675 3.115 34.525 3.445 ;
-      RECT 33.900 3.445 34.300 3.715 ;
+      RECT 33.675 5.085 34.525 5.415 ;
+      RECT 33.900 5.415 34.300 5.685 ;
       RECT 34.840 0.800 35.240 1.070 ;
       RECT 35.740 -0.270 36.140 0.000 ;
       RECT 35.740 0.000 37.205 0.330 ;
@@ -299,107 +305,119 @@ MACRO memory_cell
       RECT 42.315 1.505 43.165 1.835 ;
       RECT 42.540 1.835 42.940 2.105 ;
       RECT 43.480 0.800 43.880 1.070 ;
+      RECT 44.380 -0.270 44.780 0.000 ;
+      RECT 44.380 0.000 45.845 0.330 ;
+      RECT 45.520 0.470 47.410 0.800 ;
+      RECT 45.520 1.685 46.695 2.015 ;
+      RECT 45.910 2.015 46.310 2.285 ;
+      RECT 47.010 0.800 47.410 1.070 ;
     LAYER met3 ;
-      RECT 0.100 8.705 0.700 9.105 ;
-      RECT 0.200 4.475 0.600 8.705 ;
-      RECT 1.350 8.705 1.950 9.105 ;
-      RECT 1.450 -0.270 1.850 8.705 ;
-      RECT 2.820 8.005 3.420 8.405 ;
-      RECT 2.920 2.105 3.320 8.005 ;
-      RECT 3.870 9.505 4.470 9.905 ;
-      RECT 3.970 0.470 4.370 9.505 ;
-      RECT 4.770 7.305 5.370 7.705 ;
-      RECT 4.870 -0.270 5.270 7.305 ;
-      RECT 5.870 9.505 6.470 9.905 ;
-      RECT 5.970 2.105 6.370 9.505 ;
-      RECT 6.790 11.605 7.390 12.005 ;
-      RECT 6.890 0.470 7.290 11.605 ;
-      RECT 7.690 8.705 8.290 9.105 ;
-      RECT 7.790 -0.270 8.190 8.705 ;
-      RECT 8.790 7.305 9.390 7.705 ;
-      RECT 8.890 2.105 9.290 7.305 ;
-      RECT 9.710 13.005 10.310 13.405 ;
-      RECT 9.810 0.470 10.210 13.005 ;
-      RECT 13.180 10.205 13.780 10.605 ;
-      RECT 13.280 4.475 13.680 10.205 ;
-      RECT 14.430 10.205 15.030 10.605 ;
-      RECT 14.530 -0.270 14.930 10.205 ;
-      RECT 17.385 8.005 17.985 8.405 ;
-      RECT 17.485 3.115 17.885 8.005 ;
-      RECT 20.340 10.905 20.940 11.305 ;
-      RECT 20.440 0.470 20.840 10.905 ;
-      RECT 21.240 14.405 21.840 14.805 ;
-      RECT 21.340 -0.270 21.740 14.405 ;
-      RECT 22.280 8.005 22.880 8.405 ;
-      RECT 22.380 2.105 22.780 8.005 ;
-      RECT 23.220 17.905 23.820 18.305 ;
-      RECT 23.320 0.470 23.720 17.905 ;
-      RECT 24.120 15.105 24.720 15.505 ;
-      RECT 24.220 -0.270 24.620 15.105 ;
-      RECT 25.160 8.005 25.760 8.405 ;
-      RECT 25.260 2.105 25.660 8.005 ;
-      RECT 26.100 18.605 26.700 19.005 ;
-      RECT 26.200 0.470 26.600 18.605 ;
-      RECT 27.000 15.805 27.600 16.205 ;
-      RECT 27.100 -0.270 27.500 15.805 ;
-      RECT 28.040 8.005 28.640 8.405 ;
-      RECT 28.140 2.105 28.540 8.005 ;
-      RECT 28.980 19.305 29.580 19.705 ;
-      RECT 29.080 0.470 29.480 19.305 ;
-      RECT 29.880 5.905 30.480 6.305 ;
-      RECT 29.980 -0.270 30.380 5.905 ;
-      RECT 30.920 9.505 31.520 9.905 ;
-      RECT 31.020 3.115 31.420 9.505 ;
-      RECT 31.860 12.305 32.460 12.705 ;
-      RECT 31.960 0.470 32.360 12.305 ;
-      RECT 32.760 10.205 33.360 10.605 ;
-      RECT 32.860 -0.270 33.260 10.205 ;
-      RECT 33.800 5.905 34.400 6.305 ;
-      RECT 33.900 3.115 34.300 5.905 ;
-      RECT 34.740 6.605 35.340 7.005 ;
-      RECT 34.840 0.470 35.240 6.605 ;
-      RECT 35.640 13.705 36.240 14.105 ;
-      RECT 35.740 -0.270 36.140 13.705 ;
-      RECT 36.680 6.605 37.280 7.005 ;
-      RECT 36.780 1.505 37.180 6.605 ;
-      RECT 37.620 16.505 38.220 16.905 ;
-      RECT 37.720 0.470 38.120 16.505 ;
-      RECT 38.520 10.205 39.120 10.605 ;
-      RECT 38.620 -0.270 39.020 10.205 ;
-      RECT 39.560 6.605 40.160 7.005 ;
-      RECT 39.660 1.505 40.060 6.605 ;
-      RECT 40.500 17.205 41.100 17.605 ;
-      RECT 40.600 0.470 41.000 17.205 ;
-      RECT 41.400 10.205 42.000 10.605 ;
-      RECT 41.500 -0.270 41.900 10.205 ;
-      RECT 42.440 7.305 43.040 7.705 ;
-      RECT 42.540 1.505 42.940 7.305 ;
-      RECT 43.380 17.205 43.980 17.605 ;
-      RECT 43.480 0.470 43.880 17.205 ;
-      RECT 46.790 9.365 61.110 22.725 ;
-      RECT 60.510 8.705 61.110 9.365 ;
+      RECT 0.100 10.675 0.700 11.075 ;
+      RECT 0.200 6.445 0.600 10.675 ;
+      RECT 1.350 10.675 1.950 11.075 ;
+      RECT 1.450 -0.270 1.850 10.675 ;
+      RECT 2.445 9.275 3.045 9.675 ;
+      RECT 2.545 2.105 2.945 9.275 ;
+      RECT 3.370 14.975 3.970 15.375 ;
+      RECT 3.470 0.470 3.870 14.975 ;
+      RECT 4.270 9.275 4.870 9.675 ;
+      RECT 4.370 -0.270 4.770 9.275 ;
+      RECT 5.370 11.475 5.970 11.875 ;
+      RECT 5.470 2.105 5.870 11.475 ;
+      RECT 6.290 13.575 6.890 13.975 ;
+      RECT 6.390 0.470 6.790 13.575 ;
+      RECT 7.190 10.675 7.790 11.075 ;
+      RECT 7.290 -0.270 7.690 10.675 ;
+      RECT 8.665 9.975 9.265 10.375 ;
+      RECT 8.765 2.105 9.165 9.975 ;
+      RECT 9.710 11.475 10.310 11.875 ;
+      RECT 9.810 0.470 10.210 11.475 ;
+      RECT 13.180 12.175 13.780 12.575 ;
+      RECT 13.280 6.445 13.680 12.175 ;
+      RECT 14.430 12.175 15.030 12.575 ;
+      RECT 14.530 -0.270 14.930 12.175 ;
+      RECT 17.385 9.975 17.985 10.375 ;
+      RECT 17.485 3.115 17.885 9.975 ;
+      RECT 20.340 12.875 20.940 13.275 ;
+      RECT 20.440 0.470 20.840 12.875 ;
+      RECT 21.240 16.375 21.840 16.775 ;
+      RECT 21.340 -0.270 21.740 16.375 ;
+      RECT 22.280 9.975 22.880 10.375 ;
+      RECT 22.380 2.105 22.780 9.975 ;
+      RECT 23.220 19.875 23.820 20.275 ;
+      RECT 23.320 0.470 23.720 19.875 ;
+      RECT 24.120 17.075 24.720 17.475 ;
+      RECT 24.220 -0.270 24.620 17.075 ;
+      RECT 25.160 9.975 25.760 10.375 ;
+      RECT 25.260 2.105 25.660 9.975 ;
+      RECT 26.100 20.575 26.700 20.975 ;
+      RECT 26.200 0.470 26.600 20.575 ;
+      RECT 27.000 17.775 27.600 18.175 ;
+      RECT 27.100 -0.270 27.500 17.775 ;
+      RECT 28.040 9.975 28.640 10.375 ;
+      RECT 28.140 2.105 28.540 9.975 ;
+      RECT 28.980 21.275 29.580 21.675 ;
+      RECT 29.080 0.470 29.480 21.275 ;
+      RECT 29.880 7.875 30.480 8.275 ;
+      RECT 29.980 -0.270 30.380 7.875 ;
+      RECT 30.920 11.475 31.520 11.875 ;
+      RECT 31.020 5.085 31.420 11.475 ;
+      RECT 31.860 8.575 32.460 8.975 ;
+      RECT 31.960 0.470 32.360 8.575 ;
+      RECT 32.760 12.175 33.360 12.575 ;
+      RECT 32.860 -0.270 33.260 12.175 ;
+      RECT 33.800 7.875 34.400 8.275 ;
+      RECT 33.900 5.085 34.300 7.875 ;
+      RECT 34.740 15.675 35.340 16.075 ;
+      RECT 34.840 0.470 35.240 15.675 ;
+      RECT 35.640 17.075 36.240 17.475 ;
+      RECT 35.740 -0.270 36.140 17.075 ;
+      RECT 36.680 9.275 37.280 9.675 ;
+      RECT 36.780 1.505 37.180 9.275 ;
+      RECT 37.620 19.175 38.220 19.575 ;
+      RECT 37.720 0.470 38.120 19.175 ;
+      RECT 38.520 14.275 39.120 14.675 ;
+      RECT 38.620 -0.270 39.020 14.275 ;
+      RECT 39.560 8.575 40.160 8.975 ;
+      RECT 39.660 1.505 40.060 8.575 ;
+      RECT 40.500 18.475 41.100 18.875 ;
+      RECT 40.600 0.470 41.000 18.475 ;
+      RECT 41.400 12.175 42.000 12.575 ;
+      RECT 41.500 -0.270 41.900 12.175 ;
+      RECT 42.440 8.575 43.040 8.975 ;
+      RECT 42.540 1.505 42.940 8.575 ;
+      RECT 43.380 19.175 43.980 19.575 ;
+      RECT 43.480 0.470 43.880 19.175 ;
+      RECT 44.280 12.175 44.880 12.575 ;
+      RECT 44.380 -0.270 44.780 12.175 ;
+      RECT 45.810 12.175 46.410 12.575 ;
+      RECT 45.910 1.685 46.310 12.175 ;
+      RECT 46.910 8.575 47.510 8.975 ;
+      RECT 47.010 0.470 47.410 8.575 ;
+      RECT 50.320 11.335 64.640 24.695 ;
+      RECT 64.040 10.675 64.640 11.335 ;
     LAYER met4 ;
-      RECT 0.000 9.505 60.010 9.905 ;
-      RECT 1.000 8.705 61.110 9.105 ;
-      RECT 1.000 10.205 42.000 10.605 ;
-      RECT 1.000 10.905 20.940 11.305 ;
-      RECT 1.000 11.605 7.390 12.005 ;
-      RECT 1.000 12.305 32.460 12.705 ;
-      RECT 1.000 13.005 10.310 13.405 ;
-      RECT 1.000 13.705 36.240 14.105 ;
-      RECT 1.000 14.405 21.840 14.805 ;
-      RECT 1.000 15.105 24.720 15.505 ;
-      RECT 1.000 15.805 27.600 16.205 ;
-      RECT 1.000 16.505 38.220 16.905 ;
-      RECT 1.000 17.205 43.980 17.605 ;
-      RECT 1.000 17.905 23.820 18.305 ;
-      RECT 1.000 18.605 26.700 19.005 ;
-      RECT 1.000 19.305 29.580 19.705 ;
-      RECT 2.820 8.005 28.640 8.405 ;
-      RECT 4.770 7.305 43.040 7.705 ;
-      RECT 29.880 5.905 34.400 6.305 ;
-      RECT 34.740 6.605 40.160 7.005 ;
-      RECT 46.930 9.905 60.010 22.585 ;
+      RECT 0.000 11.475 63.540 11.875 ;
+      RECT 1.000 10.675 64.640 11.075 ;
+      RECT 1.000 12.175 46.410 12.575 ;
+      RECT 1.000 12.875 20.940 13.275 ;
+      RECT 1.000 13.575 6.890 13.975 ;
+      RECT 1.000 14.275 39.120 14.675 ;
+      RECT 1.000 14.975 3.970 15.375 ;
+      RECT 1.000 15.675 35.340 16.075 ;
+      RECT 1.000 16.375 21.840 16.775 ;
+      RECT 1.000 17.075 36.240 17.475 ;
+      RECT 1.000 17.775 27.600 18.175 ;
+      RECT 1.000 18.475 41.100 18.875 ;
+      RECT 1.000 19.175 43.980 19.575 ;
+      RECT 1.000 19.875 23.820 20.275 ;
+      RECT 1.000 20.575 26.700 20.975 ;
+      RECT 1.000 21.275 29.580 21.675 ;
+      RECT 2.445 9.275 37.280 9.675 ;
+      RECT 8.665 9.975 28.640 10.375 ;
+      RECT 29.880 7.875 34.400 8.275 ;
+      RECT 31.860 8.575 47.510 8.975 ;
+      RECT 50.460 11.875 63.540 24.555 ;
   END
 END memory_cell
 
