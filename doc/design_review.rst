@@ -44,9 +44,9 @@ Review of the plan
      - Opening a switch at the amplifier's input does not freeze the cell: 1 mV left at an integrating input
        moves the gate about 19 mV over a 37.5 ns hold.
      - blocks accuracy if chosen
-     - The freeze is made in the cell's output branch. The PMOS source's gate is pulled to vdd and the NMOS
-       cascode's source is lifted to vdd, so both halves stop at once, and no switch terminal touches the
-       storage node.
+     - The freeze is made in the cell's output branch. The PMOS cascode's gate is pulled to vdd and the NMOS
+       cascode's source is lifted to the hold line, so both halves stop at the same edge, and no switch
+       terminal touches the storage node.
      - Now: the read-back bench's gate step and read-back error after a held state. hold_drift_lsb comes with
        the memory bank (step 2).
    * - 5
@@ -61,7 +61,7 @@ Review of the plan
        current budget.
      - blocks 5 MS/s or 200 uA
      - One write per state, so the amplifier's input stage is shared by the four cells of a bank and each
-       cell holds only its output branch (4 uA quiescent here).
+       cell holds only its output branch (6 uA quiescent here).
      - Now: the read-back bench at 12.5 ns states at all four corners, with a stand-in input stage.
        settling_error_lsb and phase_margin_deg on the extracted bank, and the supply_current row, come with
        the memory bank (step 2) and the adc bench (step 7).
@@ -69,9 +69,9 @@ Review of the plan
      - Switch charge is a gain and bow error, because the transconductance changes over the range. The first
        plan's 0.3 T allowance gave 2.5 % slope per copy.
      - blocks DNL and INL
-     - The freeze puts its charge into nodes held at fixed potentials: the PMOS source's gate steps into its
-       cascode's source, not into the storage node, and the NMOS cascode's gate is held. The gate step is
-       budgeted at 1.5 mV.
+     - The freeze switches nothing at the storage node: the PMOS half is cut at its cascode's gate and the
+       NMOS half at its cascode's source, whose gate is held. What still couples in is measured as the gate
+       step, budgeted at 1.5 mV.
      - Now: the read-back bench reports the gate step, the gain error and the residual from a straight line.
        copy_gain_error_pct and copy_bow_lsb come with the memory bank (step 2).
    * - 8
