@@ -287,7 +287,9 @@ def main(argv=None):
 def run_name():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, cwd=ROOT).stdout.strip()
+        # the reports themselves live in doc/, so changes there say nothing about the design that ran
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                               capture_output=True, text=True, cwd=ROOT).stdout.strip()
     except OSError:
         commit, dirty = "", ""
     when = subprocess.run(["date", "-u", "+%Y-%m-%d"], capture_output=True, text=True).stdout.strip()
