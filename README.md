@@ -21,11 +21,17 @@ Run the tests (this is what `.ci/run` calls):
 
     python3 -m pip install -e ".[test]" && make test
 
-`make` writes `build/sky130/memory_cell.{gds,spice,lef,intent.json}`, prints one line per corner from the
-read-back bench (`tt: pass readback_error_pct = ...`), and ends with signoff's verdict. `make test` runs
-pytest, the read-back bench and `signoff run`, then prints the open items of `signoff/pending`.
+`make` writes `build/sky130/memory_cell.{gds,spice,lef,intent.json}` and the primitives' trial cells, prints
+one line per corner from the memory cell's read-back bench on the schematic and then on the extracted
+netlist (`tt: pass readback_error_pct = ...`; a corner listed as a known miss prints `miss`), and ends with
+signoff's verdict, today `SIGNOFF OPEN`. `make test` runs pytest, the same two benches and `signoff run`, then
+prints the open items of `signoff/pending`.
 
-RUNTIME
+On this 8-core machine, on a fresh clone of commit 6a56139 with an empty HOME, `make` took 98 s (180 s of
+CPU) and `.ci/run` took 101 s, of which `make test` was 94 s. Each corner of the read-back bench is one
+ngspice thread; the bench runs two corners at a time.
+
+`make reports` rewrites the tables in `doc/` from fresh runs, and `make picture` the layout picture.
 
 ## Layout of the repository
 
