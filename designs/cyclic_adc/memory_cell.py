@@ -82,7 +82,7 @@ def load_sizing(kit_name):
 
 
 def _place_row(top, kit, row, sizing, x0, y0):
-    """Devices side by side from x0; returns [(instance, name)] and the row's right edge."""
+    """Devices side by side from x0; returns their instances and the row's right edge."""
     placed, x = [], x0
     for name, d, g, s, b in row:
         kind, w, l, fingers = sizing.devices[name]
