@@ -206,6 +206,16 @@ print -i(Vd)
     return text
 
 
+def parse_check(text):
+    """The current that the transconductor check printed, or BenchError."""
+    found = re.search(rf"^\s*-i\(vd\)\s*=\s*(\S+)", text, re.I | re.M)
+    if not found:
+        raise BenchError("the transconductor check printed no current")
+    if not re.fullmatch(NUMBER, found[1]) or not math.isfinite(float(found[1])):
+        raise BenchError(f"the transconductor check printed {found[1]!r}, not a current")
+    return float(found[1])
+
+
 def run_corner(corner, netlist, out, sizing, reference):
     folder = out / corner[0]
     folder.mkdir(parents=True, exist_ok=True)
@@ -226,11 +236,8 @@ def run_corner(corner, netlist, out, sizing, reference):
     check = folder / "transconductor.sp"
     check.write_text(transconductor_check(corner, sizing, values[f"frozen{index}"], values[f"drain{index}"]))
     text = run_ngspice(check, folder / "transconductor.log")
-    found = re.search(rf"-i\(vd\)\s*=\s*({NUMBER})", text, re.I)
-    if not found:
-        raise BenchError(f"the transconductor check printed no current; see {folder / 'transconductor.log'}")
     # the DC point sinks I_TC - I_B from the drain source, the same sense as the read-back
-    result["meter_check_pct"] = 100 * abs(float(found[1]) - read[index - 1]) / (2 * reference)
+    result["meter_check_pct"] = 100 * abs(parse_check(text) - read[index - 1]) / (2 * reference)
     result["read"] = read
     result["stored"] = [current - lost for current, lost in zip(currents, stand_in)]
     return result

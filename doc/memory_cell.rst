@@ -155,7 +155,7 @@ Open items and what is not checked yet
 
 - The extracted read-back at ss_cold is 1.01 % of 2R, over the 1 % limit: the write of +2R after -2R rings
   and has not quite settled at the freeze. The margins elsewhere are thin too (0.98 % on the schematic at
-  ss_hot).
+  ss_hot). Both figures are from the runs in the tables above (commit 68bba33).
 - The loop with a real input stage, its phase margin and its static error are not checked.
 - The load of four source gates on ``ap`` and of the frozen cells' sinks on the hold line.
 - Mismatch, noise, and resistor and capacitor corners.

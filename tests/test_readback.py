@@ -249,3 +249,41 @@ def test_a_listed_miss_is_reported_without_failing():
 
 def test_a_listed_miss_that_now_passes_fails_so_the_list_stays_true():
     assert judged(readback.LIMIT_PCT - 0.5, listed=True).startswith("FAIL")
+
+
+# the meter's cross-check and ngspice's own failures
+
+def test_check_current_is_read():
+    assert readback.parse_check("Circuit: x\n-i(vd) = 2.500000e-05\n") == pytest.approx(25e-6)
+
+
+@pytest.mark.parametrize("text", ["Circuit: x\nno output\n", "-i(vd) = nan\n", "-i(vd) = failed\n"])
+def test_missing_or_garbled_check_current_fails(text):
+    with pytest.raises(readback.BenchError):
+        readback.parse_check(text)
+
+
+class Finished:
+    def __init__(self, code, out):
+        self.returncode, self.stdout, self.stderr = code, out, ""
+
+
+@pytest.mark.parametrize("code, out", [(1, "read0 = 1e-6\n"), (0, "Error: unknown subckt: memory_cell\n")])
+def test_ngspice_exit_or_error_line_fails(monkeypatch, tmp_path, code, out):
+    monkeypatch.setattr(readback.subprocess, "run", lambda *args, **kwargs: Finished(code, out))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n")
+    with pytest.raises(readback.BenchError):
+        readback.run_ngspice(deck, tmp_path / "deck.log")
+
+
+def test_report_names_the_run_and_a_corner_without_figures(tmp_path):
+    result = {"readback_error_pct": 0.5, "gain_error_pct": 0.1, "offset_pct": 0.2, "residual_pct": 0.05,
+              "stand_in_pct": 1.0, "gate_step_mv": 0.4, "meter_check_pct": 0.04}
+    tt, ss_cold = readback.CORNERS[0], readback.CORNERS[1]
+    report = tmp_path / "report.rst"
+    readback.write_report(report, [(tt, "pass", result)], [tt, ss_cold], tmp_path / "cell.spice")
+    text = report.read_text()
+    assert "Run: ``benches/memory_cell_readback.py --report``, run on" in text
+    assert "0.50 %" in text
+    assert "No figures for ss_cold" in text
