@@ -98,20 +98,24 @@ def models_path():
 MODELS = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8", "pmos_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
 
 
+def card(device):
+    kind, w, l, m = device
+    return f"{MODELS[kind]} w={w:g} l={l:g} m={int(m)}"
+
+
 def deck_text(netlist, corner, sizing, currents):
     name, section, vdd, temp = corner
     waves, ends, reads = schedule(currents, vdd)
     devices = sizing["devices"]
-    bias, source, sink = devices["bias_source"], devices["branch_source"], devices["branch_sink"]
-    cascode = devices["branch_cascode_p"]
+    cards = {f"{key}_card": card(devices[name]) for key, name in (
+        ("bias", "bias_source"), ("source", "branch_source"), ("sink", "branch_sink"),
+        ("cascode_p", "branch_cascode_p"), ("cascode_n", "branch_cascode"),
+        ("cascode_diode", "cascode_diode"), ("cascode_bias", "cascode_bias"))}
+    cards["nc_card"] = card(sizing["bias"]["nc_diode"])
     return TEMPLATE.read_text().format(
         models=models_path(), section=section, temp=temp, netlist=netlist, vdd=vdd,
         vbus=sizing["vbus"]["volts"], bias=sizing["currents"]["bias"], branch=sizing["currents"]["branch"],
-        bias_model=MODELS[bias[0]], bias_w=bias[1], bias_l=bias[2], bias_m=bias[3],
-        source_model=MODELS[source[0]], source_w=source[1], source_l=source[2],
-        sink_model=MODELS[sink[0]], sink_w=sink[1], sink_l=sink[2],
-        cascode_model=MODELS[cascode[0]], cascode_w=cascode[1], cascode_l=cascode[2],
-        measures=measures(ends, reads), **STAND_IN, **waves,
+        limit=f"{math.log(sizing['an_cap']['factor']):.4f}", measures=measures(ends, reads), **cards, **STAND_IN, **waves,
     )
 
 

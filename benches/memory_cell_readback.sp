@@ -11,20 +11,22 @@ Vcmp cmp 0 {{vbus}}
 
 * bias lines, mirrored from ideal currents as the bank's bias block will
 Ibp bp 0 {{ib}}
-Xbias_diode bp bp vdd vdd {bias_model} w={bias_w} l={bias_l} m={bias_m}
+Xbias_diode bp bp vdd vdd {bias_card}
 Inc vdd nc {{i0}}
-Xcascode_diode nc nc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4
-Vpc_drop vdd pc_top 0.40
-Xcascode_p_diode pc pc pc_top vdd {cascode_model} w={cascode_w} l={cascode_l}
-Ipc pc 0 {{i0}}
+Xnc_diode nc nc 0 0 {nc_card}
 
-* Stand-in for the shared input stage: the bus sees a conductance gcg to Vbus, and the
-* bus error is passed as two complementary currents into diodes of the branch's devices.
+* Stand-in for the shared input stage: the bus sees a conductance gcg to Vbus, and the bus error
+* is passed as two complementary currents into replicas of the branch's two halves, each with its
+* cascode, so that the replicas and the branch see the same drain voltages.
 Gin bus 0 bus vbus {{gcg}}
-Bap ap 0 I = {{i0}}*exp(min(max(gma*(v(bus)-v(vbus))/i0, -4), 3))
-Xap_diode ap ap vdd vdd {source_model} w={source_w} l={source_l}
-Ban vdd an I = {{i0}}*exp(min(max(-gma*(v(bus)-v(vbus))/i0, -4), 3))
-Xan_diode an an 0 0 {sink_model} w={sink_w} l={sink_l}
+Bap ap 0 I = {{i0}}*exp(min(max(gma*(v(bus)-v(vbus))/i0, -{limit}), {limit}))
+Xap_cascode ap pcr apm vdd {cascode_p_card}
+Xap_source apm ap vdd vdd {source_card}
+Xpc_diode pcr pcr vdd vdd {cascode_diode_card}
+Xpc_bias pcr nc 0 0 {cascode_bias_card}
+Ban vdd an I = {{i0}}*exp(min(max(-gma*(v(bus)-v(vbus))/i0, -{limit}), {limit}))
+Xan_cascode an nc anm 0 {cascode_n_card}
+Xan_sink anm an 0 0 {sink_card}
 
 * bus load, written current and meter
 Cbus bus 0 {cbus}
@@ -34,8 +36,7 @@ Smeter bus meter meter_on 0 meter_switch
 .model meter_switch sw vt=0.9 vh=0 ron=1 roff=1e12
 Vmeter_on meter_on 0 PWL({meter})
 
-Xdut vdd 0 bus hold cmp bp ap an nc pc w_n f_n b_n h_n c_n memory_cell
-Vw w_n 0 PWL({write})
+Xdut vdd 0 bus hold cmp bp ap an nc f_n b_n h_n c_n memory_cell
 Vf f_n 0 PWL({freeze})
 Vb b_n 0 PWL({busside})
 Vh h_n 0 PWL({hold})

@@ -14,7 +14,7 @@ from slicetile.primitives.route import via
 
 SIZING = Path(__file__).parent / "sizing"
 
-PORTS = ["vdd", "vss", "bus", "hold", "cmp", "bp", "ap", "an", "nc", "pc", "w_n", "f_n", "b_n", "h_n", "c_n"]
+PORTS = ["vdd", "vss", "bus", "hold", "cmp", "bp", "ap", "an", "nc", "f_n", "b_n", "h_n", "c_n"]
 
 # device: terminals d, g, s, b
 # The sink comes first so that the cascode's s pad shares its gap with the sink's gate pad (an) and not
@@ -23,6 +23,7 @@ NMOS_ROW = [
     ("branch_sink", "s", "an", "vss", "vss"),
     ("branch_cascode", "g", "nc", "s", "vss"),
     ("transconductor", "d", "g", "vss", "vss"),
+    ("cascode_bias", "pcg", "nc", "vss", "vss"),
 ]
 PMOS_ROW = [
     ("bias_source", "d", "bp", "vdd", "vdd"),
@@ -31,18 +32,18 @@ PMOS_ROW = [
     ("compare_switch", "d", "c_n", "cmp", "vdd"),
     ("branch_cascode_p", "g", "pcg", "pq", "vdd"),
     ("branch_source", "pq", "ap", "vdd", "vdd"),
+    ("dump_switch", "hold", "f_n", "pq", "vdd"),
+    ("cascode_diode", "pcg", "pcg", "vdd", "vdd"),
+    ("cascode_off", "pcg", "f_n", "pq", "vdd"),
     ("sink_off", "s", "f_n", "hold", "vdd"),
-    ("cascode_switch", "pcg", "w_n", "pc", "vdd"),
-    ("cascode_off", "pcg", "f_n", "vdd", "vdd"),
-    ("cascode_load", "vdd", "pcg", "vdd", "vdd"),
 ]
 
 # channel tracks, bottom to top. The branch's inner nets lie lowest, so that their risers stay short.
 # The storage node g lies between vss and vdd, away from the nets that step at the freeze (s, pcg, pq):
 # a neighbouring track couples several fF over the channel's length, tens of mV on the stored gate.
 # vss lies below g so that it can pass under the capacitor.
-TRACKS = ["pq", "pcg", "s", "d", "vss", "g", "vdd", "bp", "nc", "pc", "an", "ap", "bus", "hold", "cmp",
-          "w_n", "f_n", "b_n", "h_n", "c_n"]
+TRACKS = ["pq", "pcg", "s", "d", "vss", "g", "vdd", "bp", "nc", "an", "ap", "bus", "hold", "cmp",
+          "f_n", "b_n", "h_n", "c_n"]
 
 GAP = 1.6          # between devices, room for the s and g pads of neighbours
 PAD_W, PAD_H = 0.4, 0.6

@@ -1,0 +1,401 @@
+#!/usr/bin/env python3
+"""Operating point of one memory cell in write, hold, compare and read at the slow cold corner of a kit."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from designs.cyclic_adc import memory_cell as design  # noqa: E402
+
+OVERDRIVE_MIN = 0.15     # V, every PMOS switch that conducts
+SATURATION_MIN = 0.0     # V, Vds - Vdsat of every device that must be saturated
+CUT_MIN = 0.3            # V, how far a frozen cascode stays below its threshold
+
+# the written currents, in units of R
+CURRENTS = {"m2": -2.0, "z0": 0.0, "p2": 2.0}
+
+# switch gates per state, and the line on an: "q" quiescent, "cap" the stage's limit
+STATES = {
+    "write": {"f_n": "hi", "b_n": "lo", "h_n": "hi", "c_n": "hi", "an": "loop"},
+    "hold": {"f_n": "lo", "b_n": "hi", "h_n": "lo", "c_n": "hi", "an": "q"},
+    "compare": {"f_n": "lo", "b_n": "hi", "h_n": "hi", "c_n": "lo", "an": "q"},
+    "read": {"f_n": "lo", "b_n": "lo", "h_n": "hi", "c_n": "hi", "an": "q"},
+    "capped": {"f_n": "lo", "b_n": "hi", "h_n": "lo", "c_n": "hi", "an": "cap"},
+}
+FROZEN_SWITCHES = ["dump_switch", "cascode_off", "sink_off"]
+CONDUCTING = {
+    "write": ["bus_switch"],
+    "hold": ["hold_switch"] + FROZEN_SWITCHES,
+    "compare": ["compare_switch"] + FROZEN_SWITCHES,
+    "read": ["bus_switch"] + FROZEN_SWITCHES,
+    "capped": ["hold_switch"] + FROZEN_SWITCHES,
+}
+HOLDING = ["transconductor", "bias_source"]
+SATURATED = {
+    "write": HOLDING + ["branch_source", "branch_cascode_p", "branch_cascode", "branch_sink", "cascode_bias"],
+    "hold": HOLDING, "compare": HOLDING, "read": HOLDING, "capped": HOLDING,
+}
+CUT = {state: ["branch_cascode", "branch_cascode_p"] for state in ("hold", "compare", "read", "capped")}
+
+# stand-in for the shared input stage, as in the read-back bench
+STAND_IN = {"gma": 0.55e-3, "gcg": 500e-6}
+
+KITS = {
+    "sky130": {
+        "limits": "signoff/cyclic_adc_sky130.limits.toml",
+        "element": "m",
+        "vdsat": "vdsat",
+        "cards": {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8",
+                  "pmos_lvt": "sky130_fd_pr__pfet_01v8_lvt"},
+    },
+    "ihp-sg13g2": {
+        "limits": "signoff/cyclic_adc_sg13g2.limits.toml",
+        "element": "n",
+        "vdsat": "vdss",
+        "cards": {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"},
+    },
+}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def slow_cold_corner(kit):
+    """Process, supply and temperature of the locked limits' ss_cold corner."""
+    path = ROOT / KITS[kit]["limits"]
+    with open(path, "rb") as handle:
+        corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    corner = corners["ss_cold"]
+    return corner["process"], float(corner["vdd"]), float(corner["temp"])
+
+
+def load_sizing(kit):
+    path = design.SIZING / f"{kit}.toml"
+    if not path.is_file():
+        raise BenchError(f"no memory cell sizing for {kit} ({path.name} is missing)")
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root).is_dir():
+        raise BenchError("PDK_ROOT is not set to the kits' folder")
+    return Path(root)
+
+
+def model_lines(kit, process):
+    root = pdk_root()
+    if kit == "sky130":
+        library = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+        if not library.is_file():
+            raise BenchError(f"model library {library} is missing")
+        return [f".lib {library} {process}"]
+    models = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    for name in ("cornerMOSlv.lib", "cornerCAP.lib"):
+        if not (models / name).is_file():
+            raise BenchError(f"model library {models / name} is missing")
+    return [f".lib {models / 'cornerMOSlv.lib'} mos_{process}", f".lib {models / 'cornerCAP.lib'} cap_wcs"]
+
+
+def spiceinit(kit):
+    """ngspice start-up lines: the IHP kit's PSP and resistor models are compiled OSDI files."""
+    if kit != "ihp-sg13g2":
+        return ""
+    folder = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = []
+    for name in ("psp103.osdi", "r3_cmc.osdi"):
+        if not (folder / name).is_file():
+            raise BenchError(f"OSDI model {folder / name} is missing")
+        lines.append(f"osdi '{folder / name}'")
+    return "\n".join(lines) + "\n"
+
+
+def device_card(kit, kind, w, l, m):
+    model = KITS[kit]["cards"][kind]
+    if kit == "sky130":
+        return f"{model} w={w:g} l={l:g} m={int(m)}"
+    return f"{model} w={w:g}u l={l:g}u ng=1 m={int(m)}"
+
+
+def kit_netlist(kit, sizing):
+    """The cell's schematic as nested subcircuits, one a device, for a kit the library cannot draw yet."""
+    devices = sizing["devices"]
+    lines = [f"* memory_cell on {kit}: written by benches/memory_cell_op.py from the sizing file"]
+    rows = design.NMOS_ROW + design.PMOS_ROW
+    for name, *_ in rows:
+        kind, w, l, m = devices[name]
+        lines += [f".subckt memory_cell_{name} d g s b", f"Xm0 d g s b {device_card(kit, kind, w, l, m)}",
+                  f".ends memory_cell_{name}"]
+    side = math.sqrt(sizing["storage"]["capacitance"] / sizing["storage"].get("density", 2.0))
+    capacitor = f"cap_cmim w={side:.3f}u l={side:.3f}u" if kit != "sky130" else f"sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}"
+    lines += [".subckt memory_cell_cstore c0 c1", f"Xcap c0 c1 {capacitor}",
+              ".ends memory_cell_cstore", f".subckt memory_cell {' '.join(design.PORTS)}"]
+    lines += [f"X{name} {d} {g} {s} {b} memory_cell_{name}" for name, d, g, s, b in rows]
+    lines += ["Xcstore g vss memory_cell_cstore", ".ends memory_cell", ""]
+    return "\n".join(lines)
+
+
+def net_of(copy, net, gates):
+    """The deck's node for a net of one copy of the cell."""
+    if net in gates:
+        return gates[net]
+    if net in design.PORTS:
+        return f"{copy}_{net}"
+    return f"x{copy}.{net}"
+
+
+def copy_lines(kit, sizing, state, tag, current):
+    """One cell in one state, with its own lines; returns its instance and the probes it needs."""
+    copy = f"{state}_{tag}"
+    plan = STATES[state]
+    devices = sizing["devices"]
+    i0 = sizing["currents"]["branch"]
+    lines = [f"* {state}, {current:+g} R"]
+    gates = {name: ("vdd" if level == "hi" else "0") for name, level in plan.items() if name != "an"}
+    gates.update({"vdd": "vdd", "vss": "0", "hold": "vbus", "cmp": "vbus", "bp": "bp", "nc": "nc"})
+    ports = {port: gates.get(port, f"{copy}_{port}") for port in design.PORTS}
+    ap, an, bus = ports["ap"], ports["an"], ports["bus"]
+    factor = sizing["an_cap"]["factor"]
+    if plan["an"] == "loop":
+        reference = sizing["currents"]["reference"]
+        error = f"{STAND_IN['gma']}*(v({bus})-v(vbus))/{i0}"
+        limit = math.log(factor)
+        lines += [
+            f"Gin_{copy} {bus} 0 {bus} vbus {STAND_IN['gcg']}",
+            f"Iin_{copy} vdd {bus} {current * reference:g}",
+            f"Bap_{copy} {ap} 0 I = {i0}*exp(min(max({error}, -{limit:.4f}), {limit:.4f}))",
+            f"Ban_{copy} vdd {an} I = {i0}*exp(min(max(-{error}, -{limit:.4f}), {limit:.4f}))",
+        ]
+    else:
+        drive = i0 * (factor if plan["an"] == "cap" else 1.0)
+        lines += [f"Iap_{copy} {ap} 0 {i0:g}", f"Ian_{copy} vdd {an} {drive:g}", f"Vbus_{copy} {bus} vbus 0"]
+    lines += [f"Xap_cascode_{copy} {ap} pcr {copy}_apm vdd {device_card(kit, *devices['branch_cascode_p'])}",
+              f"Xap_source_{copy} {copy}_apm {ap} vdd vdd {device_card(kit, *devices['branch_source'])}",
+              f"Xan_cascode_{copy} {an} nc {copy}_anm 0 {device_card(kit, *devices['branch_cascode'])}",
+              f"Xan_sink_{copy} {copy}_anm {an} 0 0 {device_card(kit, *devices['branch_sink'])}",
+              f"X{copy} {' '.join(ports[port] for port in design.PORTS)} memory_cell"]
+    return copy, lines, ports
+
+
+def probes(kit, sizing, copy, ports, state):
+    """Names and ngspice expressions of every voltage and device figure the state is judged on."""
+    element, vdsat = KITS[kit]["element"], KITS[kit]["vdsat"]
+    terminals = {name: (d, g, s, b) for name, d, g, s, b in design.NMOS_ROW + design.PMOS_ROW}
+    wanted = set(CONDUCTING[state]) | set(SATURATED[state]) | set(CUT.get(state, []))
+    found = {}
+    nets = {"g", "d", "s", "pq", "pcg"}
+    for name in wanted:
+        nets.update(terminals[name][:3])
+        model = KITS[kit]["cards"][sizing["devices"][name][0]]
+        path = f"@{element}.x{copy}.x{name}.xm0.{element}{model}"
+        found[f"{name}_vth"] = f"{path}[vth]"
+        found[f"{name}_vdsat"] = f"{path}[{vdsat}]"
+    for net in nets:
+        node = ports.get(net, f"x{copy}.{net}") if net in design.PORTS else f"x{copy}.{net}"
+        found[f"v_{net}"] = "0" if node == "0" else f"v({node})"
+    if state == "read":
+        found["i_read"] = f"i(Vbus_{copy})"
+    return found
+
+
+def deck_text(kit, sizing, process, vdd, temp, netlist, states, gates=None):
+    vbus = sizing["vbus"]["volts"]
+    currents = sizing["currents"]
+    devices = sizing["devices"]
+    lines = [f"* memory cell operating point on {kit}: {', '.join(states)}", *model_lines(kit, process),
+             f".temp {temp:g}", f".include {netlist}", ".option reltol=1e-5",
+             f"Vdd vdd 0 {vdd:g}", f"Vvbus vbus 0 {vbus:g}",
+             f"Ibp bp 0 {currents['bias']:g}", f"Xbp bp bp vdd vdd {device_card(kit, *devices['bias_source'])}",
+             f"Inc vdd nc {currents['branch']:g}", f"Xnc nc nc 0 0 {device_card(kit, *sizing['bias']['nc_diode'])}",
+             f"Xpcr pcr pcr vdd vdd {device_card(kit, *devices['cascode_diode'])}",
+             f"Xpcr_bias pcr nc 0 0 {device_card(kit, *devices['cascode_bias'])}"]
+    expressions = {}
+    for state in states:
+        for tag, current in CURRENTS.items():
+            copy, text, ports = copy_lines(kit, sizing, state, tag, current)
+            lines += text
+            if gates is not None:
+                lines.append(f".ic v(x{copy}.g)={gates[tag]:.6f}")
+            for name, expression in probes(kit, sizing, copy, ports, state).items():
+                expressions[f"{copy}.{name}"] = expression
+            expressions[f"{copy}.v_g"] = f"v(x{copy}.g)"
+    lines += [".control", "set num_threads=1"]
+    # a frozen gate has no DC path, so its operating point is the first point of a transient that starts
+    # from the written gate voltage
+    index = ""
+    if gates is None:
+        lines.append("op")
+    else:
+        saved = sorted({expression for expression in expressions.values() if expression.startswith("@")})
+        lines += [f"save all {' '.join(saved)}", "tran 10p 100p"]
+        index = "[0]"
+    for number, (name, expression) in enumerate(sorted(expressions.items())):
+        lines += [f"let q{number} = {expression}{index}" if expression != "0" else f"let q{number} = 0",
+                  f"echo \"{name} = $&q{number}\""]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_values(text, expected):
+    """Every 'name = number' line that the deck echoes, or BenchError for a missing or garbled one."""
+    values = {}
+    for name, value in re.findall(r"^([\w.]+) = (\S+)\s*$", text, re.M):
+        if name not in expected:
+            continue
+        if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
+            raise BenchError(f"ngspice gave {value!r} for {name}")
+        values[name] = float(value)
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise BenchError(f"ngspice gave no value for {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
+    return values
+
+
+def run_ngspice(deck, log):
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=deck.parent)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
+    if re.search(r"^\s*(Error|ERROR)\b|simulation interrupted|no such vector", result.stdout + result.stderr, re.M | re.I):
+        raise BenchError(f"ngspice reported an error; see {log}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return result.stdout, (used.ru_utime + used.ru_stime) - (started.ru_utime + started.ru_stime)
+
+
+def is_pmos(kind):
+    return kind.startswith("pmos")
+
+
+def device_figures(kind, v_d, v_g, v_s, vth, vdsat):
+    """Overdrive, Vds - Vdsat and cut margin of one device, from its node voltages and the model's thresholds.
+
+    The terminal nearer the rail of the device's own type acts as its source, whichever way it is drawn.
+    """
+    if is_pmos(kind):
+        source, drain = max(v_d, v_s), min(v_d, v_s)
+        overdrive = (source - v_g) - abs(vth)
+    else:
+        source, drain = min(v_d, v_s), max(v_d, v_s)
+        overdrive = (v_g - source) - abs(vth)
+    return {"overdrive": overdrive, "saturation": abs(source - drain) - abs(vdsat), "cut": -overdrive}
+
+
+def judge(rows):
+    """The worst row of each kind and whether every row keeps to its limit.
+
+    rows: (state, tag, device, kind of figure, value). Returns {kind: (value, state, tag, device, met)}.
+    """
+    limits = {"overdrive": OVERDRIVE_MIN, "saturation": SATURATION_MIN, "cut": CUT_MIN}
+    worst = {}
+    for state, tag, device, figure, value in rows:
+        if figure not in limits:
+            raise BenchError(f"no limit for figure {figure}")
+        if not math.isfinite(value):
+            raise BenchError(f"{figure} of {device} in {state} {tag} is {value}")
+        if figure not in worst or value < worst[figure][0]:
+            worst[figure] = (value, state, tag, device)
+    missing = [figure for figure in limits if figure not in worst]
+    if missing:
+        raise BenchError(f"no device was judged for {', '.join(missing)}")
+    return {figure: (*entry, entry[0] >= limits[figure]) for figure, entry in worst.items()}
+
+
+def figure_rows(sizing, values, states):
+    rows = []
+    for state in states:
+        for tag in CURRENTS:
+            copy = f"{state}_{tag}"
+            terminals = {name: (d, g, s) for name, d, g, s, b in design.NMOS_ROW + design.PMOS_ROW}
+
+            def voltage(net):
+                return values[f"{copy}.v_{net}"]
+
+            def figures_of(device):
+                kind = sizing["devices"][device][0]
+                d, g, s = (voltage(net) for net in terminals[device])
+                return device_figures(kind, d, g, s, values[f"{copy}.{device}_vth"], values[f"{copy}.{device}_vdsat"])
+
+            rows += [(state, tag, device, "overdrive", figures_of(device)["overdrive"]) for device in CONDUCTING[state]]
+            rows += [(state, tag, device, "saturation", figures_of(device)["saturation"]) for device in SATURATED[state]]
+            rows += [(state, tag, device, "cut", figures_of(device)["cut"]) for device in CUT.get(state, [])]
+    return rows
+
+
+def run_kit(kit, out):
+    process, vdd, temp = slow_cold_corner(kit)
+    sizing = load_sizing(kit)
+    folder = out / kit
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(kit))
+    if kit == "sky130":
+        netlist = ROOT / "build" / "sky130" / "memory_cell.spice"
+        if not netlist.is_file():
+            raise BenchError(f"netlist {netlist} is missing; run make views first")
+    else:
+        netlist = folder / "memory_cell.spice"
+        netlist.write_text(kit_netlist(kit, sizing))
+
+    # the written gate voltages come from the write loop's operating point
+    write = folder / "write.sp"
+    write.write_text(deck_text(kit, sizing, process, vdd, temp, netlist, ["write"]))
+    names = re.findall(r'^echo "([\w.]+) =', write.read_text(), re.M)
+    text, cpu_write = run_ngspice(write, folder / "write.log")
+    values = parse_values(text, names)
+    gates = {tag: values[f"write_{tag}.v_g"] for tag in CURRENTS}
+
+    frozen = [state for state in STATES if state != "write"]
+    held = folder / "frozen.sp"
+    held.write_text(deck_text(kit, sizing, process, vdd, temp, netlist, frozen, gates))
+    names = re.findall(r'^echo "([\w.]+) =', held.read_text(), re.M)
+    text, cpu_frozen = run_ngspice(held, folder / "frozen.log")
+    values.update(parse_values(text, names))
+    return sizing, values, (process, vdd, temp), cpu_write + cpu_frozen
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--kit", action="append", choices=sorted(KITS), help="default: every kit")
+    parser.add_argument("--out", default=str(ROOT / "build" / "memory_cell_op"))
+    parser.add_argument("-v", "--verbose", action="store_true", help="print every device's figures")
+    args = parser.parse_args(argv)
+    failed = False
+    for kit in args.kit or list(KITS):
+        try:
+            sizing, values, (process, vdd, temp), cpu = run_kit(kit, Path(args.out).resolve())
+            states = list(STATES)
+            rows = figure_rows(sizing, values, states)
+            worst = judge(rows)
+        except (BenchError, OSError, KeyError) as error:
+            print(f"{kit}: FAIL {error}")
+            failed = True
+            continue
+        print(f"{kit}: {process}, {vdd:g} V, {temp:g} C, Vbus {sizing['vbus']['volts']:g} V")
+        if args.verbose:
+            for state, tag, device, figure, value in rows:
+                print(f"  {state:8s} {CURRENTS[tag]:+.0f}R {device:18s} {figure:10s} {value:+.3f}")
+        for tag in CURRENTS:
+            print(f"  write {CURRENTS[tag]:+.0f}R: g = {values[f'write_{tag}.v_g']:.3f} V, pq = {values[f'write_{tag}.v_pq']:.3f} V, "
+                  f"s = {values[f'write_{tag}.v_s']:.3f} V; read {-values[f'read_{tag}.i_read'] * 1e6:+.3f} uA")
+        for figure, (value, state, tag, device, met) in worst.items():
+            failed |= not met
+            print(f"{kit}: {'pass' if met else 'FAIL'} {figure}_v = {value:.3f} ({device}, {state}, {CURRENTS[tag]:+.0f}R)")
+        print(f"{kit}: cpu_s = {cpu:.2f}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
