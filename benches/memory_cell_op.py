@@ -176,8 +176,8 @@ def copy_lines(kit, sizing, state, tag, current):
         lines += [
             f"Gin_{copy} {bus} 0 {bus} vbus {STAND_IN['gcg']}",
             f"Iin_{copy} vdd {bus} {current * reference:g}",
-            f"Bap_{copy} {ap} 0 I = {i0}*exp(min(max({error}, -{limit:.4f}), {limit:.4f}))",
-            f"Ban_{copy} vdd {an} I = {i0}*exp(min(max(-{error}, -{limit:.4f}), {limit:.4f}))",
+            f"Bap_{copy} {ap} 0 I = {i0}*exp(min(max({error}, -{limit:.4f}), {limit:.4f}))*min(max(v({ap})/0.05, 0), 1)",
+            f"Ban_{copy} vdd {an} I = {i0}*exp(min(max(-{error}, -{limit:.4f}), {limit:.4f}))*min(max((v(vdd)-v({an}))/0.05, 0), 1)",
         ]
     else:
         drive = i0 * (factor if plan["an"] == "cap" else 1.0)

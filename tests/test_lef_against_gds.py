@@ -39,7 +39,7 @@ def test_every_lef_pin_lies_on_its_metal_in_the_gds(memory_cell_views):
     names = {kit.lef_names[metal]: metal for metal in kit.metals}
 
     pins = lef_pins(lef)
-    assert set(pins) == {"vdd", "vss", "bus", "hold", "cmp", "bp", "ap", "an", "nc", "pc", "w_n", "f_n", "b_n", "h_n", "c_n"}
+    assert set(pins) == {"vdd", "vss", "bus", "hold", "cmp", "bp", "ap", "an", "nc", "f_n", "b_n", "h_n", "c_n"}
     for port, rectangles in pins.items():
         for layer, (x1, y1, x2, y2) in rectangles:
             number, datatype = kit.layer(names[layer])

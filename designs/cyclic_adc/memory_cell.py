@@ -50,6 +50,7 @@ PAD_W, PAD_H = 0.4, 0.6
 RING_MARGIN = 1.0  # from the row to the ring box, room for pads below and above the devices
 RING_SPACE = 1.5   # between the p ring and the n ring
 LEAD = 2.0         # from a ring box's left side to its first device, room for the ring's riser
+STUB_SPACE = 0.9   # between stubs of different nets: a stub's width, 0.2 um of pad overhang and the met3 space
 
 
 @dataclass
@@ -82,6 +83,25 @@ def load_sizing(kit_name):
     return sizing
 
 
+def _d_pad_x(kit, device):
+    """Left edge of the d pad, in the device's own coordinates, and the room the device needs on its right.
+
+    The d stub must keep a stub's spacing from the s stub on the left, so on a short device the pad moves
+    right along the d pin and the g pad moves out with it.
+    """
+    dx1, _, dx2, _ = [value * kit.dbu for value in _box(device.pins["d"][0].box)]
+    width = device.size_um()[0]
+    pad_x = kit.snap(max((dx1 + dx2) / 2 - PAD_W / 2, -0.15 - PAD_W + STUB_SPACE))
+    if pad_x + PAD_W > dx2 + 1e-9:
+        raise RuleError(f"the d pin of {device.name} is too short for a pad {STUB_SPACE} um from the s stub")
+    extra = kit.snap(max(0.0, pad_x + PAD_W / 2 + STUB_SPACE - (width + 0.15 + PAD_W / 2)))
+    return pad_x, extra
+
+
+def _box(box):
+    return box.left, box.bottom, box.right, box.top
+
+
 def _place_row(top, kit, row, sizing, x0, y0):
     """Devices side by side from x0; returns their instances and the row's right edge."""
     placed, x = [], x0
@@ -90,7 +110,7 @@ def _place_row(top, kit, row, sizing, x0, y0):
         device = mos(kit, kind, w, l, fingers=int(fingers), layout=top.layout, name=f"{top.name}_{name}")
         instance = top.place(device, name, {"d": d, "g": g, "s": s, "b": b}, x, y0)
         placed.append(instance)
-        x = kit.snap(x + device.size_um()[0] + GAP)
+        x = kit.snap(x + device.size_um()[0] + _d_pad_x(kit, device)[1] + GAP)
     return placed, kit.snap(x - GAP)
 
 
@@ -99,6 +119,7 @@ def _pads(top, kit, instance, channel):
     pad = via(kit, "met2", "met3", PAD_W, PAD_H, layout=top.layout)
     bbox = instance.cell.bbox().transformed(instance.trans)
     left, right, high = bbox.left * kit.dbu, bbox.right * kit.dbu, bbox.top * kit.dbu
+    d_pad_x, extra = _d_pad_x(kit, instance.cell)
 
     def box_of(port):
         _, box = top.child_pin_boxes(instance, port)[0]
@@ -113,14 +134,14 @@ def _pads(top, kit, instance, channel):
 
     # g: pad in the gap on the right
     gx1, gy1, gx2, gy2 = box_of("g")
-    pad_x = kit.snap(right + 0.15)
+    pad_x = kit.snap(right + 0.15 + extra)
     top.rect("met2", gx2 - 0.1, gy1, pad_x + PAD_W, gy2)
     top.place(pad, f"{instance.name}_g_pad", {"n": instance.nets["g"]}, pad_x, gy1)
     channel.stub(instance.nets["g"], pad_x + PAD_W / 2, gy1 + PAD_H / 2)
 
-    # d: pad on the middle of the pin, rising above the device
+    # d: pad on the d pin, rising above the device
     dx1, dy1, dx2, dy2 = box_of("d")
-    pad_x = kit.snap((dx1 + dx2) / 2 - PAD_W / 2)
+    pad_x = kit.snap(left + d_pad_x)
     top.place(pad, f"{instance.name}_d_pad", {"n": instance.nets["d"]}, pad_x, dy1)
     channel.stub(instance.nets["d"], pad_x + PAD_W / 2, dy1 + PAD_H / 2)
     return high

@@ -1,0 +1,176 @@
+import math
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import memory_cell_op as op  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+# figures of one device
+
+def test_pmos_overdrive_is_source_minus_gate_minus_threshold():
+    figures = op.device_figures("pmos", v_d=0.75, v_g=0.0, v_s=0.80, vth=0.583, vdsat=0.21)
+    assert figures["overdrive"] == pytest.approx(0.217)
+    assert figures["cut"] == pytest.approx(-0.217)
+
+
+def test_pmos_source_is_the_higher_terminal_whichever_way_it_is_drawn():
+    one = op.device_figures("pmos_lvt", 0.75, 0.0, 0.80, -0.583, -0.21)
+    other = op.device_figures("pmos_lvt", 0.80, 0.0, 0.75, -0.583, -0.21)
+    assert one == other
+
+
+def test_nmos_source_is_the_lower_terminal():
+    figures = op.device_figures("nmos", v_d=0.466, v_g=0.68, v_s=0.80, vth=0.52, vdsat=0.1)
+    assert figures["overdrive"] == pytest.approx(0.68 - 0.466 - 0.52)
+    assert figures["cut"] == pytest.approx(0.52 - (0.68 - 0.466))
+
+
+def test_saturation_margin_is_vds_minus_vdsat():
+    figures = op.device_figures("nmos", v_d=0.30, v_g=0.7, v_s=0.10, vth=0.5, vdsat=0.12)
+    assert figures["saturation"] == pytest.approx(0.08)
+    figures = op.device_figures("pmos", v_d=1.40, v_g=0.9, v_s=1.62, vth=0.6, vdsat=0.25)
+    assert figures["saturation"] == pytest.approx(-0.03)
+
+
+# judging the worst row of each kind
+
+def rows(overdrive=(0.30, 0.20), saturation=(0.05,), cut=(0.6,)):
+    table = [("hold", "m2", f"switch{index}", "overdrive", value) for index, value in enumerate(overdrive)]
+    table += [("write", "z0", f"device{index}", "saturation", value) for index, value in enumerate(saturation)]
+    table += [("capped", "p2", f"cascode{index}", "cut", value) for index, value in enumerate(cut)]
+    return table
+
+
+def test_overdrive_just_under_the_limit_fails():
+    worst = op.judge(rows(overdrive=(0.30, 0.149)))
+    assert worst["overdrive"][0] == pytest.approx(0.149)
+    assert worst["overdrive"][-1] is False
+
+
+def test_overdrive_at_the_limit_passes():
+    assert op.judge(rows(overdrive=(0.30, 0.15)))["overdrive"][-1] is True
+
+
+def test_cut_margin_just_under_the_limit_fails():
+    assert op.judge(rows(cut=(0.6, 0.299)))["cut"][-1] is False
+    assert op.judge(rows(cut=(0.6, 0.30)))["cut"][-1] is True
+
+
+def test_negative_saturation_margin_fails():
+    assert op.judge(rows(saturation=(0.05, -0.001)))["saturation"][-1] is False
+
+
+@pytest.mark.parametrize("values", [(0.40, 0.17), (0.17, 0.40)])
+def test_worst_switch_is_found_in_either_order(values):
+    worst = op.judge(rows(overdrive=values))["overdrive"]
+    assert worst[0] == pytest.approx(0.17)
+    assert worst[3] == f"switch{values.index(0.17)}"
+
+
+def test_a_kind_with_no_device_fails():
+    with pytest.raises(op.BenchError, match="cut"):
+        op.judge(rows(cut=()))
+
+
+def test_a_figure_that_is_not_a_number_fails():
+    with pytest.raises(op.BenchError):
+        op.judge(rows(overdrive=(0.3, math.nan)))
+
+
+def test_an_unknown_kind_of_figure_fails():
+    with pytest.raises(op.BenchError, match="no limit"):
+        op.judge(rows() + [("hold", "m2", "x", "leakage", 1.0)])
+
+
+# ngspice output
+
+def test_echoed_values_are_read():
+    text = (CASES / "memory_cell_op_output.txt").read_text()
+    values = op.parse_values(text, ["write_m2.v_g", "write_m2.bus_switch_vth"])
+    assert values == {"write_m2.v_g": pytest.approx(0.466089), "write_m2.bus_switch_vth": pytest.approx(0.582863)}
+
+
+def test_a_missing_value_fails():
+    text = (CASES / "memory_cell_op_output.txt").read_text()
+    with pytest.raises(op.BenchError, match="write_p2.v_g"):
+        op.parse_values(text, ["write_m2.v_g", "write_p2.v_g"])
+
+
+@pytest.mark.parametrize("garbled", ["nan", "1.2.3", "-", "inf", "0x10"])
+def test_a_garbled_value_fails(garbled):
+    with pytest.raises(op.BenchError, match="write_m2.v_g"):
+        op.parse_values(f"write_m2.v_g = {garbled}\n", ["write_m2.v_g"])
+
+
+def test_empty_output_fails():
+    with pytest.raises(op.BenchError, match="no value"):
+        op.parse_values("", ["write_m2.v_g"])
+
+
+# set-up
+
+def test_the_corner_comes_from_the_locked_limits():
+    assert op.slow_cold_corner("sky130") == ("ss", 1.62, -40.0)
+    assert op.slow_cold_corner("ihp-sg13g2") == ("ss", 1.08, -40.0)
+
+
+def test_an_unknown_kit_has_no_sizing():
+    with pytest.raises(op.BenchError, match="nokit"):
+        op.load_sizing("nokit")
+
+
+def test_the_ihp_netlist_holds_every_device_of_the_sizing_file():
+    sizing = op.load_sizing("ihp-sg13g2")
+    text = op.kit_netlist("ihp-sg13g2", sizing)
+    for name, (kind, w, l, m) in sizing["devices"].items():
+        model = op.KITS["ihp-sg13g2"]["cards"][kind]
+        assert f"Xm0 d g s b {model} w={w:g}u l={l:g}u ng=1 m={m}" in text, name
+    assert text.count("cap_cmim") == 1
+    assert f".subckt memory_cell {' '.join(op.design.PORTS)}" in text
+
+
+def test_a_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(op.BenchError, match="PDK_ROOT"):
+        op.model_lines("ihp-sg13g2", "ss")
+
+
+def test_a_failing_ngspice_run_fails(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken deck\nR1 a 0 1k\nV1 a 0 dc 1\nX1 a nosuchsubcircuit\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(op.BenchError):
+        op.run_ngspice(deck, tmp_path / "broken.log")
+
+
+# one point against a hand calculation
+
+def test_overdrive_of_one_switch_against_a_hand_calculation(tmp_path):
+    """One sg13_lv_pmos of 1/0.13 um at ss, -40 C, source at 0.8 V, gate at 0 V, n-well at 1.08 V.
+
+    The kit's PSP model printed Vth = 0.583 V for this bias, so by hand the overdrive is
+    0.800 - 0.000 - 0.583 = 0.217 V. A swapped sign would give -0.217 V.
+    """
+    if not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"):
+        pytest.fail("ngspice and PDK_ROOT are needed")
+    (tmp_path / ".spiceinit").write_text(op.spiceinit("ihp-sg13g2"))
+    deck = tmp_path / "switch.sp"
+    deck.write_text("\n".join([
+        "* one PMOS switch", *op.model_lines("ihp-sg13g2", "ss"), ".temp -40",
+        "Vw w 0 1.08", "Vs s 0 0.8", "Vg g 0 0", "Vd d 0 0.75",
+        f"X1 d g s w {op.device_card('ihp-sg13g2', 'pmos', 1.0, 0.13, 1)}",
+        ".control", "op", "let q0 = @n.x1.nsg13_lv_pmos[vth]", 'echo "vth = $&q0"',
+        "let q1 = @n.x1.nsg13_lv_pmos[vdss]", 'echo "vdsat = $&q1"', ".endc", ".end", ""]))
+    text, _ = op.run_ngspice(deck, tmp_path / "switch.log")
+    values = op.parse_values(text, ["vth", "vdsat"])
+    figures = op.device_figures("pmos", 0.75, 0.0, 0.8, values["vth"], values["vdsat"])
+    assert figures["overdrive"] == pytest.approx(0.217, abs=0.005)
