@@ -4,39 +4,24 @@ KIT ?= sky130
 PYTHON ?= python3
 CONFIG := signoff/cyclic_adc_$(KIT).toml
 
-# extracted read-back corners that miss 1 % of 2R; each is also in signoff/pending
-EXTRACTED_MISSES := --miss ss_cold
+# signoff runs each corner of a bench as one ngspice thread; at most three at once
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
 
-.PHONY: all views readback readback-extracted signoff test refresh picture reports clean
+.PHONY: all views signoff test refresh picture reports clean
 
-all: views readback readback-extracted signoff
+all: views signoff
 
 views:
 	$(PYTHON) -m slicetile.cli build --kit $(KIT)
 	$(PYTHON) tests/cases/try_primitives_a.py
 	$(PYTHON) tests/cases/try_primitives_b.py
 
-readback: views
-	$(PYTHON) benches/memory_cell_readback.py
-
-# Magic's flat extraction of the cell, with coupling capacitance, through signoff
-build/extracted/memory_cell.spice: views
-	signoff extract $(CONFIG) memory_cell
-
-readback-extracted: build/extracted/memory_cell.spice
-	$(PYTHON) benches/memory_cell_readback.py --netlist build/extracted/memory_cell.spice \
-		--out build/readback_extracted $(EXTRACTED_MISSES)
-
 signoff: views
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 test: views
 	$(PYTHON) -m pytest -q
-	$(PYTHON) benches/memory_cell_readback.py
-	signoff extract $(CONFIG) memory_cell
-	$(PYTHON) benches/memory_cell_readback.py --netlist build/extracted/memory_cell.spice \
-		--out build/readback_extracted $(EXTRACTED_MISSES)
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 	@echo "--- open items (signoff/pending) ---"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
@@ -47,11 +32,9 @@ refresh: views
 clean:
 	rm -rf build spec
 
-# the datasheet's tables, written from fresh runs
-reports: build/extracted/memory_cell.spice
-	$(PYTHON) benches/memory_cell_readback.py --report doc/memory_cell_readback.rst
-	$(PYTHON) benches/memory_cell_readback.py --netlist build/extracted/memory_cell.spice \
-		--out build/readback_extracted $(EXTRACTED_MISSES) --report doc/memory_cell_readback_extracted.rst
+# the datasheet's read-back and simulation cost tables, from fresh signoff runs of the bench
+reports: views
+	$(PYTHON) benches/readback_report.py --jobs $(JOBS)
 
 # layout picture for the datasheet
 picture: views

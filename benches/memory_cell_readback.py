@@ -1,29 +1,22 @@
 #!/usr/bin/env python3
-"""Write, hold and read back currents in one memory cell at the 12.5 ns state timing, on its schematic netlist."""
+"""Write, hold and read back currents in one memory cell at the signoff corner that runs this command."""
 
 import argparse
-import concurrent.futures
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = Path(__file__).with_suffix(".sp")
 
 STATE_NS = 12.5
-LIMIT_PCT = 1.0
-
-# name, model section, supply, temperature: the corners of the locked limits
-CORNERS = [
-    ("tt", "tt", 1.8, 27),
-    ("ss_cold", "ss", 1.62, -40),
-    ("ss_hot", "ss", 1.62, 85),
-    ("ff_cold", "ff", 1.98, -40),
-]
+METER_LIMIT_PCT = 1.0
 
 # written currents in units of R, in an order with large steps between neighbours; the first write
 # only takes the cell away from its DC operating point and is not judged
@@ -33,9 +26,63 @@ PATTERN = [-2.0, 2.0, -1.0, 1.0, 0.0, 1.5, -1.5, 0.5, -0.5]
 # stand-in for the shared input stage
 STAND_IN = {"gma": 0.55e-3, "gcg": 500e-6, "cbus": 100e-15}
 
+MODELS = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8", "pmos_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
+
+# what signoff sets for a command bench; SIGNOFF_SEED is empty at a corner without mismatch
+ENVIRONMENT = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED",
+               "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+STEP = re.compile(r"(\d+\.?\d*|\.\d+)([fpn])s?")
+SCALE = {"f": 1e-3, "p": 1.0, "n": 1e3}
+
+# lines that void a run even when ngspice exits with 0
+FAILURES = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|no such vector|timestep too small|aborted", re.I | re.M)
+
 
 class BenchError(RuntimeError):
     pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    seed: str
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from(environment):
+    """The corner that signoff runs, from its variables, or BenchError naming what is missing."""
+    missing = [name for name in ENVIRONMENT if name not in environment]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
+    values = {}
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        text = environment[name]
+        if not re.fullmatch(NUMBER, text.strip()) or not math.isfinite(float(text)):
+            raise BenchError(f"{name} is {text!r}, not a number")
+        values[name] = float(text)
+    header, netlist, folder = (Path(environment[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    if not folder.is_dir():
+        raise BenchError(f"run folder {folder} is missing")
+    return Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"], values["SIGNOFF_VDD"],
+                  values["SIGNOFF_TEMP"], environment["SIGNOFF_SEED"], header, netlist, folder)
+
+
+def step_ps(text):
+    """The transient step limit in ps, from an ngspice value such as 50p."""
+    found = STEP.fullmatch(text.strip().lower())
+    if not found or float(found[1]) <= 0:
+        raise BenchError(f"step limit {text!r} is not a time such as 50p")
+    return float(found[1]) * SCALE[found[2]]
 
 
 def pwl(points):
@@ -45,16 +92,14 @@ def pwl(points):
 def schedule(currents, vdd):
     """Switch and source waveforms for write, hold and read states of 12.5 ns, three states a current.
 
-    The freeze is made 0.4 ns before the state ends, with w_n opened before f_n closes. The terminal
-    moves make-before-break (hold closes before bus opens), because a floating terminal would move
-    the drain and couple into the gate.
+    The freeze is made 0.4 ns before the write state ends. The terminal moves make-before-break (hold
+    closes before bus opens), because a floating terminal would move the drain and couple into the gate.
     """
-    write, freeze, busside, hold = [(0, vdd)], [(0, 0)], [(0, 0)], [(0, vdd)]
-    source, meter = [(0, 0)], [(0, 1.8)]
+    freeze, busside, hold = [(0, 0)], [(0, 0)], [(0, vdd)]
+    source, meter = [], []
     reads, ends = [], []
     for index, current in enumerate(currents):
         t0 = 3 * STATE_NS * index
-        write += [(t0 + 0.3, vdd), (t0 + 0.4, 0), (t0 + 12.0, 0), (t0 + 12.1, vdd)]
         freeze += [(t0 + 0.1, 0), (t0 + 0.2, vdd), (t0 + 12.1, vdd), (t0 + 12.2, 0)]
         busside += [(t0 + 12.6, 0), (t0 + 12.7, vdd), (t0 + 24.9, vdd), (t0 + 25.0, 0)]
         hold += [(t0 + 12.4, vdd), (t0 + 12.5, 0), (t0 + 25.1, 0), (t0 + 25.2, vdd)]
@@ -64,7 +109,7 @@ def schedule(currents, vdd):
         reads.append((t0 + 36.4, t0 + 37.4))
     stop = 3 * STATE_NS * len(currents)
     return {
-        "write": pwl(write), "freeze": pwl(freeze), "busside": pwl(busside), "hold": pwl(hold),
+        "freeze": pwl(freeze), "busside": pwl(busside), "hold": pwl(hold),
         "input": pwl(source), "meter": pwl(meter), "stop": f"{stop}n",
     }, ends, reads
 
@@ -85,27 +130,13 @@ def load_sizing(kit="sky130"):
         return tomllib.load(handle)
 
 
-def models_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise BenchError(f"model library {path} is missing")
-    return path
-
-
-MODELS = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8", "pmos_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
-
-
 def card(device):
     kind, w, l, m = device
     return f"{MODELS[kind]} w={w:g} l={l:g} m={int(m)}"
 
 
-def deck_text(netlist, corner, sizing, currents):
-    name, section, vdd, temp = corner
-    waves, ends, reads = schedule(currents, vdd)
+def deck_text(corner, sizing, currents, step):
+    waves, ends, reads = schedule(currents, corner.vdd)
     devices = sizing["devices"]
     cards = {f"{key}_card": card(devices[name]) for key, name in (
         ("bias", "bias_source"), ("source", "branch_source"), ("sink", "branch_sink"),
@@ -113,13 +144,95 @@ def deck_text(netlist, corner, sizing, currents):
         ("cascode_diode", "cascode_diode"), ("cascode_bias", "cascode_bias"))}
     cards["nc_card"] = card(sizing["bias"]["nc_diode"])
     return TEMPLATE.read_text().format(
-        models=models_path(), section=section, temp=temp, netlist=netlist, vdd=vdd,
+        header=corner.header, netlist=corner.netlist, step=step,
         vbus=sizing["vbus"]["volts"], bias=sizing["currents"]["bias"], branch=sizing["currents"]["branch"],
         limit=f"{math.log(sizing['an_cap']['factor']):.4f}", measures=measures(ends, reads), **cards, **STAND_IN, **waves,
     )
 
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+def meter_check_deck(corner, sizing, gate, drain):
+    """Second simulation: the cell's current from a DC point of the bias source and transconductor alone."""
+    devices = sizing["devices"]
+    return f"""* transconductor and bias source at the frozen gate voltage
+.include {corner.header}
+Vdd vdd 0 {{vdd}}
+Ibp bp 0 {sizing['currents']['bias']}
+Xbias_diode bp bp vdd vdd {card(devices['bias_source'])}
+Xbias d bp vdd vdd {card(devices['bias_source'])}
+Xtc d g 0 0 {card(devices['transconductor'])}
+Vg g 0 {gate}
+Vd d 0 {drain}
+.control
+set num_threads=1
+op
+print -i(Vd)
+.endc
+.end
+"""
+
+
+def logical_lines(text):
+    """Element and dot lines of a netlist, continuations joined, comments and control blocks left out."""
+    lines, control = [], False
+    for line in text.splitlines():
+        keyword = line.strip().lower()
+        if keyword.startswith(".control"):
+            control = True
+        elif keyword.startswith(".endc"):
+            control = False
+        elif control or not keyword or keyword.startswith("*"):
+            continue
+        elif line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def split_subcircuits(text):
+    """Top-level lines of a netlist and the bodies of its subcircuits, by lower-case name."""
+    top, bodies, current = [], {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = bodies.setdefault(words[1].lower(), [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            current.append(line)
+        else:
+            top.append(line)
+    return top, bodies
+
+
+def is_transistor(model):
+    return re.search(r"fet|nmos|pmos", model, re.I) is not None
+
+
+def count_transistors(lines, bodies, depth=0):
+    if depth > 20:
+        raise BenchError("subcircuits nest more than 20 deep; the netlist calls itself")
+    count = 0
+    for line in lines:
+        letter = line[0].lower()
+        if letter == "m":
+            count += 1
+        elif letter == "x":
+            words = [word for word in line.split() if "=" not in word]
+            model = words[-1].lower()
+            if model in bodies:
+                count += count_transistors(bodies[model], bodies, depth + 1)
+            elif is_transistor(model):
+                count += 1
+    return count
+
+
+def transistors(deck, netlist):
+    """Transistor instances that ngspice simulates: the deck's own and those of the cells it instantiates."""
+    _, bodies = split_subcircuits(netlist)
+    top, own = split_subcircuits(deck)
+    return count_transistors(top, {**bodies, **own})
 
 
 def parse_measures(text, count):
@@ -139,205 +252,144 @@ def parse_measures(text, count):
     return values
 
 
-def figures(written, stand_in, read, full_scale):
-    """Read-back figures in % of full scale: each error is read minus what entered the cell."""
-    if not (len(written) == len(stand_in) == len(read)) or len(written) < 3:
-        raise BenchError("figures need at least three writes, each with its stand-in current and read-back")
-    stored = [current - lost for current, lost in zip(written, stand_in)]
-    errors = [value - entered for value, entered in zip(read, stored)]
-    worst = max(range(len(errors)), key=lambda index: abs(errors[index]))
-    count = len(stored)
-    mean_x, mean_y = sum(stored) / count, sum(read) / count
-    spread = sum((x - mean_x) ** 2 for x in stored)
-    if spread == 0:
-        raise BenchError("the written currents are all equal, so no slope can be fitted")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(stored, read)) / spread
-    offset = mean_y - slope * mean_x
-    residual = max(abs(y - (offset + slope * x)) for x, y in zip(stored, read))
-    return {
-        "readback_error_pct": 100 * abs(errors[worst]) / full_scale,
-        "worst_write": worst,
-        "gain_error_pct": 100 * (slope - 1),
-        "offset_pct": 100 * offset / full_scale,
-        "residual_pct": 100 * residual / full_scale,
-        "stand_in_pct": 100 * max(abs(lost) for lost in stand_in) / full_scale,
-    }
-
-
-def verdict(result, listed):
-    """'pass', 'FAIL', 'miss' (a listed miss, which does not fail the run) or 'FAIL: listed miss now met'.
-
-    A listed corner that meets the limit fails the run too, so that the list of misses stays true.
-    """
-    met = result["readback_error_pct"] <= LIMIT_PCT and result["meter_check_pct"] <= LIMIT_PCT
-    if listed:
-        return "FAIL: listed miss now met" if met else "miss"
-    return "pass" if met else "FAIL"
-
-
-def run_ngspice(deck, log):
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=deck.parent)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
-    if re.search(r"^\s*(Error|ERROR)\b", result.stdout + result.stderr, re.M):
-        raise BenchError(f"ngspice reported an error; see {log}")
-    return result.stdout
-
-
-def transconductor_check(corner, sizing, gate, drain):
-    """Second simulation: the cell's current from a DC point of the bias source and transconductor alone."""
-    name, section, vdd, temp = corner
-    devices = sizing["devices"]
-    kind, w, l, fingers = devices["transconductor"]
-    bias = devices["bias_source"]
-    text = f"""* transconductor and bias source at the frozen gate voltage
-.lib {models_path()} {section}
-.temp {temp}
-Vdd vdd 0 {vdd}
-Ibp bp 0 {sizing['currents']['bias']}
-Xbias_diode bp bp vdd vdd {MODELS[bias[0]]} w={bias[1]} l={bias[2]} m={bias[3]}
-Xbias d bp vdd vdd {MODELS[bias[0]]} w={bias[1]} l={bias[2]} m={bias[3]}
-Xtc d g 0 0 {MODELS[kind]} w={w} l={l} m={fingers}
-Vg g 0 {gate}
-Vd d 0 {drain}
-.control
-op
-print -i(Vd)
-.endc
-.end
-"""
-    return text
+def parse_usage(text):
+    """ngspice's own CPU seconds of the transient analysis and its time points, from 'rusage all'."""
+    found = {}
+    for key, pattern in (("tran_cpu_s", r"Transient analysis time"), ("timepoints", r"Transient timepoints")):
+        values = re.findall(rf"^{pattern}\s*=\s*(\S+)", text, re.M)
+        if not values:
+            raise BenchError(f"ngspice printed no '{pattern}'")
+        if not re.fullmatch(NUMBER, values[-1]) or not math.isfinite(float(values[-1])):
+            raise BenchError(f"ngspice printed {values[-1]!r} as '{pattern}'")
+        found[key] = float(values[-1])
+    return found
 
 
 def parse_check(text):
-    """The current that the transconductor check printed, or BenchError."""
-    found = re.search(rf"^\s*-i\(vd\)\s*=\s*(\S+)", text, re.I | re.M)
+    """The current that the meter check printed, or BenchError."""
+    found = re.search(r"^\s*-i\(vd\)\s*=\s*(\S+)", text, re.I | re.M)
     if not found:
-        raise BenchError("the transconductor check printed no current")
+        raise BenchError("the meter check printed no current")
     if not re.fullmatch(NUMBER, found[1]) or not math.isfinite(float(found[1])):
-        raise BenchError(f"the transconductor check printed {found[1]!r}, not a current")
+        raise BenchError(f"the meter check printed {found[1]!r}, not a current")
     return float(found[1])
 
 
-def run_corner(corner, netlist, out, sizing, reference):
-    folder = out / corner[0]
-    folder.mkdir(parents=True, exist_ok=True)
+def stand_in_share(bus, vbus, conductance):
+    """Current that the stand-in's bus conductance takes from the bus, in the sense of the written current."""
+    return conductance * (bus - vbus)
+
+
+def meter_reading(meter):
+    """The cell's current in the sense of the written current, from the meter source's current.
+
+    The meter's current flows out of the bus into the meter source, so a sinking cell reads negative.
+    """
+    return -meter
+
+
+def figures(written, stand_in, read, full_scale):
+    """Read-back figures in % of full scale, judged against the written current."""
+    if not (len(written) == len(stand_in) == len(read)) or len(written) < 3:
+        raise BenchError("figures need at least three writes, each with its stand-in current and read-back")
+    if not all(math.isfinite(value) for value in [*written, *stand_in, *read, full_scale]) or full_scale <= 0:
+        raise BenchError("figures need finite currents and a positive full scale")
+    entered = [current - lost for current, lost in zip(written, stand_in)]
+    count = len(written)
+    mean_x, mean_y = sum(written) / count, sum(read) / count
+    spread = sum((x - mean_x) ** 2 for x in written)
+    if spread == 0:
+        raise BenchError("the written currents are all equal, so no slope can be fitted")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(written, read)) / spread
+    offset = mean_y - slope * mean_x
+    residual = max(abs(y - (offset + slope * x)) for x, y in zip(written, read))
+    return {
+        "readback_error_pct": 100 * max(abs(y - x) for x, y in zip(written, read)) / full_scale,
+        "cell_error_pct": 100 * max(abs(y - x) for x, y in zip(entered, read)) / full_scale,
+        "stand_in_pct": 100 * max(abs(lost) for lost in stand_in) / full_scale,
+        "gain_error_pct": 100 * (slope - 1),
+        "offset_pct": 100 * offset / full_scale,
+        "residual_pct": 100 * residual / full_scale,
+    }
+
+
+def run_ngspice(deck, log):
+    """ngspice's output and the CPU seconds that its process used, or BenchError."""
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=deck.parent)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
+    if FAILURES.search(result.stdout + result.stderr):
+        raise BenchError(f"ngspice reported an error; see {log}")
+    return result.stdout, (used.ru_utime + used.ru_stime) - (started.ru_utime + started.ru_stime)
+
+
+def readback(corner, sizing, step):
+    """Every printed figure of one corner's run."""
+    reference = sizing["currents"]["reference"]
+    full_scale = 2 * reference
     currents = [factor * reference for factor in PATTERN]
-    deck = folder / "readback.sp"
-    deck.write_text(deck_text(netlist, corner, sizing, [WARM_UP * reference] + currents))
-    values = parse_measures(run_ngspice(deck, folder / "readback.log"), len(currents) + 1)
-    vbus = sizing["vbus"]["volts"]
+    deck = corner.folder / "readback.sp"
+    text = deck_text(corner, sizing, [WARM_UP * reference] + currents, step)
+    deck.write_text(text)
+    output, cpu = run_ngspice(deck, corner.folder / "readback.log")
+    values = parse_measures(output, len(currents) + 1)
+    usage = parse_usage(output)
+
     judged = range(1, len(currents) + 1)
-    stand_in = [STAND_IN["gcg"] * (values[f"bus{index}"] - vbus) for index in judged]
-    # the meter's current flows out of the bus into the meter source, so a sinking cell reads negative
-    read = [-values[f"read{index}"] for index in judged]
-    result = figures(currents, stand_in, read, 2 * reference)
+    vbus = sizing["vbus"]["volts"]
+    stand_in = [stand_in_share(values[f"bus{index}"], vbus, STAND_IN["gcg"]) for index in judged]
+    read = [meter_reading(values[f"read{index}"]) for index in judged]
+    result = figures(currents, stand_in, read, full_scale)
     result["gate_step_mv"] = max(abs(values[f"frozen{index}"] - values[f"gate{index}"]) for index in judged) * 1e3
 
-    # cross-check the meter at the largest positive write against a DC point of the transconductor
-    index = currents.index(max(currents)) + 1
-    check = folder / "transconductor.sp"
-    check.write_text(transconductor_check(corner, sizing, values[f"frozen{index}"], values[f"drain{index}"]))
-    text = run_ngspice(check, folder / "transconductor.log")
-    # the DC point sinks I_TC - I_B from the drain source, the same sense as the read-back
-    result["meter_check_pct"] = 100 * abs(parse_check(text) - read[index - 1]) / (2 * reference)
-    result["read"] = read
-    result["stored"] = [current - lost for current, lost in zip(currents, stand_in)]
+    # meter check at the largest positive write; the DC point sinks I_TC - I_B from the drain source,
+    # the same sense as the read-back
+    largest = currents.index(max(currents))
+    check = corner.folder / "meter_check.sp"
+    check.write_text(meter_check_deck(corner, sizing, values[f"frozen{largest + 1}"], values[f"drain{largest + 1}"]))
+    check_output, check_cpu = run_ngspice(check, corner.folder / "meter_check.log")
+    result["meter_check_pct"] = 100 * abs(parse_check(check_output) - read[largest]) / full_scale
+
+    # cost: the transient analysis scales with simulated time and devices, the rest of the run is
+    # mostly loading the models, a fixed cost per run
+    sim_ns = 3 * STATE_NS * (len(currents) + 1)
+    count = transistors(text, corner.netlist.read_text())
+    if count == 0:
+        raise BenchError(f"no transistors in {corner.netlist}")
+    result.update({
+        "step_ps": step_ps(step), "sim_ns": sim_ns, "transistors": count, "timepoints": usage["timepoints"],
+        "cpu_s": cpu, "tran_cpu_s": usage["tran_cpu_s"], "load_cpu_s": cpu - usage["tran_cpu_s"],
+        "check_cpu_s": check_cpu,
+        "cpu_ms_per_ns_per_transistor": 1e3 * usage["tran_cpu_s"] / sim_ns / count,
+    })
     return result
 
 
-def main(argv=None):
+def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", default=str(ROOT / "build" / "sky130" / "memory_cell.spice"))
-    parser.add_argument("--out", default=str(ROOT / "build" / "readback"))
-    parser.add_argument("--corner", action="append", help="run only these corners")
-    parser.add_argument("--report", help="also write the results as an RST table to this file")
-    parser.add_argument("--jobs", type=int, default=2, help="corners run at once, one ngspice thread each")
-    parser.add_argument("--miss", action="append", default=[], help="a corner listed as a known miss: reported, not failed")
+    parser.add_argument("--step", required=True, help="transient step limit, for example 50p")
     args = parser.parse_args(argv)
-
-    netlist = Path(args.netlist)
-    if not netlist.is_file():
-        print(f"readback: netlist {netlist} is missing; run make first", file=sys.stderr)
-        return 2
-    sizing = load_sizing()
-    reference = sizing["currents"]["reference"]
-    unknown = [name for name in args.miss if name not in {corner[0] for corner in CORNERS}]
-    if unknown:
-        print(f"readback: no corner named {', '.join(unknown)}", file=sys.stderr)
-        return 2
-    chosen = [corner for corner in CORNERS if not args.corner or corner[0] in args.corner]
-    if not chosen:
-        print(f"readback: no corner named {', '.join(args.corner)}", file=sys.stderr)
-        return 2
-    failed = False
-    rows = []
-    out = Path(args.out).resolve()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        runs = [pool.submit(run_corner, corner, netlist.resolve(), out, sizing, reference) for corner in chosen]
-    for corner, run in zip(chosen, runs):
-        try:
-            result = run.result()
-        except BenchError as error:
-            print(f"{corner[0]}: FAIL {error}")
-            failed = True
-            continue
-        judged = verdict(result, corner[0] in args.miss)
-        failed |= judged.startswith("FAIL")
-        rows.append((corner, judged, result))
-        print(f"{corner[0]}: {judged} readback_error_pct = {result['readback_error_pct']:.3f} "
-              f"gain_error_pct = {result['gain_error_pct']:.3f} offset_pct = {result['offset_pct']:.3f} "
-              f"residual_pct = {result['residual_pct']:.3f} stand_in_pct = {result['stand_in_pct']:.3f} "
-              f"gate_step_mv = {result['gate_step_mv']:.2f} meter_check_pct = {result['meter_check_pct']:.3f}")
-    if args.report:
-        write_report(Path(args.report), rows, chosen, netlist)
-    return 1 if failed else 0
-
-
-def run_name():
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT).stdout.strip()
-        # the reports themselves live in doc/, so changes there say nothing about the design that ran
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
-                               capture_output=True, text=True, cwd=ROOT).stdout.strip()
-    except OSError:
-        commit, dirty = "", ""
-    when = subprocess.run(["date", "-u", "+%Y-%m-%d"], capture_output=True, text=True).stdout.strip()
-    tree = f"commit {commit}{' with uncommitted changes' if dirty else ''}" if commit else "a tree outside git"
-    return f"``benches/memory_cell_readback.py --report``, run on {when} on {tree}"
-
-
-def shown(path):
-    path = Path(path).resolve()
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
-def write_report(path, rows, chosen, netlist):
-    columns = ["corner", "verdict", "read-back error", "gain error", "constant", "residual", "stand-in static", "gate step", "meter check"]
-    lines = [
-        ".. Written by benches/memory_cell_readback.py --report; do not edit.",
-        "",
-        f"Run: {run_name()}, on the netlist ``{shown(netlist)}``.",
-        "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - " + "\n     - ".join(columns),
-    ]
-    for corner, verdict, result in rows:
-        name, section, vdd, temp = corner
-        cells = [
-            f"{name} ({section}, {vdd} V, {temp} C)", verdict,
-            f"{result['readback_error_pct']:.2f} %", f"{result['gain_error_pct']:+.3f} %", f"{result['offset_pct']:+.2f} %",
-            f"{result['residual_pct']:.2f} %", f"{result['stand_in_pct']:.2f} %", f"{result['gate_step_mv']:.2f} mV",
-            f"{result['meter_check_pct']:.3f} %",
-        ]
-        lines.append("   * - " + "\n     - ".join(cells))
-    missing = [corner[0] for corner in chosen if corner[0] not in {row[0][0] for row in rows}]
-    if missing:
-        lines += ["", f"No figures for {', '.join(missing)}: the run failed there (see the bench's output)."]
-    path.write_text("\n".join(lines) + "\n")
+        step_ps(args.step)
+        corner = corner_from(os.environ if environment is None else environment)
+        result = readback(corner, load_sizing(), args.step)
+    except BenchError as error:
+        print(f"readback: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    # a meter that disagrees with the DC point voids every figure of the run
+    if result["meter_check_pct"] > METER_LIMIT_PCT:
+        print(f"readback: the meter disagrees with the DC point of the transconductor by more than "
+              f"{METER_LIMIT_PCT:g} % of 2R", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

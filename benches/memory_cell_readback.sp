@@ -1,8 +1,7 @@
-* memory cell write, hold and read-back on the schematic netlist
-.lib {models} {section}
-.temp {temp}
+* memory cell write, hold and read-back at one signoff corner
+.include {header}
 .include {netlist}
-.param vdd={vdd} vbus={vbus} ib={bias} i0={branch} gma={gma} gcg={gcg}
+.param vbus={vbus} ib={bias} i0={branch} gma={gma} gcg={gcg}
 .option reltol=1e-4
 Vdd vdd 0 {{vdd}}
 Vvbus vbus 0 {{vbus}}
@@ -28,9 +27,11 @@ Ban vdd an I = {{i0}}*exp(min(max(-gma*(v(bus)-v(vbus))/i0, -{limit}), {limit}))
 Xan_cascode an nc anm 0 {cascode_n_card}
 Xan_sink anm an 0 0 {sink_card}
 
-* bus load, written current and meter
+* bus load and written current
 Cbus bus 0 {cbus}
 Iin vdd bus PWL({input})
+
+* meter
 Vmeter meter 0 {{vbus}}
 Smeter bus meter meter_on 0 meter_switch
 .model meter_switch sw vt=0.9 vh=0 ron=1 roff=1e12
@@ -44,7 +45,8 @@ Vc c_n 0 {{vdd}}
 
 .control
 set num_threads=1
-tran 10p {stop}
+tran {step} {stop} 0 {step}
 {measures}
+rusage all
 .endc
 .end

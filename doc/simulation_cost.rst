@@ -1,0 +1,82 @@
+Simulation cost
+===============
+
+A bench run in ngspice costs a fixed part, mostly reading the kit's models, and a transient part that
+grows with the simulated time, the number of transistors and the number of time points. The CI budget
+of the channel is kept in simulated ns per run, so we measure the transient part as CPU time per
+simulated ns per transistor. The first bench measured this way is the single memory cell's read-back,
+which signoff runs as the bench ``readback`` at every corner on the extracted cell.
+
+What is measured
+----------------
+
+Each run of the read-back prints its cost together with its figures, and signoff records them as rows
+without a limit, so they are in ``spec/values.csv`` of every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``cpu_s``
+     - CPU seconds of the ngspice process of the transient, from the change of
+       ``getrusage(RUSAGE_CHILDREN)`` around it
+   * - ``tran_cpu_s``
+     - of which in the transient analysis, as ngspice's own ``rusage`` reports it
+   * - ``load_cpu_s``
+     - the rest of that process: reading the models and the netlist, setting up, and the measures
+   * - ``check_cpu_s``
+     - CPU seconds of the meter check, a deck with the same models, three transistors and one DC point,
+       which serves as the trivial deck for the cost of loading the models
+   * - ``sim_ns``
+     - simulated time, ten writes of three 12.5 ns states
+   * - ``transistors``
+     - transistor instances in the simulated circuit: the extracted cell's and the bench's own (bias
+       diodes and the stand-in's replicas); an instance with m = 2 counts once, as ngspice evaluates it
+   * - ``timepoints``
+     - time points of the transient
+   * - ``cpu_ms_per_ns_per_transistor``
+     - ``tran_cpu_s`` per simulated ns and transistor, in ms
+
+The fixed part is left out of the cost per ns and transistor, because it does not grow with the length
+of a run. Note that signoff's header includes only the corner's own model files, so the fixed part here
+is far smaller than that of a deck that reads the kit's whole combined library with ``.lib``.
+
+Step limit
+----------
+
+The read-back's states are 12.5 ns long and its switch and source edges take 0.1 ns (the meter's switch
+50 ps). ngspice places a breakpoint at every corner of a PWL source, so every edge is resolved at any step
+limit, and the limit only bounds the steps of the settling between edges. We set it to 50 ps, half an
+edge, as ``readback_step`` in the ``[vars]`` of the sign-off configuration. To show that the figures do
+not depend on it, the bench is run once more at 10 ps, five times finer:
+
+.. code-block:: sh
+
+   signoff sim signoff/cyclic_adc_sky130.toml readback -D readback_step=10p
+
+Every figure must then move by less than a tenth of its limit: 0.1 % of 2R for the read-back error, the
+meter check and the other figures in % of 2R, 0.1 % for the gain error, and 0.15 mV for the gate step (a
+tenth of the 1.5 mV budget of the error budget's switch charge line). The cost figures are not compared.
+
+Results
+-------
+
+Cost of the read-back on the extracted cell, at the bench's step limit and at the finer one:
+
+.. include:: memory_cell_readback_cost.rst
+
+Change of the figures between the two step limits:
+
+.. include:: memory_cell_readback_step.rst
+
+All tables are written by ``make reports``, which runs the bench through signoff at every corner on the
+extracted cell at both step limits and on the schematic, and writes the tables from signoff's
+``values.csv``. The commit that ran is named above each table.
+
+What is not measured yet
+------------------------
+
+- The cost on ihp-sg13g2, which comes with the cell on that kit.
+- The cost of the memory bank and of the ``adc`` bench, which the CI budget estimates from these figures.
+- Mismatch samples, which the read-back does not run.

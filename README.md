@@ -13,7 +13,7 @@ The machine must have `signoff`, ngspice, Magic, netgen and KLayout on its PATH 
 the kits (sky130A). `signoff` is the project's sign-off tool: a design is signed off only where the last
 line of `signoff run` reads `SIGNOFF PASS`. Until every open item is met, it ends with `SIGNOFF OPEN`.
 
-Build every view and run the main job on sky130 (the memory cell's read-back bench and `signoff run`):
+Build every view and run the sign-off on sky130:
 
     python3 -m pip install -e ".[test]" && make
 
@@ -21,17 +21,20 @@ Run the tests (this is what `.ci/run` calls):
 
     python3 -m pip install -e ".[test]" && make test
 
-`make` writes `build/sky130/memory_cell.{gds,spice,lef,intent.json}` and the primitives' trial cells, prints
-one line per corner from the memory cell's read-back bench on the schematic and then on the extracted
-netlist (`tt: pass readback_error_pct = ...`; a corner listed as a known miss prints `miss`), and ends with
-signoff's verdict, today `SIGNOFF OPEN`. `make test` runs pytest, the same two benches and `signoff run`, then
-prints the open items of `signoff/pending`.
+`make` writes `build/sky130/memory_cell.{gds,spice,lef,intent.json}` and the primitives' trial cells, then
+runs `signoff run signoff/cyclic_adc_sky130.toml`. signoff checks every cell in DRC, LVS, extraction and LEF,
+compares the committed views with the built ones, and runs the memory cell's read-back bench (`readback`)
+at every corner on the extracted cell, judging its rows `readback_error` and `readback_meter_check`. It
+prints one line per check and ends with its verdict, `SIGNOFF OPEN` while items of `signoff/pending` are
+open. `make test` runs pytest before
+the same `signoff run`, then prints the open items of `signoff/pending`. Both run at most three simulations
+at once (`make JOBS=2` sets fewer).
 
-On this 8-core machine, on a fresh clone of commit 6a56139 with an empty HOME, `make` took 98 s (180 s of
-CPU) and `.ci/run` took 101 s, of which `make test` was 94 s. Each corner of the read-back bench is one
-ngspice thread; the bench runs two corners at a time.
+While working on the bench, `signoff sim signoff/cyclic_adc_sky130.toml readback --corner tt` runs it at
+one corner (`--schematic` on the schematic netlist, `-D readback_step=10p` at a finer step limit).
 
-`make reports` rewrites the tables in `doc/` from fresh runs, and `make picture` the layout picture.
+`make reports` rewrites the read-back and simulation cost tables in `doc/` from fresh signoff runs of the
+bench, and `make picture` the layout picture.
 
 ## Layout of the repository
 
@@ -39,11 +42,11 @@ ngspice thread; the bench runs two corners at a time.
 |---|---|
 | slicetile/ | the library: kits, `Cell`, primitives, channel wiring, writers, command line |
 | designs/cyclic_adc/ | generators of the channel's cells and their sizing per kit |
-| benches/ | ngspice decks and their drivers |
+| benches/ | ngspice decks, their drivers and the report writer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | views/sky130/ | committed SPICE and LEF of the built cells, compared with fresh ones by signoff |
 | tests/ | pytest; tests/cases holds our own inputs |
-| doc/ | the memory cell's description and figures, and the design review |
+| doc/ | the memory cell's description and figures, the simulation cost, and the design review |
 
 ## Packages
 
