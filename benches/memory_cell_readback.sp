@@ -2,7 +2,9 @@
 .include {header}
 .include {netlist}
 .param vbus={vbus} ib={bias} i0={branch} gma={gma} gcg={gcg}
-.option reltol=1e-4
+* At reltol=1e-4 the read-back error moved by 0.26 % of 2R between step limits of 5 and 100 ps (schematic,
+* ff_cold), so the tolerance is tightened rather than the step limit.
+.option reltol=1e-5
 Vdd vdd 0 {{vdd}}
 Vvbus vbus 0 {{vbus}}
 Vhold hold 0 {{vbus}}

@@ -59,6 +59,56 @@ Every figure must then move by less than a tenth of its limit: 0.1 % of 2R for t
 meter check and the other figures in % of 2R, 0.1 % for the gain error, and 0.15 mV for the gate step (a
 tenth of the 1.5 mV budget of the error budget's switch charge line). The cost figures are not compared.
 
+Tolerance
+---------
+
+The tolerance of the transient mattered more than the step limit. With ``reltol=1e-4``, which the deck
+used before, the read-back error of the schematic at ff_cold moved by 0.26 % of 2R over step limits from
+5 to 100 ps, without converging. With ``reltol=1e-5`` it moved by 0.02 %, and the transient cost no more
+at 50 ps. So the deck sets ``reltol=1e-5``. The figures below are from ``signoff sim
+signoff/cyclic_adc_sky130.toml readback --corner ff_cold --schematic -D readback_step=S``, one run for
+each step limit S, on 2026-12-20 on commit 2d03447, the second column with the deck's tolerance changed to
+1e-5 and three runs at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step limit
+     - read-back error, reltol=1e-4
+     - transient CPU
+     - read-back error, reltol=1e-5
+     - transient CPU
+   * - 100 ps
+     - 1.81 %
+     - 1.21 s
+     - 2.00 %
+     - 1.51 s
+   * - 50 ps
+     - 1.75 %
+     - 1.84 s
+     - 1.99 %
+     - 1.53 s
+   * - 25 ps
+     - 1.70 %
+     - 2.93 s
+     -
+     -
+   * - 20 ps
+     - 1.76 %
+     - 4.15 s
+     -
+     -
+   * - 10 ps
+     - 1.88 %
+     - 7.78 s
+     - 1.98 %
+     - 8.16 s
+   * - 5 ps
+     - 1.97 %
+     - 15.50 s
+     - 1.98 %
+     - 14.16 s
+
 Results
 -------
 
@@ -70,7 +120,7 @@ Change of the figures between the two step limits:
 
 .. include:: memory_cell_readback_step.rst
 
-All tables are written by ``make reports``, which runs the bench through signoff at every corner on the
+The tables of this section are written by ``make reports``, which runs the bench through signoff at every corner on the
 extracted cell at both step limits and on the schematic, and writes the tables from signoff's
 ``values.csv``. The commit that ran is named above each table.
 
