@@ -39,8 +39,10 @@ without a limit, so they are in ``spec/values.csv`` of every run.
      - ``tran_cpu_s`` per simulated ns and transistor, in ms
 
 The fixed part is left out of the cost per ns and transistor, because it does not grow with the length
-of a run. Note that signoff's header includes only the corner's own model files, so the fixed part here
-is far smaller than that of a deck that reads the kit's whole combined library with ``.lib``.
+of a run. It is small because signoff's header includes only the corner's own model files. The meter
+check deck of the tt run of ``make reports`` took 0.31 to 0.48 s of CPU as written, and 7.2 to 9.5 s with
+its header replaced by ``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt``, the kit's whole
+combined library (three runs each with ``/usr/bin/time ngspice -b``, on 2026-12-20 on commit 085fa27).
 
 Step limit
 ----------

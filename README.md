@@ -33,6 +33,10 @@ at once (`make JOBS=2` sets fewer).
 While working on the bench, `signoff sim signoff/cyclic_adc_sky130.toml readback --corner tt` runs it at
 one corner (`--schematic` on the schematic netlist, `-D readback_step=10p` at a finer step limit).
 
+On this 8-core machine, on a fresh clone of commit 085fa27 with an empty HOME, `make` took 15 s (36 s of
+CPU), nearly all of it in `signoff run`, whose spec check (the read-back at four corners) took 12 s. In
+`make test` of the same clone, pytest took 4 s.
+
 `make reports` rewrites the read-back and simulation cost tables in `doc/` from fresh signoff runs of the
 bench, and `make picture` the layout picture.
 
