@@ -72,12 +72,19 @@ class BenchError(RuntimeError):
     pass
 
 
-def slow_cold_corner(kit):
-    """Process, supply and temperature of the locked limits' ss_cold corner."""
+def locked_corner(kit, name):
+    """A corner of the kit's locked limits, as its table gives it."""
     path = ROOT / KITS[kit]["limits"]
     with open(path, "rb") as handle:
         corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
-    corner = corners["ss_cold"]
+    if name not in corners:
+        raise BenchError(f"the limits of {kit} have no corner {name}; they have {', '.join(corners)}")
+    return corners[name]
+
+
+def slow_cold_corner(kit):
+    """Process, supply and temperature of the locked limits' ss_cold corner."""
+    corner = locked_corner(kit, "ss_cold")
     return corner["process"], float(corner["vdd"]), float(corner["temp"])
 
 
@@ -96,7 +103,7 @@ def pdk_root():
     return Path(root)
 
 
-def model_lines(kit, process):
+def model_lines(kit, process, cap="wcs"):
     root = pdk_root()
     if kit == "sky130":
         library = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -107,7 +114,7 @@ def model_lines(kit, process):
     for name in ("cornerMOSlv.lib", "cornerCAP.lib"):
         if not (models / name).is_file():
             raise BenchError(f"model library {models / name} is missing")
-    return [f".lib {models / 'cornerMOSlv.lib'} mos_{process}", f".lib {models / 'cornerCAP.lib'} cap_wcs"]
+    return [f".lib {models / 'cornerMOSlv.lib'} mos_{process}", f".lib {models / 'cornerCAP.lib'} cap_{cap}"]
 
 
 def spiceinit(kit):

@@ -13,6 +13,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from memory_cell_op import KITS, device_card  # noqa: E402
 TEMPLATE = Path(__file__).with_suffix(".sp")
 
 STATE_NS = 12.5
@@ -26,7 +29,6 @@ PATTERN = [-2.0, 2.0, -1.0, 1.0, 0.0, 1.5, -1.5, 0.5, -0.5]
 # stand-in for the shared input stage
 STAND_IN = {"gma": 0.55e-3, "gcg": 500e-6, "cbus": 100e-15}
 
-MODELS = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8", "pmos_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
 
 # what signoff sets for a command bench; SIGNOFF_SEED is empty at a corner without mismatch
 ENVIRONMENT = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED",
@@ -130,19 +132,18 @@ def load_sizing(kit="sky130"):
         return tomllib.load(handle)
 
 
-def card(device):
-    kind, w, l, m = device
-    return f"{MODELS[kind]} w={w:g} l={l:g} m={int(m)}"
+def card(device, kit="sky130"):
+    return device_card(kit, *device)
 
 
-def deck_text(corner, sizing, currents, step):
+def deck_text(corner, sizing, currents, step, kit="sky130"):
     waves, ends, reads = schedule(currents, corner.vdd)
     devices = sizing["devices"]
-    cards = {f"{key}_card": card(devices[name]) for key, name in (
+    cards = {f"{key}_card": card(devices[name], kit) for key, name in (
         ("bias", "bias_source"), ("source", "branch_source"), ("sink", "branch_sink"),
         ("cascode_p", "branch_cascode_p"), ("cascode_n", "branch_cascode"),
         ("cascode_diode", "cascode_diode"), ("cascode_bias", "cascode_bias"))}
-    cards["nc_card"] = card(sizing["bias"]["nc_diode"])
+    cards["nc_card"] = card(sizing["bias"]["nc_diode"], kit)
     return TEMPLATE.read_text().format(
         header=corner.header, netlist=corner.netlist, step=step,
         vbus=sizing["vbus"]["volts"], bias=sizing["currents"]["bias"], branch=sizing["currents"]["branch"],
@@ -150,16 +151,16 @@ def deck_text(corner, sizing, currents, step):
     )
 
 
-def meter_check_deck(corner, sizing, gate, drain):
+def meter_check_deck(corner, sizing, gate, drain, kit="sky130"):
     """Second simulation: the cell's current from a DC point of the bias source and transconductor alone."""
     devices = sizing["devices"]
     return f"""* transconductor and bias source at the frozen gate voltage
 .include {corner.header}
 Vdd vdd 0 {{vdd}}
 Ibp bp 0 {sizing['currents']['bias']}
-Xbias_diode bp bp vdd vdd {card(devices['bias_source'])}
-Xbias d bp vdd vdd {card(devices['bias_source'])}
-Xtc d g 0 0 {card(devices['transconductor'])}
+Xbias_diode bp bp vdd vdd {card(devices['bias_source'], kit)}
+Xbias d bp vdd vdd {card(devices['bias_source'], kit)}
+Xtc d g 0 0 {card(devices['transconductor'], kit)}
 Vg g 0 {gate}
 Vd d 0 {drain}
 .control
@@ -329,13 +330,13 @@ def run_ngspice(deck, log):
     return result.stdout, (used.ru_utime + used.ru_stime) - (started.ru_utime + started.ru_stime)
 
 
-def readback(corner, sizing, step):
+def readback(corner, sizing, step, kit="sky130"):
     """Every printed figure of one corner's run."""
     reference = sizing["currents"]["reference"]
     full_scale = 2 * reference
     currents = [factor * reference for factor in PATTERN]
     deck = corner.folder / "readback.sp"
-    text = deck_text(corner, sizing, [WARM_UP * reference] + currents, step)
+    text = deck_text(corner, sizing, [WARM_UP * reference] + currents, step, kit)
     deck.write_text(text)
     output, cpu = run_ngspice(deck, corner.folder / "readback.log")
     values = parse_measures(output, len(currents) + 1)
@@ -352,7 +353,7 @@ def readback(corner, sizing, step):
     # the same sense as the read-back
     largest = currents.index(max(currents))
     check = corner.folder / "meter_check.sp"
-    check.write_text(meter_check_deck(corner, sizing, values[f"frozen{largest + 1}"], values[f"drain{largest + 1}"]))
+    check.write_text(meter_check_deck(corner, sizing, values[f"frozen{largest + 1}"], values[f"drain{largest + 1}"], kit))
     check_output, check_cpu = run_ngspice(check, corner.folder / "meter_check.log")
     result["meter_check_pct"] = 100 * abs(parse_check(check_output) - read[largest]) / full_scale
 
@@ -374,11 +375,12 @@ def readback(corner, sizing, step):
 def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--step", required=True, help="transient step limit, for example 50p")
+    parser.add_argument("--kit", default="sky130", choices=sorted(KITS), help="the kit of the netlist and sizing file")
     args = parser.parse_args(argv)
     try:
         step_ps(args.step)
         corner = corner_from(os.environ if environment is None else environment)
-        result = readback(corner, load_sizing(), args.step)
+        result = readback(corner, load_sizing(args.kit), args.step, args.kit)
     except BenchError as error:
         print(f"readback: {error}", file=sys.stderr)
         return 1

@@ -350,7 +350,7 @@ def fake_result(meter_check):
 
 @pytest.mark.parametrize("margin, code", [(0.001, 1), (-0.001, 0)])
 def test_meter_check_at_the_limit(monkeypatch, capsys, environment, margin, code):
-    monkeypatch.setattr(readback, "readback", lambda corner, sizing, step: fake_result(1.0 + margin))
+    monkeypatch.setattr(readback, "readback", lambda corner, sizing, step, kit: fake_result(1.0 + margin))
     assert readback.main(["--step", "50p"], environment=environment) == code
     out = capsys.readouterr().out
     assert f"meter_check_pct = {1.0 + margin:.6g}" in out
@@ -358,7 +358,7 @@ def test_meter_check_at_the_limit(monkeypatch, capsys, environment, margin, code
 
 
 def test_bench_error_prints_no_figures(monkeypatch, capsys, environment):
-    def fails(corner, sizing, step):
+    def fails(corner, sizing, step, kit):
         raise readback.BenchError("ngspice exited with 1; see readback.log")
 
     monkeypatch.setattr(readback, "readback", fails)

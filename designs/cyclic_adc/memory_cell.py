@@ -42,7 +42,7 @@ PMOS_ROW = [
 # The storage node g lies between vss and vdd, away from the nets that step at the freeze (s, pcg, pq):
 # a neighbouring track couples several fF over the channel's length, tens of mV on the stored gate.
 # vss lies below g so that it can pass under the capacitor.
-TRACKS = ["pq", "pcg", "s", "d", "vss", "g", "vdd", "bp", "nc", "an", "ap", "bus", "hold", "cmp",
+TRACKS = ["pq", "bp", "pcg", "nc", "s", "d", "vss", "g", "vdd", "an", "ap", "bus", "hold", "cmp",
           "f_n", "b_n", "h_n", "c_n"]
 
 GAP = 1.6          # between devices, room for the s and g pads of neighbours
@@ -51,6 +51,7 @@ RING_MARGIN = 1.0  # from the row to the ring box, room for pads below and above
 RING_SPACE = 1.5   # between the p ring and the n ring
 LEAD = 2.0         # from a ring box's left side to its first device, room for the ring's riser
 STUB_SPACE = 0.9   # between stubs of different nets: a stub's width, 0.2 um of pad overhang and the met3 space
+STORAGE_SPACE = 2.5  # between the storage node's stubs and their neighbours, to keep coupling into it small
 
 
 @dataclass
@@ -83,19 +84,25 @@ def load_sizing(kit_name):
     return sizing
 
 
-def _d_pad_x(kit, device):
+def _d_pad_x(kit, device, space=STUB_SPACE):
     """Left edge of the d pad, in the device's own coordinates, and the room the device needs on its right.
 
-    The d stub must keep a stub's spacing from the s stub on the left, so on a short device the pad moves
-    right along the d pin and the g pad moves out with it.
+    The d stub must keep space from the s stub on the left and from the g stub on the right, so on a short
+    device the pad moves right along the d pin and the g pad moves out with it.
     """
     dx1, _, dx2, _ = [value * kit.dbu for value in _box(device.pins["d"][0].box)]
     width = device.size_um()[0]
-    pad_x = kit.snap(max((dx1 + dx2) / 2 - PAD_W / 2, -0.15 - PAD_W + STUB_SPACE))
+    pad_x = kit.snap(max((dx1 + dx2) / 2 - PAD_W / 2, -0.15 - PAD_W + space))
     if pad_x + PAD_W > dx2 + 1e-9:
-        raise RuleError(f"the d pin of {device.name} is too short for a pad {STUB_SPACE} um from the s stub")
-    extra = kit.snap(max(0.0, pad_x + PAD_W / 2 + STUB_SPACE - (width + 0.15 + PAD_W / 2)))
-    return pad_x, extra
+        pad_x = kit.snap(dx2 - PAD_W)
+    lead = kit.snap(max(0.0, space - (pad_x + PAD_W / 2 + 0.15 + PAD_W / 2)))
+    extra = kit.snap(max(0.0, pad_x + PAD_W / 2 + space - (width + 0.15 + PAD_W / 2)))
+    return pad_x, lead, extra
+
+
+def _space(drain):
+    """Stub spacing around a d pad: wide where the drain is the storage node, whose neighbours step at the freeze."""
+    return STORAGE_SPACE if drain == "g" else STUB_SPACE
 
 
 def _box(box):
@@ -108,9 +115,11 @@ def _place_row(top, kit, row, sizing, x0, y0):
     for name, d, g, s, b in row:
         kind, w, l, fingers = sizing.devices[name]
         device = mos(kit, kind, w, l, fingers=int(fingers), layout=top.layout, name=f"{top.name}_{name}")
+        _, lead, extra = _d_pad_x(kit, device, _space(d))
+        x = kit.snap(x + lead)
         instance = top.place(device, name, {"d": d, "g": g, "s": s, "b": b}, x, y0)
         placed.append(instance)
-        x = kit.snap(x + device.size_um()[0] + _d_pad_x(kit, device)[1] + GAP)
+        x = kit.snap(x + device.size_um()[0] + extra + GAP)
     return placed, kit.snap(x - GAP)
 
 
@@ -119,7 +128,7 @@ def _pads(top, kit, instance, channel):
     pad = via(kit, "met2", "met3", PAD_W, PAD_H, layout=top.layout)
     bbox = instance.cell.bbox().transformed(instance.trans)
     left, right, high = bbox.left * kit.dbu, bbox.right * kit.dbu, bbox.top * kit.dbu
-    d_pad_x, extra = _d_pad_x(kit, instance.cell)
+    d_pad_x, lead, extra = _d_pad_x(kit, instance.cell, _space(instance.nets["d"]))
 
     def box_of(port):
         _, box = top.child_pin_boxes(instance, port)[0]
@@ -127,7 +136,7 @@ def _pads(top, kit, instance, channel):
 
     # s: pad in the gap on the left, reached along the s pin's band
     sx1, sy1, sx2, sy2 = box_of("s")
-    pad_x = kit.snap(left - 0.15 - PAD_W)
+    pad_x = kit.snap(left - 0.15 - PAD_W - lead)
     top.rect("met2", pad_x, sy1, sx1 + 0.1, sy2)
     top.place(pad, f"{instance.name}_s_pad", {"n": instance.nets["s"]}, pad_x, kit.snap(sy2 - PAD_H))
     channel.stub(instance.nets["s"], pad_x + PAD_W / 2, sy2 - PAD_H / 2)

@@ -6,13 +6,13 @@ MACRO memory_cell
   CLASS BLOCK ;
   ORIGIN 0.585 1.640 ;
   FOREIGN memory_cell -0.585 -1.640 ;
-  SIZE 65.225 BY 26.335 ;
+  SIZE 72.945 BY 28.735 ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 0.000 12.175 1.000 12.575 ;
+        RECT 0.000 14.575 1.000 14.975 ;
     END
   END vdd
   PIN vss
@@ -20,7 +20,7 @@ MACRO memory_cell
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 0.000 10.675 1.000 11.075 ;
+        RECT 0.000 13.075 1.000 13.475 ;
     END
   END vss
   PIN bus
@@ -28,7 +28,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 16.375 1.000 16.775 ;
+        RECT 0.000 16.675 1.000 17.075 ;
     END
   END bus
   PIN hold
@@ -36,7 +36,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 17.075 1.000 17.475 ;
+        RECT 0.000 17.375 1.000 17.775 ;
     END
   END hold
   PIN cmp
@@ -44,7 +44,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 17.775 1.000 18.175 ;
+        RECT 0.000 18.075 1.000 18.475 ;
     END
   END cmp
   PIN bp
@@ -52,7 +52,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 12.875 1.000 13.275 ;
+        RECT 0.000 9.575 1.000 9.975 ;
     END
   END bp
   PIN ap
@@ -60,7 +60,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 15.675 1.000 16.075 ;
+        RECT 0.000 15.975 1.000 16.375 ;
     END
   END ap
   PIN an
@@ -68,7 +68,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 14.975 1.000 15.375 ;
+        RECT 0.000 15.275 1.000 15.675 ;
     END
   END an
   PIN nc
@@ -76,31 +76,15 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 13.575 1.000 13.975 ;
+        RECT 0.000 10.975 1.000 11.375 ;
     END
   END nc
-  PIN pc
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER met4 ;
-        RECT 0.000 14.275 1.000 14.675 ;
-    END
-  END pc
-  PIN w_n
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER met4 ;
-        RECT 0.000 18.475 1.000 18.875 ;
-    END
-  END w_n
   PIN f_n
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 19.175 1.000 19.575 ;
+        RECT 0.000 18.775 1.000 19.175 ;
     END
   END f_n
   PIN b_n
@@ -108,7 +92,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 19.875 1.000 20.275 ;
+        RECT 0.000 19.475 1.000 19.875 ;
     END
   END b_n
   PIN h_n
@@ -116,7 +100,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 20.575 1.000 20.975 ;
+        RECT 0.000 20.175 1.000 20.575 ;
     END
   END h_n
   PIN c_n
@@ -124,300 +108,316 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 21.275 1.000 21.675 ;
+        RECT 0.000 20.875 1.000 21.275 ;
     END
   END c_n
   OBS
     LAYER li1 ;
-      RECT -0.460 -1.460 11.120 -1.170 ;
-      RECT -0.460 -1.170 -0.170 6.585 ;
-      RECT -0.460 6.585 11.120 6.875 ;
-      RECT 2.185 0.970 2.355 1.980 ;
+      RECT -0.460 -1.460 17.820 -1.170 ;
+      RECT -0.460 -1.170 -0.170 7.585 ;
+      RECT -0.460 7.585 17.820 7.875 ;
+      RECT 2.185 0.970 2.355 3.000 ;
       RECT 2.965 0.470 3.135 0.800 ;
-      RECT 2.965 0.970 3.135 1.980 ;
-      RECT 5.105 0.970 5.275 1.980 ;
-      RECT 5.885 0.470 6.055 0.800 ;
-      RECT 5.885 0.970 6.055 1.980 ;
-      RECT 8.025 0.970 8.195 1.980 ;
-      RECT 9.305 0.470 9.475 0.800 ;
-      RECT 9.305 0.970 9.475 1.980 ;
-      RECT 10.830 -1.170 11.120 6.585 ;
-      RECT 12.620 -1.460 48.320 -1.170 ;
-      RECT 12.620 -1.170 12.910 6.585 ;
-      RECT 12.620 6.585 48.320 6.875 ;
-      RECT 15.320 0.970 15.490 3.000 ;
-      RECT 17.600 0.470 17.770 0.800 ;
-      RECT 17.600 0.970 17.770 3.000 ;
-      RECT 19.880 0.970 20.050 3.000 ;
-      RECT 22.130 0.970 22.300 1.980 ;
-      RECT 22.760 0.470 22.930 0.800 ;
-      RECT 22.760 0.970 22.930 1.980 ;
-      RECT 25.010 0.970 25.180 1.980 ;
-      RECT 25.640 0.470 25.810 0.800 ;
-      RECT 25.640 0.970 25.810 1.980 ;
-      RECT 27.890 0.970 28.060 1.980 ;
-      RECT 28.520 0.470 28.690 0.800 ;
-      RECT 28.520 0.970 28.690 1.980 ;
-      RECT 30.770 1.090 30.940 4.820 ;
-      RECT 31.400 0.470 31.570 0.800 ;
-      RECT 31.400 1.090 31.570 4.820 ;
-      RECT 33.650 1.090 33.820 4.820 ;
-      RECT 34.280 0.470 34.450 0.800 ;
-      RECT 34.280 1.090 34.450 4.820 ;
-      RECT 36.530 1.000 36.700 1.330 ;
-      RECT 37.160 0.470 37.330 0.800 ;
-      RECT 37.160 1.000 37.330 1.330 ;
-      RECT 39.410 1.000 39.580 1.330 ;
-      RECT 40.040 0.470 40.210 0.800 ;
-      RECT 40.040 1.000 40.210 1.330 ;
-      RECT 42.290 1.000 42.460 1.330 ;
-      RECT 42.920 0.470 43.090 0.800 ;
-      RECT 42.920 1.000 43.090 1.330 ;
-      RECT 45.170 1.090 45.340 1.420 ;
-      RECT 46.450 0.470 46.620 0.800 ;
-      RECT 46.450 1.090 46.620 1.420 ;
-      RECT 48.030 -1.170 48.320 6.585 ;
+      RECT 2.965 0.970 3.135 3.000 ;
+      RECT 6.595 0.970 6.765 3.000 ;
+      RECT 7.025 0.470 7.195 0.800 ;
+      RECT 7.025 0.970 7.195 3.000 ;
+      RECT 11.005 0.985 11.175 2.335 ;
+      RECT 12.285 0.470 12.455 0.800 ;
+      RECT 12.285 0.985 12.455 2.335 ;
+      RECT 14.425 0.970 14.595 1.300 ;
+      RECT 16.005 0.470 16.175 0.800 ;
+      RECT 16.005 0.970 16.175 1.300 ;
+      RECT 17.530 -1.170 17.820 7.585 ;
+      RECT 19.320 -1.460 56.040 -1.170 ;
+      RECT 19.320 -1.170 19.610 7.585 ;
+      RECT 19.320 7.585 56.040 7.875 ;
+      RECT 22.020 1.090 22.190 4.820 ;
+      RECT 23.300 0.470 23.470 0.800 ;
+      RECT 23.300 1.090 23.470 4.820 ;
+      RECT 24.580 1.090 24.750 4.820 ;
+      RECT 26.830 0.970 27.000 1.980 ;
+      RECT 27.460 0.470 27.630 0.800 ;
+      RECT 27.460 0.970 27.630 1.980 ;
+      RECT 29.710 0.970 29.880 1.980 ;
+      RECT 30.340 0.470 30.510 0.800 ;
+      RECT 30.340 0.970 30.510 1.980 ;
+      RECT 32.590 0.970 32.760 1.980 ;
+      RECT 33.220 0.470 33.390 0.800 ;
+      RECT 33.220 0.970 33.390 1.980 ;
+      RECT 36.555 1.090 36.725 4.820 ;
+      RECT 37.335 0.470 37.505 0.800 ;
+      RECT 37.335 1.090 37.505 4.820 ;
+      RECT 41.370 1.100 41.540 3.810 ;
+      RECT 42.150 0.470 42.320 0.800 ;
+      RECT 42.150 1.100 42.320 3.810 ;
+      RECT 44.400 1.040 44.570 1.710 ;
+      RECT 45.030 0.470 45.200 0.800 ;
+      RECT 45.030 1.040 45.200 1.710 ;
+      RECT 47.280 1.090 47.450 1.420 ;
+      RECT 48.410 0.470 48.580 0.800 ;
+      RECT 48.410 1.090 48.580 1.420 ;
+      RECT 50.660 1.000 50.830 1.330 ;
+      RECT 51.290 0.470 51.460 0.800 ;
+      RECT 51.290 1.000 51.460 1.330 ;
+      RECT 53.540 1.080 53.710 5.830 ;
+      RECT 54.170 0.470 54.340 0.800 ;
+      RECT 54.170 1.080 54.340 5.830 ;
+      RECT 55.750 -1.170 56.040 7.585 ;
     LAYER met1 ;
-      RECT -0.460 -1.460 11.120 -1.170 ;
-      RECT -0.460 -1.170 -0.170 6.585 ;
-      RECT -0.460 6.585 11.120 6.875 ;
-      RECT 0.200 6.445 0.600 6.585 ;
-      RECT 0.200 6.875 0.600 7.045 ;
-      RECT 2.140 0.005 2.400 1.980 ;
+      RECT -0.460 -1.460 17.820 -1.170 ;
+      RECT -0.460 -1.170 -0.170 7.585 ;
+      RECT -0.460 7.585 17.820 7.875 ;
+      RECT 0.200 7.445 0.600 7.585 ;
+      RECT 0.200 7.875 0.600 8.045 ;
+      RECT 2.140 0.005 2.400 3.030 ;
       RECT 2.920 0.475 3.180 0.795 ;
-      RECT 2.920 0.970 3.180 2.430 ;
-      RECT 5.060 0.005 5.320 1.980 ;
-      RECT 5.840 0.475 6.100 0.795 ;
-      RECT 5.840 0.970 6.100 2.430 ;
-      RECT 7.980 0.005 8.240 1.980 ;
-      RECT 9.260 0.475 9.520 0.795 ;
-      RECT 9.260 0.970 9.520 2.430 ;
-      RECT 10.830 -1.170 11.120 6.585 ;
-      RECT 12.620 -1.460 48.320 -1.170 ;
-      RECT 12.620 -1.170 12.910 6.585 ;
-      RECT 12.620 6.585 48.320 6.875 ;
-      RECT 13.280 6.445 13.680 6.585 ;
-      RECT 13.280 6.875 13.680 7.045 ;
-      RECT 15.275 0.005 15.535 3.030 ;
-      RECT 17.555 0.475 17.815 0.795 ;
-      RECT 17.555 0.940 17.815 3.440 ;
-      RECT 19.835 0.005 20.095 3.030 ;
-      RECT 22.085 0.005 22.345 1.980 ;
-      RECT 22.715 0.475 22.975 0.795 ;
-      RECT 22.715 0.970 22.975 2.430 ;
-      RECT 24.965 0.005 25.225 1.980 ;
-      RECT 25.595 0.475 25.855 0.795 ;
-      RECT 25.595 0.970 25.855 2.430 ;
-      RECT 27.845 0.005 28.105 1.980 ;
-      RECT 28.475 0.475 28.735 0.795 ;
-      RECT 28.475 0.970 28.735 2.430 ;
-      RECT 30.725 0.005 30.985 4.720 ;
-      RECT 31.355 0.475 31.615 0.795 ;
-      RECT 31.355 1.190 31.615 5.410 ;
-      RECT 33.605 0.005 33.865 4.720 ;
-      RECT 34.235 0.475 34.495 0.795 ;
-      RECT 34.235 1.190 34.495 5.410 ;
-      RECT 36.485 0.005 36.745 1.310 ;
-      RECT 37.115 0.475 37.375 0.795 ;
-      RECT 37.115 1.020 37.375 1.830 ;
-      RECT 39.365 0.005 39.625 1.310 ;
-      RECT 39.995 0.475 40.255 0.795 ;
-      RECT 39.995 1.020 40.255 1.830 ;
-      RECT 42.245 0.005 42.505 1.310 ;
-      RECT 42.875 0.475 43.135 0.795 ;
-      RECT 42.875 1.020 43.135 1.830 ;
-      RECT 45.125 0.005 45.385 1.400 ;
-      RECT 46.405 0.475 46.665 0.795 ;
-      RECT 46.405 1.110 46.665 2.010 ;
-      RECT 48.030 -1.170 48.320 6.585 ;
+      RECT 2.920 0.940 3.180 3.440 ;
+      RECT 6.550 0.005 6.810 3.030 ;
+      RECT 6.980 0.475 7.240 0.795 ;
+      RECT 6.980 0.940 7.240 3.440 ;
+      RECT 10.960 0.005 11.220 2.345 ;
+      RECT 12.240 0.475 12.500 0.795 ;
+      RECT 12.240 0.975 12.500 2.865 ;
+      RECT 14.380 0.005 14.640 1.280 ;
+      RECT 15.960 0.475 16.220 0.795 ;
+      RECT 15.960 0.990 16.220 1.800 ;
+      RECT 17.530 -1.170 17.820 7.585 ;
+      RECT 19.320 -1.460 56.040 -1.170 ;
+      RECT 19.320 -1.170 19.610 7.585 ;
+      RECT 19.320 7.585 56.040 7.875 ;
+      RECT 19.980 7.445 20.380 7.585 ;
+      RECT 19.980 7.875 20.380 8.045 ;
+      RECT 21.975 0.005 22.235 4.720 ;
+      RECT 23.255 0.475 23.515 0.795 ;
+      RECT 23.255 1.190 23.515 5.410 ;
+      RECT 24.535 0.005 24.795 4.720 ;
+      RECT 26.785 0.005 27.045 1.980 ;
+      RECT 27.415 0.475 27.675 0.795 ;
+      RECT 27.415 0.970 27.675 2.430 ;
+      RECT 29.665 0.005 29.925 1.980 ;
+      RECT 30.295 0.475 30.555 0.795 ;
+      RECT 30.295 0.970 30.555 2.430 ;
+      RECT 32.545 0.005 32.805 1.980 ;
+      RECT 33.175 0.475 33.435 0.795 ;
+      RECT 33.175 0.970 33.435 2.430 ;
+      RECT 36.510 0.005 36.770 4.720 ;
+      RECT 37.290 0.475 37.550 0.795 ;
+      RECT 37.290 1.190 37.550 5.410 ;
+      RECT 41.325 0.005 41.585 3.860 ;
+      RECT 42.105 0.475 42.365 0.795 ;
+      RECT 42.105 1.050 42.365 4.410 ;
+      RECT 44.355 0.005 44.615 1.700 ;
+      RECT 44.985 0.475 45.245 0.795 ;
+      RECT 44.985 1.050 45.245 2.250 ;
+      RECT 47.235 0.005 47.495 1.400 ;
+      RECT 48.365 0.475 48.625 0.795 ;
+      RECT 48.365 1.110 48.625 2.010 ;
+      RECT 50.615 0.005 50.875 1.310 ;
+      RECT 51.245 0.475 51.505 0.795 ;
+      RECT 51.245 1.020 51.505 1.830 ;
+      RECT 53.495 0.005 53.755 5.760 ;
+      RECT 54.125 0.475 54.385 0.795 ;
+      RECT 54.125 1.150 54.385 6.410 ;
+      RECT 55.750 -1.170 56.040 7.585 ;
     LAYER met2 ;
-      RECT 0.200 6.445 0.600 7.045 ;
+      RECT 0.200 7.445 0.600 8.045 ;
       RECT 1.450 -0.270 1.850 0.000 ;
       RECT 1.450 0.000 2.860 0.330 ;
       RECT 2.285 0.470 3.870 0.800 ;
-      RECT 2.285 2.105 3.210 2.435 ;
-      RECT 2.545 2.435 2.945 2.705 ;
+      RECT 2.285 3.115 3.210 3.445 ;
+      RECT 2.550 3.445 2.950 3.715 ;
       RECT 3.470 0.800 3.870 1.070 ;
       RECT 4.370 -0.270 4.770 0.000 ;
-      RECT 4.370 0.000 5.780 0.330 ;
-      RECT 5.205 0.470 6.790 0.800 ;
-      RECT 5.205 2.105 6.130 2.435 ;
-      RECT 5.470 2.435 5.870 2.705 ;
-      RECT 6.390 0.800 6.790 1.070 ;
-      RECT 7.290 -0.270 7.690 0.000 ;
-      RECT 7.290 0.000 8.700 0.330 ;
-      RECT 8.375 0.470 10.210 0.800 ;
-      RECT 8.375 2.105 9.550 2.435 ;
-      RECT 8.765 2.435 9.165 2.705 ;
-      RECT 9.810 0.800 10.210 1.070 ;
-      RECT 13.280 6.445 13.680 7.045 ;
-      RECT 14.530 -0.270 14.930 0.000 ;
-      RECT 14.530 0.000 20.125 0.330 ;
-      RECT 17.310 0.470 20.840 0.800 ;
-      RECT 17.310 3.115 18.060 3.445 ;
-      RECT 17.485 3.445 17.885 3.715 ;
-      RECT 20.440 0.800 20.840 1.070 ;
-      RECT 21.340 -0.270 21.740 0.000 ;
-      RECT 21.340 0.000 22.805 0.330 ;
-      RECT 22.155 0.470 23.720 0.800 ;
-      RECT 22.155 2.105 23.005 2.435 ;
-      RECT 22.380 2.435 22.780 2.705 ;
-      RECT 23.320 0.800 23.720 1.070 ;
-      RECT 24.220 -0.270 24.620 0.000 ;
-      RECT 24.220 0.000 25.685 0.330 ;
-      RECT 25.035 0.470 26.600 0.800 ;
-      RECT 25.035 2.105 25.885 2.435 ;
-      RECT 25.260 2.435 25.660 2.705 ;
-      RECT 26.200 0.800 26.600 1.070 ;
-      RECT 27.100 -0.270 27.500 0.000 ;
-      RECT 27.100 0.000 28.565 0.330 ;
-      RECT 27.915 0.470 29.480 0.800 ;
-      RECT 27.915 2.105 28.765 2.435 ;
-      RECT 28.140 2.435 28.540 2.705 ;
-      RECT 29.080 0.800 29.480 1.070 ;
-      RECT 29.980 -0.270 30.380 0.000 ;
-      RECT 29.980 0.000 31.445 0.330 ;
-      RECT 30.795 0.470 32.360 0.800 ;
-      RECT 30.795 5.085 31.645 5.415 ;
-      RECT 31.020 5.415 31.420 5.685 ;
-      RECT 31.960 0.800 32.360 1.070 ;
-      RECT 32.860 -0.270 33.260 0.000 ;
-      RECT 32.860 0.000 34.325 0.330 ;
-      RECT 33.675 0.470 35.240 0.800 ;
-      RECT 33.675 5.085 34.525 5.415 ;
-      RECT 33.900 5.415 34.300 5.685 ;
-      RECT 34.840 0.800 35.240 1.070 ;
-      RECT 35.740 -0.270 36.140 0.000 ;
-      RECT 35.740 0.000 37.205 0.330 ;
-      RECT 36.555 0.470 38.120 0.800 ;
-      RECT 36.555 1.505 37.405 1.835 ;
-      RECT 36.780 1.835 37.180 2.105 ;
-      RECT 37.720 0.800 38.120 1.070 ;
-      RECT 38.620 -0.270 39.020 0.000 ;
-      RECT 38.620 0.000 40.085 0.330 ;
-      RECT 39.435 0.470 41.000 0.800 ;
-      RECT 39.435 1.505 40.285 1.835 ;
-      RECT 39.660 1.835 40.060 2.105 ;
-      RECT 40.600 0.800 41.000 1.070 ;
-      RECT 41.500 -0.270 41.900 0.000 ;
-      RECT 41.500 0.000 42.965 0.330 ;
-      RECT 42.315 0.470 43.880 0.800 ;
-      RECT 42.315 1.505 43.165 1.835 ;
-      RECT 42.540 1.835 42.940 2.105 ;
-      RECT 43.480 0.800 43.880 1.070 ;
-      RECT 44.380 -0.270 44.780 0.000 ;
-      RECT 44.380 0.000 45.845 0.330 ;
-      RECT 45.520 0.470 47.410 0.800 ;
-      RECT 45.520 1.685 46.695 2.015 ;
-      RECT 45.910 2.015 46.310 2.285 ;
-      RECT 47.010 0.800 47.410 1.070 ;
+      RECT 4.370 0.000 7.270 0.330 ;
+      RECT 6.520 0.470 9.770 0.800 ;
+      RECT 6.520 3.115 7.270 3.445 ;
+      RECT 6.870 3.445 7.270 3.715 ;
+      RECT 9.370 0.800 9.770 1.070 ;
+      RECT 10.270 -0.270 10.670 0.000 ;
+      RECT 10.270 0.000 11.680 0.330 ;
+      RECT 11.355 0.470 13.190 0.800 ;
+      RECT 11.355 2.540 12.530 2.870 ;
+      RECT 11.745 2.870 12.145 3.140 ;
+      RECT 12.790 0.800 13.190 1.070 ;
+      RECT 13.690 -0.270 14.090 0.000 ;
+      RECT 13.690 0.000 15.100 0.330 ;
+      RECT 14.925 0.470 16.910 0.800 ;
+      RECT 14.925 1.475 16.250 1.805 ;
+      RECT 15.390 1.805 15.790 2.075 ;
+      RECT 16.510 0.800 16.910 1.070 ;
+      RECT 19.980 7.445 20.380 8.045 ;
+      RECT 21.230 -0.270 21.630 0.000 ;
+      RECT 21.230 0.000 24.825 0.330 ;
+      RECT 23.010 0.470 25.540 0.800 ;
+      RECT 23.010 5.085 23.760 5.415 ;
+      RECT 23.185 5.415 23.585 5.685 ;
+      RECT 25.140 0.800 25.540 1.070 ;
+      RECT 26.040 -0.270 26.440 0.000 ;
+      RECT 26.040 0.000 27.505 0.330 ;
+      RECT 26.855 0.470 28.420 0.800 ;
+      RECT 26.855 2.105 27.705 2.435 ;
+      RECT 27.080 2.435 27.480 2.705 ;
+      RECT 28.020 0.800 28.420 1.070 ;
+      RECT 28.920 -0.270 29.320 0.000 ;
+      RECT 28.920 0.000 30.385 0.330 ;
+      RECT 29.735 0.470 31.300 0.800 ;
+      RECT 29.735 2.105 30.585 2.435 ;
+      RECT 29.960 2.435 30.360 2.705 ;
+      RECT 30.900 0.800 31.300 1.070 ;
+      RECT 31.800 -0.270 32.200 0.000 ;
+      RECT 31.800 0.000 33.265 0.330 ;
+      RECT 32.615 0.470 34.180 0.800 ;
+      RECT 32.615 2.105 33.465 2.435 ;
+      RECT 32.840 2.435 33.240 2.705 ;
+      RECT 33.780 0.800 34.180 1.070 ;
+      RECT 34.680 -0.270 35.080 0.000 ;
+      RECT 34.680 0.000 37.230 0.330 ;
+      RECT 36.655 0.470 40.080 0.800 ;
+      RECT 36.655 5.085 37.580 5.415 ;
+      RECT 37.180 5.415 37.580 5.685 ;
+      RECT 39.680 0.800 40.080 1.070 ;
+      RECT 40.580 -0.270 40.980 0.000 ;
+      RECT 40.580 0.000 42.045 0.330 ;
+      RECT 41.470 0.470 43.110 0.800 ;
+      RECT 41.470 4.085 42.395 4.415 ;
+      RECT 41.730 4.415 42.130 4.685 ;
+      RECT 42.710 0.800 43.110 1.070 ;
+      RECT 43.610 -0.270 44.010 0.000 ;
+      RECT 43.610 0.000 45.075 0.330 ;
+      RECT 44.425 0.470 45.990 0.800 ;
+      RECT 44.425 1.925 45.275 2.255 ;
+      RECT 44.650 2.255 45.050 2.525 ;
+      RECT 45.590 0.800 45.990 1.070 ;
+      RECT 46.490 -0.270 46.890 0.000 ;
+      RECT 46.490 0.000 47.955 0.330 ;
+      RECT 47.555 0.470 49.370 0.800 ;
+      RECT 47.555 1.685 48.655 2.015 ;
+      RECT 47.905 2.015 48.305 2.285 ;
+      RECT 48.970 0.800 49.370 1.070 ;
+      RECT 49.870 -0.270 50.270 0.000 ;
+      RECT 49.870 0.000 51.335 0.330 ;
+      RECT 50.685 0.470 52.250 0.800 ;
+      RECT 50.685 1.505 51.535 1.835 ;
+      RECT 50.910 1.835 51.310 2.105 ;
+      RECT 51.850 0.800 52.250 1.070 ;
+      RECT 52.750 -0.270 53.150 0.000 ;
+      RECT 52.750 0.000 54.215 0.330 ;
+      RECT 53.565 0.470 55.130 0.800 ;
+      RECT 53.565 6.085 54.415 6.415 ;
+      RECT 53.790 6.415 54.190 6.685 ;
+      RECT 54.730 0.800 55.130 1.070 ;
     LAYER met3 ;
-      RECT 0.100 10.675 0.700 11.075 ;
-      RECT 0.200 6.445 0.600 10.675 ;
-      RECT 1.350 10.675 1.950 11.075 ;
-      RECT 1.450 -0.270 1.850 10.675 ;
-      RECT 2.445 9.275 3.045 9.675 ;
-      RECT 2.545 2.105 2.945 9.275 ;
-      RECT 3.370 14.975 3.970 15.375 ;
-      RECT 3.470 0.470 3.870 14.975 ;
-      RECT 4.270 9.275 4.870 9.675 ;
-      RECT 4.370 -0.270 4.770 9.275 ;
-      RECT 5.370 11.475 5.970 11.875 ;
-      RECT 5.470 2.105 5.870 11.475 ;
-      RECT 6.290 13.575 6.890 13.975 ;
-      RECT 6.390 0.470 6.790 13.575 ;
-      RECT 7.190 10.675 7.790 11.075 ;
-      RECT 7.290 -0.270 7.690 10.675 ;
-      RECT 8.665 9.975 9.265 10.375 ;
-      RECT 8.765 2.105 9.165 9.975 ;
-      RECT 9.710 11.475 10.310 11.875 ;
-      RECT 9.810 0.470 10.210 11.475 ;
-      RECT 13.180 12.175 13.780 12.575 ;
-      RECT 13.280 6.445 13.680 12.175 ;
-      RECT 14.430 12.175 15.030 12.575 ;
-      RECT 14.530 -0.270 14.930 12.175 ;
-      RECT 17.385 9.975 17.985 10.375 ;
-      RECT 17.485 3.115 17.885 9.975 ;
-      RECT 20.340 12.875 20.940 13.275 ;
-      RECT 20.440 0.470 20.840 12.875 ;
-      RECT 21.240 16.375 21.840 16.775 ;
-      RECT 21.340 -0.270 21.740 16.375 ;
-      RECT 22.280 9.975 22.880 10.375 ;
-      RECT 22.380 2.105 22.780 9.975 ;
-      RECT 23.220 19.875 23.820 20.275 ;
-      RECT 23.320 0.470 23.720 19.875 ;
-      RECT 24.120 17.075 24.720 17.475 ;
-      RECT 24.220 -0.270 24.620 17.075 ;
-      RECT 25.160 9.975 25.760 10.375 ;
-      RECT 25.260 2.105 25.660 9.975 ;
-      RECT 26.100 20.575 26.700 20.975 ;
-      RECT 26.200 0.470 26.600 20.575 ;
-      RECT 27.000 17.775 27.600 18.175 ;
-      RECT 27.100 -0.270 27.500 17.775 ;
-      RECT 28.040 9.975 28.640 10.375 ;
-      RECT 28.140 2.105 28.540 9.975 ;
-      RECT 28.980 21.275 29.580 21.675 ;
-      RECT 29.080 0.470 29.480 21.275 ;
-      RECT 29.880 7.875 30.480 8.275 ;
-      RECT 29.980 -0.270 30.380 7.875 ;
-      RECT 30.920 11.475 31.520 11.875 ;
-      RECT 31.020 5.085 31.420 11.475 ;
-      RECT 31.860 8.575 32.460 8.975 ;
-      RECT 31.960 0.470 32.360 8.575 ;
-      RECT 32.760 12.175 33.360 12.575 ;
-      RECT 32.860 -0.270 33.260 12.175 ;
-      RECT 33.800 7.875 34.400 8.275 ;
-      RECT 33.900 5.085 34.300 7.875 ;
-      RECT 34.740 15.675 35.340 16.075 ;
-      RECT 34.840 0.470 35.240 15.675 ;
-      RECT 35.640 17.075 36.240 17.475 ;
-      RECT 35.740 -0.270 36.140 17.075 ;
-      RECT 36.680 9.275 37.280 9.675 ;
-      RECT 36.780 1.505 37.180 9.275 ;
-      RECT 37.620 19.175 38.220 19.575 ;
-      RECT 37.720 0.470 38.120 19.175 ;
-      RECT 38.520 14.275 39.120 14.675 ;
-      RECT 38.620 -0.270 39.020 14.275 ;
-      RECT 39.560 8.575 40.160 8.975 ;
-      RECT 39.660 1.505 40.060 8.575 ;
-      RECT 40.500 18.475 41.100 18.875 ;
-      RECT 40.600 0.470 41.000 18.475 ;
-      RECT 41.400 12.175 42.000 12.575 ;
-      RECT 41.500 -0.270 41.900 12.175 ;
-      RECT 42.440 8.575 43.040 8.975 ;
-      RECT 42.540 1.505 42.940 8.575 ;
-      RECT 43.380 19.175 43.980 19.575 ;
-      RECT 43.480 0.470 43.880 19.175 ;
-      RECT 44.280 12.175 44.880 12.575 ;
-      RECT 44.380 -0.270 44.780 12.175 ;
-      RECT 45.810 12.175 46.410 12.575 ;
-      RECT 45.910 1.685 46.310 12.175 ;
-      RECT 46.910 8.575 47.510 8.975 ;
-      RECT 47.010 0.470 47.410 8.575 ;
-      RECT 50.320 11.335 64.640 24.695 ;
-      RECT 64.040 10.675 64.640 11.335 ;
+      RECT 0.100 13.075 0.700 13.475 ;
+      RECT 0.200 7.445 0.600 13.075 ;
+      RECT 1.350 13.075 1.950 13.475 ;
+      RECT 1.450 -0.270 1.850 13.075 ;
+      RECT 2.450 11.675 3.050 12.075 ;
+      RECT 2.550 3.115 2.950 11.675 ;
+      RECT 3.370 15.275 3.970 15.675 ;
+      RECT 3.470 0.470 3.870 15.275 ;
+      RECT 4.270 11.675 4.870 12.075 ;
+      RECT 4.370 -0.270 4.770 11.675 ;
+      RECT 6.770 13.875 7.370 14.275 ;
+      RECT 6.870 3.115 7.270 13.875 ;
+      RECT 9.270 10.975 9.870 11.375 ;
+      RECT 9.370 0.470 9.770 10.975 ;
+      RECT 10.170 13.075 10.770 13.475 ;
+      RECT 10.270 -0.270 10.670 13.075 ;
+      RECT 11.645 12.375 12.245 12.775 ;
+      RECT 11.745 2.540 12.145 12.375 ;
+      RECT 12.690 13.875 13.290 14.275 ;
+      RECT 12.790 0.470 13.190 13.875 ;
+      RECT 13.590 13.075 14.190 13.475 ;
+      RECT 13.690 -0.270 14.090 13.075 ;
+      RECT 15.290 10.275 15.890 10.675 ;
+      RECT 15.390 1.475 15.790 10.275 ;
+      RECT 16.410 10.975 17.010 11.375 ;
+      RECT 16.510 0.470 16.910 10.975 ;
+      RECT 19.880 14.575 20.480 14.975 ;
+      RECT 19.980 7.445 20.380 14.575 ;
+      RECT 21.130 14.575 21.730 14.975 ;
+      RECT 21.230 -0.270 21.630 14.575 ;
+      RECT 23.085 12.375 23.685 12.775 ;
+      RECT 23.185 5.085 23.585 12.375 ;
+      RECT 25.040 9.575 25.640 9.975 ;
+      RECT 25.140 0.470 25.540 9.575 ;
+      RECT 25.940 16.675 26.540 17.075 ;
+      RECT 26.040 -0.270 26.440 16.675 ;
+      RECT 26.980 12.375 27.580 12.775 ;
+      RECT 27.080 2.105 27.480 12.375 ;
+      RECT 27.920 19.475 28.520 19.875 ;
+      RECT 28.020 0.470 28.420 19.475 ;
+      RECT 28.820 17.375 29.420 17.775 ;
+      RECT 28.920 -0.270 29.320 17.375 ;
+      RECT 29.860 12.375 30.460 12.775 ;
+      RECT 29.960 2.105 30.360 12.375 ;
+      RECT 30.800 20.175 31.400 20.575 ;
+      RECT 30.900 0.470 31.300 20.175 ;
+      RECT 31.700 18.075 32.300 18.475 ;
+      RECT 31.800 -0.270 32.200 18.075 ;
+      RECT 32.740 12.375 33.340 12.775 ;
+      RECT 32.840 2.105 33.240 12.375 ;
+      RECT 33.680 20.875 34.280 21.275 ;
+      RECT 33.780 0.470 34.180 20.875 ;
+      RECT 34.580 8.875 35.180 9.275 ;
+      RECT 34.680 -0.270 35.080 8.875 ;
+      RECT 37.080 13.875 37.680 14.275 ;
+      RECT 37.180 5.085 37.580 13.875 ;
+      RECT 39.580 10.275 40.180 10.675 ;
+      RECT 39.680 0.470 40.080 10.275 ;
+      RECT 40.480 14.575 41.080 14.975 ;
+      RECT 40.580 -0.270 40.980 14.575 ;
+      RECT 41.630 8.875 42.230 9.275 ;
+      RECT 41.730 4.085 42.130 8.875 ;
+      RECT 42.610 15.975 43.210 16.375 ;
+      RECT 42.710 0.470 43.110 15.975 ;
+      RECT 43.510 8.875 44.110 9.275 ;
+      RECT 43.610 -0.270 44.010 8.875 ;
+      RECT 44.550 17.375 45.150 17.775 ;
+      RECT 44.650 1.925 45.050 17.375 ;
+      RECT 45.490 18.775 46.090 19.175 ;
+      RECT 45.590 0.470 45.990 18.775 ;
+      RECT 46.390 14.575 46.990 14.975 ;
+      RECT 46.490 -0.270 46.890 14.575 ;
+      RECT 47.805 10.275 48.405 10.675 ;
+      RECT 47.905 1.685 48.305 10.275 ;
+      RECT 48.870 10.275 49.470 10.675 ;
+      RECT 48.970 0.470 49.370 10.275 ;
+      RECT 49.770 8.875 50.370 9.275 ;
+      RECT 49.870 -0.270 50.270 8.875 ;
+      RECT 50.810 10.275 51.410 10.675 ;
+      RECT 50.910 1.505 51.310 10.275 ;
+      RECT 51.750 18.775 52.350 19.175 ;
+      RECT 51.850 0.470 52.250 18.775 ;
+      RECT 52.650 17.375 53.250 17.775 ;
+      RECT 52.750 -0.270 53.150 17.375 ;
+      RECT 53.690 11.675 54.290 12.075 ;
+      RECT 53.790 6.085 54.190 11.675 ;
+      RECT 54.630 18.775 55.230 19.175 ;
+      RECT 54.730 0.470 55.130 18.775 ;
+      RECT 58.040 13.735 72.360 27.095 ;
+      RECT 71.760 13.075 72.360 13.735 ;
     LAYER met4 ;
-      RECT 0.000 11.475 63.540 11.875 ;
-      RECT 1.000 10.675 64.640 11.075 ;
-      RECT 1.000 12.175 46.410 12.575 ;
-      RECT 1.000 12.875 20.940 13.275 ;
-      RECT 1.000 13.575 6.890 13.975 ;
-      RECT 1.000 14.275 39.120 14.675 ;
-      RECT 1.000 14.975 3.970 15.375 ;
-      RECT 1.000 15.675 35.340 16.075 ;
-      RECT 1.000 16.375 21.840 16.775 ;
-      RECT 1.000 17.075 36.240 17.475 ;
-      RECT 1.000 17.775 27.600 18.175 ;
-      RECT 1.000 18.475 41.100 18.875 ;
-      RECT 1.000 19.175 43.980 19.575 ;
-      RECT 1.000 19.875 23.820 20.275 ;
-      RECT 1.000 20.575 26.700 20.975 ;
-      RECT 1.000 21.275 29.580 21.675 ;
-      RECT 2.445 9.275 37.280 9.675 ;
-      RECT 8.665 9.975 28.640 10.375 ;
-      RECT 29.880 7.875 34.400 8.275 ;
-      RECT 31.860 8.575 47.510 8.975 ;
-      RECT 50.460 11.875 63.540 24.555 ;
+      RECT 0.000 13.875 71.260 14.275 ;
+      RECT 1.000 9.575 25.640 9.975 ;
+      RECT 1.000 10.975 17.010 11.375 ;
+      RECT 1.000 13.075 72.360 13.475 ;
+      RECT 1.000 14.575 46.990 14.975 ;
+      RECT 1.000 15.275 3.970 15.675 ;
+      RECT 1.000 15.975 43.210 16.375 ;
+      RECT 1.000 16.675 26.540 17.075 ;
+      RECT 1.000 17.375 53.250 17.775 ;
+      RECT 1.000 18.075 32.300 18.475 ;
+      RECT 1.000 18.775 55.230 19.175 ;
+      RECT 1.000 19.475 28.520 19.875 ;
+      RECT 1.000 20.175 31.400 20.575 ;
+      RECT 1.000 20.875 34.280 21.275 ;
+      RECT 2.450 11.675 54.290 12.075 ;
+      RECT 11.645 12.375 33.340 12.775 ;
+      RECT 15.290 10.275 51.410 10.675 ;
+      RECT 34.580 8.875 50.370 9.275 ;
+      RECT 58.180 14.275 71.260 26.955 ;
   END
 END memory_cell
 

@@ -1,19 +1,23 @@
 * memory_cell on sky130: written by slicetile from its generator
 
 .subckt memory_cell_branch_sink d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1
 .ends memory_cell_branch_sink
 
 .subckt memory_cell_branch_cascode d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1
 .ends memory_cell_branch_cascode
 
 .subckt memory_cell_transconductor d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1 m=1
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1.5 l=1 m=1
 .ends memory_cell_transconductor
 
+.subckt memory_cell_cascode_bias d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 m=1
+.ends memory_cell_cascode_bias
+
 .subckt memory_cell_bias_source d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=2 l=2 m=2
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4 l=1 m=2
 .ends memory_cell_bias_source
 
 .subckt memory_cell_bus_switch d g s b
@@ -29,46 +33,47 @@ Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1
 .ends memory_cell_compare_switch
 
 .subckt memory_cell_branch_cascode_p d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1
 .ends memory_cell_branch_cascode_p
 
 .subckt memory_cell_branch_source d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 m=1
 .ends memory_cell_branch_source
 
-.subckt memory_cell_sink_off d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
-.ends memory_cell_sink_off
+.subckt memory_cell_dump_switch d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+.ends memory_cell_dump_switch
 
-.subckt memory_cell_cascode_switch d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
-.ends memory_cell_cascode_switch
+.subckt memory_cell_cascode_diode d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.85 m=1
+.ends memory_cell_cascode_diode
 
 .subckt memory_cell_cascode_off d g s b
 Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
 .ends memory_cell_cascode_off
 
-.subckt memory_cell_cascode_load d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 m=1
-.ends memory_cell_cascode_load
+.subckt memory_cell_sink_off d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=1
+.ends memory_cell_sink_off
 
 .subckt memory_cell_cstore c0 c1
 Xcap c0 c1 sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 .ends memory_cell_cstore
 
-.subckt memory_cell vdd vss bus hold cmp bp ap an nc pc w_n f_n b_n h_n c_n
+.subckt memory_cell vdd vss bus hold cmp bp ap an nc f_n b_n h_n c_n
 Xbranch_sink s an vss vss memory_cell_branch_sink
 Xbranch_cascode g nc s vss memory_cell_branch_cascode
 Xtransconductor d g vss vss memory_cell_transconductor
+Xcascode_bias pcg nc vss vss memory_cell_cascode_bias
 Xbias_source d bp vdd vdd memory_cell_bias_source
 Xbus_switch d b_n bus vdd memory_cell_bus_switch
 Xhold_switch d h_n hold vdd memory_cell_hold_switch
 Xcompare_switch d c_n cmp vdd memory_cell_compare_switch
 Xbranch_cascode_p g pcg pq vdd memory_cell_branch_cascode_p
 Xbranch_source pq ap vdd vdd memory_cell_branch_source
+Xdump_switch hold f_n pq vdd memory_cell_dump_switch
+Xcascode_diode pcg pcg vdd vdd memory_cell_cascode_diode
+Xcascode_off pcg f_n pq vdd memory_cell_cascode_off
 Xsink_off s f_n hold vdd memory_cell_sink_off
-Xcascode_switch pcg w_n pc vdd memory_cell_cascode_switch
-Xcascode_off pcg f_n vdd vdd memory_cell_cascode_off
-Xcascode_load vdd pcg vdd vdd memory_cell_cascode_load
 Xcstore g vss memory_cell_cstore
 .ends memory_cell
