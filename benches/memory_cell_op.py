@@ -46,8 +46,10 @@ SATURATED = {
 }
 CUT = {state: ["branch_cascode", "branch_cascode_p"] for state in ("hold", "compare", "read", "capped")}
 
-# stand-in for the shared input stage, as in the read-back bench
-STAND_IN = {"gma": 0.55e-3, "gcg": 500e-6}
+# stand-in for the shared input stage, shared with the read-back bench: bus conductance, transconductance
+# into the branch's replicas, bus capacitance, and the largest drive on ap as a multiple of the branch
+# current (the drive on an is capped by the sizing file)
+STAND_IN = {"gma": 0.55e-3, "gcg": 500e-6, "cbus": 100e-15, "ap_factor": 8.0}
 
 KITS = {
     "sky130": {
@@ -179,12 +181,12 @@ def copy_lines(kit, sizing, state, tag, current):
     if plan["an"] == "loop":
         reference = sizing["currents"]["reference"]
         error = f"{STAND_IN['gma']}*(v({bus})-v(vbus))/{i0}"
-        limit = math.log(factor)
+        ap_limit, an_limit = math.log(STAND_IN["ap_factor"]), math.log(factor)
         lines += [
             f"Gin_{copy} {bus} 0 {bus} vbus {STAND_IN['gcg']}",
             f"Iin_{copy} vdd {bus} {current * reference:g}",
-            f"Bap_{copy} {ap} 0 I = {i0}*exp(min(max({error}, -{limit:.4f}), {limit:.4f}))*min(max(v({ap})/0.05, 0), 1)",
-            f"Ban_{copy} vdd {an} I = {i0}*exp(min(max(-{error}, -{limit:.4f}), {limit:.4f}))*min(max((v(vdd)-v({an}))/0.05, 0), 1)",
+            f"Bap_{copy} {ap} 0 I = {i0}*exp(min(max({error}, -{ap_limit:.4f}), {ap_limit:.4f}))*min(max(v({ap})/0.05, 0), 1)",
+            f"Ban_{copy} vdd {an} I = {i0}*exp(min(max(-{error}, -{an_limit:.4f}), {an_limit:.4f}))*min(max((v(vdd)-v({an}))/0.05, 0), 1)",
         ]
     else:
         drive = i0 * (factor if plan["an"] == "cap" else 1.0)

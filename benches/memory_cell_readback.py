@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from memory_cell_op import KITS, device_card  # noqa: E402
+from memory_cell_op import KITS, STAND_IN, device_card  # noqa: E402
 TEMPLATE = Path(__file__).with_suffix(".sp")
 
 STATE_NS = 12.5
@@ -25,10 +25,6 @@ METER_LIMIT_PCT = 1.0
 # only takes the cell away from its DC operating point and is not judged
 WARM_UP = 0.0
 PATTERN = [-2.0, 2.0, -1.0, 1.0, 0.0, 1.5, -1.5, 0.5, -0.5]
-
-# stand-in for the shared input stage
-STAND_IN = {"gma": 0.55e-3, "gcg": 500e-6, "cbus": 100e-15}
-
 
 # what signoff sets for a command bench; SIGNOFF_SEED is empty at a corner without mismatch
 ENVIRONMENT = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED",
@@ -147,7 +143,7 @@ def deck_text(corner, sizing, currents, step, kit="sky130"):
     return TEMPLATE.read_text().format(
         header=corner.header, netlist=corner.netlist, step=step,
         vbus=sizing["vbus"]["volts"], bias=sizing["currents"]["bias"], branch=sizing["currents"]["branch"],
-        limit=f"{math.log(sizing['an_cap']['factor']):.4f}", measures=measures(ends, reads), **cards, **STAND_IN, **waves,
+        ap_limit=f"{math.log(STAND_IN['ap_factor']):.4f}", an_limit=f"{math.log(sizing['an_cap']['factor']):.4f}", measures=measures(ends, reads), **cards, **STAND_IN, **waves,
     )
 
 

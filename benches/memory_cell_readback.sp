@@ -20,12 +20,12 @@ Xnc_diode nc nc 0 0 {nc_card}
 * is passed as two complementary currents into replicas of the branch's two halves, each with its
 * cascode, so that the replicas and the branch see the same drain voltages.
 Gin bus 0 bus vbus {{gcg}}
-Bap ap 0 I = {{i0}}*exp(min(max(gma*(v(bus)-v(vbus))/i0, -{limit}), {limit}))*min(max(v(ap)/0.05, 0), 1)
+Bap ap 0 I = {{i0}}*exp(min(max(gma*(v(bus)-v(vbus))/i0, -{ap_limit}), {ap_limit}))*min(max(v(ap)/0.05, 0), 1)
 Xap_cascode ap pcr apm vdd {cascode_p_card}
 Xap_source apm ap vdd vdd {source_card}
 Xpc_diode pcr pcr vdd vdd {cascode_diode_card}
 Xpc_bias pcr nc 0 0 {cascode_bias_card}
-Ban vdd an I = {{i0}}*exp(min(max(-gma*(v(bus)-v(vbus))/i0, -{limit}), {limit}))*min(max((v(vdd)-v(an))/0.05, 0), 1)
+Ban vdd an I = {{i0}}*exp(min(max(-gma*(v(bus)-v(vbus))/i0, -{an_limit}), {an_limit}))*min(max((v(vdd)-v(an))/0.05, 0), 1)
 Xan_cascode an nc anm 0 {cascode_n_card}
 Xan_sink anm an 0 0 {sink_card}
 

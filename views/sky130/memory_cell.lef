@@ -119,9 +119,9 @@ MACRO memory_cell
       RECT 2.185 0.970 2.355 3.000 ;
       RECT 2.965 0.470 3.135 0.800 ;
       RECT 2.965 0.970 3.135 3.000 ;
-      RECT 6.595 0.970 6.765 3.000 ;
+      RECT 6.595 0.970 6.765 1.980 ;
       RECT 7.025 0.470 7.195 0.800 ;
-      RECT 7.025 0.970 7.195 3.000 ;
+      RECT 7.025 0.970 7.195 1.980 ;
       RECT 11.005 0.985 11.175 2.335 ;
       RECT 12.285 0.470 12.455 0.800 ;
       RECT 12.285 0.985 12.455 2.335 ;
@@ -157,9 +157,9 @@ MACRO memory_cell
       RECT 47.280 1.090 47.450 1.420 ;
       RECT 48.410 0.470 48.580 0.800 ;
       RECT 48.410 1.090 48.580 1.420 ;
-      RECT 50.660 1.000 50.830 1.330 ;
+      RECT 50.660 0.970 50.830 3.000 ;
       RECT 51.290 0.470 51.460 0.800 ;
-      RECT 51.290 1.000 51.460 1.330 ;
+      RECT 51.290 0.970 51.460 3.000 ;
       RECT 53.540 1.080 53.710 5.830 ;
       RECT 54.170 0.470 54.340 0.800 ;
       RECT 54.170 1.080 54.340 5.830 ;
@@ -173,9 +173,9 @@ MACRO memory_cell
       RECT 2.140 0.005 2.400 3.030 ;
       RECT 2.920 0.475 3.180 0.795 ;
       RECT 2.920 0.940 3.180 3.440 ;
-      RECT 6.550 0.005 6.810 3.030 ;
+      RECT 6.550 0.005 6.810 1.980 ;
       RECT 6.980 0.475 7.240 0.795 ;
-      RECT 6.980 0.940 7.240 3.440 ;
+      RECT 6.980 0.970 7.240 2.430 ;
       RECT 10.960 0.005 11.220 2.345 ;
       RECT 12.240 0.475 12.500 0.795 ;
       RECT 12.240 0.975 12.500 2.865 ;
@@ -213,9 +213,9 @@ MACRO memory_cell
       RECT 47.235 0.005 47.495 1.400 ;
       RECT 48.365 0.475 48.625 0.795 ;
       RECT 48.365 1.110 48.625 2.010 ;
-      RECT 50.615 0.005 50.875 1.310 ;
+      RECT 50.615 0.005 50.875 3.030 ;
       RECT 51.245 0.475 51.505 0.795 ;
-      RECT 51.245 1.020 51.505 1.830 ;
+      RECT 51.245 0.940 51.505 3.440 ;
       RECT 53.495 0.005 53.755 5.760 ;
       RECT 54.125 0.475 54.385 0.795 ;
       RECT 54.125 1.150 54.385 6.410 ;
@@ -231,8 +231,8 @@ MACRO memory_cell
       RECT 4.370 -0.270 4.770 0.000 ;
       RECT 4.370 0.000 7.270 0.330 ;
       RECT 6.520 0.470 9.770 0.800 ;
-      RECT 6.520 3.115 7.270 3.445 ;
-      RECT 6.870 3.445 7.270 3.715 ;
+      RECT 6.520 2.105 7.270 2.435 ;
+      RECT 6.870 2.435 7.270 2.705 ;
       RECT 9.370 0.800 9.770 1.070 ;
       RECT 10.270 -0.270 10.670 0.000 ;
       RECT 10.270 0.000 11.680 0.330 ;
@@ -298,8 +298,8 @@ MACRO memory_cell
       RECT 49.870 -0.270 50.270 0.000 ;
       RECT 49.870 0.000 51.335 0.330 ;
       RECT 50.685 0.470 52.250 0.800 ;
-      RECT 50.685 1.505 51.535 1.835 ;
-      RECT 50.910 1.835 51.310 2.105 ;
+      RECT 50.685 3.115 51.535 3.445 ;
+      RECT 50.910 3.445 51.310 3.715 ;
       RECT 51.850 0.800 52.250 1.070 ;
       RECT 52.750 -0.270 53.150 0.000 ;
       RECT 52.750 0.000 54.215 0.330 ;
@@ -319,7 +319,7 @@ MACRO memory_cell
       RECT 4.270 11.675 4.870 12.075 ;
       RECT 4.370 -0.270 4.770 11.675 ;
       RECT 6.770 13.875 7.370 14.275 ;
-      RECT 6.870 3.115 7.270 13.875 ;
+      RECT 6.870 2.105 7.270 13.875 ;
       RECT 9.270 10.975 9.870 11.375 ;
       RECT 9.370 0.470 9.770 10.975 ;
       RECT 10.170 13.075 10.770 13.475 ;
@@ -387,7 +387,7 @@ MACRO memory_cell
       RECT 49.770 8.875 50.370 9.275 ;
       RECT 49.870 -0.270 50.270 8.875 ;
       RECT 50.810 10.275 51.410 10.675 ;
-      RECT 50.910 1.505 51.310 10.275 ;
+      RECT 50.910 3.115 51.310 10.275 ;
       RECT 51.750 18.775 52.350 19.175 ;
       RECT 51.850 0.470 52.250 18.775 ;
       RECT 52.650 17.375 53.250 17.775 ;

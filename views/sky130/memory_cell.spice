@@ -5,7 +5,7 @@ Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1
 .ends memory_cell_branch_sink
 
 .subckt memory_cell_branch_cascode d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
 .ends memory_cell_branch_cascode
 
 .subckt memory_cell_transconductor d g s b
@@ -49,7 +49,7 @@ Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.85 m=1
 .ends memory_cell_cascode_diode
 
 .subckt memory_cell_cascode_off d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1
 .ends memory_cell_cascode_off
 
 .subckt memory_cell_sink_off d g s b
