@@ -25,12 +25,12 @@ Review of the plan
      - Steering from the comparator's own outputs on y (h: A and B, neither: A, l: none, writes and meter
        reads: A). The decoder takes l - h in odd cycles and weights the first decision 2^7.
      - Not built yet. The Icarus testbench of the sequencer and decoder against a behavioural model, and the
-       adc bench's full conversions (steps 6 and 7).
+       adc bench's full conversions (steps 7 and 8).
    * - 2
      - The last decision has no redundancy, so thresholds moved by 0.4 T change about 10 % of a fine sweep.
      - blocks a binding row
      - code_changes is counted at the centres of the unshifted codes; injected conversions use centre inputs.
-     - Not built yet. Unit tests of the reconstruction on an ideal model and the offset_tolerance row (step 7).
+     - Not built yet. Unit tests of the reconstruction on an ideal model and the offset_tolerance row (step 8).
    * - 3
      - A held cell with its terminal open has no path for its current. Its drain falls by about 1 V and
        couples about 5 mV into the gate just before the strobe.
@@ -39,7 +39,7 @@ Review of the plan
        terminal moves make-before-break, so it never floats. The read-back bench parks every written current
        on the hold line for one state before reading it.
      - Now: the read-back bench (doc/memory_cell.rst). The hold_drift_lsb row of the memory_cell bench comes
-       with the memory bank (step 2).
+       with the memory bank (step 3).
    * - 4
      - Opening a switch at the amplifier's input does not freeze the cell: 1 mV left at an integrating input
        moves the gate about 19 mV over a 37.5 ns hold.
@@ -48,14 +48,14 @@ Review of the plan
        cascode's source is lifted to the hold line, so both halves stop at the same edge, and no switch
        terminal touches the storage node.
      - Now: the read-back bench's gate step and read-back error after a held state. hold_drift_lsb comes with
-       the memory bank (step 2).
+       the memory bank (step 3).
    * - 5
      - The guard-ring check read its regions from the generator's intent, so a ring that was never drawn
        passed.
      - the required check passes on nothing
      - Regions come from the GDS layers; the intent only adds exceptions with reasons.
      - Not built yet: `slicetile check` with a bare NMOS and an empty intent, and the guard-ring fault
-       (step 4). GuardRing records each ring in the intent already.
+       (step 5). GuardRing records each ring in the intent already.
    * - 6
      - With 8 uA per amplifier the write loop needs about 18 ns at ss 85 C; four amplifiers of 20 uA break the
        current budget.
@@ -64,7 +64,7 @@ Review of the plan
        cell holds only its output branch (6 uA quiescent here).
      - Now: the read-back bench at 12.5 ns states at all four corners, with a stand-in input stage.
        settling_error_lsb and phase_margin_deg on the extracted bank, and the supply_current row, come with
-       the memory bank (step 2) and the adc bench (step 7).
+       the memory bank (step 3) and the adc bench (step 8).
    * - 7
      - Switch charge is a gain and bow error, because the transconductance changes over the range. The first
        plan's 0.3 T allowance gave 2.5 % slope per copy.
@@ -73,27 +73,27 @@ Review of the plan
        NMOS half at its cascode's source, whose gate is held. What still couples in is measured as the gate
        step, budgeted at 1.5 mV.
      - Now: the read-back bench reports the gate step, the gain error and the residual from a straight line.
-       copy_gain_error_pct and copy_bow_lsb come with the memory bank (step 2).
+       copy_gain_error_pct and copy_bow_lsb come with the memory bank (step 3).
    * - 8
      - The redundancy budget was larger than the window: with 0.2 T of reference constant and the 0.4 T test
        the total reached 1.1 T.
      - blocks a binding row
      - Comparator offset, constant copy error and the reference constant share 0.3 T.
      - Partly now: the read-back bench reports the constant part of the copy error. The comparator bench
-       (step 4) and offset_tolerance (step 7) are not built yet.
+       (step 5) and offset_tolerance (step 8) are not built yet.
    * - 9
      - Comparing a 1/k replica of the cell current made threshold errors scale with I_B + T.
      - blocks the offset row
      - The judged cell's terminal is switched onto its comparator block's input at Vbus, where I_B cancels
        inside the cell. The memory cell has this switch (c_n).
-     - Not built yet: the comparator bench with ibias and iref moved apart by 10 % (step 4).
+     - Not built yet: the comparator bench with ibias and iref moved apart by 10 % (step 5).
    * - 10
      - One adc run on the extracted tile would take 16 to 170 minutes.
      - CI fails on every landing
      - Cycle transfer on the datapath, few tile conversions, two mismatch samples, matching statistics from
        the cheap benches.
      - Partly now: CI time is printed by .ci/run and recorded in the README. CPU cost per simulated ns comes
-       with the memory_cell bench (step 2).
+       with the memory_cell bench (step 3).
 
 Changes made while building the memory cell
 -------------------------------------------
@@ -120,7 +120,7 @@ Changes made while building the memory cell
        so the bus is no integrator and the gate is the only one. The cell has no resistor. The bench stands in
        for that stage with a conductance of 500 uS on the bus and a current gain into the branch's mirrors.
      - Now: the read-back bench. The real input stage, its phase margin and its static error come with the
-       memory bank (step 2).
+       memory bank (step 3).
    * - 12
      - A PMOS switch cannot pass the output branch's gate line when it sits low. In exploratory runs of the
        read-back bench on an earlier sizing (not kept), a regular pfet_01v8 source put the line near 0.6 V at
@@ -135,7 +135,8 @@ Changes made while building the memory cell
        1.5 mV budget, and showed as a gain error through the changing transconductance.
      - blocks the copy gain
      - The PMOS half is cut at its cascode's gate (``pcg`` to vdd) and the source's gate is not switched. A
-       small kick of ``pcg`` remains when its switch opens; a gate load on ``pcg`` keeps it small.
+       small kick of ``pcg`` remains when its switch opens; a gate load on ``pcg`` keeps it small. Replaced
+       since by the freeze of row 21, which switches no bias line.
      - Now: the gate step in the read-back bench, schematic and extracted.
    * - 14
      - The cell failed after extraction. The read-back bench on Magic's netlist at commit 823cd3a missed by
@@ -146,8 +147,8 @@ Changes made while building the memory cell
      - The PMOS cascode's gate is switched, so that node cannot drain. ``s`` is lifted to the hold line (a
        0.8 V step) instead of vdd. The NMOS row puts the transconductor's gate pad away from ``s``, and the
        inner nets take the lowest tracks. The branch current is 6 uA.
-     - Now: ``make readback-extracted``. Three corners pass; ss_cold is 1.01 % and stays open in
-       signoff/pending.
+     - Then: the read-back on the extracted cell, three corners within 1 % and ss_cold at 1.01 %. The freeze
+       was changed since (row 21); the extracted cell is now covered by signoff's read-back bench.
 
 Second review of the plan
 -------------------------
@@ -172,7 +173,7 @@ list's reasons, and below), and each case stays open until that part's bench sho
      - blocks the mismatch rows
      - The adc bench measures the cycle transfers and all comparator thresholds of both ADCs inside the
        extracted adc_pair, with the same draws as its full conversions, and reports the worse ADC.
-     - Not built yet (adc bench, step 7). Listed under dnl, inl and their mismatch rows in signoff/pending.
+     - Not built yet (adc bench, step 8). Listed under dnl, inl and their mismatch rows in signoff/pending.
    * - R2
      - The measured cycle transfer holds two copies (the input write and the cycle's write). Iterating it
        doubles the gain error and flips the sign of the constant error, which can hide about 0.4 LSB of INL.
@@ -180,14 +181,143 @@ list's reasons, and below), and each case stays open until that part's bench sho
      - After the input write, both source cells are read onto the meter and their measured value is used
        as y. Both destination cells are metered too. The input write's error is applied once, at the start of
        the reconstruction.
-     - Not built yet (adc bench, step 7). Listed under dnl and inl in signoff/pending.
+     - Not built yet (adc bench, step 8). Listed under dnl and inl in signoff/pending.
    * - R3
      - Reference sources A and B are always on and steered. With decision l, 4R has to go somewhere, and an
        ideal vbus source in the bench would absorb it unseen, while on a chip it moves the shared vbus line.
      - can hide a bus error
      - Steered-off reference current goes to a buffered node inside the tile (the hold line, with its buffer
        sized for it), never to the vbus pin. vbus drives gates only, and the adc bench reads its pin current.
-       The memory cell already keeps to this: its freeze steers the output branch to vdd, and it has no vbus
-       pin at all.
-     - Not built yet (reference, step 5; adc bench, step 7). Listed under the reference and supply_current in
+       The memory cell already keeps to this: its freeze steers the branch source's current into the hold
+       line, and it has no vbus pin at all.
+     - Not built yet (reference, step 6; adc bench, step 8). Listed under the reference and supply_current in
        signoff/pending.
+
+Review of the revised plan
+--------------------------
+
+The plan was revised after the first cell was built, and read once more against the requirements. These
+rows carry the findings of that reading (15 to 19) and one found while measuring the first cell (20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 15
+     - Frozen sinks follow the shared ``an``. When another cell is written downwards at full scale, every
+       frozen sink asks for the extra current, its switch at ``s`` cannot carry it, ``s`` falls until the
+       frozen NMOS cascode conducts, and about 75 mV leaves each held gate.
+     - blocks every conversion
+     - The bank's stage caps its drive on ``an`` so that no branch sinks more than ``an_cap`` times the
+       quiescent branch current (32 uA on sky130, 36 uA on ihp-sg13g2). ``sink_off`` is sized so that a
+       frozen cell at the cap keeps ``s`` 0.3 V above the point where its cascode conducts. Frozen sinks
+       off the live line would need a switch at the level of ``an``, which no PMOS switch passes on
+       ihp-sg13g2.
+     - Now, the cell's side: the ``capped`` state of the operating-point deck on both kits (Current memory
+       cell, section Operating point). The hold-line buffer at three capped sinks, and a held cell read while
+       another is written from +2R to -2R, come with the issue "Memory bank on sky130".
+   * - 16
+     - ``ap`` and ``an`` carry four gates each in the bank, three to four times the single-cell bench's
+       load, and a 10 uA stage cannot keep their poles above the write loop's crossover.
+     - blocks the phase margin or the supply current
+     - The stage is sized from the poles of ``ap`` and ``an`` on the extracted bank. The single cell shows the
+       same limit: with the stand-in stage, the poles of ``ap``, ``pq``, ``s`` and ``d`` each cost a few
+       degrees after extraction, and the branch current went from 6 to 8 uA on sky130 for it (row 24).
+     - The issue "Memory bank on sky130": phase_margin_deg and idd_ua at every corner on the extracted bank.
+   * - 17
+     - The freeze that cut the PMOS cascode's gate through a switch to its bias line cannot work on
+       ihp-sg13g2: that line sits near 0.15 to 0.3 V at 1.08 V, where no PMOS switch conducts.
+     - blocks the memory cell on ihp-sg13g2
+     - A new freeze on both kits (row 21). No conducting switch passes anything but Vbus or a node pulled to
+       Vbus, so each keeps more than 0.15 V of overdrive at ss, -40 C and minimum supply.
+     - Now: the operating-point deck in CI on both kits, which fails below 0.15 V. The bank bench on both kits
+       comes with the issues "Memory bank on sky130" and "The library on ihp-sg13g2".
+   * - 18
+     - The CI budget left out ihp-sg13g2 and was three to four times over.
+     - CI fails on every landing
+     - Every bench prints its CPU time and sets its step limit from its edges, with a run at a five times
+       finer limit on record. The read-back now loads its models through signoff's header in well under a
+       second, against 7 to 9 s with the kit's combined library.
+     - Now: Simulation cost (CPU time per simulated ns per transistor of the extracted cell at 50 and 10 ps,
+       and of the ihp-sg13g2 schematic at one corner). The bank bench measures it on both kits.
+   * - 19
+     - The cycle-gain line of the error budget was nine times below the first cell's gain error.
+     - blocks the DNL row, likely INL
+     - The copy gain must come down to about 0.1 %, and the project's own row keeps 0.05 %. The single
+       cell's read-back reports its gain error, but with the stand-in stage it measures the loop as much as
+       the cell.
+     - The read-back bench's gain error now; copy_gain_error_pct and copy_bow_lsb of the memory_cell bench
+       with the issue "Memory bank on sky130"; the adc bench's dnl and inl rows.
+   * - 20
+     - The single cell's read-back subtracted what the stand-in input stage held at the end of the write,
+       so a write that had not finished counted as no error.
+     - hides the write loop's settling
+     - The read-back is judged against the written current, and prints the stand-in's share apart. Part of
+       that share was static, not an unfinished write: with plain diodes as the stand-in's loads, the PMOS
+       half mirrored up to 8 % off at the operating point because its replica saw another drain voltage.
+       The stand-in now drives replicas of both halves with their cascodes, and the read current of the
+       operating-point deck lies within 0.5 % of 2R of the written one at ss_cold (Current memory cell,
+       section Operating point).
+     - Now: signoff's read-back bench on the extracted cell at every corner, with ``readback_stand_in``
+       beside ``readback_error``. The row is open in signoff/pending.
+
+Changes made for one freeze on both kits
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - The plan's steering at ``pq`` puts a write switch in series with a PMOS cascode whose gate sits on a
+       fixed line. After the freeze the node between them floats and drains into the gate through the
+       cascode in weak inversion, with a logarithmic tail. In exploratory read-back runs on sky130 (not kept)
+       the held gate moved by 0.3 to 2.2 mV over two states at ss 85 C.
+     - blocks the hold drift budget
+     - The PMOS cascode's gate is biased in the cell by a diode and a mirror of ``nc``, and the freeze shorts
+       it to ``pq`` while ``pq`` is steered into the hold line and ``s`` is lifted to it. Both cascodes stop
+       hard, and only Vbus-level nodes are switched.
+     - The operating-point deck's cut margins (at least 0.3 V) on both kits; the read-back's gate step.
+       hold_drift_lsb comes with the issue "Memory bank on sky130".
+   * - 22
+     - A frozen NMOS cascode conducts from ``s`` into a held gate that sits below ``s``. With the first cell's
+       bias, ``nc`` stood at 1.38 V at ss 85 C and the gate at -2R at 0.77 V, and an exploratory run (not
+       kept) showed the held gate rise by 1.5 mV in 23 ns.
+     - blocks the hold drift budget
+     - ``nc`` comes from a wider diode, so it sits a threshold or less above the lowest gate voltage. The
+       deck's cut margin takes the lower terminal as the cascode's source.
+     - The operating-point deck's cut margins on both kits.
+   * - 23
+     - On the extracted cell the cascode's gate took about 2 ns to reach ``pq`` at ss 85 C, because a
+       0.42 um ``cascode_off`` barely overpowered the local bias mirror, and the held gate gained 2.9 mV.
+     - costs the copy offset
+     - ``cascode_off`` is 2 um wide (0.3 mV in the same run after the change, exploratory, not kept).
+     - The read-back's gate step at ss_hot.
+   * - 24
+     - After extraction the write loop with the stand-in stage had 44 to 57 degrees of phase margin at a
+       6 uA branch current, and the read-back missed by 14 to 22 % of 2R (signoff run on commit 7b264d9).
+     - blocks the read-back row
+     - The branch current is 8 uA, the transconductor 1.5/1 um, and the loop crosses over at 45 to 85 MHz with
+       57 to 67 degrees after extraction (exploratory AC analyses of the loop, not kept). The read-back still
+       misses 1 %: see row 25.
+     - Signoff's read-back bench; phase_margin_deg of the memory_cell bench with the issue "Memory bank on
+       sky130".
+   * - 25
+     - The extracted read-back still misses 1 % of 2R at every corner. The upward full-scale write slews for
+       about 4 ns, overshoots and is not settled at the freeze. At ff -40 C the freeze moves the gate by about
+       -2 mV, because the falling ``f_n`` couples through ``sink_off`` into ``s`` while the NMOS cascode still
+       conducts, and ``pq`` falls first at the high supply.
+     - blocks the read-back row
+     - Not fixed here. Candidates: half-size dummies on a complementary freeze line, and a real input stage
+       whose drive recovers faster after slewing than the stand-in's diode loads.
+     - Open in signoff/pending (``cyclic_adc_sky130:spec:readback_error``) with its best figure.

@@ -1,5 +1,5 @@
-Current memory cell (sky130)
-============================
+Current memory cell
+===================
 
 The memory cell stores a current on the gate of an NMOS transconductor and gives it back later. Its
 terminal ``d`` joins the transconductor's drain and a PMOS bias source of I_B = 3R (15 uA), so the cell
@@ -8,43 +8,97 @@ gate until the cell sinks exactly the current arriving on the bus. At the freeze
 cut and the gate holds its voltage on a 350 fF MIM capacitor. When the cell is read, it sinks the same
 current from whatever node its terminal is switched to.
 
+The cell has one topology on both kits. It is drawn and signed off on sky130. On ihp-sg13g2 it is sized
+and checked by its operating point only, because the library draws that kit with a later issue.
+
 Design
 ------
 
-The cell holds only the amplifier's output branch; the input stage that senses the bus is shared by the
-four cells of a bank and is not part of this cell. The branch is a PMOS source (``branch_source``, gate
-``ap``) with a PMOS cascode (``branch_cascode_p``, local gate ``pcg``) into the gate node ``g``, and an
-NMOS cascode (``branch_cascode``, gate ``nc``) from ``g`` to node ``s`` over an NMOS sink
-(``branch_sink``, gate ``an``). While writing, ``cascode_switch`` connects ``pcg`` to the bias line
-``pc`` and the amplifier moves the difference between the two halves in and out of the gate.
+The cell holds only the amplifier's output branch. The input stage that senses the bus is shared by the
+four cells of a bank and is not part of this cell. The branch has two halves that meet at the storage
+node ``g``:
 
-At the freeze, ``w_n`` opens ``cascode_switch`` and then ``f_n`` pulls ``pcg`` to vdd and lifts ``s`` to
-the hold line. Both cascodes turn off at that edge: the PMOS cascode's gate sits at its source's
-potential or above, and ``s`` rises until the NMOS cascode has less than a threshold voltage from its
-gate to either terminal. With the PMOS cascode off, the node ``pq`` between the PMOS source and its
-cascode rises to vdd and cannot drain into the gate while the cell holds. The source's gate stays on
-``ap``, so ``ap`` carries the gate capacitance of every cell of the bank. No switch touches the storage
-node, and every switch terminal is at Vbus or at a fixed potential in every state.
+- a PMOS source (``branch_source``, gate ``ap``) into ``pq``, and a PMOS cascode (``branch_cascode_p``,
+  gate ``pcg``) from ``pq`` into ``g``,
+- an NMOS cascode (``branch_cascode``, gate ``nc``) from ``g`` to ``s``, and an NMOS sink
+  (``branch_sink``, gate ``an``) from ``s`` to vss.
 
-Opening ``cascode_switch`` kicks ``pcg`` upwards and briefly cuts the PMOS half while the NMOS half still
-sinks, so ``g`` loses charge before ``f_n`` closes. The gate capacitance of ``cascode_load`` on ``pcg``
-keeps that kick small. Lifting ``s`` to the hold line rather than vdd cuts its step from about 1.45 V to
-0.8 V, and with it the charge that the wiring from ``s`` couples into ``g``. The hold line supplies the
-sink's current (6 uA) to every frozen cell.
+While the cell is written, the shared stage moves the difference between the two halves in and out of
+the gate, which is the loop's only integrator. The PMOS cascode's gate is biased inside the cell by a
+diode-connected PMOS from vdd (``cascode_diode``) and a small NMOS mirror of ``nc`` (``cascode_bias``).
+That holds ``pq`` about 0.3 V below vdd on sky130 and 0.17 V on ihp-sg13g2, whatever the gate does, so the
+source stays saturated and the gate can sit as low as the transconductor needs at -2R.
 
+Freeze
+~~~~~~
+
+The freeze is one control, ``f_n``, low while the cell is frozen. It closes three PMOS switches, each
+between two nodes that sit at Vbus or at a fixed bias level:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Between
+     - Effect
+   * - ``cascode_off``
+     - ``pcg`` and ``pq``
+     - the PMOS cascode's gate meets its source, so it stops with a threshold voltage to spare
+   * - ``dump_switch``
+     - ``pq`` and ``hold``
+     - the branch source's current goes into the hold line instead of the gate, and ``pq`` falls to Vbus
+   * - ``sink_off``
+     - ``s`` and ``hold``
+     - ``s`` is lifted to Vbus and the NMOS cascode stops, and the sink draws its current from the hold
+       line
+
+With ``f_n`` low, both cascodes are cut at the same edge, and no switch touches the storage node. The
+source and the sink keep their currents, so they need no time to start again. The hold line carries the
+difference between them, which is the local bias current of the PMOS cascode's gate at rest.
+
+We first followed the plan's suggestion and steered the source's current at ``pq`` with a write switch
+in series with a PMOS cascode whose gate sat on a fixed bias line. That keeps every switch at a high
+level, but after the freeze the node between the switch and the cascode floats. It drains into the gate
+through the cascode in weak inversion with a logarithmic tail, so the gate keeps moving while the cell is
+held. In exploratory read-back runs on sky130 (not kept) the held gate moved by 0.3 to 2.2 mV over two
+states at ss 85 C. Shorting the cascode's gate to its source cuts it hard instead, and the node that the
+plan's write switch would have isolated does not exist.
+
+The switches that conduct pass only Vbus or ``pq`` when it is pulled to Vbus, so every one of them keeps
+more than 0.15 V of overdrive at ss, -40 C and the minimum supply on both kits (see Operating point).
 The terminal ``d`` has three PMOS switches, to the bus (``b_n``), the hold line (``h_n``) and a comparator
-input (``c_n``). All three nodes are held at Vbus, and the terminal moves make-before-break, so it never
-floats. All switches are pfet_01v8_lvt, because a regular PMOS has too little overdrive at ss -40 C.
+input (``c_n``), all at Vbus. The terminal moves make-before-break, so it never floats.
 
-The write loop has a single integrator, the gate node. This needs an input stage that presents a low
-impedance to the bus, such as a common-gate input held near Vbus, so that the bus itself is no second
-integrator. The plan's series resistor with the storage capacitor is not used; the design review
-(finding 11) gives the reason.
+Frozen cells and the shared sink line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Sizes are in ``designs/cyclic_adc/sizing/sky130.toml``, and the layout is drawn by
-``designs/cyclic_adc/memory_cell.py`` from the library's primitives: the NMOS devices in a p-tap guard ring,
-the PMOS devices in an n-tap ring, the MIM capacitor beside them, and a channel of met4 tracks with met3
-risers above the rows. The cell uses no SwitchCap, because nothing may switch its storage node.
+A frozen cell's sink still follows ``an``, which the shared stage drives for the cell being written.
+When that cell is written downwards at full scale, the stage raises ``an`` and every frozen sink asks for
+the same current. It must come from the hold line through ``sink_off``, never from a held gate. We meet
+this with a cap on the drive of ``an``: the bank's stage must limit every branch's sink current to
+``an_cap`` times the quiescent branch current (4 x 8 uA = 32 uA on sky130, 6 x 6 uA = 36 uA on
+ihp-sg13g2, from the sizing files). ``sink_off`` is sized so that a frozen cell whose ``an`` sits at the cap
+keeps ``s`` at least 0.3 V above the point where its NMOS cascode conducts. The operating-point deck shows
+it in its ``capped`` state. The hold-line buffer of the bank must carry three frozen sinks at that cap.
+Frozen sinks that are not driven by the live line would need a switch at the level of ``an``, which no
+PMOS switch passes on ihp-sg13g2.
+
+Sizes
+~~~~~
+
+Sizes are in ``designs/cyclic_adc/sizing/sky130.toml`` and ``designs/cyclic_adc/sizing/ihp-sg13g2.toml``.
+A few values are worth a note:
+
+- The branch current is 8 uA on sky130. At 6 uA the extracted write loop had too little phase margin with
+  the stand-in input stage, because the poles of ``ap``, ``pq``, ``s`` and ``d`` each cost a few degrees.
+- The NMOS cascode is short and narrow (1/0.15 um on sky130) to keep its channel charge out of the gate at
+  the freeze. The sink (2/0.5 um) and ``sink_off`` (5/0.35 um) carry the capped current.
+- ``cascode_off`` is 2 um wide so that it overpowers the local bias current at once. At 0.42 um the
+  cascode's gate took about 2 ns to reach ``pq`` at ss 85 C on the extracted cell, and the gate gained
+  2.9 mV in that time.
+- On ihp-sg13g2 the transconductor is 0.6/0.5 um, so that the gate sits between 0.50 and 0.71 V at the
+  slow cold corner. A wider one puts the gate lower, and a frozen NMOS cascode with its gate at ``nc``
+  then comes too close to conducting from ``s`` into ``g``.
 
 Ports
 -----
@@ -66,69 +120,75 @@ Ports
      - gate line of the bias source (I_B)
    * - ap, an
      - amplifier
-     - the shared input stage's lines to the gates of the output branch's PMOS source and NMOS sink
-   * - nc, pc
+     - the shared input stage's lines to the gates of the output branch's PMOS source and NMOS sink;
+       the drive on ``an`` is capped as described above
+   * - nc
      - bias
-     - gate of the NMOS cascode, and the line that ``pcg`` takes while the cell is written
-   * - w_n
-     - switch gate
-     - low while the cell is written (connects ``pcg`` to ``pc``)
+     - gate of the NMOS cascode and of the PMOS cascode's local bias mirror
    * - f_n
      - switch gate
-     - low while the cell is frozen (``pcg`` to vdd, ``s`` to the hold line)
+     - low while the cell is frozen
    * - b_n, h_n, c_n
      - switch gate
      - low to connect the terminal to the bus, the hold line or the comparator input
 
-All switch gates are driven rail to rail; the bank adds the local inverters.
+All switch gates are driven rail to rail. The bank adds the local inverters.
+
+Operating point
+---------------
+
+``benches/memory_cell_op.py`` runs the cell's schematic at the ss_cold corner of each kit's locked limits
+(ss, -40 C, 1.62 V on sky130 and 1.08 V on ihp-sg13g2, with IHP's PSP models loaded from their OSDI files
+under PDK_ROOT). The sky130 netlist is the generator's, and the ihp-sg13g2 netlist is written from its
+sizing file by the deck. Every state runs at stored currents of -2R, 0 and +2R:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Terminal on
+     - ``an``
+   * - write
+     - bus, held at Vbus by the stand-in input stage (the same as in the read-back bench)
+     - the stand-in's loop
+   * - hold
+     - hold line
+     - quiescent
+   * - compare
+     - comparator input
+     - quiescent
+   * - read
+     - bus, held at Vbus by the meter
+     - quiescent
+   * - capped
+     - hold line
+     - at the cap
+
+The write state is a DC operating point of the closed loop, and gives the written gate voltages. A frozen
+gate has no DC path, so the other states start a short transient from the written gate voltage and take
+its first point. The deck judges three figures, with the model's own threshold and saturation voltage at
+each device's bias:
+
+- every PMOS switch that conducts in a state: Vsg minus the model's |Vth|, at least 0.15 V,
+- every device that must be saturated (the transconductor and bias source in every state, and the branch
+  in write): Vds minus Vdsat, at least 0,
+- each cascode of a frozen cell: how far its gate-source voltage stays below its threshold, at least
+  0.3 V, with the lower terminal (NMOS) or the higher one (PMOS) taken as the source, because a frozen gate
+  can sit below ``s``.
+
+The run fails if any figure misses its limit, a figure is missing or unreadable, or ngspice reports an
+error. The code that picks the worst device and computes each figure has its own tests
+(``tests/test_memory_cell_op.py``), among them a check of one switch against a hand calculation from the
+model's printed threshold: a 1/0.13 um sg13_lv_pmos with its source at 0.8 V, gate at 0 V and n-well at
+1.08 V, at ss and -40 C, has Vth = 0.583 V, so its overdrive is 0.800 - 0.583 = 0.217 V.
+
+.. include:: memory_cell_op.rst
 
 Read-back bench
 ---------------
 
-``benches/memory_cell_readback.py`` runs ``benches/memory_cell_readback.sp`` on the built schematic netlist
-at the four corners of the locked limits (process and supply as named, resistor and capacitor models at
-their typical values). Each current of the pattern -2R, 2R, -R, R, 0, 1.5R, -1.5R, 0.5R, -0.5R is written
-in one 12.5 ns state, parked on the hold line for one state, and read onto the bus into a meter at Vbus in
-the next. One write of 0 before the pattern takes the cell away from its DC point and is not judged. The
-freeze is made 0.4 ns before the end of the write state.
-
-An ideal stand-in replaces the shared input stage in this bench only: a 500 uS conductance from the bus to
-Vbus (a common-gate input) and two currents i0 exp(+-gma v / i0), with gma = 0.55 mS, into diode-connected
-copies of the branch's source and sink. The bias lines come from ideal currents into diode-connected
-devices, with a 0.40 V drop below vdd for the PMOS cascode's bias. The drop sets the source's
-drain-source voltage, and we need more than 0.3 V of it so that the source can supply a step from -2R to
-+2R at ss -40 C. A larger gma settles faster at ss 85 C but rings at ss -40 C on the extracted netlist.
-
-With ``--netlist build/extracted/memory_cell.spice`` (written by ``signoff extract``) the bench runs on
-Magic's flat extraction of the cell, coupling capacitance included.
-
-The bench reports, in % of 2R:
-
-- the read-back error, the largest difference between the read current and the current that entered the
-  cell (the written current less what the stand-in's conductance took at the end of the write),
-- the gain error and constant of a straight-line fit of read against entered current, and the largest
-  residual from that line,
-- the stand-in's static current, the gate step at the freeze in mV, and the meter check.
-
-The meter check is a second simulation. A DC operating point of the bias source and the transconductor
-alone, at the gate voltage and drain voltage that the bench saw during the read of +2R, gives the current
-that the cell should sink; it must agree with the meter within 1 % of 2R. This catches a meter of the wrong
-sense or scale.
-
-The bench fails where the read-back error or the meter check is above 1 % of 2R, where ngspice stops with an
-error, or where a measurement is missing or unreadable.
-
-Results
--------
-
-On the schematic netlist:
-
-.. include:: memory_cell_readback.rst
-
-On Magic's extraction of the layout, with coupling capacitance (``make readback-extracted``). The ss_cold
-corner is a listed miss: it is reported and kept in ``signoff/pending`` until it meets 1 %.
-
-.. include:: memory_cell_readback_extracted.rst
+.. include:: memory_cell_readback_bench.rst
+   :start-line: 3
 
 Layout
 ------
@@ -138,25 +198,29 @@ Layout
 
 The NMOS devices sit in a p-tap ring on the left, the PMOS devices in an n-tap ring beside them, and the
 storage capacitor on the right. Above the rings runs a channel with one met4 track a net and met3 risers
-down to the devices' met2 pins. The branch's inner nets (``pq``, ``pcg``, ``s``, ``d``) take the lowest
-tracks, so that their risers stay short, and the storage node's track lies between vss and vdd.
+down to the devices' met2 pins. The storage node's track lies between vss and vdd, and the cascode bias
+``pcg`` runs between the quiet bias tracks ``bp`` and ``nc``. The risers of the storage node keep 2.5 um
+from their neighbours, which cut the extracted coupling from ``s`` into ``g`` from 1.26 to 0.87 fF. The
+layout is not compact yet: the channel and the capacitor beside the rows take most of the 1,828 um².
 
 Sign-off
 --------
 
-``signoff run signoff/cyclic_adc_sky130.toml`` checks the cell in DRC (KLayout deck and Magic's full rules),
-LVS against the generator's netlist, extraction and LEF. The cell's area and wiring capacitance are in
-signoff's report (``build/signoff/cyclic_adc_sky130/report.json``). The cell has no [[spec]] rows of its own
-yet: the memory_cell bench on the extracted bank, with copy gain, bow, settling, hold drift and phase margin,
-comes with the memory bank.
+``signoff run signoff/cyclic_adc_sky130.toml`` checks the cell in DRC (KLayout deck and Magic's full
+rules), LVS against the generator's netlist, extraction and LEF, and runs the read-back bench at every
+corner on the extracted cell. Its report is ``build/signoff/cyclic_adc_sky130/report.json``.
 
 Open items and what is not checked yet
 --------------------------------------
 
-- The extracted read-back at ss_cold is 1.01 % of 2R, over the 1 % limit: the write of +2R after -2R rings
-  and has not quite settled at the freeze. The margins elsewhere are thin too (0.98 % on the schematic at
-  ss_hot). Both figures are from the runs in the tables above (commit 68bba33).
-- The loop with a real input stage, its phase margin and its static error are not checked.
+- The read-back misses 1 % of 2R on the extracted cell at every corner (see the tables above). Two cases
+  set the figure. The upward full-scale write (-2R to +2R) slews for about 4 ns and overshoots, and does
+  not settle within the state. At ff -40 C the freeze moves the gate by about -2 mV: the falling ``f_n``
+  couples through ``sink_off`` into ``s`` while the NMOS cascode still conducts, and ``pq`` falls first at
+  the high supply. Half-size dummies on a complementary freeze line are the candidate fix, together with
+  the bank's real input stage.
+- The loop with a real input stage, its phase margin and its static error.
 - The load of four source gates on ``ap`` and of the frozen cells' sinks on the hold line.
-- Mismatch, noise, and resistor and capacitor corners.
-- Hold drift over three parked states.
+- Mismatch, noise, and hold drift over three parked states.
+- The ihp-sg13g2 cell at corners other than ss_cold. Exploratory runs of the operating-point deck at the
+  other three corners (not kept) left the saturation and cut margins within 0.04 V of their limits.

@@ -18,8 +18,10 @@ write state, and the terminal moves make-before-break between the bus and the ho
 The cell's shared input stage is not part of the cell, so an ideal stand-in replaces it in this bench: a
 500 uS conductance from the bus to Vbus, as a common-gate input would present, and two currents
 i0 exp(+-gma v / i0), with gma = 0.55 mS, into replicas of the branch's two halves with their cascodes.
-Each current stays between i0 / k and k i0, where k is the sizing file's ``an_cap`` factor. The bias lines come from ideal
-currents into diode-connected devices. All sizes and currents are read from the sizing file when the
+The current into ``an`` stays between i0 / k and k i0, where k is the sizing file's ``an_cap`` factor,
+because the bank's stage must cap that line. The current out of ``ap`` stays between i0 / 8 and 8 i0.
+Each current fades out as its line reaches the rail, as a real stage's would. The bias lines come from
+ideal currents into diode-connected devices. All sizes and currents are read from the sizing file when the
 bench runs.
 
 signoff calls ``benches/memory_cell_readback.py`` once for each corner. The script writes its decks into
