@@ -127,3 +127,36 @@ def test_short_device_entry_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(design, "SIZING", tmp_path)
     with pytest.raises(RuleError, match=r"sky130\.toml"):
         design.memory_cell(KIT)
+
+
+# pads and stubs of a device in the row
+
+@pytest.mark.parametrize("size", [(1.0, 0.15), (2.0, 0.5), (0.42, 1.3), (4.0, 0.5)])
+@pytest.mark.parametrize("space", [design.STUB_SPACE, design.STORAGE_SPACE])
+def test_d_stub_keeps_its_space_from_the_s_and_g_stubs(size, space):
+    from slicetile.primitives.mos import mos
+
+    device = mos(KIT, "nmos", *size, layout=new_layout(KIT))
+    pad_x, lead, extra = design._d_pad_x(KIT, device, space)
+    half = design.PAD_W / 2
+    s_stub = -0.15 - half - lead
+    d_stub = pad_x + half
+    g_stub = device.size_um()[0] + 0.15 + extra + half
+    assert d_stub - s_stub >= space - 1e-9
+    assert g_stub - d_stub >= space - 1e-9
+    dx1, _, dx2, _ = (value * KIT.dbu for value in design._box(device.pins["d"][0].box))
+    assert dx1 - 1e-9 <= pad_x and pad_x + design.PAD_W <= dx2 + 1e-9
+
+
+def test_only_the_storage_node_gets_the_wide_space():
+    assert design._space("g") == design.STORAGE_SPACE > design.STUB_SPACE
+    assert design._space("s") == design._space("d") == design.STUB_SPACE
+
+
+def test_every_switch_of_the_freeze_is_on_f_n():
+    rows = {name: (d, g, s) for name, d, g, s, b in design.PMOS_ROW}
+    assert {name for name, (d, g, s) in rows.items() if g == "f_n"} == {"cascode_off", "dump_switch", "sink_off"}
+    assert set(rows["cascode_off"][::2]) == {"pcg", "pq"}
+    assert set(rows["dump_switch"][::2]) == {"pq", "hold"}
+    assert set(rows["sink_off"][::2]) == {"s", "hold"}
+    assert all("g" not in (d, s) for d, gate, s in rows.values() if gate in {"f_n", "b_n", "h_n", "c_n"})
