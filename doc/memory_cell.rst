@@ -164,7 +164,10 @@ sizing file by the deck. Every state runs at stored currents of -2R, 0 and +2R:
      - hold line
      - at the cap
 
-The write state is a DC operating point of the closed loop, and gives the written gate voltages. A frozen
+The write state is a DC operating point of the closed loop, and gives the written gate voltages. The
+loop is closed by the same ideal stand-in for the shared input stage as in the read-back bench. The
+stand-in exists only in these two benches of the single cell: the cell holds no ideal element, and the
+bank replaces the stand-in with its real stage. A frozen
 gate has no DC path, so the other states start a short transient from the written gate voltage and take
 its first point. The deck judges three figures, with the model's own threshold and saturation voltage at
 each device's bias:
