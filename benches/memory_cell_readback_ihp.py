@@ -27,9 +27,10 @@ def prepare(corner_name, out):
         f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}", ""]))
     netlist = folder / "memory_cell.spice"
     netlist.write_text(op.kit_netlist(KIT, op.load_sizing(KIT)))
+    # no mismatch at a corner run, so no seed, as signoff leaves it
     return {
         "SIGNOFF_CORNER": corner_name, "SIGNOFF_PROCESS": corner["process"], "SIGNOFF_VDD": str(corner["vdd"]),
-        "SIGNOFF_TEMP": str(corner["temp"]), "SIGNOFF_SEED": "1", "SIGNOFF_HEADER": str(header),
+        "SIGNOFF_TEMP": str(corner["temp"]), "SIGNOFF_SEED": "", "SIGNOFF_HEADER": str(header),
         "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
     }
 

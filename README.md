@@ -10,10 +10,12 @@ the list of open items (`signoff/pending`).
 ## Set-up on a fresh machine
 
 The machine must have `signoff`, ngspice, Magic, netgen and KLayout on its PATH and `PDK_ROOT` pointing at
-the kits (sky130A). `signoff` is the project's sign-off tool: a design is signed off only where the last
-line of `signoff run` reads `SIGNOFF PASS`. Until every open item is met, it ends with `SIGNOFF OPEN`.
+the kits (sky130A, and ihp-sg13g2 with its compiled OSDI models for the benches on that kit). `signoff` is
+the project's sign-off tool and is not part of this repository. A design is signed off only where the last
+line of `signoff run` reads `SIGNOFF PASS`. Until every open item is met, it ends with `SIGNOFF OPEN`,
+which is not a sign-off.
 
-Build every view and run the sign-off on sky130:
+Build every view, check the operating point and run the sign-off on sky130:
 
     python3 -m pip install -e ".[test]" && make
 
@@ -21,24 +23,36 @@ Run the tests (this is what `.ci/run` calls):
 
     python3 -m pip install -e ".[test]" && make test
 
-`make` writes `build/sky130/memory_cell.{gds,spice,lef,intent.json}` and the primitives' trial cells, then
-runs `signoff run signoff/cyclic_adc_sky130.toml`. signoff checks every cell in DRC, LVS, extraction and LEF,
+`make` first writes `build/sky130/memory_cell.{gds,spice,lef,intent.json}` and the primitives' trial cells.
+It then runs the operating-point deck, `benches/memory_cell_op.py`, which simulates one memory cell's
+schematic at the ss_cold corner of each kit (sky130 at 1.62 V, ihp-sg13g2 at 1.08 V, both at -40 C) in
+write, hold, compare, read and capped, at -2R, 0 and +2R. It judges the overdrive of every conducting PMOS
+switch (at least 0.15 V), Vds - Vdsat of every device that must be saturated (at least 0) and the cut
+margin of the frozen cascodes (at least 0.3 V), and prints the worst of each with `pass` or `FAIL`. A
+figure that misses its limit, or a kit that cannot be simulated, stops the make there. Last comes
+`signoff run signoff/cyclic_adc_sky130.toml`. signoff checks every cell in DRC, LVS, extraction and LEF,
 compares the committed views with the built ones, and runs the memory cell's read-back bench (`readback`)
-at every corner on the extracted cell, judging its rows `readback_error` and `readback_meter_check`. It
+at its four corners on the extracted cell, judging its rows `readback_error` and `readback_meter_check`. It
 prints one line per check and ends with its verdict, `SIGNOFF OPEN` while items of `signoff/pending` are
-open. `make test` runs pytest before
-the same `signoff run`, then prints the open items of `signoff/pending`. Both run at most three simulations
-at once (`make JOBS=2` sets fewer).
+open. `make test` runs the same steps with pytest between the views and the operating-point deck, and
+prints the open items of `signoff/pending` at the end. Both run at most three simulations at once
+(`make JOBS=2` sets fewer).
 
 While working on the bench, `signoff sim signoff/cyclic_adc_sky130.toml readback --corner tt` runs it at
-one corner (`--schematic` on the schematic netlist, `-D readback_step=10p` at a finer step limit).
+one corner (`--schematic` on the schematic netlist, `-D readback_step=10p` at a finer step limit). signoff
+does not run it on ihp-sg13g2 yet, because the cell has no layout there. `python3
+benches/memory_cell_readback_ihp.py --corner tt --step 50p` runs the same bench on the ihp-sg13g2
+schematic at one corner of that kit's locked limits and prints the same figures.
 
 On this 8-core machine, on a fresh clone of commit 085fa27 with an empty HOME, `make` took 15 s (36 s of
 CPU), nearly all of it in `signoff run`, whose spec check (the read-back at four corners) took 12 s. In
-`make test` of the same clone, pytest took 4 s.
+`make test` of the same clone, pytest took 4 s. Both were measured before the operating-point deck was
+added to them.
 
-`make reports` rewrites the read-back and simulation cost tables in `doc/` from fresh signoff runs of the
-bench, and `make picture` the layout picture.
+`make reports` rewrites the operating-point page (`doc/memory_cell_op.rst`), the read-back and simulation
+cost tables in `doc/` from fresh signoff runs of the bench, and the ihp-sg13g2 cost tables from runs of the
+bench on that kit's schematic at tt, at 50 ps and 10 ps. It takes a few minutes. `make picture` redraws
+the layout picture.
 
 ## Layout of the repository
 
@@ -46,11 +60,11 @@ bench, and `make picture` the layout picture.
 |---|---|
 | slicetile/ | the library: kits, `Cell`, primitives, channel wiring, writers, command line |
 | designs/cyclic_adc/ | generators of the channel's cells and their sizing per kit |
-| benches/ | ngspice decks, their drivers and the report writer |
+| benches/ | ngspice decks, their drivers and the report writers |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | views/sky130/ | committed SPICE and LEF of the built cells, compared with fresh ones by signoff |
 | tests/ | pytest; tests/cases holds our own inputs |
-| doc/ | the memory cell's description and figures, the simulation cost, and the design review |
+| doc/ | the memory cell's description, operating point and figures, the simulation cost, and the design review |
 
 ## Packages
 
