@@ -40,19 +40,23 @@ prints the open items of `signoff/pending` at the end. Both run at most three si
 
 While working on the bench, `signoff sim signoff/cyclic_adc_sky130.toml readback --corner tt` runs it at
 one corner (`--schematic` on the schematic netlist, `-D readback_step=10p` at a finer step limit). signoff
-does not run it on ihp-sg13g2 yet, because the cell has no layout there. `python3
-benches/memory_cell_readback_ihp.py --corner tt --step 50p` runs the same bench on the ihp-sg13g2
-schematic at one corner of that kit's locked limits and prints the same figures.
+does not run it on ihp-sg13g2 yet, because the cell has no layout there. Instead,
 
-On this 8-core machine, on a fresh clone of commit 085fa27 with an empty HOME, `make` took 15 s (36 s of
-CPU), nearly all of it in `signoff run`, whose spec check (the read-back at four corners) took 12 s. In
-`make test` of the same clone, pytest took 4 s. Both were measured before the operating-point deck was
-added to them.
+    python3 benches/memory_cell_readback_ihp.py --corner tt --step 50p
+
+runs the same bench on the ihp-sg13g2 schematic at one corner of that kit's locked limits and prints the
+same figures.
+
+On this 8-core machine, on a fresh clone of commit 9b5ec16 with an empty HOME, `make test` took 44 s (68 s
+of CPU). Of that, the views took 2 s, pytest 5 s and the operating-point deck 25 s, most of it in its two
+sky130 decks, each of which reads the kit's whole combined model library. `signoff run` took the last
+12 s, of which its spec check (the read-back at four corners) took 11 s. `make` on another fresh clone of
+the same commit took 39 s (63 s of CPU).
 
 `make reports` rewrites the operating-point page (`doc/memory_cell_op.rst`), the read-back and simulation
 cost tables in `doc/` from fresh signoff runs of the bench, and the ihp-sg13g2 cost tables from runs of the
-bench on that kit's schematic at tt, at 50 ps and 10 ps. It takes a few minutes. `make picture` redraws
-the layout picture.
+bench on that kit's schematic at tt, at 50 ps and 10 ps. It took 92 s on commit 41dbf7a. `make picture`
+redraws the layout picture.
 
 ## Layout of the repository
 
