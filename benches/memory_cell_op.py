@@ -554,9 +554,13 @@ def main(argv=None):
             states = list(STATES)
             rows = figure_rows(sizing, values, states)
             worst = judge(rows)
+            points = [f"  write {CURRENTS[tag]:+.0f}R: g = {values[f'write_{tag}.v_g']:.3f} V, "
+                      f"pq = {values[f'write_{tag}.v_pq']:.3f} V, s = {values[f'write_{tag}.v_s']:.3f} V; "
+                      f"read {-values[f'read_{tag}.i_read'] * 1e6:+.3f} uA" for tag in CURRENTS]
         except (BenchError, OSError, KeyError) as error:
-            print(f"{kit}: FAIL {error}")
-            results[kit] = {"error": str(error)}
+            message = f"ngspice gave no value for {error.args[0]}" if isinstance(error, KeyError) else str(error)
+            print(f"{kit}: FAIL {message}")
+            results[kit] = {"error": message}
             failed = True
             continue
         results[kit] = {"sizing": sizing, "values": values, "corner": (process, vdd, temp), "worst": worst}
@@ -564,9 +568,7 @@ def main(argv=None):
         if args.verbose:
             for state, tag, device, figure, value in rows:
                 print(f"  {state:8s} {CURRENTS[tag]:+.0f}R {device:18s} {figure:10s} {value:+.3f}")
-        for tag in CURRENTS:
-            print(f"  write {CURRENTS[tag]:+.0f}R: g = {values[f'write_{tag}.v_g']:.3f} V, pq = {values[f'write_{tag}.v_pq']:.3f} V, "
-                  f"s = {values[f'write_{tag}.v_s']:.3f} V; read {-values[f'read_{tag}.i_read'] * 1e6:+.3f} uA")
+        print("\n".join(points))
         try:
             print(f"  {hand_check(sizing, values)}")
         except BenchError as error:
