@@ -162,17 +162,8 @@ def kit_netlist(kit, sizing):
     return "\n".join(lines)
 
 
-def net_of(copy, net, gates):
-    """The deck's node for a net of one copy of the cell."""
-    if net in gates:
-        return gates[net]
-    if net in design.PORTS:
-        return f"{copy}_{net}"
-    return f"x{copy}.{net}"
-
-
 def copy_lines(kit, sizing, state, tag, current):
-    """One cell in one state, with its own lines; returns its instance and the probes it needs."""
+    """One cell in one state with its own lines: its name, its deck lines and the node of each port."""
     copy = f"{state}_{tag}"
     plan = STATES[state]
     devices = sizing["devices"]
