@@ -26,8 +26,9 @@ node ``g``:
 While the cell is written, the shared stage moves the difference between the two halves in and out of
 the gate, which is the loop's only integrator. The PMOS cascode's gate is biased inside the cell by a
 diode-connected PMOS from vdd (``cascode_diode``) and a small NMOS mirror of ``nc`` (``cascode_bias``).
-That holds ``pq`` about 0.3 V below vdd on sky130 and 0.17 V on ihp-sg13g2, whatever the gate does, so the
-source stays saturated and the gate can sit as low as the transconductor needs at -2R.
+That holds ``pq`` about 0.3 V below vdd on sky130 and 0.17 V on ihp-sg13g2 at the slow cold corner, whatever
+the gate does (see Operating point), so the source stays saturated and the gate can sit as low as the
+transconductor needs at -2R.
 
 Freeze
 ~~~~~~
@@ -90,14 +91,15 @@ Sizes are in ``designs/cyclic_adc/sizing/sky130.toml`` and ``designs/cyclic_adc/
 A few values are worth a note:
 
 - The branch current is 8 uA on sky130. At 6 uA the extracted write loop had too little phase margin with
-  the stand-in input stage, because the poles of ``ap``, ``pq``, ``s`` and ``d`` each cost a few degrees.
+  the stand-in input stage, because the poles of ``ap``, ``pq``, ``s`` and ``d`` each cost a few degrees
+  (Design review, row 24).
 - The NMOS cascode is short and narrow (1/0.15 um on sky130) to keep its channel charge out of the gate at
   the freeze. The sink (2/0.5 um) and ``sink_off`` (5/0.35 um) carry the capped current.
 - ``cascode_off`` is 2 um wide so that it overpowers the local bias current at once. At 0.42 um the
   cascode's gate took about 2 ns to reach ``pq`` at ss 85 C on the extracted cell, and the gate gained
-  2.9 mV in that time.
+  2.9 mV in that time (Design review, row 23).
 - On ihp-sg13g2 the transconductor is 0.6/0.5 um, so that the gate sits between 0.50 and 0.71 V at the
-  slow cold corner. A wider one puts the gate lower, and a frozen NMOS cascode with its gate at ``nc``
+  slow cold corner (see Operating point). A wider one puts the gate lower, and a frozen NMOS cascode with its gate at ``nc``
   then comes too close to conducting from ``s`` into ``g``.
 
 Ports
@@ -203,8 +205,10 @@ The NMOS devices sit in a p-tap ring on the left, the PMOS devices in an n-tap r
 storage capacitor on the right. Above the rings runs a channel with one met4 track a net and met3 risers
 down to the devices' met2 pins. The storage node's track lies between vss and vdd, and the cascode bias
 ``pcg`` runs between the quiet bias tracks ``bp`` and ``nc``. The risers of the storage node keep 2.5 um
-from their neighbours, which cut the extracted coupling from ``s`` into ``g`` from 1.26 to 0.87 fF. The
-layout is not compact yet: the channel and the capacitor beside the rows take most of the 1,828 um².
+from their neighbours, which cut the extracted coupling from ``s`` into ``g`` from 1.26 to 0.87 fF in
+exploratory extractions before and after the change (not kept). The layout is not compact yet: the channel
+and the capacitor beside the rows take most of the cell's 1,828 um², the area that signoff's LVS check
+reports.
 
 Sign-off
 --------
