@@ -318,6 +318,9 @@ Changes made for one freeze on both kits
        -2 mV, because the falling ``f_n`` couples through ``sink_off`` into ``s`` while the NMOS cascode still
        conducts, and ``pq`` falls first at the high supply.
      - blocks the read-back row
-     - Not fixed here. Candidates: half-size dummies on a complementary freeze line, and a real input stage
-       whose drive recovers faster after slewing than the stand-in's diode loads.
+     - Not fixed here. A half-size dummy on ``s`` driven by a complementary freeze line was tried in an
+       exploratory signoff run (not kept): the step at ff -40 C fell to about -0.6 mV, but at tt and ss it
+       rose to +0.6 to +2 mV, so the largest error did not improve. The spread with supply comes from the
+       swing of ``pq`` at the freeze, which grows with vdd. A real input stage whose drive recovers faster
+       after slewing than the stand-in's diode loads is the other part.
      - Open in signoff/pending (``cyclic_adc_sky130:spec:readback_error``) with its best figure.

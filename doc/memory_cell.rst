@@ -224,8 +224,8 @@ Open items and what is not checked yet
   set the figure. The upward full-scale write (-2R to +2R) slews for about 4 ns and overshoots, and does
   not settle within the state. At ff -40 C the freeze moves the gate by about -2 mV: the falling ``f_n``
   couples through ``sink_off`` into ``s`` while the NMOS cascode still conducts, and ``pq`` falls first at
-  the high supply. Half-size dummies on a complementary freeze line are the candidate fix, together with
-  the bank's real input stage.
+  the high supply. A half-size dummy on ``s`` helped at ff but not at the other corners (Design review,
+  row 25); the bank's real input stage is the other part of the fix.
 - The loop with a real input stage, its phase margin and its static error.
 - The load of four source gates on ``ap`` and of the frozen cells' sinks on the hold line.
 - Mismatch, noise, and hold drift over three parked states.
