@@ -201,14 +201,18 @@ Layout
 .. image:: memory_cell.png
    :width: 100%
 
-The NMOS devices sit in a p-tap ring on the left, the PMOS devices in an n-tap ring beside them, and the
-storage capacitor on the right. Above the rings runs a channel with one met4 track a net and met3 risers
-down to the devices' met2 pins. The storage node's track lies between vss and vdd, and the cascode bias
-``pcg`` runs between the quiet bias tracks ``bp`` and ``nc``. The risers of the storage node keep 2.5 um
-from their neighbours, which cut the extracted coupling from ``s`` into ``g`` from 1.26 to 0.87 fF in
-exploratory extractions before and after the change (not kept). The layout is not compact yet: the channel
-and the capacitor beside the rows take most of the cell's 1,828 um², the area that signoff's LVS check
-reports.
+The PMOS devices sit in one row in an n-tap ring from the cell's left edge, and the NMOS devices in a
+p-tap ring beside them. Their wiring runs over the rows: met1 stubs rise from the devices' met2 pins to
+met2 tracks, and nets whose spans keep apart share a track. The storage capacitor lies over the NMOS ring
+and the right end of the PMOS ring. Its met3 bottom plate (vss) shields the wiring below from the top
+plate, which meets the ``g`` track through a met3 island left of the plate, and its tab is tied to the p
+ring. The devices on ``g`` sit where the rings meet, and the wires of ``g`` keep 2.5 um from those of
+``s``, ``pcg``, ``pq`` and ``f_n``, the nets that step at the freeze, both between stubs and between
+tracks. In the extraction ``s`` couples 0.36 fF into ``g``.
+
+Every port is a met4 pin on the left edge, at its own height. A met3 column left of the capacitor takes
+each port from its track up or down to its pin, so the bank can join the pins with met4 jogs to the left
+of x = 0. The origin is the lower left corner of the cell, which takes 38.66 x 13.36 um (516 um²).
 
 Sign-off
 --------

@@ -4,7 +4,7 @@ import tomllib
 import pytest
 
 from designs.cyclic_adc import memory_cell as design
-from slicetile.cell import new_layout
+from slicetile.cell import Cell, new_layout
 from slicetile.kit import RuleError, load_kit
 from slicetile.primitives.mimcap import mim_capacitance
 from slicetile.spice import netlist_text
@@ -129,28 +129,56 @@ def test_short_device_entry_fails(monkeypatch, tmp_path):
         design.memory_cell(KIT)
 
 
-# pads and stubs of a device in the row
+# stubs and pins of the layout
+
+def lanes_of_a_fresh_cell(monkeypatch):
+    made = []
+    original = design.Lanes.draw
+    monkeypatch.setattr(design.Lanes, "draw", lambda self: made.append(self) or original(self))
+    design.memory_cell(KIT, layout=new_layout(KIT))
+    (lanes,) = made
+    return lanes
+
 
 @pytest.mark.parametrize("size", [(1.0, 0.15), (2.0, 0.5), (0.42, 1.3), (4.0, 0.5)])
-@pytest.mark.parametrize("space", [design.STUB_SPACE, design.STORAGE_SPACE])
-def test_d_stub_keeps_its_space_from_the_s_and_g_stubs(size, space):
+@pytest.mark.parametrize("nets", [("g", "nc", "s"), ("g", "pcg", "pq"), ("pcg", "pcg", "vdd"), ("d", "g", "vss")])
+def test_stubs_of_a_device_keep_their_space(size, nets):
     from slicetile.primitives.mos import mos
 
     device = mos(KIT, "nmos", *size, layout=new_layout(KIT))
-    pad_x, lead, extra = design._d_pad_x(KIT, device, space)
-    half = design.PAD_W / 2
-    s_stub = -0.15 - half - lead
-    d_stub = pad_x + half
-    g_stub = device.size_um()[0] + 0.15 + extra + half
-    assert d_stub - s_stub >= space - 1e-9
-    assert g_stub - d_stub >= space - 1e-9
-    dx1, _, dx2, _ = (value * KIT.dbu for value in design._box(device.pins["d"][0].box))
-    assert dx1 - 1e-9 <= pad_x and pad_x + design.PAD_W <= dx2 + 1e-9
+    lanes = design.Lanes(Cell("probe", KIT), 0.0)
+    lanes.keep_apart(["g"], design.STEPPING, design.STORAGE_SPACE)
+    terminals = design._terminals(KIT, device, dict(zip("dgs", nets)), lanes)
+    stubs = sorted(terminals.stubs(dict(zip("dgs", nets))))
+    for (left, first), (right, second) in zip(stubs, stubs[1:]):
+        assert right - left >= lanes.stub_pitch(first, second) - 1e-9
 
 
-def test_only_the_storage_node_gets_the_wide_space():
-    assert design._space("g") == design.STORAGE_SPACE > design.STUB_SPACE
-    assert design._space("s") == design._space("d") == design.STUB_SPACE
+def test_storage_node_keeps_its_space_from_the_stepping_nets(monkeypatch):
+    lanes = lanes_of_a_fresh_cell(monkeypatch)
+    assert lanes.spacing("g", "s") == design.STORAGE_SPACE
+    g_stubs = [stub.x for stub in lanes.stubs if stub.net == "g"]
+    stepping = [stub.x for stub in lanes.stubs if stub.net in design.STEPPING]
+    assert g_stubs and stepping
+    assert min(abs(a - b) for a in g_stubs for b in stepping) >= design.STORAGE_SPACE + lanes.stub_width - 1e-9
+    g_low, g_high = lanes.reach["g"]
+    for net in design.STEPPING:
+        low, high = lanes.reach[net]
+        if low < g_high + design.STORAGE_SPACE and g_low < high + design.STORAGE_SPACE:
+            assert abs(lanes.track_y(net) - lanes.track_y("g")) - lanes.width >= design.STORAGE_SPACE - 1e-9, net
+
+
+def test_cell_starts_at_the_origin(memory_cell_top):
+    box = memory_cell_top.bbox()
+    assert (box.left, box.bottom) == (0, 0)
+
+
+def test_pins_touch_the_left_edge_at_distinct_heights(memory_cell_top):
+    boxes = [memory_cell_top.pins[port][0].box for port in design.PORTS]
+    assert all(box.left == 0 for box in boxes)
+    assert all(min(box.width(), box.height()) * KIT.dbu >= 0.4 - 1e-9 for box in boxes)
+    ordered = sorted(boxes, key=lambda box: box.bottom)
+    assert all(lower.top < upper.bottom for lower, upper in zip(ordered, ordered[1:]))
 
 
 def test_every_switch_of_the_freeze_is_on_f_n():

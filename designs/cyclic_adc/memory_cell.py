@@ -5,11 +5,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from slicetile.cell import Cell, new_layout
-from slicetile.channel import Channel
 from slicetile.kit import RuleError, load_kit
-from slicetile.primitives.guard_ring import guard_ring, outer_edge
+from slicetile.lanes import Lanes
+from slicetile.primitives.guard_ring import guard_ring, outer_edge, ring_gap
 from slicetile.primitives.mimcap import mimcap
-from slicetile.primitives.mos import mos
+from slicetile.primitives.mos import PIN_WIDTH, mos
 from slicetile.primitives.route import via
 
 SIZING = Path(__file__).parent / "sizing"
@@ -17,8 +17,6 @@ SIZING = Path(__file__).parent / "sizing"
 PORTS = ["vdd", "vss", "bus", "hold", "cmp", "bp", "ap", "an", "nc", "f_n", "b_n", "h_n", "c_n"]
 
 # device: terminals d, g, s, b
-# The sink comes first so that the cascode's s pad shares its gap with the sink's gate pad (an) and not
-# with the transconductor's gate pad: s steps by about 0.8 V at the freeze.
 NMOS_ROW = [
     ("branch_sink", "s", "an", "vss", "vss"),
     ("branch_cascode", "g", "nc", "s", "vss"),
@@ -38,20 +36,25 @@ PMOS_ROW = [
     ("sink_off", "s", "f_n", "hold", "vdd"),
 ]
 
-# channel tracks, bottom to top. The branch's inner nets lie lowest, so that their risers stay short.
-# The storage node g lies between vss and vdd, away from the nets that step at the freeze (s, pcg, pq):
-# a neighbouring track couples several fF over the channel's length, tens of mV on the stored gate.
-# vss lies below g so that it can pass under the capacitor.
-TRACKS = ["pq", "bp", "pcg", "nc", "s", "d", "vss", "g", "vdd", "an", "ap", "bus", "hold", "cmp",
-          "f_n", "b_n", "h_n", "c_n"]
+# left to right in each ring. The devices that touch the storage node g sit where the guard rings meet,
+# so that g's wires stay short and the nets that step at the freeze keep their distance from them.
+PMOS_ORDER = ["bus_switch", "hold_switch", "compare_switch", "dump_switch", "sink_off", "cascode_off",
+              "cascode_diode", "branch_source", "bias_source", "branch_cascode_p"]
+NMOS_ORDER = ["branch_cascode", "transconductor", "cascode_bias", "branch_sink"]
 
-GAP = 1.6          # between devices, room for the s and g pads of neighbours
-PAD_W, PAD_H = 0.4, 0.6
-RING_MARGIN = 1.0  # from the row to the ring box, room for pads below and above the devices
-RING_SPACE = 1.5   # between the p ring and the n ring
-LEAD = 2.0         # from a ring box's left side to its first device, room for the ring's riser
-STUB_SPACE = 0.9   # between stubs of different nets: a stub's width, 0.2 um of pad overhang and the met3 space
-STORAGE_SPACE = 2.5  # between the storage node's stubs and their neighbours, to keep coupling into it small
+# nets that step at the freeze, and the space their wires keep from g's
+STEPPING = ["s", "pcg", "pq", "f_n"]
+STORAGE_SPACE = 2.5
+
+SUPPLIES = {"vss", "vdd"}
+DEVICE_GAP = 0.4      # between device outlines, for the lvtn and implant spaces
+STUB_OFFSET = 0.15    # from a device outline to the centre of a stub beside it
+RING_SPACE = 0.5      # between the outer tap edges of the two rings
+COLUMN_PITCH = 0.8    # between the met3 columns that take ports to their pins
+FIRST_COLUMN = 1.2    # clear of the vdd stack on the n ring's left side
+PIN_PITCH = 0.8
+PIN_LENGTH = 1.0
+PAD_W = 0.4
 
 
 @dataclass
@@ -84,76 +87,100 @@ def load_sizing(kit_name):
     return sizing
 
 
-def _d_pad_x(kit, device, space=STUB_SPACE):
-    """Left edge of the d pad, in the device's own coordinates, and the room the device needs on its right.
+@dataclass
+class Terminals:
+    """Where a device's wires leave it, in its own coordinates."""
 
-    The d stub must keep space from the s stub on the left and from the g stub on the right, so on a short
-    device the pad moves right along the d pin and the g pad moves out with it.
-    """
-    dx1, _, dx2, _ = [value * kit.dbu for value in _box(device.pins["d"][0].box)]
-    width = device.size_um()[0]
-    pad_x = kit.snap(max((dx1 + dx2) / 2 - PAD_W / 2, -0.15 - PAD_W + space))
-    if pad_x + PAD_W > dx2 + 1e-9:
-        pad_x = kit.snap(dx2 - PAD_W)
-    lead = kit.snap(max(0.0, space - (pad_x + PAD_W / 2 + 0.15 + PAD_W / 2)))
-    extra = kit.snap(max(0.0, pad_x + PAD_W / 2 + space - (width + 0.15 + PAD_W / 2)))
-    return pad_x, lead, extra
+    width: float
+    height: float
+    d_column: float
+    s_column: float
+    d_low: float
+    g_y: float
+    s_y: float
+    s_right: float
+    g_left: float
+    lead: float = 0.0
+    extra: float = 0.0
 
-
-def _space(drain):
-    """Stub spacing around a d pad: wide where the drain is the storage node, whose neighbours step at the freeze."""
-    return STORAGE_SPACE if drain == "g" else STUB_SPACE
-
-
-def _box(box):
-    return box.left, box.bottom, box.right, box.top
-
-
-def _place_row(top, kit, row, sizing, x0, y0):
-    """Devices side by side from x0; returns their instances and the row's right edge."""
-    placed, x = [], x0
-    for name, d, g, s, b in row:
-        kind, w, l, fingers = sizing.devices[name]
-        device = mos(kit, kind, w, l, fingers=int(fingers), layout=top.layout, name=f"{top.name}_{name}")
-        _, lead, extra = _d_pad_x(kit, device, _space(d))
-        x = kit.snap(x + lead)
-        instance = top.place(device, name, {"d": d, "g": g, "s": s, "b": b}, x, y0)
-        placed.append(instance)
-        x = kit.snap(x + device.size_um()[0] + extra + GAP)
-    return placed, kit.snap(x - GAP)
+    def stubs(self, nets):
+        """Stub centres (x, net) beside and over the device, the stub on s left of it and the one on g right of it."""
+        found = [(self.d_column, nets["d"]), (self.width + STUB_OFFSET + self.extra, nets["g"])]
+        if nets["s"] not in SUPPLIES:
+            found.append((-STUB_OFFSET - self.lead, nets["s"]))
+        return found
 
 
-def _pads(top, kit, instance, channel):
-    """Met2 extensions and via2 pads for d, g and s, each with a stub up to its track."""
-    pad = via(kit, "met2", "met3", PAD_W, PAD_H, layout=top.layout)
-    bbox = instance.cell.bbox().transformed(instance.trans)
-    left, right, high = bbox.left * kit.dbu, bbox.right * kit.dbu, bbox.top * kit.dbu
-    d_pad_x, lead, extra = _d_pad_x(kit, instance.cell, _space(instance.nets["d"]))
+def _terminals(kit, device, nets, lanes):
+    """The drain and source columns are found from the via cuts under the d and s pins."""
+    def box(port):
+        pin = device.pins[port][0].box
+        return pin.left * kit.dbu, pin.bottom * kit.dbu, pin.right * kit.dbu, pin.top * kit.dbu
 
-    def box_of(port):
-        _, box = top.child_pin_boxes(instance, port)[0]
-        return [round(value * kit.dbu, 6) for value in (box.left, box.bottom, box.right, box.top)]
+    cuts = [shape.bbox().center() for shape in device.cell.shapes(device.layer_index("via")).each()]
 
-    # s: pad in the gap on the left, reached along the s pin's band
-    sx1, sy1, sx2, sy2 = box_of("s")
-    pad_x = kit.snap(left - 0.15 - PAD_W - lead)
-    top.rect("met2", pad_x, sy1, sx1 + 0.1, sy2)
-    top.place(pad, f"{instance.name}_s_pad", {"n": instance.nets["s"]}, pad_x, kit.snap(sy2 - PAD_H))
-    channel.stub(instance.nets["s"], pad_x + PAD_W / 2, sy2 - PAD_H / 2)
+    def columns(port):
+        pin = device.pins[port][0].box
+        return sorted(round(cut.x * kit.dbu, 6) for cut in cuts if pin.contains(cut))
 
-    # g: pad in the gap on the right
-    gx1, gy1, gx2, gy2 = box_of("g")
-    pad_x = kit.snap(right + 0.15 + extra)
-    top.rect("met2", gx2 - 0.1, gy1, pad_x + PAD_W, gy2)
-    top.place(pad, f"{instance.name}_g_pad", {"n": instance.nets["g"]}, pad_x, gy1)
-    channel.stub(instance.nets["g"], pad_x + PAD_W / 2, gy1 + PAD_H / 2)
+    width, height = device.size_um()
+    d, g, s = box("d"), box("g"), box("s")
+    terminals = Terminals(width, height, columns("d")[0], columns("s")[0], d[1], (g[1] + g[3]) / 2, (s[1] + s[3]) / 2, s[2], g[0])
 
-    # d: pad on the d pin, rising above the device
-    dx1, dy1, dx2, dy2 = box_of("d")
-    pad_x = kit.snap(left + d_pad_x)
-    top.place(pad, f"{instance.name}_d_pad", {"n": instance.nets["d"]}, pad_x, dy1)
-    channel.stub(instance.nets["d"], pad_x + PAD_W / 2, dy1 + PAD_H / 2)
-    return high
+    # push the side stubs out where a stepping net would run beside g, or where a stub would crowd the d stub
+    need_s = lanes.stub_pitch(nets["s"], nets["d"])
+    need_g = lanes.stub_pitch(nets["g"], nets["d"])
+    if nets["s"] not in SUPPLIES:
+        terminals.lead = kit.snap_up(max(0.0, need_s - (terminals.d_column + STUB_OFFSET)))
+    terminals.extra = kit.snap_up(max(0.0, need_g - (width + STUB_OFFSET - terminals.d_column)))
+    return terminals
+
+
+def _plan_row(kit, order, terminals, nets, lanes, x0, stubs):
+    """x of each device, left to right, each as far left as the spaces between stubs allow; returns the row's right edge."""
+    placed, x, right, body = {}, x0, x0, x0
+    for name in order:
+        device = terminals[name]
+        local = device.stubs(nets[name])
+        # clear of the last device and its stubs, the row starting at x0 with the left stub inside it
+        x = max(x, right, kit.snap_up(body + device.lead + STUB_OFFSET + lanes.stub_width / 2))
+        while True:
+            shortfall = 0.0
+            for dx, net in local:
+                for other_x, other in stubs:
+                    gap = abs(x + dx - other_x)
+                    shortfall = max(shortfall, lanes.stub_pitch(net, other) - gap if gap < lanes.stub_pitch(net, other) - 1e-9 else 0.0)
+            if shortfall <= 0.0:
+                break
+            x = kit.snap_up(x + shortfall)
+        placed[name] = x
+        stubs.extend((round(x + dx, 6), net) for dx, net in local)
+        right = kit.snap_up(x + device.width + device.extra + STUB_OFFSET + lanes.stub_width / 2)
+        body = kit.snap_up(x + device.width)
+        x = kit.snap_up(body + DEVICE_GAP)
+    return placed, right
+
+
+def _wire_device(top, kit, instance, terminals, lanes, ring_inner):
+    """Met2 pads beside the device for the s and g stubs, the d stub over the drain column, a supply source to its ring."""
+    nets, x, y = instance.nets, instance.trans.disp.x * kit.dbu, instance.trans.disp.y * kit.dbu
+    half = lanes.stub_width / 2
+    pad = PIN_WIDTH / 2
+    reach = kit.rule("via_size") / 2 + kit.rule("met2_enc_via_end")
+
+    lanes.stub(nets["d"], x + terminals.d_column, y + terminals.d_low)
+
+    g_x = kit.snap(x + terminals.width + STUB_OFFSET + terminals.extra)
+    top.rect("met2", kit.snap(x + terminals.g_left + 0.1), kit.snap(y + terminals.g_y - pad), kit.snap(g_x + reach), kit.snap(y + terminals.g_y + pad))
+    lanes.stub(nets["g"], g_x, y + terminals.g_y, via=True)
+
+    if nets["s"] in SUPPLIES:
+        column = kit.snap(x + terminals.s_column)
+        top.rect("met1", column - half, kit.snap(ring_inner - 0.15), column + half, kit.snap(y + 0.1))
+    else:
+        s_x = kit.snap(x - STUB_OFFSET - terminals.lead)
+        top.rect("met2", kit.snap(s_x - reach), kit.snap(y + terminals.s_y - pad), kit.snap(x + terminals.s_right - 0.1), kit.snap(y + terminals.s_y + pad))
+        lanes.stub(nets["s"], s_x, y + terminals.s_y, via=True)
 
 
 def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
@@ -164,67 +191,133 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     for port in PORTS:
         top.add_port(port)
 
-    # one row: NMOS in a p ring, then PMOS in an n ring
-    nmos_placed, nmos_right = _place_row(top, kit, NMOS_ROW, sizing, LEAD, 0.0)
-    p_box = (0.0, -RING_MARGIN, kit.snap(nmos_right + RING_MARGIN), 0.0)
-    ring = outer_edge(kit, p_box)[2] - p_box[2]
-    n_left = kit.snap(p_box[2] + 2 * ring + RING_SPACE)
-    pmos_placed, pmos_right = _place_row(top, kit, PMOS_ROW, sizing, n_left + LEAD, 0.0)
+    rows = {row[0]: row for row in NMOS_ROW + PMOS_ROW}
+    nets = {device: dict(zip("dgsb", row[1:])) for device, row in rows.items()}
+    devices = {}
+    for device in rows:
+        kind, w, l, fingers = sizing.devices[device]
+        devices[device] = mos(kit, kind, w, l, fingers=int(fingers), layout=layout, name=f"{name}_{device}")
 
-    row_top = max(instance.cell.bbox().transformed(instance.trans).top for instance in nmos_placed + pmos_placed) * kit.dbu
-    row_top = kit.snap(row_top + RING_MARGIN)
-    p_box = (0.0, -RING_MARGIN, kit.snap(nmos_right + RING_MARGIN), row_top)
-    n_box = (n_left, -RING_MARGIN, kit.snap(pmos_right + RING_MARGIN), row_top)
-    p_ring = top.place(guard_ring(kit, "p", p_box, "vss", layout=layout, name=f"{name}_pring"), "pring", {"vss": "vss"})
-    n_ring = top.place(guard_ring(kit, "n", n_box, "vdd", layout=layout, name=f"{name}_nring"), "nring", {"vdd": "vdd"})
-    ring_top = max(outer_edge(kit, p_box)[3], outer_edge(kit, n_box)[3])
+    # stubs and tracks over the rows; g keeps its distance from the nets that step at the freeze
+    lanes = Lanes(top, 0.0)
+    lanes.keep_apart(["g"], STEPPING, STORAGE_SPACE)
+    terminals = {device: _terminals(kit, devices[device], nets[device], lanes) for device in rows}
 
-    # channel above the rings
-    # g meets the capacitor's top plate, wide metal that wants more space than a track pitch gives
-    wide_space = kit.rule("met4_space_wide")
-    channel = Channel(top, kit.snap(ring_top + 1.0), list(TRACKS), spacing={"g": wide_space - kit.rule("met4_space")})
-    for instance in nmos_placed + pmos_placed:
-        _pads(top, kit, instance, channel)
+    # PMOS in an n ring from the left edge, then NMOS in a p ring; the origin is the n ring's well corner
+    ring = outer_edge(kit, (0.0, 0.0, 1.0, 1.0))[2] - 1.0
+    well = kit.rule("nwell_enc_ntap")
+    n_left = row_y = kit.snap(well + ring)
+    stubs = []
+    # the first stub keeps clear of the vdd stack on the ring's side
+    x_of, n_right = _plan_row(kit, PMOS_ORDER, terminals, nets, lanes, kit.snap(n_left + 0.1), stubs)
+    p_left = kit.snap(n_right + 2 * ring + RING_SPACE)
+    nmos_x, p_right = _plan_row(kit, NMOS_ORDER, terminals, nets, lanes, p_left, stubs)
+    x_of.update(nmos_x)
 
-    # rings to their supply tracks, through a stack on each ring's top side
-    for ring, box, net in ((p_ring, p_box, "vss"), (n_ring, n_box, "vdd")):
-        inner, outer = box[3], outer_edge(kit, box)[3]
-        x = kit.snap(box[0] + 0.2)
-        stack = via(kit, "met1", "met3", PAD_W, PAD_H, layout=layout)
-        top.place(stack, f"{ring.name}_up", {"n": net}, x, kit.snap((inner + outer) / 2 - PAD_H / 2 + 0.1))
-        channel.stub(net, x + PAD_W / 2, (inner + outer) / 2)
+    placed = {device: top.place(devices[device], device, nets[device], x_of[device], row_y) for device in rows}
+    row_top = max(row_y + terminals[device].height for device in rows)
+    lanes.y0 = kit.snap(row_top + 0.2)
+    ring_inner = row_y - ring_gap(kit)
+    for device in rows:
+        _wire_device(top, kit, placed[device], terminals[device], lanes, ring_inner)
 
-    # storage capacitor right of the row: top plate on the g track, bottom plate down to the vss track
+    # storage capacitor over both rows, its bottom plate tab on the p ring's right side
     cap = mimcap(kit, capacitance=sizing.capacitance, layout=layout, name=f"{name}_cstore")
-    cap_x = kit.snap(outer_edge(kit, n_box)[2] + 2.0)
-    # the top plate overlaps the g track and keeps the met4 space to the vss track below it
-    cap_y = kit.snap(channel.track_y("g") - 0.2 - kit.rule("met3_enc_capm"))
-    cap_instance = top.place(cap, "cstore", {"c0": "g", "c1": "vss"}, cap_x, cap_y)
-    plate = top.child_pin_boxes(cap_instance, "c0")[0][1]
-    tab = top.child_pin_boxes(cap_instance, "c1")[0][1]
-    channel.extend("g", 0.0, plate.left * kit.dbu + 0.5)
-    g_y = channel.track_y("g")
-    if not (plate.bottom * kit.dbu <= g_y - 0.2 + 1e-9 and g_y + 0.2 < plate.top * kit.dbu):
+    tab = cap.pins["c1"][0].box
+    plate = cap.pins["c0"][0].box
+    # the stack's met1 juts out of the ring, away from the devices
+    side_x = kit.snap(p_right + ring_gap(kit) + kit.rule("tap_width") + 0.1 - PAD_W / 2)
+    cap_x = kit.snap(side_x - (tab.left + tab.right) / 2 * kit.dbu)
+    cap_y = 0.0
+
+    # g reaches the top plate through a met3 island left of the bottom plate
+    island_x = kit.snap(cap_x - kit.rule("bottom_plate_space") - 0.2 - PAD_W / 2)
+    lanes.extend("g", island_x - 0.3, island_x + 0.3)
+
+    # vss to the p ring's left side, under the crossing track
+    p_side_x = kit.snap(p_left - ring_gap(kit) - kit.rule("tap_width") / 2)
+    lanes.extend("vss", p_side_x - 0.3, p_side_x + 0.3)
+
+    # port columns, left of the capacitor
+    columns = _port_columns(kit, lanes, island_x)
+    lanes.assign(first=["g"])
+    if not cap_y + plate.bottom * kit.dbu + 0.3 < lanes.track_y("g") < cap_y + plate.top * kit.dbu - 0.3:
         raise RuleError("the g track misses the storage capacitor's top plate")
-    tab_x = round((tab.left + tab.right) / 2 * kit.dbu, 6)
-    vss_y = channel.track_y("vss")
-    top.rect("met3", kit.snap(tab_x - 0.3), kit.snap(vss_y - 0.2), kit.snap(tab_x + 0.3), tab.bottom * kit.dbu + 0.5)
-    drop = via(kit, "met3", "met4", 0.6, 0.4, layout=layout)
-    top.place(drop, "cstore_bottom", {"n": "vss"}, kit.snap(tab_x - 0.3), kit.snap(vss_y - 0.2))
-    channel.extend("vss", 0.0, tab_x + 0.3)
+    lanes.draw()
 
-    # every port's track reaches the left edge, where its pin is
-    for port in PORTS:
-        channel.extend(port, 0.0, 1.0)
-    tracks = channel.draw()
-    for port in PORTS:
-        box = tracks[port]
-        y1, y2 = box.bottom * kit.dbu, box.top * kit.dbu
-        top.pin(port, "met4", (0.0, y1, 1.0, y2))
+    box_top = kit.snap(lanes.top() + 0.3)
+    n_box = (n_left, row_y, n_right, box_top)
+    p_box = (p_left, row_y, p_right, box_top)
+    top.place(guard_ring(kit, "n", n_box, "vdd", layout=layout, name=f"{name}_nring"), "nring", {"vdd": "vdd"})
+    top.place(guard_ring(kit, "p", p_box, "vss", layout=layout, name=f"{name}_pring"), "pring", {"vss": "vss"})
 
+    cap_instance = top.place(cap, "cstore", {"c0": "g", "c1": "vss"}, cap_x, cap_y)
+    g_y = lanes.track_y("g")
+    top.rect("met3", island_x - PAD_W / 2, g_y - 0.3, island_x + PAD_W / 2, g_y + 0.3)
+    _cut(top, kit, "via2", island_x, g_y)
+    _cut(top, kit, "via3", island_x, g_y)
+    plate_left = top.child_pin_boxes(cap_instance, "c0")[0][1].left * kit.dbu
+    top.rect("met4", island_x - PAD_W / 2, g_y - 0.2, kit.snap(plate_left + 0.5), g_y + 0.2)
+
+    # bottom plate and p ring meet through a stack on the ring's right side
+    stack = via(kit, "met1", "met3", PAD_W, 0.6, layout=layout)
+    top.place(stack, "cstore_bottom", {"n": "vss"}, kit.snap(side_x - PAD_W / 2), kit.snap(row_y + 1.0))
+    _cut(top, kit, "via", p_side_x, lanes.track_y("vss"))
+
+    # vdd from the n ring's left side straight up to its pin; the others by their columns
+    slots = iter(kit.snap(row_y + 0.4 + index * PIN_PITCH) for index in range(len(PORTS)))
+    vdd_y = next(slots)
+    vdd_x = kit.snap(well + kit.rule("tap_width") / 2)
+    stack = via(kit, "met1", "met4", PAD_W, 0.6, layout=layout)
+    top.place(stack, "vdd_up", {"n": "vdd"}, kit.snap(vdd_x - PAD_W / 2), kit.snap(vdd_y - 0.3))
+    top.pin("vdd", "met4", (0.0, vdd_y - 0.2, PIN_LENGTH, vdd_y + 0.2))
+    pin_y = {"vdd": vdd_y}
+    for port in sorted(columns, key=lambda port: lanes.track_y(port)):
+        pin_y[port] = next(slots)
+    for port in PORTS[1:]:
+        x, y, track = columns[port], pin_y[port], lanes.track_y(port)
+        low, high = sorted((y, track))
+        if high - low < 0.2:
+            high = low + 0.2
+        top.rect("met3", x - PAD_W / 2, kit.snap(low - 0.2), x + PAD_W / 2, kit.snap(high + 0.2))
+        _cut(top, kit, "via2", x, track)
+        _cut(top, kit, "via3", x, y)
+        top.rect("met4", 0.0, y - 0.2, kit.snap(x + PAD_W / 2), y + 0.2)
+        top.pin(port, "met4", (0.0, y - 0.2, PIN_LENGTH, y + 0.2))
+
+    bbox = top.bbox()
+    if bbox.left != 0 or bbox.bottom != 0:
+        raise RuleError(f"{name} starts at ({bbox.left * kit.dbu}, {bbox.bottom * kit.dbu}) um, not at the origin")
     top.intent.groups = []
     top.intent.exceptions = []
     return top
+
+
+def _port_columns(kit, lanes, island_x):
+    """x of each port's met3 column, near the left end of its track and clear of the g island."""
+    columns, last = {}, FIRST_COLUMN - COLUMN_PITCH
+    stepping_limit = island_x - STORAGE_SPACE - PAD_W
+    limits = {port: stepping_limit if port in STEPPING else island_x - PAD_W - kit.rule("met3_space") for port in PORTS[1:]}
+    wanted = {port: min(lanes.reach[port][0] + 0.3, limits[port] - COLUMN_PITCH) for port in PORTS[1:]}
+    ports = sorted(PORTS[1:], key=lambda port: wanted[port])
+    for port in ports:
+        columns[port] = last = kit.snap(max(wanted[port], last + COLUMN_PITCH))
+    following = None
+    for port in reversed(ports):
+        x = min(columns[port], limits[port])
+        if following is not None:
+            x = min(x, following - COLUMN_PITCH)
+        columns[port] = following = kit.snap(x)
+    if columns[ports[0]] < FIRST_COLUMN - 1e-9:
+        raise RuleError("no room for the port columns left of the storage capacitor")
+    for port, x in columns.items():
+        lanes.extend(port, x - 0.3, x + 0.3)
+    return columns
+
+
+def _cut(top, kit, layer, x, y):
+    half = kit.rule(f"{layer}_size") / 2
+    top.rect(layer, kit.snap(x - half), kit.snap(y - half), kit.snap(x + half), kit.snap(y + half))
 
 
 def schematic_sizes(sizing):

@@ -4,15 +4,15 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 MACRO memory_cell
   CLASS BLOCK ;
-  ORIGIN 0.585 1.640 ;
-  FOREIGN memory_cell -0.585 -1.640 ;
-  SIZE 72.945 BY 28.735 ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN memory_cell -0.000 -0.000 ;
+  SIZE 38.660 BY 13.360 ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 0.000 14.575 1.000 14.975 ;
+        RECT 0.000 0.840 1.000 1.240 ;
     END
   END vdd
   PIN vss
@@ -20,7 +20,7 @@ MACRO memory_cell
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 0.000 13.075 1.000 13.475 ;
+        RECT 0.000 8.040 1.000 8.440 ;
     END
   END vss
   PIN bus
@@ -28,7 +28,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 16.675 1.000 17.075 ;
+        RECT 0.000 1.640 1.000 2.040 ;
     END
   END bus
   PIN hold
@@ -36,7 +36,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 17.375 1.000 17.775 ;
+        RECT 0.000 7.240 1.000 7.640 ;
     END
   END hold
   PIN cmp
@@ -44,7 +44,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 18.075 1.000 18.475 ;
+        RECT 0.000 8.840 1.000 9.240 ;
     END
   END cmp
   PIN bp
@@ -52,7 +52,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 9.575 1.000 9.975 ;
+        RECT 0.000 6.440 1.000 6.840 ;
     END
   END bp
   PIN ap
@@ -60,7 +60,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 15.975 1.000 16.375 ;
+        RECT 0.000 5.640 1.000 6.040 ;
     END
   END ap
   PIN an
@@ -68,7 +68,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 15.275 1.000 15.675 ;
+        RECT 0.000 9.640 1.000 10.040 ;
     END
   END an
   PIN nc
@@ -76,7 +76,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 10.975 1.000 11.375 ;
+        RECT 0.000 10.440 1.000 10.840 ;
     END
   END nc
   PIN f_n
@@ -84,7 +84,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 18.775 1.000 19.175 ;
+        RECT 0.000 4.840 1.000 5.240 ;
     END
   END f_n
   PIN b_n
@@ -92,7 +92,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 19.475 1.000 19.875 ;
+        RECT 0.000 2.440 1.000 2.840 ;
     END
   END b_n
   PIN h_n
@@ -100,7 +100,7 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 20.175 1.000 20.575 ;
+        RECT 0.000 3.240 1.000 3.640 ;
     END
   END h_n
   PIN c_n
@@ -108,316 +108,236 @@ MACRO memory_cell
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 0.000 20.875 1.000 21.275 ;
+        RECT 0.000 4.040 1.000 4.440 ;
     END
   END c_n
   OBS
     LAYER li1 ;
-      RECT -0.460 -1.460 17.820 -1.170 ;
-      RECT -0.460 -1.170 -0.170 7.585 ;
-      RECT -0.460 7.585 17.820 7.875 ;
-      RECT 2.185 0.970 2.355 3.000 ;
-      RECT 2.965 0.470 3.135 0.800 ;
-      RECT 2.965 0.970 3.135 3.000 ;
-      RECT 6.595 0.970 6.765 1.980 ;
-      RECT 7.025 0.470 7.195 0.800 ;
-      RECT 7.025 0.970 7.195 1.980 ;
-      RECT 11.005 0.985 11.175 2.335 ;
-      RECT 12.285 0.470 12.455 0.800 ;
-      RECT 12.285 0.985 12.455 2.335 ;
-      RECT 14.425 0.970 14.595 1.300 ;
-      RECT 16.005 0.470 16.175 0.800 ;
-      RECT 16.005 0.970 16.175 1.300 ;
-      RECT 17.530 -1.170 17.820 7.585 ;
-      RECT 19.320 -1.460 56.040 -1.170 ;
-      RECT 19.320 -1.170 19.610 7.585 ;
-      RECT 19.320 7.585 56.040 7.875 ;
-      RECT 22.020 1.090 22.190 4.820 ;
-      RECT 23.300 0.470 23.470 0.800 ;
-      RECT 23.300 1.090 23.470 4.820 ;
-      RECT 24.580 1.090 24.750 4.820 ;
-      RECT 26.830 0.970 27.000 1.980 ;
-      RECT 27.460 0.470 27.630 0.800 ;
-      RECT 27.460 0.970 27.630 1.980 ;
-      RECT 29.710 0.970 29.880 1.980 ;
-      RECT 30.340 0.470 30.510 0.800 ;
-      RECT 30.340 0.970 30.510 1.980 ;
-      RECT 32.590 0.970 32.760 1.980 ;
-      RECT 33.220 0.470 33.390 0.800 ;
-      RECT 33.220 0.970 33.390 1.980 ;
-      RECT 36.555 1.090 36.725 4.820 ;
-      RECT 37.335 0.470 37.505 0.800 ;
-      RECT 37.335 1.090 37.505 4.820 ;
-      RECT 41.370 1.100 41.540 3.810 ;
-      RECT 42.150 0.470 42.320 0.800 ;
-      RECT 42.150 1.100 42.320 3.810 ;
-      RECT 44.400 1.040 44.570 1.710 ;
-      RECT 45.030 0.470 45.200 0.800 ;
-      RECT 45.030 1.040 45.200 1.710 ;
-      RECT 47.280 1.090 47.450 1.420 ;
-      RECT 48.410 0.470 48.580 0.800 ;
-      RECT 48.410 1.090 48.580 1.420 ;
-      RECT 50.660 0.970 50.830 3.000 ;
-      RECT 51.290 0.470 51.460 0.800 ;
-      RECT 51.290 0.970 51.460 3.000 ;
-      RECT 53.540 1.080 53.710 5.830 ;
-      RECT 54.170 0.470 54.340 0.800 ;
-      RECT 54.170 1.080 54.340 5.830 ;
-      RECT 55.750 -1.170 56.040 7.585 ;
+      RECT 0.180 0.180 26.480 0.470 ;
+      RECT 0.180 0.470 0.470 11.785 ;
+      RECT 0.180 11.785 26.480 12.075 ;
+      RECT 1.260 1.610 1.430 2.620 ;
+      RECT 1.890 1.110 2.060 1.440 ;
+      RECT 1.890 1.610 2.060 2.620 ;
+      RECT 3.240 1.610 3.410 2.620 ;
+      RECT 3.870 1.110 4.040 1.440 ;
+      RECT 3.870 1.610 4.040 2.620 ;
+      RECT 5.220 1.610 5.390 2.620 ;
+      RECT 5.850 1.110 6.020 1.440 ;
+      RECT 5.850 1.610 6.020 2.620 ;
+      RECT 7.200 1.680 7.370 2.350 ;
+      RECT 7.830 1.110 8.000 1.440 ;
+      RECT 7.830 1.680 8.000 2.350 ;
+      RECT 9.180 1.720 9.350 6.470 ;
+      RECT 9.810 1.110 9.980 1.440 ;
+      RECT 9.810 1.720 9.980 6.470 ;
+      RECT 11.160 1.610 11.330 3.640 ;
+      RECT 11.790 1.110 11.960 1.440 ;
+      RECT 11.790 1.610 11.960 3.640 ;
+      RECT 12.840 1.730 13.010 2.060 ;
+      RECT 13.970 1.110 14.140 1.440 ;
+      RECT 13.970 1.730 14.140 2.060 ;
+      RECT 15.020 1.740 15.190 4.450 ;
+      RECT 15.800 1.110 15.970 1.440 ;
+      RECT 15.800 1.740 15.970 4.450 ;
+      RECT 16.850 1.730 17.020 5.460 ;
+      RECT 18.130 1.110 18.300 1.440 ;
+      RECT 18.130 1.730 18.300 5.460 ;
+      RECT 19.410 1.730 19.580 5.460 ;
+      RECT 22.265 1.730 22.435 5.460 ;
+      RECT 23.045 1.110 23.215 1.440 ;
+      RECT 23.045 1.730 23.215 5.460 ;
+      RECT 26.190 0.470 26.480 11.785 ;
+      RECT 26.980 0.180 38.460 0.470 ;
+      RECT 26.980 0.470 27.270 11.785 ;
+      RECT 26.980 11.785 38.460 12.075 ;
+      RECT 29.815 1.610 29.985 2.620 ;
+      RECT 30.245 1.110 30.415 1.440 ;
+      RECT 30.245 1.610 30.415 2.620 ;
+      RECT 31.185 1.625 31.355 2.975 ;
+      RECT 32.465 1.110 32.635 1.440 ;
+      RECT 32.465 1.625 32.635 2.975 ;
+      RECT 34.065 1.610 34.235 1.940 ;
+      RECT 35.645 1.110 35.815 1.440 ;
+      RECT 35.645 1.610 35.815 1.940 ;
+      RECT 36.585 1.610 36.755 3.640 ;
+      RECT 37.365 1.110 37.535 1.440 ;
+      RECT 37.365 1.610 37.535 3.640 ;
+      RECT 38.170 0.470 38.460 11.785 ;
     LAYER met1 ;
-      RECT -0.460 -1.460 17.820 -1.170 ;
-      RECT -0.460 -1.170 -0.170 7.585 ;
-      RECT -0.460 7.585 17.820 7.875 ;
-      RECT 0.200 7.445 0.600 7.585 ;
-      RECT 0.200 7.875 0.600 8.045 ;
-      RECT 2.140 0.005 2.400 3.030 ;
-      RECT 2.920 0.475 3.180 0.795 ;
-      RECT 2.920 0.940 3.180 3.440 ;
-      RECT 6.550 0.005 6.810 1.980 ;
-      RECT 6.980 0.475 7.240 0.795 ;
-      RECT 6.980 0.970 7.240 2.430 ;
-      RECT 10.960 0.005 11.220 2.345 ;
-      RECT 12.240 0.475 12.500 0.795 ;
-      RECT 12.240 0.975 12.500 2.865 ;
-      RECT 14.380 0.005 14.640 1.280 ;
-      RECT 15.960 0.475 16.220 0.795 ;
-      RECT 15.960 0.990 16.220 1.800 ;
-      RECT 17.530 -1.170 17.820 7.585 ;
-      RECT 19.320 -1.460 56.040 -1.170 ;
-      RECT 19.320 -1.170 19.610 7.585 ;
-      RECT 19.320 7.585 56.040 7.875 ;
-      RECT 19.980 7.445 20.380 7.585 ;
-      RECT 19.980 7.875 20.380 8.045 ;
-      RECT 21.975 0.005 22.235 4.720 ;
-      RECT 23.255 0.475 23.515 0.795 ;
-      RECT 23.255 1.190 23.515 5.410 ;
-      RECT 24.535 0.005 24.795 4.720 ;
-      RECT 26.785 0.005 27.045 1.980 ;
-      RECT 27.415 0.475 27.675 0.795 ;
-      RECT 27.415 0.970 27.675 2.430 ;
-      RECT 29.665 0.005 29.925 1.980 ;
-      RECT 30.295 0.475 30.555 0.795 ;
-      RECT 30.295 0.970 30.555 2.430 ;
-      RECT 32.545 0.005 32.805 1.980 ;
-      RECT 33.175 0.475 33.435 0.795 ;
-      RECT 33.175 0.970 33.435 2.430 ;
-      RECT 36.510 0.005 36.770 4.720 ;
-      RECT 37.290 0.475 37.550 0.795 ;
-      RECT 37.290 1.190 37.550 5.410 ;
-      RECT 41.325 0.005 41.585 3.860 ;
-      RECT 42.105 0.475 42.365 0.795 ;
-      RECT 42.105 1.050 42.365 4.410 ;
-      RECT 44.355 0.005 44.615 1.700 ;
-      RECT 44.985 0.475 45.245 0.795 ;
-      RECT 44.985 1.050 45.245 2.250 ;
-      RECT 47.235 0.005 47.495 1.400 ;
-      RECT 48.365 0.475 48.625 0.795 ;
-      RECT 48.365 1.110 48.625 2.010 ;
-      RECT 50.615 0.005 50.875 3.030 ;
-      RECT 51.245 0.475 51.505 0.795 ;
-      RECT 51.245 0.940 51.505 3.440 ;
-      RECT 53.495 0.005 53.755 5.760 ;
-      RECT 54.125 0.475 54.385 0.795 ;
-      RECT 54.125 1.150 54.385 6.410 ;
-      RECT 55.750 -1.170 56.040 7.585 ;
+      RECT 0.125 0.740 0.525 1.340 ;
+      RECT 0.180 0.180 26.480 0.470 ;
+      RECT 0.180 0.470 0.470 0.740 ;
+      RECT 0.180 1.340 0.470 11.785 ;
+      RECT 0.180 11.785 26.480 12.075 ;
+      RECT 0.740 0.645 1.000 7.555 ;
+      RECT 1.215 0.645 1.475 2.620 ;
+      RECT 1.845 1.115 2.105 1.435 ;
+      RECT 1.845 1.610 2.105 7.975 ;
+      RECT 2.320 1.115 2.580 7.555 ;
+      RECT 2.720 0.645 2.980 8.395 ;
+      RECT 3.195 0.645 3.455 2.620 ;
+      RECT 3.825 1.115 4.085 1.435 ;
+      RECT 3.825 1.610 4.085 7.975 ;
+      RECT 4.300 1.115 4.560 7.555 ;
+      RECT 4.700 0.645 4.960 8.815 ;
+      RECT 5.175 0.645 5.435 2.620 ;
+      RECT 5.805 1.115 6.065 1.435 ;
+      RECT 5.805 1.610 6.065 7.975 ;
+      RECT 6.280 1.115 6.540 7.555 ;
+      RECT 6.680 0.645 6.940 10.495 ;
+      RECT 7.155 0.645 7.415 2.340 ;
+      RECT 7.785 1.115 8.045 1.435 ;
+      RECT 7.785 1.690 8.045 8.395 ;
+      RECT 8.260 1.115 8.520 7.555 ;
+      RECT 8.660 0.645 8.920 8.395 ;
+      RECT 9.135 0.645 9.395 6.400 ;
+      RECT 9.765 1.115 10.025 1.435 ;
+      RECT 9.765 1.790 10.025 10.915 ;
+      RECT 10.240 1.115 10.500 7.555 ;
+      RECT 10.640 0.645 10.900 10.495 ;
+      RECT 11.115 0.645 11.375 3.670 ;
+      RECT 11.745 1.115 12.005 1.435 ;
+      RECT 11.745 1.580 12.005 11.335 ;
+      RECT 12.220 1.115 12.480 7.555 ;
+      RECT 12.795 0.470 13.055 2.040 ;
+      RECT 13.925 1.115 14.185 1.435 ;
+      RECT 13.925 1.750 14.185 11.335 ;
+      RECT 14.400 1.115 14.660 11.335 ;
+      RECT 14.975 0.470 15.235 4.500 ;
+      RECT 15.755 1.115 16.015 1.435 ;
+      RECT 15.755 1.690 16.015 10.495 ;
+      RECT 16.230 1.115 16.490 7.555 ;
+      RECT 16.805 0.470 17.065 5.360 ;
+      RECT 18.085 1.115 18.345 1.435 ;
+      RECT 18.085 1.830 18.345 7.975 ;
+      RECT 19.365 0.645 19.625 5.360 ;
+      RECT 19.840 1.115 20.100 7.555 ;
+      RECT 20.240 0.645 20.500 10.495 ;
+      RECT 22.220 0.645 22.480 5.360 ;
+      RECT 23.000 1.115 23.260 1.435 ;
+      RECT 23.000 1.830 23.260 7.555 ;
+      RECT 25.760 1.115 26.020 11.335 ;
+      RECT 26.190 0.470 26.480 11.785 ;
+      RECT 26.980 0.180 38.460 0.470 ;
+      RECT 26.980 0.470 27.270 11.785 ;
+      RECT 26.980 11.785 38.460 12.075 ;
+      RECT 27.440 0.645 27.700 10.915 ;
+      RECT 29.770 0.645 30.030 2.620 ;
+      RECT 30.200 1.115 30.460 1.435 ;
+      RECT 30.200 1.610 30.460 7.555 ;
+      RECT 30.620 1.115 30.880 9.235 ;
+      RECT 31.140 0.470 31.400 2.985 ;
+      RECT 32.420 1.115 32.680 1.435 ;
+      RECT 32.420 1.615 32.680 7.975 ;
+      RECT 32.840 1.115 33.100 7.555 ;
+      RECT 34.020 0.470 34.280 1.920 ;
+      RECT 35.600 1.115 35.860 1.435 ;
+      RECT 35.600 1.630 35.860 11.335 ;
+      RECT 36.020 1.115 36.280 9.235 ;
+      RECT 36.540 0.470 36.800 3.670 ;
+      RECT 37.320 1.115 37.580 1.435 ;
+      RECT 37.320 1.580 37.580 10.915 ;
+      RECT 37.740 1.115 38.000 8.815 ;
+      RECT 38.160 1.640 38.560 2.240 ;
+      RECT 38.170 0.470 38.460 1.640 ;
+      RECT 38.170 2.240 38.460 11.785 ;
     LAYER met2 ;
-      RECT 0.200 7.445 0.600 8.045 ;
-      RECT 1.450 -0.270 1.850 0.000 ;
-      RECT 1.450 0.000 2.860 0.330 ;
-      RECT 2.285 0.470 3.870 0.800 ;
-      RECT 2.285 3.115 3.210 3.445 ;
-      RECT 2.550 3.445 2.950 3.715 ;
-      RECT 3.470 0.800 3.870 1.070 ;
-      RECT 4.370 -0.270 4.770 0.000 ;
-      RECT 4.370 0.000 7.270 0.330 ;
-      RECT 6.520 0.470 9.770 0.800 ;
-      RECT 6.520 2.105 7.270 2.435 ;
-      RECT 6.870 2.435 7.270 2.705 ;
-      RECT 9.370 0.800 9.770 1.070 ;
-      RECT 10.270 -0.270 10.670 0.000 ;
-      RECT 10.270 0.000 11.680 0.330 ;
-      RECT 11.355 0.470 13.190 0.800 ;
-      RECT 11.355 2.540 12.530 2.870 ;
-      RECT 11.745 2.870 12.145 3.140 ;
-      RECT 12.790 0.800 13.190 1.070 ;
-      RECT 13.690 -0.270 14.090 0.000 ;
-      RECT 13.690 0.000 15.100 0.330 ;
-      RECT 14.925 0.470 16.910 0.800 ;
-      RECT 14.925 1.475 16.250 1.805 ;
-      RECT 15.390 1.805 15.790 2.075 ;
-      RECT 16.510 0.800 16.910 1.070 ;
-      RECT 19.980 7.445 20.380 8.045 ;
-      RECT 21.230 -0.270 21.630 0.000 ;
-      RECT 21.230 0.000 24.825 0.330 ;
-      RECT 23.010 0.470 25.540 0.800 ;
-      RECT 23.010 5.085 23.760 5.415 ;
-      RECT 23.185 5.415 23.585 5.685 ;
-      RECT 25.140 0.800 25.540 1.070 ;
-      RECT 26.040 -0.270 26.440 0.000 ;
-      RECT 26.040 0.000 27.505 0.330 ;
-      RECT 26.855 0.470 28.420 0.800 ;
-      RECT 26.855 2.105 27.705 2.435 ;
-      RECT 27.080 2.435 27.480 2.705 ;
-      RECT 28.020 0.800 28.420 1.070 ;
-      RECT 28.920 -0.270 29.320 0.000 ;
-      RECT 28.920 0.000 30.385 0.330 ;
-      RECT 29.735 0.470 31.300 0.800 ;
-      RECT 29.735 2.105 30.585 2.435 ;
-      RECT 29.960 2.435 30.360 2.705 ;
-      RECT 30.900 0.800 31.300 1.070 ;
-      RECT 31.800 -0.270 32.200 0.000 ;
-      RECT 31.800 0.000 33.265 0.330 ;
-      RECT 32.615 0.470 34.180 0.800 ;
-      RECT 32.615 2.105 33.465 2.435 ;
-      RECT 32.840 2.435 33.240 2.705 ;
-      RECT 33.780 0.800 34.180 1.070 ;
-      RECT 34.680 -0.270 35.080 0.000 ;
-      RECT 34.680 0.000 37.230 0.330 ;
-      RECT 36.655 0.470 40.080 0.800 ;
-      RECT 36.655 5.085 37.580 5.415 ;
-      RECT 37.180 5.415 37.580 5.685 ;
-      RECT 39.680 0.800 40.080 1.070 ;
-      RECT 40.580 -0.270 40.980 0.000 ;
-      RECT 40.580 0.000 42.045 0.330 ;
-      RECT 41.470 0.470 43.110 0.800 ;
-      RECT 41.470 4.085 42.395 4.415 ;
-      RECT 41.730 4.415 42.130 4.685 ;
-      RECT 42.710 0.800 43.110 1.070 ;
-      RECT 43.610 -0.270 44.010 0.000 ;
-      RECT 43.610 0.000 45.075 0.330 ;
-      RECT 44.425 0.470 45.990 0.800 ;
-      RECT 44.425 1.925 45.275 2.255 ;
-      RECT 44.650 2.255 45.050 2.525 ;
-      RECT 45.590 0.800 45.990 1.070 ;
-      RECT 46.490 -0.270 46.890 0.000 ;
-      RECT 46.490 0.000 47.955 0.330 ;
-      RECT 47.555 0.470 49.370 0.800 ;
-      RECT 47.555 1.685 48.655 2.015 ;
-      RECT 47.905 2.015 48.305 2.285 ;
-      RECT 48.970 0.800 49.370 1.070 ;
-      RECT 49.870 -0.270 50.270 0.000 ;
-      RECT 49.870 0.000 51.335 0.330 ;
-      RECT 50.685 0.470 52.250 0.800 ;
-      RECT 50.685 3.115 51.535 3.445 ;
-      RECT 50.910 3.445 51.310 3.715 ;
-      RECT 51.850 0.800 52.250 1.070 ;
-      RECT 52.750 -0.270 53.150 0.000 ;
-      RECT 52.750 0.000 54.215 0.330 ;
-      RECT 53.565 0.470 55.130 0.800 ;
-      RECT 53.565 6.085 54.415 6.415 ;
-      RECT 53.790 6.415 54.190 6.685 ;
-      RECT 54.730 0.800 55.130 1.070 ;
+      RECT 0.125 0.740 0.525 1.340 ;
+      RECT 0.670 7.255 1.500 7.535 ;
+      RECT 0.710 0.640 1.935 0.970 ;
+      RECT 1.285 1.110 2.610 1.440 ;
+      RECT 1.285 2.745 2.135 3.075 ;
+      RECT 1.775 7.675 32.750 7.955 ;
+      RECT 2.250 7.255 2.850 7.535 ;
+      RECT 2.650 8.095 8.990 8.375 ;
+      RECT 2.690 0.640 3.915 0.970 ;
+      RECT 3.265 1.110 4.590 1.440 ;
+      RECT 3.265 2.745 4.115 3.075 ;
+      RECT 4.230 7.255 4.830 7.535 ;
+      RECT 4.630 8.515 5.630 8.795 ;
+      RECT 4.670 0.640 5.895 0.970 ;
+      RECT 5.245 1.110 6.570 1.440 ;
+      RECT 5.245 2.745 6.095 3.075 ;
+      RECT 6.210 7.255 6.810 7.535 ;
+      RECT 6.610 10.195 20.570 10.475 ;
+      RECT 6.650 0.640 7.875 0.970 ;
+      RECT 7.225 1.110 8.550 1.440 ;
+      RECT 7.225 2.565 8.075 2.895 ;
+      RECT 8.190 7.255 12.550 7.535 ;
+      RECT 8.630 0.640 9.855 0.970 ;
+      RECT 9.205 1.110 10.530 1.440 ;
+      RECT 9.205 6.725 10.055 7.055 ;
+      RECT 9.695 10.615 37.650 10.895 ;
+      RECT 10.610 0.640 11.835 0.970 ;
+      RECT 11.185 1.110 12.510 1.440 ;
+      RECT 11.185 3.755 12.035 4.085 ;
+      RECT 11.675 11.035 35.930 11.315 ;
+      RECT 12.765 0.640 13.515 0.970 ;
+      RECT 13.115 1.110 14.690 1.440 ;
+      RECT 13.115 2.325 14.215 2.655 ;
+      RECT 14.945 0.640 15.695 0.970 ;
+      RECT 15.120 1.110 16.520 1.440 ;
+      RECT 15.120 4.725 16.045 5.055 ;
+      RECT 16.160 7.255 16.760 7.535 ;
+      RECT 16.775 0.640 19.655 0.970 ;
+      RECT 17.840 1.110 20.130 1.440 ;
+      RECT 17.840 5.725 18.590 6.055 ;
+      RECT 19.340 7.255 20.170 7.535 ;
+      RECT 20.140 8.095 27.425 8.375 ;
+      RECT 20.210 0.640 22.940 0.970 ;
+      RECT 20.940 8.515 38.070 8.795 ;
+      RECT 21.740 8.935 36.350 9.215 ;
+      RECT 22.365 1.110 26.050 1.440 ;
+      RECT 22.365 5.725 23.290 6.055 ;
+      RECT 22.440 7.255 33.170 7.535 ;
+      RECT 27.410 0.640 30.490 0.970 ;
+      RECT 29.740 1.110 30.910 1.440 ;
+      RECT 29.740 2.745 30.490 3.075 ;
+      RECT 31.110 0.640 31.860 0.970 ;
+      RECT 31.535 1.110 33.130 1.440 ;
+      RECT 31.535 3.180 32.710 3.510 ;
+      RECT 33.990 0.640 34.740 0.970 ;
+      RECT 34.565 1.110 36.310 1.440 ;
+      RECT 34.565 2.115 35.890 2.445 ;
+      RECT 36.510 0.640 37.260 0.970 ;
+      RECT 36.685 1.110 38.030 1.440 ;
+      RECT 36.685 3.755 37.610 4.085 ;
+      RECT 38.160 1.640 38.560 2.240 ;
     LAYER met3 ;
-      RECT 0.100 13.075 0.700 13.475 ;
-      RECT 0.200 7.445 0.600 13.075 ;
-      RECT 1.350 13.075 1.950 13.475 ;
-      RECT 1.450 -0.270 1.850 13.075 ;
-      RECT 2.450 11.675 3.050 12.075 ;
-      RECT 2.550 3.115 2.950 11.675 ;
-      RECT 3.370 15.275 3.970 15.675 ;
-      RECT 3.470 0.470 3.870 15.275 ;
-      RECT 4.270 11.675 4.870 12.075 ;
-      RECT 4.370 -0.270 4.770 11.675 ;
-      RECT 6.770 13.875 7.370 14.275 ;
-      RECT 6.870 2.105 7.270 13.875 ;
-      RECT 9.270 10.975 9.870 11.375 ;
-      RECT 9.370 0.470 9.770 10.975 ;
-      RECT 10.170 13.075 10.770 13.475 ;
-      RECT 10.270 -0.270 10.670 13.075 ;
-      RECT 11.645 12.375 12.245 12.775 ;
-      RECT 11.745 2.540 12.145 12.375 ;
-      RECT 12.690 13.875 13.290 14.275 ;
-      RECT 12.790 0.470 13.190 13.875 ;
-      RECT 13.590 13.075 14.190 13.475 ;
-      RECT 13.690 -0.270 14.090 13.075 ;
-      RECT 15.290 10.275 15.890 10.675 ;
-      RECT 15.390 1.475 15.790 10.275 ;
-      RECT 16.410 10.975 17.010 11.375 ;
-      RECT 16.510 0.470 16.910 10.975 ;
-      RECT 19.880 14.575 20.480 14.975 ;
-      RECT 19.980 7.445 20.380 14.575 ;
-      RECT 21.130 14.575 21.730 14.975 ;
-      RECT 21.230 -0.270 21.630 14.575 ;
-      RECT 23.085 12.375 23.685 12.775 ;
-      RECT 23.185 5.085 23.585 12.375 ;
-      RECT 25.040 9.575 25.640 9.975 ;
-      RECT 25.140 0.470 25.540 9.575 ;
-      RECT 25.940 16.675 26.540 17.075 ;
-      RECT 26.040 -0.270 26.440 16.675 ;
-      RECT 26.980 12.375 27.580 12.775 ;
-      RECT 27.080 2.105 27.480 12.375 ;
-      RECT 27.920 19.475 28.520 19.875 ;
-      RECT 28.020 0.470 28.420 19.475 ;
-      RECT 28.820 17.375 29.420 17.775 ;
-      RECT 28.920 -0.270 29.320 17.375 ;
-      RECT 29.860 12.375 30.460 12.775 ;
-      RECT 29.960 2.105 30.360 12.375 ;
-      RECT 30.800 20.175 31.400 20.575 ;
-      RECT 30.900 0.470 31.300 20.175 ;
-      RECT 31.700 18.075 32.300 18.475 ;
-      RECT 31.800 -0.270 32.200 18.075 ;
-      RECT 32.740 12.375 33.340 12.775 ;
-      RECT 32.840 2.105 33.240 12.375 ;
-      RECT 33.680 20.875 34.280 21.275 ;
-      RECT 33.780 0.470 34.180 20.875 ;
-      RECT 34.580 8.875 35.180 9.275 ;
-      RECT 34.680 -0.270 35.080 8.875 ;
-      RECT 37.080 13.875 37.680 14.275 ;
-      RECT 37.180 5.085 37.580 13.875 ;
-      RECT 39.580 10.275 40.180 10.675 ;
-      RECT 39.680 0.470 40.080 10.275 ;
-      RECT 40.480 14.575 41.080 14.975 ;
-      RECT 40.580 -0.270 40.980 14.575 ;
-      RECT 41.630 8.875 42.230 9.275 ;
-      RECT 41.730 4.085 42.130 8.875 ;
-      RECT 42.610 15.975 43.210 16.375 ;
-      RECT 42.710 0.470 43.110 15.975 ;
-      RECT 43.510 8.875 44.110 9.275 ;
-      RECT 43.610 -0.270 44.010 8.875 ;
-      RECT 44.550 17.375 45.150 17.775 ;
-      RECT 44.650 1.925 45.050 17.375 ;
-      RECT 45.490 18.775 46.090 19.175 ;
-      RECT 45.590 0.470 45.990 18.775 ;
-      RECT 46.390 14.575 46.990 14.975 ;
-      RECT 46.490 -0.270 46.890 14.575 ;
-      RECT 47.805 10.275 48.405 10.675 ;
-      RECT 47.905 1.685 48.305 10.275 ;
-      RECT 48.870 10.275 49.470 10.675 ;
-      RECT 48.970 0.470 49.370 10.275 ;
-      RECT 49.770 8.875 50.370 9.275 ;
-      RECT 49.870 -0.270 50.270 8.875 ;
-      RECT 50.810 10.275 51.410 10.675 ;
-      RECT 50.910 3.115 51.310 10.275 ;
-      RECT 51.750 18.775 52.350 19.175 ;
-      RECT 51.850 0.470 52.250 18.775 ;
-      RECT 52.650 17.375 53.250 17.775 ;
-      RECT 52.750 -0.270 53.150 17.375 ;
-      RECT 53.690 11.675 54.290 12.075 ;
-      RECT 53.790 6.085 54.190 11.675 ;
-      RECT 54.630 18.775 55.230 19.175 ;
-      RECT 54.730 0.470 55.130 18.775 ;
-      RECT 58.040 13.735 72.360 27.095 ;
-      RECT 71.760 13.075 72.360 13.735 ;
+      RECT 0.125 0.740 0.525 1.340 ;
+      RECT 1.000 1.640 1.400 7.595 ;
+      RECT 2.350 2.440 2.750 7.595 ;
+      RECT 3.150 7.240 3.550 8.435 ;
+      RECT 4.330 3.240 4.730 7.595 ;
+      RECT 5.130 8.455 5.530 9.240 ;
+      RECT 6.310 4.040 6.710 7.595 ;
+      RECT 8.290 4.840 8.690 7.595 ;
+      RECT 16.260 5.640 16.660 7.595 ;
+      RECT 19.440 6.440 19.840 7.595 ;
+      RECT 20.240 8.035 20.640 8.635 ;
+      RECT 21.040 8.455 21.440 10.040 ;
+      RECT 21.840 8.875 22.240 10.840 ;
+      RECT 22.540 7.095 22.940 7.695 ;
+      RECT 24.340 0.000 38.660 13.360 ;
     LAYER met4 ;
-      RECT 0.000 13.875 71.260 14.275 ;
-      RECT 1.000 9.575 25.640 9.975 ;
-      RECT 1.000 10.975 17.010 11.375 ;
-      RECT 1.000 13.075 72.360 13.475 ;
-      RECT 1.000 14.575 46.990 14.975 ;
-      RECT 1.000 15.275 3.970 15.675 ;
-      RECT 1.000 15.975 43.210 16.375 ;
-      RECT 1.000 16.675 26.540 17.075 ;
-      RECT 1.000 17.375 53.250 17.775 ;
-      RECT 1.000 18.075 32.300 18.475 ;
-      RECT 1.000 18.775 55.230 19.175 ;
-      RECT 1.000 19.475 28.520 19.875 ;
-      RECT 1.000 20.175 31.400 20.575 ;
-      RECT 1.000 20.875 34.280 21.275 ;
-      RECT 2.450 11.675 54.290 12.075 ;
-      RECT 11.645 12.375 33.340 12.775 ;
-      RECT 15.290 10.275 51.410 10.675 ;
-      RECT 34.580 8.875 50.370 9.275 ;
-      RECT 58.180 14.275 71.260 26.955 ;
+      RECT 0.125 0.740 0.525 0.840 ;
+      RECT 0.125 1.240 0.525 1.340 ;
+      RECT 1.000 1.640 1.400 2.040 ;
+      RECT 1.000 2.440 2.750 2.840 ;
+      RECT 1.000 3.240 4.730 3.640 ;
+      RECT 1.000 4.040 6.710 4.440 ;
+      RECT 1.000 4.840 8.690 5.240 ;
+      RECT 1.000 5.640 16.660 6.040 ;
+      RECT 1.000 6.440 19.840 6.840 ;
+      RECT 1.000 7.240 3.550 7.640 ;
+      RECT 1.000 8.040 20.640 8.440 ;
+      RECT 1.000 8.840 5.530 9.240 ;
+      RECT 1.000 9.640 21.440 10.040 ;
+      RECT 1.000 10.440 22.240 10.840 ;
+      RECT 22.540 7.195 37.560 7.595 ;
+      RECT 24.480 0.140 37.560 7.195 ;
+      RECT 24.480 7.595 37.560 13.220 ;
   END
 END memory_cell
 

@@ -62,7 +62,7 @@ redraws the layout picture.
 
 | folder | what it holds |
 |---|---|
-| slicetile/ | the library: kits, `Cell`, primitives, channel wiring, writers, command line |
+| slicetile/ | the library: kits, `Cell`, primitives, channel and lane wiring, writers, command line |
 | designs/cyclic_adc/ | generators of the channel's cells and their sizing per kit |
 | benches/ | ngspice decks, their drivers and the report writers |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
