@@ -224,12 +224,13 @@ corner on the extracted cell. Its report is ``build/signoff/cyclic_adc_sky130/re
 Open items and what is not checked yet
 --------------------------------------
 
-- The read-back misses 1 % of 2R on the extracted cell at every corner (see the tables above). Two cases
-  set the figure. The upward full-scale write (-2R to +2R) slews for about 4 ns and overshoots, and does
-  not settle within the state. At ff -40 C the freeze moves the gate by about -2 mV: the falling ``f_n``
-  couples through ``sink_off`` into ``s`` while the NMOS cascode still conducts, and ``pq`` falls first at
-  the high supply. A half-size dummy on ``s`` helped at ff but not at the other corners (Design review,
-  row 25); the bank's real input stage is the other part of the fix.
+- On the extracted cell the read-back meets 1 % of 2R only at tt (0.80 %). It misses the limit at the
+  other corners, from 1.21 % at ss_cold to 4.29 % at ff_cold, in signoff's run at 50 ps. Two cases set the
+  figure. The upward full-scale write (-2R to +2R) slews for about 4 ns and overshoots, and does not
+  settle within the state. At ff -40 C the freeze moves the gate: the falling ``f_n`` couples through
+  ``sink_off`` into ``s`` while the NMOS cascode still conducts, and ``pq`` falls first at the high
+  supply. A half-size dummy on ``s`` helped at ff but not at the other corners (Design review, row 25);
+  the bank's real input stage is the other part of the fix.
 - The loop with a real input stage, its phase margin and its static error.
 - The load of four source gates on ``ap`` and of the frozen cells' sinks on the hold line.
 - Mismatch, noise, and hold drift over three parked states.
