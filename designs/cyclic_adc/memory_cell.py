@@ -137,7 +137,7 @@ def _terminals(kit, device, nets, lanes):
 
 
 def _plan_row(kit, order, terminals, nets, lanes, x0, stubs):
-    """x of each device, left to right, each as far left as the spaces between stubs allow; returns the row's right edge."""
+    """x of each device, left to right, each as far left as the spaces between stubs allow, and the row's right edge."""
     placed, x, right, body = {}, x0, x0, x0
     for name in order:
         device = terminals[name]
@@ -148,9 +148,8 @@ def _plan_row(kit, order, terminals, nets, lanes, x0, stubs):
             shortfall = 0.0
             for dx, net in local:
                 for other_x, other in stubs:
-                    gap = abs(x + dx - other_x)
-                    shortfall = max(shortfall, lanes.stub_pitch(net, other) - gap if gap < lanes.stub_pitch(net, other) - 1e-9 else 0.0)
-            if shortfall <= 0.0:
+                    shortfall = max(shortfall, lanes.stub_pitch(net, other) - abs(x + dx - other_x))
+            if shortfall <= 1e-9:
                 break
             x = kit.snap_up(x + shortfall)
         placed[name] = x
@@ -214,6 +213,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     nmos_x, p_right = _plan_row(kit, NMOS_ORDER, terminals, nets, lanes, p_left, stubs)
     x_of.update(nmos_x)
 
+    # instances follow NMOS_ROW and PMOS_ROW, so that the netlist keeps its order
     placed = {device: top.place(devices[device], device, nets[device], x_of[device], row_y) for device in rows}
     row_top = max(row_y + terminals[device].height for device in rows)
     lanes.y0 = kit.snap(row_top + 0.2)
