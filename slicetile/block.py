@@ -26,8 +26,9 @@ class BlockChannel(Channel):
 
     def span(self, stub):
         track = self.track_y(stub.net)
-        low, high = sorted((stub.y, track))
-        return low - PAD_H / 2, high + PAD_H / 2
+        if stub.y > track:
+            return track - self.width / 2, stub.y + PAD_H / 2
+        return stub.y - PAD_H / 2, track + self.width / 2
 
     def check(self):
         space = self.cell.kit.rule(f"{self.stub_metal}_space")
@@ -344,17 +345,16 @@ def device_block(kit, name, ports, nmos, pmos, sizes, layout=None, max_width=MAX
             tie_y = (box_bottom + outer_edge(kit, (0, box_bottom, 1, box_bottom + 1))[1]) / 2
             while channel.clashes(rings[ring], box_left + 0.2 + PAD_W / 2, tie_y, below):
                 box_left = kit.snap(box_left + kit.grid * 10)
-            x, placed = kit.snap(box_left + LEAD), []
-            for entry in devices:
+            # each step takes the device that fits closest, so that the row keeps pace with the one below
+            x, placed, waiting = kit.snap(box_left + LEAD), [], list(devices)
+            while waiting:
+                choices = [(_clear_x(kit, channel, cells[entry[0]], entry, x, y0, below), index)
+                           for index, entry in enumerate(waiting)]
+                (_, start), index = min(choices)
+                entry = waiting.pop(index)
                 device = cells[entry[0]]
-                spots = _pad_spots(kit, device)
-                nets = dict(zip("dgs", entry[1:4]))
-                _, lead, extra = _d_pad_x(kit, device)
-                x = kit.snap(x + lead)
-                while any(channel.clashes(nets[terminal], x + spot[0], y0 + spot[1], below) for terminal, spot in spots.items()):
-                    x = kit.snap(x + kit.grid * 10)
-                placed.append(top.place(device, entry[0], dict(zip("dgsb", entry[1:])), x, y0))
-                x = kit.snap(x + device.size_um()[0] + extra + GAP)
+                placed.append(top.place(device, entry[0], dict(zip("dgsb", entry[1:])), start, y0))
+                x = kit.snap(start + device.size_um()[0] + _d_pad_x(kit, device)[2] + GAP)
             right = kit.snap(x - GAP)
             row_top = kit.snap(max(_top(kit, item) for item in placed) + RING_MARGIN)
             box = (box_left, box_bottom, kit.snap(right + RING_MARGIN), row_top)
@@ -388,6 +388,17 @@ def device_block(kit, name, ports, nmos, pmos, sizes, layout=None, max_width=MAX
         box = drawn[pinned[port]][port]
         top.pin(port, "met4", (0.0, box.bottom * kit.dbu, PIN_LENGTH, box.top * kit.dbu))
     return top
+
+
+def _clear_x(kit, channel, device, entry, x, y0, below):
+    """Where a device placed from x first keeps its stubs clear of below, and its gap to the previous device."""
+    spots = _pad_spots(kit, device)
+    nets = dict(zip("dgs", entry[1:4]))
+    _, lead, extra = _d_pad_x(kit, device)
+    start = kit.snap(x + lead)
+    while any(channel.clashes(nets[terminal], start + spot[0], y0 + spot[1], below) for terminal, spot in spots.items()):
+        start = kit.snap(start + kit.grid * 10)
+    return round(start - lead, 6), start
 
 
 def _top(kit, instance):

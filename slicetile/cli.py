@@ -15,6 +15,7 @@ from slicetile.spice import netlist_text
 # cell name: (module, generator)
 DESIGNS = {
     "memory_cell": ("designs.cyclic_adc.memory_cell", "memory_cell"),
+    "memory_bank": ("designs.cyclic_adc.memory_bank", "memory_bank"),
 }
 
 
