@@ -8,6 +8,7 @@ from slicetile import cli
 from slicetile.cell import Cell
 
 VIEWS = ["memory_cell.gds", "memory_cell.intent.json", "memory_cell.lef", "memory_cell.spice"]
+EVERY_VIEW = sorted(f"{name}.{view}" for name in cli.DESIGNS for view in ("gds", "intent.json", "lef", "spice"))
 
 
 def written(folder):
@@ -32,13 +33,13 @@ def pinless_design(monkeypatch):
 
 # normal build
 
-def test_build_writes_four_views(tmp_path, capsys):
+def test_build_writes_four_views_a_design(tmp_path, capsys):
     out = tmp_path / "out"
     assert cli.main(["build", "--out", str(out)]) == 0
-    assert written(out) == VIEWS
-    assert all((out / view).stat().st_size > 0 for view in VIEWS)
+    assert written(out) == EVERY_VIEW
+    assert all((out / view).stat().st_size > 0 for view in EVERY_VIEW)
     report = capsys.readouterr()
-    assert sorted(report.out.splitlines()) == [f"wrote {out / view}" for view in VIEWS]
+    assert sorted(report.out.splitlines()) == sorted(f"wrote {out / view}" for view in EVERY_VIEW)
     assert report.err == ""
 
 

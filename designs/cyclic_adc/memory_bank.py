@@ -91,8 +91,8 @@ def load_sizing(kit_name):
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
         bank = data["bank"]
-        devices = {name: list(value) for name, value in bank["devices"].items()}
-        drivers = {side: list(value) for side, value in bank["drivers"].items()}
+        devices = {name: list(value) for name, value in bank.get("devices", {}).items()}
+        drivers = {side: list(value) for side, value in bank.get("drivers", {}).items()}
     except (tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as error:
         raise RuleError(f"memory bank sizing {path.name} is unreadable: {error}") from None
 

@@ -1,0 +1,132 @@
+import re
+import tomllib
+
+import pytest
+
+from designs.cyclic_adc import memory_bank as design
+from slicetile.kit import RuleError, load_kit
+from slicetile.spice import netlist_text
+
+KIT = load_kit("sky130")
+SIZING_FILE = design.SIZING / "sky130.toml"
+
+
+@pytest.fixture(scope="module")
+def bank():
+    return design.memory_bank("sky130")
+
+
+def bank_sizing():
+    with open(SIZING_FILE, "rb") as handle:
+        return tomllib.load(handle)["bank"]
+
+
+def child(cell, name):
+    (found,) = [instance for instance in cell.instances if instance.name == name]
+    return found
+
+
+# ports and pins
+
+def test_ports_in_order(bank):
+    assert bank.ports == design.PORTS
+    assert len(set(design.PORTS)) == len(design.PORTS)
+
+
+def test_every_port_is_a_pin_on_the_left_edge(bank):
+    left = bank.bbox().left
+    for port in design.PORTS:
+        pins = bank.pins[port]
+        assert pins, port
+        assert all(pin.layer in ("met3", "met4") for pin in pins), port
+        assert any(pin.box.left == left for pin in pins), port
+
+
+# subcells
+
+def test_cells_take_the_nets_of_cell_nets(bank):
+    for index in (1, 2, 3, 4):
+        placed = child(bank, f"cell_{index}")
+        assert placed.cell.name == "memory_cell"
+        assert placed.nets == design.CELL_NETS[index]
+
+
+def test_stage_and_drivers_are_placed(bank):
+    assert child(bank, "stage").nets == {port: port for port in design.STAGE_PORTS}
+    assert child(bank, "drivers").nets == {port: port for port in design.DRIVER_PORTS}
+
+
+def test_subcells_do_not_overlap(bank):
+    boxes = [instance.cell.bbox().transformed(instance.trans) for instance in bank.instances if instance.cell.devices or instance.cell.instances]
+    boxes = [box for box in boxes if box.width() > 10_000]
+    for index, first in enumerate(boxes):
+        for second in boxes[index + 1:]:
+            assert not first.overlaps(second)
+
+
+def test_each_device_takes_its_size_from_the_file(bank):
+    sizing = bank_sizing()
+    expected = dict(sizing["devices"])
+    for name, *_ in design.DRIVER_NMOS:
+        expected[name] = sizing["drivers"]["nmos"]
+    for name, *_ in design.DRIVER_PMOS:
+        expected[name] = sizing["drivers"]["pmos"]
+    blocks = {"stage": design.STAGE_NMOS + design.STAGE_PMOS, "drivers": design.DRIVER_NMOS + design.DRIVER_PMOS}
+    for block, devices in blocks.items():
+        placed = {instance.name: instance for instance in child(bank, block).cell.instances}
+        for name, d, g, s, b in devices:
+            kind, w, l, fingers = expected[name]
+            (device,) = placed[name].cell.devices
+            assert device.model == KIT.device(kind), name
+            assert device.params == {"w": w, "l": l, "m": fingers}, name
+            assert placed[name].nets == {"d": d, "g": g, "s": s, "b": b}, name
+
+
+def test_drivers_invert_each_control_line():
+    assert len(design.DRIVERS) == 16
+    for name, control, line in design.DRIVERS:
+        assert (f"{name}_n", line, control, "vss", "vss") in design.DRIVER_NMOS
+        assert (f"{name}_p", line, control, "vdd", "vdd") in design.DRIVER_PMOS
+
+
+def test_netlist_holds_four_memory_cells(bank):
+    lines = netlist_text(bank).splitlines()
+    start = lines.index(f".subckt memory_bank {' '.join(design.PORTS)}")
+    body = lines[start + 1:lines.index(".ends memory_bank")]
+    cells = [line for line in body if line.split()[-1] == "memory_cell"]
+    assert [line.split()[0] for line in cells] == ["Xcell_1", "Xcell_2", "Xcell_3", "Xcell_4"]
+    assert any(line.startswith(".subckt memory_cell ") for line in lines)
+
+
+def test_schematic_is_the_bank_netlist():
+    assert ".subckt memory_bank " in design.schematic("sky130")
+
+
+# a bad sizing file
+
+def test_a_missing_size_fails_with_its_name(monkeypatch, tmp_path):
+    text, count = re.subn(r"^hold_push = .*$", "", SIZING_FILE.read_text(), flags=re.M)
+    assert count == 1
+    (tmp_path / "sky130.toml").write_text(text)
+    monkeypatch.setattr(design, "SIZING", tmp_path)
+    with pytest.raises(RuleError, match=r"memory bank sizing sky130\.toml lacks hold_push"):
+        design.memory_bank("sky130")
+
+
+def test_missing_driver_sizes_fail(monkeypatch, tmp_path):
+    text, count = re.subn(r"^\[bank\.drivers\]$", "[bank.spare]", SIZING_FILE.read_text(), flags=re.M)
+    assert count == 1
+    (tmp_path / "sky130.toml").write_text(text)
+    monkeypatch.setattr(design, "SIZING", tmp_path)
+    with pytest.raises(RuleError, match=r"lacks drivers\.nmos, drivers\.pmos"):
+        design.load_sizing("sky130")
+
+
+def test_a_larger_device_needs_only_the_sizing_file(monkeypatch, tmp_path):
+    text, count = re.subn(r"^input_cg = .*$", 'input_cg = ["pmos_lvt", 8.0, 0.35, 8]', SIZING_FILE.read_text(), flags=re.M)
+    assert count == 1
+    (tmp_path / "sky130.toml").write_text(text)
+    monkeypatch.setattr(design, "SIZING", tmp_path)
+    bank = design.memory_bank("sky130")
+    (device,) = child(child(bank, "stage").cell, "input_cg").cell.devices
+    assert device.params == {"w": 8.0, "l": 0.35, "m": 8}
