@@ -75,7 +75,7 @@ STACK = ["cell_1", "cell_2", "stage", "drivers", "cell_3", "cell_4"]
 SPINE_ORDER = ["bus", "hold", "cmp_a", "cmp_b", "ap", "an", "nc", "bp", "vss", "vdd"]
 
 STACK_SPACE = 1.4    # between subcells, above the nwell space
-SPINE_GAP = 1.0      # from the last column to the subcells
+SPINE_GAP = 0.6      # from the last column to the subcells
 COLUMN_W, COLUMN_PITCH = 0.4, 0.7
 COLUMN_END_SPACE = 0.5
 SPINE_LEFT = 0.5     # the first column's left edge; the port pins cross the columns on met4
@@ -208,22 +208,19 @@ def _columns(spots):
             spans[net] = (min(place[0] for place in places), max(place[1] for place in places))
     ranked = [net for net in SPINE_ORDER if net in spans]
     rest = sorted((net for net in spans if net not in SPINE_ORDER), key=lambda net: spans[net])
-    # column 0 lies next to the subcells
+    # column 0 lies next to the subcells; the switching lines never share a column with the analog nets
     columns, ends = {}, []
-    for net in ranked:
-        columns[net] = len(ends)
-        ends.append(spans[net][1])
-    shared_from = len(ends)
-    for net in rest:
-        low, high = spans[net]
-        for index in range(shared_from, len(ends)):
-            if ends[index] + COLUMN_END_SPACE <= low:
-                columns[net] = index
-                ends[index] = high
-                break
-        else:
-            columns[net] = len(ends)
-            ends.append(high)
+    for group in (ranked, rest):
+        first = len(ends)
+        for net in group:
+            low, high = spans[net]
+            free = [index for index in range(first, len(ends)) if ends[index] + COLUMN_END_SPACE <= low]
+            if free:
+                columns[net] = free[0]
+                ends[free[0]] = high
+            else:
+                columns[net] = len(ends)
+                ends.append(high)
     count = len(ends)
     return {net: count - 1 - index for net, index in columns.items()}
 
