@@ -435,7 +435,3 @@ def _tie(top, kit, box, net, channel, above):
     top.place(stack, f"tie_{net}_{len(top.instances)}", {"n": net}, x, y)
     channel.stub(net, x + PAD_W / 2, (inner + outer) / 2)
 
-
-def block_sizes(nmos, pmos, sizes):
-    """Device name, kind, w, l and fingers in netlist order."""
-    return [(entry[0], *sizes[entry[0]]) for entry in list(nmos) + list(pmos)]

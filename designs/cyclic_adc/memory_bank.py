@@ -170,22 +170,23 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
 
     for net, places in spots.items():
         x = column_x(net) if net in columns else None
+        if x is None and net not in PORTS:
+            raise RuleError(f"net {net} of {name} reaches only one pin")
         if x is not None:
             low = min(place[0] for place in places)
             high = max(place[1] for place in places)
             top.rect("met3", kit.snap(x - COLUMN_W / 2), low, kit.snap(x + COLUMN_W / 2), high)
-        pinned = net not in PORTS
-        for low, high, right, label in sorted(places, key=lambda place: _pin_choice(net, place)):
-            start = x - COLUMN_W / 2 if x is not None else None
-            if not pinned:
-                start = 0.0
+        # a port's first jog runs on to the bank's left edge, where its pin is
+        needs_pin = net in PORTS
+        for low, high, right, label in sorted(places, key=_pin_choice):
+            start = 0.0 if needs_pin else x - COLUMN_W / 2
             top.rect("met4", start, low, kit.snap(x0 + right), high)
             if x is not None:
                 middle = (low + high) / 2
                 top.rect("via3", kit.snap(x - cut / 2), kit.snap(middle - cut / 2), kit.snap(x + cut / 2), kit.snap(middle + cut / 2))
-            if not pinned:
+            if needs_pin:
                 top.pin(net, "met4", (0.0, low, PIN_LENGTH, high))
-                pinned = True
+                needs_pin = False
 
     missing = [port for port in PORTS if port not in top.pins]
     if missing:
@@ -195,8 +196,8 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
     return top
 
 
-def _pin_choice(net, place):
-    """Which of a port's jogs runs on to the bank's edge: the stage's for its own nets, else the lowest."""
+def _pin_choice(place):
+    """The stage's jog first, then from the bottom up."""
     return (place[3] != "stage", place[0])
 
 
@@ -230,7 +231,3 @@ def schematic(kit="sky130"):
     kit = load_kit(kit)
     return netlist_text(memory_bank(kit), title=f"memory_bank on {kit.name}")
 
-
-def schematic_sizes(sizes):
-    """Device name, kind, w, l and fingers of the stage and the drivers."""
-    return [(name, *sizes[name]) for name, *_ in STAGE_NMOS + STAGE_PMOS + DRIVER_NMOS + DRIVER_PMOS]
