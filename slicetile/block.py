@@ -49,14 +49,15 @@ class BlockChannel(Channel):
                     )
 
     def draw(self):
-        # Stubs of one net from both rows may land within a cut of each other on their track, and two
-        # overlapping via3 cuts make one cut of an illegal size. The later stub then keeps only its met3,
-        # which overlaps the earlier crossing.
+        # Stubs of one net from both rows may land close together on their track. A gap under the met3
+        # space between their crossings is filled, and where two via3 cuts would overlap into one cut of
+        # an illegal size the later stub keeps only its met3.
         self.check()
         cell, kit = self.cell, self.cell.kit
         half = self.width / 2
         crossing = via(kit, self.stub_metal, self.track_metal, 0.6, self.width, layout=cell.layout)
         cut = kit.rule(f"{kit.cuts[self.track_metal]}_size") + kit.rule(f"{kit.cuts[self.track_metal]}_space")
+        reach = self.width + 0.2 + kit.rule(f"{self.stub_metal}_space")
         crossings = {}
         for stub in self.stubs:
             ty = self.track_y(stub.net)
@@ -64,6 +65,9 @@ class BlockChannel(Channel):
             cell.rect(self.stub_metal, kit.snap(stub.x - half), kit.snap(low - half if stub.y > ty else low),
                       kit.snap(stub.x + half), kit.snap(high if stub.y > ty else high + half))
             placed = crossings.setdefault(stub.net, [])
+            for x in placed:
+                if abs(stub.x - x) < reach - 1e-9:
+                    cell.rect(self.stub_metal, kit.snap(min(x, stub.x) - 0.3), kit.snap(ty - half), kit.snap(max(x, stub.x) + 0.3), kit.snap(ty + half))
             if any(abs(stub.x - x) < cut - 1e-9 for x in placed):
                 continue
             placed.append(stub.x)
