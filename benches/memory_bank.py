@@ -165,8 +165,8 @@ def window_end(plan_, index):
     return (index + plan_.states[index].window - 1) * STATE_NS + FREEZE_NS - EDGE_NS
 
 
-def measures(plan_, gate):
-    """Measure lines; gate(cell) is the node of that cell's storage gate."""
+def measures(plan_, gate, sense):
+    """Measure lines; gate(cell) is the node of that cell's storage gate, sense(cell) its ammeter."""
     lines = []
     for number, (index, cell, _) in enumerate(plan_.writes):
         end = window_end(plan_, index)
@@ -177,14 +177,15 @@ def measures(plan_, gate):
             f"meas tran parked{number} find v({gate(cell)}) at={first * STATE_NS + 0.4:.4f}n",
             f"meas tran kept{number} find v({gate(cell)}) at={(last + 1) * STATE_NS - 0.3:.4f}n",
             f"meas tran frozen{number} find v({gate(cell)}) at={read + 8:.4f}n",
-            f"meas tran read{number} avg i(Vmeter) from={read + 8:.4f}n to={read + 12.2:.4f}n",
+            f"meas tran read{number} avg {sense(cell)} from={read + 8:.4f}n to={read + 12.2:.4f}n",
         ]
     for number, (index, cell, _, _) in enumerate(plan_.slow):
         lines.append(f"meas tran slow{number} find v({gate(cell)}) at={window_end(plan_, index) - 0.05:.4f}n")
     tare = plan_.tare * STATE_NS
     stop = len(plan_.states) * STATE_NS
     lines += [
-        f"meas tran tare avg i(Vmeter) from={tare + 8:.4f}n to={tare + 12.2:.4f}n",
+        f"meas tran stage avg i(Vmeter) from={tare + 8:.4f}n to={tare + 12.2:.4f}n",
+        *[f"meas tran tare{cell} avg {sense(cell)} from={tare + 8:.4f}n to={tare + 12.2:.4f}n" for cell in CELLS],
         f"meas tran bp find v(xdut.bp) at={tare + 10:.4f}n",
         f"meas tran supply avg i(Vdd) from=0 to={stop:.4f}n",
         f"meas tran vbus_pin avg i(Vvbus) from=0 to={stop:.4f}n",
@@ -266,6 +267,54 @@ def rewired(text, cell, add, gate_to=None):
     return "\n".join(out + copy) + "\n"
 
 
+def sensed(text):
+    """The netlist with a 0 V source in series with each cell's bus terminal, the bench's ammeter of a read.
+
+    The stage's input device shares the bus with the meter source, so the meter source's own current also
+    carries whatever the stage takes; the cell's terminal current is read where it enters the cell.
+    """
+    bodies = bank_body(text)
+    lines = text.splitlines()
+    if any(line.split()[0].lower() == "xcell_1" for line in bodies["memory_bank"]):
+        out = []
+        for line in lines:
+            words = line.split()
+            if words and words[0].lower() == "xbus_switch" and len(words) > 3 and words[3].lower() == "bus":
+                words[3] = "bus_sense"
+                line = " ".join(words) + "\nVsense bus_sense bus 0"
+            out.append(line)
+        if sum("Vsense bus_sense bus 0" in line for line in out) != 1:
+            raise BenchError("the memory_cell subcircuit has no bus switch on its bus port")
+        return "\n".join(out) + "\n"
+
+    out, inside, found = [], False, {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() == "memory_bank":
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0][0] in "xXmM" and len(words) > 4 and re.search(r"pfet", line, re.I):
+            nets = [word.lower() for word in words[1:4]]
+            for cell in CELLS:
+                if nets[1] == f"b_n_{cell}" and "bus" in (nets[0], nets[2]):
+                    position = 1 if nets[0] == "bus" else 3
+                    words[position] = f"bus_sense_{cell}"
+                    found[cell] = found.get(cell, 0) + 1
+                    line = " ".join(words) + f"\nVsense_{cell} bus_sense_{cell} bus 0"
+        out.append(line)
+    if sorted(found) != list(CELLS) or any(count != 1 for count in found.values()):
+        raise BenchError(f"found bus switches {found} in the flat memory_bank, not one for each cell")
+    return "\n".join(out) + "\n"
+
+
+def sense_current(text, cell):
+    """The ammeter of a cell's bus terminal, as a meas expression."""
+    if "." in cell_node(text, cell, "g")[5:]:
+        return f"i(v.xdut.xcell_{cell}.vsense)"
+    return f"i(v.xdut.vsense_{cell})"
+
+
 # figures
 
 def lsb(reference):
@@ -321,7 +370,7 @@ def meter_reading(meter, tare):
     """The read cell's current in the sense of the written current.
 
     The meter's current flows out of the bus into the meter source, so a cell that sinks from the bus
-    reads negative; the tare is what the meter takes with no cell on the bus.
+    reads negative; the tare is what the same ammeter shows with no cell on the bus.
     """
     return -(meter - tare)
 
@@ -371,7 +420,7 @@ def parse_values(text, names):
 def measure_names(plan_):
     names = [f"{kind}{number}" for number in range(len(plan_.writes)) for kind in ("end", "parked", "kept", "frozen", "read")]
     names += [f"slow{number}" for number in range(len(plan_.slow))]
-    return names + ["tare", "bp", "supply", "vbus_pin"]
+    return names + ["stage", "bp", "supply", "vbus_pin"] + [f"tare{cell}" for cell in CELLS]
 
 
 def phase_margin(frequencies, responses):
@@ -472,14 +521,14 @@ def control_ports():
     return " ".join(f"{control}_{cell}" for cell in CELLS for control, _ in SWITCHES)
 
 
-def pattern_deck(corner, sizing, plan_, step, netlist_text):
+def pattern_deck(corner, sizing, plan_, step, netlist_text, netlist):
     waves, source, meter = level_waves(plan_.states, corner.vdd)
     sources = "\n".join(f"V{name} {name} 0 PWL({text})" for name, text in waves.items())
     body = PATTERN_DECK.read_text().format(
-        header=corner.header, netlist=corner.netlist, vbus=sizing["vbus"]["volts"], ibias=IBIAS, cbus=CBUS,
+        header=corner.header, netlist=netlist, vbus=sizing["vbus"]["volts"], ibias=IBIAS, cbus=CBUS,
         input=source_scaled(source, sizing["currents"]["reference"]), meter=meter, controls=control_ports(),
         sources=sources, step=step, stop=f"{len(plan_.states) * STATE_NS}n",
-        measures=measures(plan_, lambda cell: cell_node(netlist_text, cell, "g")),
+        measures=measures(plan_, lambda cell: cell_node(netlist_text, cell, "g"), lambda cell: sense_current(netlist_text, cell)),
     )
     return body
 
@@ -576,19 +625,21 @@ def bench(corner, sizing, step):
     plan_ = plan()
     netlist_text = corner.netlist.read_text()
     deck = corner.folder / "memory_bank.sp"
-    text = pattern_deck(corner, sizing, plan_, step, netlist_text)
+    netlist = corner.folder / "sensed_netlist.spice"
+    netlist.write_text(sensed(netlist_text))
+    text = pattern_deck(corner, sizing, plan_, step, netlist_text, netlist)
     deck.write_text(text)
     output, cpu = run_ngspice(deck, corner.folder / "memory_bank.log")
     values = parse_values(output, measure_names(plan_))
     usage = parse_usage(output)
 
     written = [current * reference for _, _, current in plan_.writes]
-    read = [meter_reading(values[f"read{number}"], values["tare"]) for number in range(len(written))]
+    read = [meter_reading(values[f"read{number}"], values[f"tare{cell}"]) for number, (_, cell, _) in enumerate(plan_.writes)]
     result = copy_figures(written, read, reference)
     result.update(drift_figures(values, plan_, written, reference))
     result["idd_ua"] = 1e6 * (-values["supply"] - values["vbus_pin"])
     result["vbus_pin_ua"] = 1e6 * values["vbus_pin"]
-    result["tare_ua"] = 1e6 * values["tare"]
+    result["stage_offset_ua"] = 1e6 * values["stage"]
 
     # meter check: the DC point of bias source and transconductor at the frozen gate, bp and the meter's Vbus
     largest = written.index(max(written))
