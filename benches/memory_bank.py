@@ -122,8 +122,8 @@ def plan():
 def level_waves(states, vdd):
     """PWL text of every control port and of the input current and meter, from the state sequence.
 
-    A terminal switch that closes at a state's start does so 0.1 ns before the one that opens, so that no
-    terminal floats. The written cell is released 0.5 ns after the state starts and frozen 0.5 ns before
+    A terminal switch that closes at a state's start has closed 0.1 ns before it, and the one that opens
+    starts to open 0.1 ns after it, so that no terminal floats. The written cell is released 0.5 ns after the state starts and frozen 0.5 ns before
     its window ends; the input current changes only while no cell is released.
     """
     first = states[0]
@@ -329,7 +329,7 @@ def fit(xs, ys):
         raise BenchError("a line needs at least three points, one y for each x")
     mean_x, mean_y = sum(xs) / count, sum(ys) / count
     spread = sum((x - mean_x) ** 2 for x in xs)
-    if spread == 0:
+    if spread <= 1e-18 * sum(x * x for x in xs) or not math.isfinite(spread):
         raise BenchError("the written currents are all equal, so no slope can be fitted")
     slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
     return slope, mean_y - slope * mean_x
@@ -337,8 +337,8 @@ def fit(xs, ys):
 
 def transconductance(gates, currents, at):
     """dI/dV of the stored value at gate voltage at, from a parabola through (gate, current) points."""
-    if len(gates) < 3:
-        raise BenchError("the transconductance needs at least three writes")
+    if len({round(gate, 9) for gate in gates}) < 3:
+        raise BenchError("the transconductance needs writes at three or more distinct gate voltages")
     centre = sum(gates) / len(gates)
     xs = [gate - centre for gate in gates]
     # least squares for c0 + c1 x + c2 x^2
@@ -459,10 +459,9 @@ def parse_ac(text):
     for line in text.splitlines():
         words = line.split()
         if len(words) == 4 and words[0].isdigit():
-            try:
-                frequency, real, imaginary = (float(word) for word in words[1:])
-            except ValueError:
-                continue
+            if not all(re.fullmatch(NUMBER, word) for word in words[1:]):
+                raise BenchError(f"the AC run printed a row that is not three numbers: {line.strip()!r}")
+            frequency, real, imaginary = (float(word) for word in words[1:])
             points.append((frequency, complex(real, imaginary)))
     if not points:
         raise BenchError("the AC run printed no loop response")
@@ -554,11 +553,14 @@ def loop_deck(corner, sizing, netlist, analysis, input_text):
     sources = "\n".join(f"V{name} {name} 0 {value}" for name, value in levels.items())
     return LOOP_DECK.read_text().format(
         header=corner.header, netlist=netlist, vbus=sizing["vbus"]["volts"], ibias=IBIAS, cbus=CBUS,
-        input=input_text, controls=control_ports(), sources=sources, holders="", analysis=analysis)
+        input=input_text, controls=control_ports(), sources=sources, analysis=analysis)
 
 
 def held_netlist(text, gates, broken):
-    """The netlist with cells 1, 2 and 4 held at their gate voltages, and cell 3's loop opened if broken."""
+    """The netlist with cells 1, 2 and 4 held at their gate voltages, and cell 3's loop opened if broken.
+
+    100 Mohm outweighs the off switches' leakage at DC and, on 350 fF, keeps a gate for far longer than a run.
+    """
     for cell in (1, 2, 4):
         text = rewired(text, cell, [f"Rheld_{cell} {{g}} held_{cell} 1e8", f"Vheld_{cell} held_{cell} 0 {gates[cell]:.6f}"])
     if broken:
@@ -607,7 +609,8 @@ def loop_figures(corner, sizing, netlist_text, gates, reference):
         "phase_margin_deg": margins[worst][1], "phase_margin_at_r": worst,
         "crossover_mhz": max(frequency for frequency, _ in margins.values()) / 1e6,
         "phase_margin_zero_deg": margins[0.0][1],
-        "phase_margin_step_deg": margin_from_overshoot(overshoot) if overshoot > 0.005 else 90.0,
+        # no measurable overshoot is taken as 0.01 %, whose two-pole margin is a lower bound
+        "phase_margin_step_deg": margin_from_overshoot(max(overshoot, 1e-4)),
         "step_overshoot_pct": 100 * overshoot, "loop_cpu_s": cpu,
     }
 

@@ -14,10 +14,6 @@ Cbus bus 0 {cbus}
 Xdut vdd 0 vbus ibias bus cmp_a cmp_b {controls} memory_bank
 {sources}
 
-* frozen gates held at their written values through 100 Mohm, which outweighs the off switches' leakage at DC
-* and, on 350 fF, keeps the values for far longer than the run
-{holders}
-
 .control
 set num_threads=1
 {analysis}

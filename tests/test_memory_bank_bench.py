@@ -131,8 +131,6 @@ def test_copy_figures_refuse_bad_points(written, read):
         bank.copy_figures(written, read, REFERENCE)
 
 
-@pytest.mark.xfail(strict=True, reason="fit tests the spread for exactly zero, but the mean of 16 equal currents "
-                                       "of 0.1R differs from them by rounding, so a slope of 0 is returned")
 def test_sixteen_equal_written_currents_fail():
     with pytest.raises(bank.BenchError, match="all equal"):
         bank.copy_figures([0.1 * REFERENCE] * 16, [index * 1e-7 for index in range(16)], REFERENCE)
@@ -157,8 +155,6 @@ def test_transconductance_needs_three_distinct_gates(gates):
         bank.transconductance(gates, [index * 1e-6 for index in range(len(gates))], 0.65)
 
 
-@pytest.mark.xfail(strict=True, reason="solve3 only refuses a pivot below 1e-300, and with two distinct gate voltages "
-                                       "rounding leaves a pivot near 1e-18, so a meaningless slope is returned")
 def test_two_distinct_gates_fail():
     with pytest.raises(bank.BenchError):
         bank.transconductance([0.6, 0.6, 0.7], [0.0, 1e-6, 2e-6], 0.65)
@@ -248,7 +244,7 @@ def test_missing_value_fails(text):
 
 def test_every_measure_of_the_plan_is_required():
     names = bank.measure_names(PLAN)
-    assert len(names) == 5 * 16 + 4 + 4
+    assert len(names) == 5 * 16 + 4 + 4 + 4
     values = {name: "1e-6" for name in names if name != "kept15"}
     with pytest.raises(bank.BenchError, match="kept15"):
         bank.parse_values(measure_output(values), names)
@@ -284,8 +280,6 @@ def test_ac_print_without_rows_fails(text):
         bank.parse_ac(text)
 
 
-@pytest.mark.xfail(strict=True, reason="parse_ac skips rows whose numbers do not parse and takes nan and inf, "
-                                       "so a garbled row away from the crossover leaves the margin as it was")
 @pytest.mark.parametrize("value", ["nan", "1.2.3", "inf"])
 def test_garbled_ac_row_fails(value):
     text = ac_output(*loop(2 * math.pi * 30e6, 2 * math.pi * 60e6)).splitlines()

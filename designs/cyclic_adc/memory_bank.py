@@ -21,6 +21,7 @@ STAGE_NMOS = [
     ("bp_mirror", "bp", "ibias", "vss", "vss"),
     ("nc_diode", "nc", "nc", "vss", "vss"),
     ("x_diode", "x", "x", "vss", "vss"),
+    ("x_offset", "x", "ibias", "vss", "vss"),
     ("an_mirror", "an", "x", "vss", "vss"),
     ("ap_mirror", "ap", "x", "vss", "vss"),
     ("an_diode", "an", "an", "vss", "vss"),
@@ -31,6 +32,7 @@ STAGE_NMOS = [
     ("vcg_sink", "vcg", "ibias", "vss", "vss"),
     ("replica_diode", "rx", "rx", "vss", "vss"),
     ("hold_sink", "hx", "ibias", "vss", "vss"),
+    ("hold_cap", "vss", "hold", "vss", "vss"),
 ]
 STAGE_PMOS = [
     ("bp_diode", "bp", "bp", "vdd", "vdd"),
@@ -46,6 +48,7 @@ STAGE_PMOS = [
     ("hold_cg", "hx", "vcg", "hold", "vdd"),
     ("hold_push", "hold", "hx", "vdd", "vdd"),
     ("hold_shunt", "vss", "vcg", "hold", "vdd"),
+    ("vcg_cap", "vdd", "vcg", "vdd", "vdd"),
 ]
 STAGE_PORTS = ["vdd", "vss", "vbus", "ibias", "bus", "hold", "bp", "ap", "an", "nc"]
 
