@@ -523,3 +523,47 @@ def test_bench_error_prints_no_figures(monkeypatch, capsys, environment):
     assert bank.main(["--step", "50p"], environment=environment) == 1
     out, err = capsys.readouterr()
     assert out == "" and "tare" in err
+
+
+# ammeters in the cells' bus terminals
+
+SENSED_NESTED = NESTED.replace("Xcstore g vss cap_cell\n", "Xcstore g vss cap_cell\nXbus_switch d b_n bus vdd pfet_switch\n")
+SENSED_FLAT = FLAT.replace(".ends memory_bank\n", "".join(
+    f"X{10 + cell} xcell_{cell}_d b_n_{cell} bus vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35\n" for cell in (1, 2, 3, 4))
+    + "X20 xcell_1_pq f_n_1 hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35\n.ends memory_bank\n")
+
+
+def test_nested_cell_reads_through_its_own_ammeter():
+    body = bodies(bank.sensed(SENSED_NESTED))["memory_cell"]
+    assert "Xbus_switch d b_n bus_sense vdd pfet_switch" in body
+    assert "Vsense bus_sense bus 0" in body
+    assert bank.sense_current(SENSED_NESTED, 2) == "i(v.xdut.xcell_2.vsense)"
+
+
+def test_flat_bank_gets_one_ammeter_a_cell():
+    body = bodies(bank.sensed(SENSED_FLAT))["memory_bank"]
+    for cell in (1, 2, 3, 4):
+        assert f"Vsense_{cell} bus_sense_{cell} bus 0" in body
+        assert any(line.startswith(f"X{10 + cell} xcell_{cell}_d b_n_{cell} bus_sense_{cell} ") for line in body)
+    assert any(line.startswith("X20 xcell_1_pq f_n_1 hold ") for line in body)
+    assert bank.sense_current(SENSED_FLAT, 3) == "i(v.xdut.vsense_3)"
+
+
+@pytest.mark.parametrize("text", [NESTED, FLAT, SENSED_FLAT.replace("b_n_3 bus", "b_n_3 hold")],
+                         ids=["nested without a bus switch", "flat without bus switches", "flat missing one"])
+def test_bank_without_its_bus_switches_fails(text):
+    with pytest.raises(bank.BenchError):
+        bank.sensed(text)
+
+
+def test_ngspice_sign_of_the_ammeter(tmp_path):
+    # a cell that sinks 10 uA through its bus terminal: i(Vsense) = -10 uA, read as +10 uA
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH; deselect this test with -k 'not ngspice' to run without it")
+    deck = tmp_path / "ammeter.sp"
+    deck.write_text("\n".join(["* ammeter sign", "Vbus bus 0 1.15", "Vsense bus_sense bus 0", "Isink bus_sense 0 10u",
+                               ".control", "op", "print i(Vsense)", ".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    match = re.search(r"^i\(vsense\)\s*=\s*(\S+)", result.stdout, re.M | re.I)
+    assert match, result.stdout + result.stderr
+    assert bank.meter_reading(float(match[1]), 0.0) == pytest.approx(10e-6, rel=1e-3)
