@@ -507,12 +507,15 @@ def environment(tmp_path):
             "SIGNOFF_DIR": str(tmp_path)}
 
 
-@pytest.mark.parametrize("margin, code", [(0.001, 1), (-0.001, 0)])
-def test_meter_check_at_the_limit(monkeypatch, capsys, environment, margin, code):
+@pytest.mark.parametrize("margin, warned", [(0.001, True), (-0.001, False)])
+def test_meter_check_at_the_limit(monkeypatch, capsys, environment, margin, warned):
+    # the figures are printed either way, and the row bank_meter_check judges the meter
     result = {"copy_bow_lsb": 0.2, "meter_check_pct": 1.0 + margin}
     monkeypatch.setattr(bank, "bench", lambda corner, sizing, step: result)
-    assert bank.main(["--step", "50p"], environment=environment) == code
-    assert f"meter_check_pct = {1.0 + margin:.6g}" in capsys.readouterr().out
+    assert bank.main(["--step", "50p"], environment=environment) == 0
+    out, err = capsys.readouterr()
+    assert f"meter_check_pct = {1.0 + margin:.6g}" in out
+    assert ("disagrees" in err) == warned
 
 
 def test_bench_error_prints_no_figures(monkeypatch, capsys, environment):
