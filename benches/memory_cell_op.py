@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from designs.cyclic_adc import memory_cell as design  # noqa: E402
+from slicetile.primitives.polyres import res_xhigh_length  # noqa: E402
 from readback_report import tree  # noqa: E402
 
 OVERDRIVE_MIN = 0.15     # V, every PMOS switch that conducts
@@ -72,6 +73,10 @@ KITS = {
     },
 }
 
+# rhigh of ihp-sg13g2 at res_typ: 1360 ohm/sq over w - 0.08 um (the subcircuit's and the r3_cmc model's
+# width offsets) and 80 ohm um at each end, so 4 kohm takes 1.135 um at w = 0.5 um
+RHIGH = {"sheet": 1360.0, "narrowing": 0.08, "end": 80.0, "width": 0.5}
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -110,7 +115,7 @@ def pdk_root():
     return Path(root)
 
 
-def model_lines(kit, process, cap="wcs"):
+def model_lines(kit, process, cap="wcs", res="typ"):
     root = pdk_root()
     if kit == "sky130":
         library = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -118,10 +123,11 @@ def model_lines(kit, process, cap="wcs"):
             raise BenchError(f"model library {library} is missing")
         return [f".lib {library} {process}"]
     models = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    for name in ("cornerMOSlv.lib", "cornerCAP.lib"):
+    for name in ("cornerMOSlv.lib", "cornerCAP.lib", "cornerRES.lib"):
         if not (models / name).is_file():
             raise BenchError(f"model library {models / name} is missing")
-    return [f".lib {models / 'cornerMOSlv.lib'} mos_{process}", f".lib {models / 'cornerCAP.lib'} cap_{cap}"]
+    return [f".lib {models / 'cornerMOSlv.lib'} mos_{process}", f".lib {models / 'cornerCAP.lib'} cap_{cap}",
+            f".lib {models / 'cornerRES.lib'} res_{res}"]
 
 
 def spiceinit(kit):
@@ -144,6 +150,17 @@ def device_card(kit, kind, w, l, m):
     return f"{model} w={w:g}u l={l:g}u ng=1 m={int(m)}"
 
 
+def resistor_card(kit, ohms):
+    """The series resistor of the storage capacitor in the kit's own high-resistance poly."""
+    if kit == "sky130":
+        return f"sky130_fd_pr__res_xhigh_po_0p35 l={res_xhigh_length(kit, ohms):g}"
+    width = RHIGH["width"]
+    length = (ohms - 2 * RHIGH["end"] / width) * (width - RHIGH["narrowing"]) / RHIGH["sheet"]
+    if length <= 0:
+        raise BenchError(f"a series resistance of {ohms:g} ohm is below the two ends of an rhigh")
+    return f"rhigh w={width:g}u l={round(length / 0.005) * 0.005:.3f}u"
+
+
 def kit_netlist(kit, sizing):
     """The cell's schematic as nested subcircuits, one a device, for a kit the library cannot draw yet."""
     devices = sizing["devices"]
@@ -155,10 +172,12 @@ def kit_netlist(kit, sizing):
                   f".ends memory_cell_{name}"]
     side = math.sqrt(sizing["storage"]["capacitance"] / sizing["storage"].get("density", 2.0))
     capacitor = f"cap_cmim w={side:.3f}u l={side:.3f}u" if kit != "sky130" else f"sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}"
-    lines += [".subckt memory_cell_cstore c0 c1", f"Xcap c0 c1 {capacitor}",
-              ".ends memory_cell_cstore", f".subckt memory_cell {' '.join(design.PORTS)}"]
+    lines += [".subckt memory_cell_cstore c0 c1", f"Xcap c0 c1 {capacitor}", ".ends memory_cell_cstore"]
+    lines += [".subckt memory_cell_rstore r0 r1 b",
+              f"Xres r0 r1 b {resistor_card(kit, float(sizing['storage']['series_resistance']))}",
+              ".ends memory_cell_rstore", f".subckt memory_cell {' '.join(design.PORTS)}"]
     lines += [f"X{name} {d} {g} {s} {b} memory_cell_{name}" for name, d, g, s, b in rows]
-    lines += ["Xcstore g vss memory_cell_cstore", ".ends memory_cell", ""]
+    lines += ["Xcstore store vss memory_cell_cstore", "Xrstore store g vss memory_cell_rstore", ".ends memory_cell", ""]
     return "\n".join(lines)
 
 

@@ -5,7 +5,8 @@ The memory cell stores a current on the gate of an NMOS transconductor and gives
 terminal ``d`` joins the transconductor's drain and a PMOS bias source of I_B = 3R (15 uA), so the cell
 sinks y = I_TC - I_B, between -2R and +2R. While the cell is written, the shared amplifier drives the
 gate until the cell sinks exactly the current arriving on the bus. At the freeze the amplifier's drive is
-cut and the gate holds its voltage on a 350 fF MIM capacitor. When the cell is read, it sinks the same
+cut and the gate holds its voltage on a 350 fF MIM capacitor, which joins the gate through a 4 kOhm
+series resistor. When the cell is read, it sinks the same
 current from whatever node its terminal is switched to.
 
 The cell has one topology on both kits. It is drawn and signed off on sky130. On ihp-sg13g2 it is sized
@@ -24,7 +25,11 @@ node ``g``:
   (``branch_sink``, gate ``an``) from ``s`` to vss.
 
 While the cell is written, the shared stage moves the difference between the two halves in and out of
-the gate, which is the loop's only integrator. The PMOS cascode's gate is biased inside the cell by a
+the gate, which is the loop's only integrator. In the bank the loop's other poles left it 12 to 25 degrees
+of phase margin at the worst corner, so the capacitor's top plate sits on its own node ``store`` and a
+``res_xhigh_po_0p35`` resistor of 4 kOhm (``series_resistance`` in the sizing file) joins ``store`` to
+``g``. The zero it adds raised the margin to 64 to 77 degrees with an ideal resistor. The resistor carries no
+DC current, so the operating point does not change. The PMOS cascode's gate is biased inside the cell by a
 diode-connected PMOS from vdd (``cascode_diode``) and a small NMOS mirror of ``nc`` (``cascode_bias``).
 That holds ``pq`` about 0.3 V below vdd on sky130 and 0.17 V on ihp-sg13g2 at the slow cold corner, whatever
 the gate does (see Operating point), so the source stays saturated and the gate can sit as low as the
@@ -205,14 +210,18 @@ The PMOS devices sit in one row in an n-tap ring from the cell's left edge, and 
 p-tap ring beside them. Their wiring runs over the rows: met1 stubs rise from the devices' met2 pins to
 met2 tracks, and nets whose spans keep apart share a track. The storage capacitor lies over the NMOS ring
 and the right end of the PMOS ring. Its met3 bottom plate (vss) shields the wiring below from the top
-plate, which meets the ``g`` track through a met3 island left of the plate, and its tab is tied to the p
-ring. The devices on ``g`` sit where the rings meet, and the wires of ``g`` keep 2.5 um from those of
-``s``, ``pcg``, ``pq`` and ``f_n``, the nets that step at the freeze, both between stubs and between
-tracks. In the extraction ``s`` couples 0.36 fF into ``g``.
+plate, and its tab is tied to the p ring. The series resistor stands right of the capacitor on the
+substrate. Its upper end meets the ``g`` track, and its lower end climbs to met4 and runs onto the top
+plate. The devices on ``g`` sit where the rings meet, and the wires of ``g`` and ``store`` keep 2.5 um from
+those of ``s``, ``pcg``, ``pq`` and ``f_n``, the nets that step at the freeze, both between stubs and
+between tracks. The resistor stands 2.5 um right of the last of those wires. That costs 2.4 um of width,
+and the drawn body of 0.57 um gives 3.99 kOhm at tt. In the extraction ``s`` couples 0.41 fF into ``g``
+and 0.03 fF into ``store``, where the ``g`` track crosses the stubs of ``s`` and ``pcg`` on its way to the
+resistor.
 
 Every port is a met4 pin on the left edge, at its own height. A met3 column left of the capacitor takes
 each port from its track up or down to its pin, so the bank can join the pins with met4 jogs to the left
-of x = 0. The origin is the lower left corner of the cell, which takes 38.66 x 13.36 um (516 um²).
+of x = 0. The origin is the lower left corner of the cell, which takes 41.085 x 13.36 um (549 um²).
 
 Sign-off
 --------

@@ -7,6 +7,7 @@ from designs.cyclic_adc import memory_cell as design
 from slicetile.cell import Cell, new_layout
 from slicetile.kit import RuleError, load_kit
 from slicetile.primitives.mimcap import mim_capacitance
+from slicetile.primitives.polyres import res_xhigh_length, res_xhigh_ohms
 from slicetile.spice import netlist_text
 
 KIT = load_kit("sky130")
@@ -54,11 +55,11 @@ def test_devices_follow_the_sizing_file(memory_cell_top):
         assert [placed.nets[port] for port in ("d", "g", "s", "b")] == terminals[name], name
 
 
-def test_netlist_holds_the_sized_transistors_and_one_capacitor(memory_cell_top):
+def test_netlist_holds_the_sized_transistors_one_capacitor_and_one_resistor(memory_cell_top):
     known = set(KIT.devices.values())
     lines = netlist_text(memory_cell_top).splitlines()
     models = sorted(word for line in lines if line.startswith("X") for word in line.split() if word in known)
-    expected = [KIT.device(kind) for kind, *_ in sizing_file()["devices"].values()] + [KIT.device("mim")]
+    expected = [KIT.device(kind) for kind, *_ in sizing_file()["devices"].values()] + [KIT.device("mim"), KIT.device("res_xhigh")]
     assert models == sorted(expected)
 
 
@@ -70,7 +71,30 @@ def test_storage_capacitor(memory_cell_top):
     wanted = sizing_file()["storage"]["capacitance"]
     assert capacitance >= wanted
     assert capacitance == pytest.approx(wanted, rel=0.02)
-    assert placed.nets == {"c0": "g", "c1": "vss"}
+    assert placed.nets == {"c0": "store", "c1": "vss"}
+
+
+def test_series_resistor(memory_cell_top):
+    placed = instance(memory_cell_top, "rstore")
+    (device,) = placed.cell.devices
+    ohms = sizing_file()["storage"]["series_resistance"]
+    assert device.model == KIT.device("res_xhigh")
+    assert device.params == {"l": res_xhigh_length(KIT, ohms)}
+    assert res_xhigh_ohms(KIT, device.params["l"]) == pytest.approx(ohms, rel=0.01)
+    assert design.series_resistor(KIT, design.load_sizing("sky130")) == (device.params["l"], res_xhigh_ohms(KIT, device.params["l"]))
+    assert placed.nets == {"r0": "store", "r1": "g", "b": "vss"}
+    text = netlist_text(memory_cell_top)
+    assert f"Xres r0 r1 b {KIT.device('res_xhigh')} l={device.params['l']:g}" in text
+    assert "Xrstore store g vss memory_cell_rstore" in text.splitlines()
+
+
+def test_store_is_its_own_net(memory_cell_top):
+    """Only the capacitor's top plate and the resistor touch store; the transistors see g."""
+    touching = {name: set(item.nets.values()) for name, item in ((item.name, item) for item in memory_cell_top.instances)}
+    assert {name for name, nets in touching.items() if "store" in nets} == {"cstore", "rstore", "store_up"}
+    assert "g" not in touching["cstore"]
+    assert instance(memory_cell_top, "transconductor").nets["g"] == "g"
+    assert "store" not in design.PORTS
 
 
 def test_schematic_sizes_match_the_file():
@@ -82,6 +106,7 @@ def test_schematic_sizes_match_the_file():
 def test_sizing_values():
     sizing, data = design.load_sizing("sky130"), sizing_file()
     assert sizing.capacitance == data["storage"]["capacitance"]
+    assert sizing.resistance == data["storage"]["series_resistance"]
     assert sizing.vbus == data["vbus"]["volts"]
     assert sizing.currents == data["currents"]
 
@@ -109,9 +134,11 @@ def test_missing_sizing_fails(monkeypatch, tmp_path):
         (r"^(volts = [0-9.]+).*$", r"\1 V"),
         (r"^\[devices\]$", "[devices"),
         (r"^capacitance = .*$", 'capacitance = "large"'),
+        (r"^series_resistance = .*$", ""),
+        (r"^series_resistance = .*$", "series_resistance = -4000.0"),
     ],
     ids=["no capacitance", "no vbus", "no currents", "no storage table", "no transconductor",
-         "unit after a number", "open table", "text for a number"],
+         "unit after a number", "open table", "text for a number", "no series resistance", "negative resistance"],
 )
 def test_garbled_sizing_fails(monkeypatch, tmp_path, pattern, new):
     garbled_copy(tmp_path, pattern, new)
@@ -166,6 +193,24 @@ def test_storage_node_keeps_its_space_from_the_stepping_nets(monkeypatch):
         low, high = lanes.reach[net]
         if low < g_high + design.STORAGE_SPACE and g_low < high + design.STORAGE_SPACE:
             assert abs(lanes.track_y(net) - lanes.track_y("g")) - lanes.width >= design.STORAGE_SPACE - 1e-9, net
+
+
+def test_resistor_and_store_keep_their_space_from_the_stepping_nets(monkeypatch):
+    made = []
+    original = design.Lanes.draw
+    monkeypatch.setattr(design.Lanes, "draw", lambda self: made.append(self) or original(self))
+    top = design.memory_cell(KIT, layout=new_layout(KIT))
+    (lanes,) = made
+    assert lanes.spacing("store", "s") == design.STORAGE_SPACE
+    stepping_right = max(lanes.reach[net][1] for net in design.STEPPING)
+    placed = instance(top, "rstore")
+    box = placed.cell.bbox().transformed(placed.trans)
+    # the body runs down the middle of the urpm box, narrower than the ends
+    body_left = (box.left + box.width() / 2) * KIT.dbu - KIT.rule("prec_res_width") / 2
+    ends = [box for port in ("r0", "r1") for _, box in top.child_pin_boxes(placed, port)]
+    assert min(box.left for box in ends) * KIT.dbu >= stepping_right + design.STORAGE_SPACE - 1e-9
+    assert body_left >= stepping_right + design.STORAGE_SPACE - 1e-9
+    assert instance(top, "store_up").trans.disp.x * KIT.dbu >= stepping_right + design.STORAGE_SPACE - 1e-9
 
 
 def test_cell_starts_at_the_origin(memory_cell_top):

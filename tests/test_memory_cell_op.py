@@ -136,6 +136,24 @@ def test_the_ihp_netlist_holds_every_device_of_the_sizing_file():
         assert f"Xm0 d g s b {model} w={w:g}u l={l:g}u ng=1 m={m}" in text, name
     assert text.count("cap_cmim") == 1
     assert f".subckt memory_cell {' '.join(op.design.PORTS)}" in text
+    lines = text.splitlines()
+    assert "Xres r0 r1 b rhigh w=0.5u l=1.135u" in lines
+    assert "Xcstore store vss memory_cell_cstore" in lines
+    assert "Xrstore store g vss memory_cell_rstore" in lines
+
+
+def test_the_rhigh_card_gives_the_sizing_files_resistance(tmp_path):
+    if not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"):
+        pytest.fail("ngspice and PDK_ROOT are needed")
+    ohms = op.load_sizing("ihp-sg13g2")["storage"]["series_resistance"]
+    (tmp_path / ".spiceinit").write_text(op.spiceinit("ihp-sg13g2"))
+    deck = tmp_path / "rhigh.sp"
+    deck.write_text("\n".join([
+        "* one rhigh", *op.model_lines("ihp-sg13g2", "tt", "typ", "typ"), "V1 a 0 0.01",
+        f"X1 a 0 0 {op.resistor_card('ihp-sg13g2', ohms)}",
+        ".control", "op", "let q0 = -0.01 / i(V1)", 'echo "ohms = $&q0"', ".endc", ".end", ""]))
+    text, _ = op.run_ngspice(deck, tmp_path / "rhigh.log")
+    assert op.parse_values(text, ["ohms"])["ohms"] == pytest.approx(ohms, rel=0.005)
 
 
 def test_a_missing_pdk_root_fails(monkeypatch):

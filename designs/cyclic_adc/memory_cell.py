@@ -1,4 +1,4 @@
-"""Current memory cell of the cyclic ADC: transconductor, storage capacitor, bias source, output branch, switches."""
+"""Current memory cell of the cyclic ADC: transconductor, storage capacitor and its series resistor, bias source, output branch, switches."""
 
 import tomllib
 from dataclasses import dataclass
@@ -10,6 +10,7 @@ from slicetile.lanes import Lanes
 from slicetile.primitives.guard_ring import guard_ring, outer_edge, ring_gap
 from slicetile.primitives.mimcap import mimcap
 from slicetile.primitives.mos import PIN_WIDTH, mos
+from slicetile.primitives.polyres import polyres, res_xhigh_length, res_xhigh_ohms
 from slicetile.primitives.route import via
 
 SIZING = Path(__file__).parent / "sizing"
@@ -42,7 +43,8 @@ PMOS_ORDER = ["bus_switch", "hold_switch", "compare_switch", "dump_switch", "sin
               "cascode_diode", "branch_source", "bias_source", "branch_cascode_p"]
 NMOS_ORDER = ["branch_cascode", "transconductor", "cascode_bias", "branch_sink"]
 
-# nets that step at the freeze, and the space their wires keep from g's
+# nets that step at the freeze, and the space their wires keep from those of g and store
+STORAGE = ["g", "store"]
 STEPPING = ["s", "pcg", "pq", "f_n"]
 STORAGE_SPACE = 2.5
 
@@ -62,6 +64,7 @@ class Sizing:
     kit: str
     devices: dict
     capacitance: float
+    resistance: float
     currents: dict
     vbus: float
 
@@ -74,12 +77,16 @@ def load_sizing(kit_name):
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
         devices = {name: tuple(value) for name, value in data["devices"].items()}
-        sizing = Sizing(kit_name, devices, float(data["storage"]["capacitance"]), dict(data["currents"]), float(data["vbus"]["volts"]))
+        storage = data["storage"]
+        sizing = Sizing(kit_name, devices, float(storage["capacitance"]), float(storage["series_resistance"]),
+                        dict(data["currents"]), float(data["vbus"]["volts"]))
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise RuleError(f"memory cell sizing {path.name} is unreadable: {error}") from None
     for name, entry in devices.items():
         if len(entry) != 4 or not isinstance(entry[0], str) or not all(isinstance(value, (int, float)) for value in entry[1:]):
             raise RuleError(f"memory cell sizing {path.name}: device {name} must be [kind, w, l, fingers], not {list(entry)}")
+    if not sizing.resistance > 0:
+        raise RuleError(f"memory cell sizing {path.name}: series_resistance must be positive, not {sizing.resistance}")
     needed = {row[0] for row in NMOS_ROW + PMOS_ROW}
     missing = needed - set(devices)
     if missing:
@@ -199,7 +206,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
 
     # stubs and tracks over the rows; g keeps its distance from the nets that step at the freeze
     lanes = Lanes(top, 0.0)
-    lanes.keep_apart(["g"], STEPPING, STORAGE_SPACE)
+    lanes.keep_apart(STORAGE, STEPPING, STORAGE_SPACE)
     terminals = {device: _terminals(kit, devices[device], nets[device], lanes) for device in rows}
 
     # PMOS in an n ring from the left edge, then NMOS in a p ring; the origin is the n ring's well corner
@@ -230,19 +237,29 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     cap_x = kit.snap(side_x - (tab.left + tab.right) / 2 * kit.dbu)
     cap_y = 0.0
 
-    # g reaches the top plate through a met3 island left of the bottom plate
-    island_x = kit.snap(cap_x - kit.rule("bottom_plate_space") - 0.2 - PAD_W / 2)
-    lanes.extend("g", island_x - 0.3, island_x + 0.3)
+    # the port columns keep left of the bottom plate
+    plate_side_x = kit.snap(cap_x - kit.rule("bottom_plate_space") - 0.2 - PAD_W / 2)
 
     # vss to the p ring's left side, under the crossing track
     p_side_x = kit.snap(p_left - ring_gap(kit) - kit.rule("tap_width") / 2)
     lanes.extend("vss", p_side_x - 0.3, p_side_x + 0.3)
 
     # port columns, left of the capacitor
-    columns = _port_columns(kit, lanes, island_x)
+    columns = _port_columns(kit, lanes, plate_side_x)
+
+    # series resistor right of the capacitor, clear of the stepping wires, the p ring's tap and the bottom plate
+    resistor = polyres(kit, res_xhigh_length(kit, sizing.resistance), layout=layout, name=f"{name}_rstore")
+    ends = {port: resistor.pins[port][0].box for port in ("r0", "r1")}
+    end_left, end_right = ends["r0"].left * kit.dbu, ends["r0"].right * kit.dbu
+    body_left = kit.snap_up((end_left + end_right) / 2 - kit.rule("prec_res_width") / 2)
+    stepping_right = max(lanes.reach[net][1] for net in STEPPING if net in lanes.reach)
+    tap_right = p_right + ring_gap(kit) + kit.rule("tap_width")
+    res_x = kit.snap_up(max(stepping_right + STORAGE_SPACE - end_left,
+                            tap_right + kit.rule("res_diff_space") - body_left,
+                            cap_x + cap.size_um()[0] + kit.rule("met3_space") + PAD_W / 2 - (end_left + end_right) / 2))
+    lanes.extend("g", res_x + end_left, res_x + end_right)
+
     lanes.assign(first=["g"])
-    if not cap_y + plate.bottom * kit.dbu + 0.3 < lanes.track_y("g") < cap_y + plate.top * kit.dbu - 0.3:
-        raise RuleError("the g track misses the storage capacitor's top plate")
     lanes.draw()
 
     box_top = kit.snap(lanes.top() + 0.3)
@@ -251,13 +268,20 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     top.place(guard_ring(kit, "n", n_box, "vdd", layout=layout, name=f"{name}_nring"), "nring", {"vdd": "vdd"})
     top.place(guard_ring(kit, "p", p_box, "vss", layout=layout, name=f"{name}_pring"), "pring", {"vss": "vss"})
 
-    cap_instance = top.place(cap, "cstore", {"c0": "g", "c1": "vss"}, cap_x, cap_y)
-    g_y = lanes.track_y("g")
-    top.rect("met3", island_x - PAD_W / 2, g_y - 0.3, island_x + PAD_W / 2, g_y + 0.3)
-    _cut(top, kit, "via2", island_x, g_y)
-    _cut(top, kit, "via3", island_x, g_y)
-    plate_left = top.child_pin_boxes(cap_instance, "c0")[0][1].left * kit.dbu
-    top.rect("met4", island_x - PAD_W / 2, g_y - 0.2, kit.snap(plate_left + 0.5), g_y + 0.2)
+    cap_instance = top.place(cap, "cstore", {"c0": "store", "c1": "vss"}, cap_x, cap_y)
+
+    # the resistor's top end meets the g track, its bottom end climbs to met4 and runs onto the top plate
+    g_top = lanes.track_y("g") + lanes.width / 2
+    res_y = kit.snap(g_top - ends["r1"].top * kit.dbu)
+    top.place(resistor, "rstore", {"r0": "store", "r1": "g", "b": "vss"}, res_x, res_y)
+    store_x = kit.snap(res_x + (end_left + end_right) / 2)
+    store_y = kit.snap(res_y + (ends["r0"].bottom + ends["r0"].top) / 2 * kit.dbu)
+    if not cap_y + plate.bottom * kit.dbu + 0.3 < store_y < cap_y + plate.top * kit.dbu - 0.3:
+        raise RuleError("the resistor's store end misses the storage capacitor's top plate")
+    stack = via(kit, "met2", "met4", PAD_W, 0.6, layout=layout)
+    top.place(stack, "store_up", {"n": "store"}, kit.snap(store_x - PAD_W / 2), kit.snap(store_y - 0.3))
+    plate_right = top.child_pin_boxes(cap_instance, "c0")[0][1].right * kit.dbu
+    top.rect("met4", kit.snap(plate_right - 0.5), store_y - 0.2, store_x + PAD_W / 2, store_y + 0.2)
 
     # bottom plate and p ring meet through a stack on the ring's right side
     stack = via(kit, "met1", "met3", PAD_W, 0.6, layout=layout)
@@ -293,11 +317,11 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     return top
 
 
-def _port_columns(kit, lanes, island_x):
-    """x of each port's met3 column, near the left end of its track and clear of the g island."""
+def _port_columns(kit, lanes, right_x):
+    """x of each port's met3 column, near the left end of its track and left of right_x."""
     columns, last = {}, FIRST_COLUMN - COLUMN_PITCH
-    stepping_limit = island_x - STORAGE_SPACE - PAD_W
-    limits = {port: stepping_limit if port in STEPPING else island_x - PAD_W - kit.rule("met3_space") for port in PORTS[1:]}
+    stepping_limit = right_x - STORAGE_SPACE - PAD_W
+    limits = {port: stepping_limit if port in STEPPING else right_x - PAD_W - kit.rule("met3_space") for port in PORTS[1:]}
     wanted = {port: min(lanes.reach[port][0] + 0.3, limits[port] - COLUMN_PITCH) for port in PORTS[1:]}
     ports = sorted(PORTS[1:], key=lambda port: wanted[port])
     for port in ports:
@@ -318,6 +342,12 @@ def _port_columns(kit, lanes, island_x):
 def _cut(top, kit, layer, x, y):
     half = kit.rule(f"{layer}_size") / 2
     top.rect(layer, kit.snap(x - half), kit.snap(y - half), kit.snap(x + half), kit.snap(y + half))
+
+
+def series_resistor(kit, sizing):
+    """Body length in um and resistance at tt in ohm of the drawn series resistor."""
+    length = res_xhigh_length(kit, sizing.resistance)
+    return length, res_xhigh_ohms(kit, length)
 
 
 def schematic_sizes(sizing):

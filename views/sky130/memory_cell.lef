@@ -6,7 +6,7 @@ MACRO memory_cell
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN memory_cell -0.000 -0.000 ;
-  SIZE 38.660 BY 13.360 ;
+  SIZE 41.085 BY 13.360 ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
@@ -164,6 +164,8 @@ MACRO memory_cell
       RECT 37.365 1.110 37.535 1.440 ;
       RECT 37.365 1.610 37.535 3.640 ;
       RECT 38.170 0.470 38.460 11.785 ;
+      RECT 40.275 2.805 40.625 4.965 ;
+      RECT 40.275 5.375 40.625 7.535 ;
     LAYER met1 ;
       RECT 0.125 0.740 0.525 1.340 ;
       RECT 0.180 0.180 26.480 0.470 ;
@@ -242,6 +244,8 @@ MACRO memory_cell
       RECT 38.160 1.640 38.560 2.240 ;
       RECT 38.170 0.470 38.460 1.640 ;
       RECT 38.170 2.240 38.460 11.785 ;
+      RECT 40.275 2.805 40.625 4.965 ;
+      RECT 40.275 5.375 40.625 7.535 ;
     LAYER met2 ;
       RECT 0.125 0.740 0.525 1.340 ;
       RECT 0.670 7.255 1.500 7.535 ;
@@ -290,7 +294,7 @@ MACRO memory_cell
       RECT 21.740 8.935 36.350 9.215 ;
       RECT 22.365 1.110 26.050 1.440 ;
       RECT 22.365 5.725 23.290 6.055 ;
-      RECT 22.440 7.255 33.170 7.535 ;
+      RECT 22.930 7.255 40.750 7.535 ;
       RECT 27.410 0.640 30.490 0.970 ;
       RECT 29.740 1.110 30.910 1.440 ;
       RECT 29.740 2.745 30.490 3.075 ;
@@ -304,6 +308,8 @@ MACRO memory_cell
       RECT 36.685 1.110 38.030 1.440 ;
       RECT 36.685 3.755 37.610 4.085 ;
       RECT 38.160 1.640 38.560 2.240 ;
+      RECT 40.150 2.805 40.750 4.965 ;
+      RECT 40.150 5.375 40.750 7.255 ;
     LAYER met3 ;
       RECT 0.125 0.740 0.525 1.340 ;
       RECT 1.000 1.640 1.400 7.595 ;
@@ -318,8 +324,8 @@ MACRO memory_cell
       RECT 20.240 8.035 20.640 8.635 ;
       RECT 21.040 8.455 21.440 10.040 ;
       RECT 21.840 8.875 22.240 10.840 ;
-      RECT 22.540 7.095 22.940 7.695 ;
       RECT 24.340 0.000 38.660 13.360 ;
+      RECT 40.250 3.585 40.650 4.185 ;
     LAYER met4 ;
       RECT 0.125 0.740 0.525 0.840 ;
       RECT 0.125 1.240 0.525 1.340 ;
@@ -335,9 +341,11 @@ MACRO memory_cell
       RECT 1.000 8.840 5.530 9.240 ;
       RECT 1.000 9.640 21.440 10.040 ;
       RECT 1.000 10.440 22.240 10.840 ;
-      RECT 22.540 7.195 37.560 7.595 ;
-      RECT 24.480 0.140 37.560 7.195 ;
-      RECT 24.480 7.595 37.560 13.220 ;
+      RECT 24.480 0.140 37.560 3.685 ;
+      RECT 24.480 3.685 40.650 4.085 ;
+      RECT 24.480 4.085 37.560 13.220 ;
+      RECT 40.250 3.585 40.650 3.685 ;
+      RECT 40.250 4.085 40.650 4.185 ;
   END
 END memory_cell
 

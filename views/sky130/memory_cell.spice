@@ -60,6 +60,10 @@ Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=1
 Xcap c0 c1 sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 .ends memory_cell_cstore
 
+.subckt memory_cell_rstore r0 r1 b
+Xres r0 r1 b sky130_fd_pr__res_xhigh_po_0p35 l=0.57
+.ends memory_cell_rstore
+
 .subckt memory_cell vdd vss bus hold cmp bp ap an nc f_n b_n h_n c_n
 Xbranch_sink s an vss vss memory_cell_branch_sink
 Xbranch_cascode g nc s vss memory_cell_branch_cascode
@@ -75,5 +79,6 @@ Xdump_switch hold f_n pq vdd memory_cell_dump_switch
 Xcascode_diode pcg pcg vdd vdd memory_cell_cascode_diode
 Xcascode_off pcg f_n pq vdd memory_cell_cascode_off
 Xsink_off s f_n hold vdd memory_cell_sink_off
-Xcstore g vss memory_cell_cstore
+Xcstore store vss memory_cell_cstore
+Xrstore store g vss memory_cell_rstore
 .ends memory_cell
