@@ -28,8 +28,9 @@ STAGE_NMOS = [
     ("ota_tail", "tail", "ibias", "vss", "vss"),
     ("ota_in", "om", "vbus", "tail", "vss"),
     ("ota_feedback", "ow", "rep", "tail", "vss"),
-    ("vcg_follower", "vdd", "ow", "vcg", "vss"),
-    ("vcg_sink", "vcg", "ibias", "vss", "vss"),
+    ("vcg_follower", "vdd", "ow", "vcg_drive", "vss"),
+    ("vcg_sink", "vcg_drive", "ibias", "vss", "vss"),
+    ("vcg_filter", "vcg_drive", "vdd", "vcg", "vss"),
     ("replica_diode", "rx", "rx", "vss", "vss"),
     ("hold_sink", "hx", "ibias", "vss", "vss"),
     ("hold_cap", "vss", "hold", "vss", "vss"),
@@ -49,6 +50,7 @@ STAGE_PMOS = [
     ("hold_push", "hold", "hx", "vdd", "vdd"),
     ("hold_shunt", "vss", "vcg", "hold", "vdd"),
     ("vcg_cap", "vdd", "vcg", "vdd", "vdd"),
+    ("ota_cap", "vdd", "ow", "vdd", "vdd"),
 ]
 STAGE_PORTS = ["vdd", "vss", "vbus", "ibias", "bus", "hold", "bp", "ap", "an", "nc"]
 

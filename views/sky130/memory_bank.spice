@@ -96,11 +96,11 @@ Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.5 l=1.3 m=1
 .ends bank_stage_nc_diode
 
 .subckt bank_stage_x_diode d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=1
 .ends bank_stage_x_diode
 
 .subckt bank_stage_x_offset d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=4 l=1 m=4
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2.4 l=1 m=2
 .ends bank_stage_x_offset
 
 .subckt bank_stage_an_mirror d g s b
@@ -135,6 +135,10 @@ Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1 m=1
 .ends bank_stage_vcg_sink
 
+.subckt bank_stage_vcg_filter d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=10 m=1
+.ends bank_stage_vcg_filter
+
 .subckt bank_stage_replica_diode d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1
 .ends bank_stage_replica_diode
@@ -156,11 +160,11 @@ Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4.25 l=1 m=1
 .ends bank_stage_nc_source
 
 .subckt bank_stage_input_bias d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4.25 l=1 m=6
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4.25 l=1 m=3
 .ends bank_stage_input_bias
 
 .subckt bank_stage_input_cg d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4.25 l=0.35 m=6
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4.25 l=0.35 m=3
 .ends bank_stage_input_cg
 
 .subckt bank_stage_an_source d g s b
@@ -191,17 +195,21 @@ Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
 Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
 .ends bank_stage_hold_cg
 
-.subckt bank_stage_hold_shunt d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
-.ends bank_stage_hold_shunt
-
 .subckt bank_stage_hold_push d g s b
 Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2
 .ends bank_stage_hold_push
 
+.subckt bank_stage_hold_shunt d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
+.ends bank_stage_hold_shunt
+
 .subckt bank_stage_vcg_cap d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=8 l=4 m=2
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=8 l=4 m=4
 .ends bank_stage_vcg_cap
+
+.subckt bank_stage_ota_cap d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4 l=4 m=2
+.ends bank_stage_ota_cap
 
 .subckt bank_stage vdd vss vbus ibias bus hold bp ap an nc
 Xbias_diode ibias ibias vss vss bank_stage_bias_diode
@@ -215,8 +223,9 @@ Xan_diode an an vss vss bank_stage_an_diode
 Xota_tail tail ibias vss vss bank_stage_ota_tail
 Xota_in om vbus tail vss bank_stage_ota_in
 Xota_feedback ow rep tail vss bank_stage_ota_feedback
-Xvcg_follower vdd ow vcg vss bank_stage_vcg_follower
-Xvcg_sink vcg ibias vss vss bank_stage_vcg_sink
+Xvcg_follower vdd ow vcg_drive vss bank_stage_vcg_follower
+Xvcg_sink vcg_drive ibias vss vss bank_stage_vcg_sink
+Xvcg_filter vcg_drive vdd vcg vss bank_stage_vcg_filter
 Xreplica_diode rx rx vss vss bank_stage_replica_diode
 Xhold_sink hx ibias vss vss bank_stage_hold_sink
 Xhold_cap vss hold vss vss bank_stage_hold_cap
@@ -231,9 +240,10 @@ Xota_load ow om vdd vdd bank_stage_ota_load
 Xreplica_source rep bp vdd vdd bank_stage_replica_source
 Xreplica_cg rx vcg rep vdd bank_stage_replica_cg
 Xhold_cg hx vcg hold vdd bank_stage_hold_cg
-Xhold_shunt vss vcg hold vdd bank_stage_hold_shunt
 Xhold_push hold hx vdd vdd bank_stage_hold_push
+Xhold_shunt vss vcg hold vdd bank_stage_hold_shunt
 Xvcg_cap vdd vcg vdd vdd bank_stage_vcg_cap
+Xota_cap vdd ow vdd vdd bank_stage_ota_cap
 .ends bank_stage
 
 .subckt bank_drivers_f_n_1_n d g s b
