@@ -41,7 +41,9 @@ clean:
 reports: views
 	$(PYTHON) benches/memory_cell_op.py --report doc/memory_cell_op.rst
 	$(PYTHON) benches/readback_report.py --jobs $(JOBS)
+	$(PYTHON) benches/bank_report.py --jobs $(JOBS)
 
-# layout picture for the datasheet
+# layout pictures for the datasheets
 picture: views
 	$(PYTHON) -m slicetile.picture build/$(KIT)/memory_cell.gds doc/memory_cell.png
+	$(PYTHON) -m slicetile.picture build/$(KIT)/memory_bank.gds doc/memory_bank.png

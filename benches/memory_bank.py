@@ -474,17 +474,19 @@ def parse_ac(text):
 # runs
 
 def meter_check_deck(corner, sizing, gate, bias):
-    """Second simulation: the read cell's current from a DC point of its bias source and transconductor alone."""
+    """Second simulation: the read cell's current from a DC point of its bias source, transconductor and
+    bus switch alone, with the switch closed onto the meter's Vbus."""
     devices = sizing["devices"]
     vbus = sizing["vbus"]["volts"]
-    return f"""* bias source and transconductor at the frozen gate, drain at the meter's Vbus
+    return f"""* bias source, transconductor and bus switch at the frozen gate, the switch onto the meter's Vbus
 .include {corner.header}
 Vdd vdd 0 {{vdd}}
 Vbp bp 0 {bias:.6f}
 Vg g 0 {gate:.6f}
-Vd d 0 {vbus}
+Vd meter 0 {vbus}
 Xbias d bp vdd vdd {card(devices['bias_source'])}
 Xtc d g 0 0 {card(devices['transconductor'])}
+Xswitch d 0 meter vdd {card(devices['bus_switch'])}
 .control
 set num_threads=1
 op
