@@ -616,6 +616,7 @@ def loop_figures(corner, sizing, netlist_text, gates, reference):
         "phase_margin_zero_deg": margins[0.0][1],
         # no measurable overshoot is taken as 0.01 %, whose two-pole margin is a lower bound
         "phase_margin_step_deg": margin_from_overshoot(max(overshoot, 1e-4)),
+        "margin_check_deg": abs(margins[0.0][1] - margin_from_overshoot(max(overshoot, 1e-4))),
         "step_overshoot_pct": 100 * overshoot, "loop_cpu_s": cpu,
     }
 
