@@ -33,13 +33,23 @@ def test_ports_in_order(bank):
     assert len(set(design.PORTS)) == len(design.PORTS)
 
 
-def test_every_port_is_a_pin_on_the_left_edge(bank):
-    left = bank.bbox().left
+def test_every_port_is_a_met4_pin_on_the_bank_edge(bank):
+    box = bank.bbox()
     for port in design.PORTS:
         pins = bank.pins[port]
         assert pins, port
-        assert all(pin.layer in ("met3", "met4") for pin in pins), port
-        assert any(pin.box.left == left for pin in pins), port
+        assert all(pin.layer == "met4" for pin in pins), port
+        assert any(pin.box.left == box.left or pin.box.bottom == box.bottom for pin in pins), port
+
+
+def test_controls_leave_on_the_left_and_the_rest_on_the_bottom(bank):
+    box = bank.bbox()
+    for port in design.PORTS:
+        (pin,) = bank.pins[port]
+        if port.startswith(("freeze", "to_")):
+            assert pin.box.left == box.left, port
+        else:
+            assert pin.box.bottom == box.bottom, port
 
 
 # subcells
@@ -62,6 +72,55 @@ def test_subcells_do_not_overlap(bank):
     for index, first in enumerate(boxes):
         for second in boxes[index + 1:]:
             assert not first.overlaps(second)
+
+
+def test_left_cells_are_mirrored_against_the_spine(bank):
+    for index in (1, 3):
+        assert child(bank, f"cell_{index}").trans.is_mirror()
+    for index in (2, 4):
+        assert not child(bank, f"cell_{index}").trans.is_mirror()
+    cells = [child(bank, f"cell_{index}").cell.bbox().transformed(child(bank, f"cell_{index}").trans) for index in (1, 2, 3, 4)]
+    assert cells[0].bottom == cells[1].bottom and cells[2].bottom == cells[3].bottom
+    assert cells[0].right < cells[1].left
+
+
+def test_area_stays_in_its_budget(bank):
+    width, height = bank.size_um()
+    assert width * height < 7_000
+
+
+# spine
+
+def all_spans():
+    nets = design.SPINE_ORDER + [net for group in design.SWITCH_GROUPS for net in group]
+    spans = {net: (0.0, 50.0) for net in design.SPINE_ORDER}
+    for group in design.SWITCH_GROUPS:
+        for net in group:
+            spans[net] = (0.0, 20.0) if net[-1] in "12" else (30.0, 50.0)
+    return {net: spans[net] for net in nets}
+
+
+def test_a_supply_column_sits_between_ap_and_an():
+    columns, _ = design._columns(all_spans())
+    between = {net for net, index in columns.items() if columns["ap"] < index < columns["an"] or columns["an"] < index < columns["ap"]}
+    assert between and between <= {"vdd", "vss"}
+
+
+def test_the_bus_column_has_no_switching_neighbour():
+    columns, _ = design._columns(all_spans())
+    switching = {net for group in design.SWITCH_GROUPS for net in group}
+    neighbours = {net for net, index in columns.items() if abs(index - columns["bus"]) == 1}
+    assert not neighbours & switching
+    assert not neighbours & {"ap", "an"}
+
+
+def test_gate_lines_of_each_side_share_columns_at_their_edge():
+    columns, count = design._columns(all_spans())
+    left, right = design.SWITCH_GROUPS
+    assert columns["f_n_1"] == columns["f_n_3"]
+    assert max(columns[net] for net in left) < min(columns[net] for net in design.SPINE_ORDER)
+    assert min(columns[net] for net in right) > max(columns[net] for net in design.SPINE_ORDER)
+    assert count == len(design.SPINE_ORDER) + 8
 
 
 def test_each_device_takes_its_size_from_the_file(bank):

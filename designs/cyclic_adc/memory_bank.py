@@ -4,9 +4,9 @@ import tomllib
 from pathlib import Path
 
 from designs.cyclic_adc.memory_cell import memory_cell
-from slicetile.block import device_block
 from slicetile.cell import Cell, new_layout
 from slicetile.kit import RuleError, load_kit
+from slicetile.lane_block import lane_block
 from slicetile.spice import netlist_text
 
 SIZING = Path(__file__).parent / "sizing"
@@ -70,19 +70,41 @@ DRIVER_PMOS = [(f"{name}_p", output, control, "vdd", "vdd") for name, control, o
 # the lines of the lower cells lie low on the drivers' edge, those of the upper cells high
 DRIVER_PORTS = ["vdd", "vss"] + [net for _, control, output in DRIVERS for net in (control, output)]
 
-# bottom to top; the stage sits between the cell pairs so that bus, hold and the bias lines stay short
-STACK = ["cell_1", "cell_2", "stage", "drivers", "cell_3", "cell_4"]
+# the stage's bands, PMOS then NMOS in row order: the input stage and its mirrors, then the
+# common-gate bias and the hold-line buffer with the two MOS capacitors
+STAGE_BANDS = [
+    ["input_bias", "input_cg", "an_source", "ap_diode", "bp_diode", "nc_source",
+     "x_offset", "x_diode", "an_mirror", "ap_mirror", "an_diode", "bias_diode", "bp_mirror", "nc_diode"],
+    ["ota_load_diode", "ota_load", "replica_source", "replica_cg", "hold_cg", "hold_push", "hold_shunt", "vcg_cap",
+     "ota_tail", "ota_in", "ota_feedback", "vcg_follower", "vcg_sink", "replica_diode", "hold_sink", "hold_cap"],
+]
+# one band of drivers for the lower cells and one for the upper cells
+DRIVER_BANDS = [
+    [f"{name}_{side}" for side in ("p", "n") for name, *_ in DRIVERS if name.endswith(tuple(cells))]
+    for cells in (("_1", "_2"), ("_3", "_4"))
+]
+# the drivers' controls leave on the bank's left edge; supplies and gate lines face the spine, lower cells low.
+# vdd's column lies left of the controls' columns, so its pin goes above theirs.
+DRIVER_LINES = ["vss"] + [line for _, _, line in DRIVERS] + ["vdd"]
 
-# spine columns nearest the cells first: the bus and the stage's outputs, then the supplies,
-# which keep the switching gate lines further out away from the analog columns
-SPINE_ORDER = ["bus", "hold", "cmp_a", "cmp_b", "ap", "an", "nc", "bp", "vss", "vdd"]
+# left and right of the spine, bottom to top; the left stack is mirrored so that its pins face the spine,
+# except the drivers, whose gate-line pins already sit on their right edge
+LEFT_STACK = ["cell_1", "drivers", "cell_3"]
+RIGHT_STACK = ["cell_2", "stage", "cell_4"]
+
+# spine columns from left to right. The gate lines of each side sit at the spine's edge on that side,
+# so that their jogs stay short, and a supply column keeps the bus away from them. Another supply
+# column sits between ap and an, which swing apart in the write loop.
+SWITCH_GROUPS = [[f"{line}_{cell}" for line in ("f_n", "b_n", "h_n", "c_n") for cell in cells] for cells in ((1, 3), (2, 4))]
+SPINE_ORDER = ["vdd", "bus", "hold", "cmp_a", "cmp_b", "ap", "vss", "an", "nc", "bp", "ibias", "vbus"]
 
 STACK_SPACE = 1.4    # between subcells, above the nwell space
-SPINE_GAP = 0.6      # from the last column to the subcells
+SPINE_GAP = 0.6      # from the outer columns to the subcells
 COLUMN_W, COLUMN_PITCH = 0.4, 0.7
 COLUMN_END_SPACE = 0.5
-SPINE_LEFT = 0.5     # the first column's left edge; the port pins cross the columns on met4
 PIN_LENGTH = 1.0
+# the bank's bottom pins sit under the lowest jogs
+BOTTOM = 0.8
 
 
 def load_sizing(kit_name):
@@ -114,12 +136,14 @@ def load_sizing(kit_name):
     return sizes
 
 
-def bank_stage(kit, sizes, layout=None, max_width=60.0):
-    return device_block(kit, "bank_stage", STAGE_PORTS, STAGE_NMOS, STAGE_PMOS, sizes, layout=layout, max_width=max_width)
+def bank_stage(kit, sizes, layout=None):
+    return lane_block(kit, "bank_stage", STAGE_PORTS, STAGE_NMOS, STAGE_PMOS, sizes, layout=layout,
+                      bands=STAGE_BANDS, apart=[(["ap"], ["an"], 1.0)])
 
 
-def bank_drivers(kit, sizes, layout=None, max_width=60.0):
-    return device_block(kit, "bank_drivers", DRIVER_PORTS, DRIVER_NMOS, DRIVER_PMOS, sizes, layout=layout, max_width=max_width)
+def bank_drivers(kit, sizes, layout=None):
+    return lane_block(kit, "bank_drivers", DRIVER_PORTS, DRIVER_NMOS, DRIVER_PMOS, sizes, layout=layout,
+                      bands=DRIVER_BANDS, right_pins=DRIVER_LINES, pin_order=DRIVER_LINES)
 
 
 def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
@@ -130,66 +154,99 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
     for port in PORTS:
         top.add_port(port)
 
-    # subcells; the blocks are wrapped to the cell's width so that the stack stays one column
     cell = memory_cell(kit, layout=layout)
-    width = cell.size_um()[0]
     children = {f"cell_{index}": (cell, CELL_NETS[index]) for index in (1, 2, 3, 4)}
-    children["stage"] = (bank_stage(kit, sizes, layout, width), {port: port for port in STAGE_PORTS})
-    children["drivers"] = (bank_drivers(kit, sizes, layout, width), {port: port for port in DRIVER_PORTS})
+    children["stage"] = (bank_stage(kit, sizes, layout), {port: port for port in STAGE_PORTS})
+    children["drivers"] = (bank_drivers(kit, sizes, layout), {port: port for port in DRIVER_PORTS})
 
-    # pins of every subcell, at their heights in the stack
-    spots, y = {}, 0.0
+    # heights in both stacks; the cells of a row share theirs, so that their pins meet the spine side by side
     heights = {}
-    for label in STACK:
-        child, nets = children[label]
-        heights[label] = y
-        y = kit.snap(y + child.size_um()[1] + STACK_SPACE)
-    for label in STACK:
-        child, nets = children[label]
-        box = child.bbox()
+    for stack in (LEFT_STACK, RIGHT_STACK):
+        y = BOTTOM
+        for label in stack:
+            heights[label] = y
+            y = kit.snap(y + children[label][0].size_um()[1] + STACK_SPACE)
+    upper = max(heights["cell_3"], heights["cell_4"])
+    heights["cell_3"] = heights["cell_4"] = upper
+
+    # the stage is flipped upside down, which puts its pins above the drivers' pins
+    def pin_heights(label, box):
+        child = children[label][0]
+        base, height = heights[label], child.bbox().height() * kit.dbu
+        low, high = box.bottom * kit.dbu, box.top * kit.dbu
+        if label == "stage":
+            low, high = height - high, height - low
+        return round(base + low, 6), round(base + high, 6)
+
+    spans = {}
+    for label, (child, nets) in children.items():
         for port, net in nets.items():
             for pin in child.pins.get(port, []):
-                low = round((pin.box.bottom - box.bottom) * kit.dbu + heights[label], 6)
-                high = round((pin.box.top - box.bottom) * kit.dbu + heights[label], 6)
-                right = round((pin.box.right - box.left) * kit.dbu, 6)
-                spots.setdefault(net, []).append((low, high, right, label))
+                if label == "drivers" and port not in DRIVER_LINES:
+                    continue
+                low, high = pin_heights(label, pin.box)
+                old = spans.get(net, (low, high))
+                spans[net] = (min(old[0], low), max(old[1], high))
+    for net in SPINE_ORDER:
+        if net in PORTS:
+            spans[net] = (0.0, spans[net][1])
+    columns, count = _columns(spans)
 
-    columns = _columns(spots)
-    count = max(columns.values(), default=-1) + 1
-    spine_right = kit.snap(SPINE_LEFT + count * COLUMN_PITCH - (COLUMN_PITCH - COLUMN_W))
-    x0 = kit.snap(spine_right + SPINE_GAP)
+    left_edge = cell.size_um()[0]
+    spine_left = kit.snap(left_edge + SPINE_GAP)
+    right_edge = kit.snap(spine_left + count * COLUMN_PITCH - (COLUMN_PITCH - COLUMN_W) + SPINE_GAP)
 
-    # subcells placed by their bounding boxes
-    for label in STACK:
+    def column_x(net):
+        return kit.snap(spine_left + COLUMN_W / 2 + columns[net] * COLUMN_PITCH)
+
+    # subcells: the left ones mirrored against the spine, the drivers with their right edge there
+    placed = {}
+    for label in ["cell_1", "cell_2", "stage", "drivers", "cell_3", "cell_4"]:
         child, nets = children[label]
-        box = child.bbox()
-        top.place(child, label, nets, kit.snap(x0 - box.left * kit.dbu), kit.snap(heights[label] - box.bottom * kit.dbu))
+        box, y = child.bbox(), heights[label]
+        width, height = box.width() * kit.dbu, box.height() * kit.dbu
+        if label in ("cell_1", "cell_3"):
+            placed[label] = top.place(child, label, nets, left_edge, y, rotation=180, mirror=True)
+        elif label == "drivers":
+            placed[label] = top.place(child, label, nets, kit.snap(left_edge - width), y)
+        elif label == "stage":
+            placed[label] = top.place(child, label, nets, right_edge, kit.snap(y + height), mirror=True)
+        else:
+            placed[label] = top.place(child, label, nets, right_edge, y)
 
     # spine: a met3 column a net, met4 jogs from the pins, a via3 at each crossing
     cut = kit.rule("via3_size")
-
-    def column_x(net):
-        return kit.snap(spine_right - COLUMN_W / 2 - (count - 1 - columns[net]) * COLUMN_PITCH)
-
-    for net, places in spots.items():
-        x = column_x(net) if net in columns else None
-        if x is None and net not in PORTS:
-            raise RuleError(f"net {net} of {name} reaches only one pin")
-        if x is not None:
-            low = min(place[0] for place in places)
-            high = max(place[1] for place in places)
-            top.rect("met3", kit.snap(x - COLUMN_W / 2), low, kit.snap(x + COLUMN_W / 2), high)
-        # a port's first jog runs on to the bank's left edge, where its pin is
-        needs_pin = net in PORTS
-        for low, high, right, label in sorted(places, key=_pin_choice):
-            start = 0.0 if needs_pin else x - COLUMN_W / 2
-            top.rect("met4", start, low, kit.snap(x0 + right), high)
-            if x is not None:
-                middle = (low + high) / 2
+    jogs = []
+    for net in columns:
+        low, high = spans[net]
+        x = column_x(net)
+        top.rect("met3", kit.snap(x - COLUMN_W / 2), low, kit.snap(x + COLUMN_W / 2), high)
+    for label, instance in placed.items():
+        for port, net in instance.nets.items():
+            for _, box in top.child_pin_boxes(instance, port):
+                left, bottom, right, upper = (round(value * kit.dbu, 6) for value in (box.left, box.bottom, box.right, box.top))
+                if label == "drivers" and port not in DRIVER_LINES:
+                    # controls run out to the bank's left edge
+                    top.rect("met4", 0.0, bottom, right, upper)
+                    top.pin(net, "met4", (0.0, bottom, PIN_LENGTH, upper))
+                    jogs.append((net, 0.0, bottom, right, upper))
+                    continue
+                x = column_x(net)
+                start, end = min(left, x - COLUMN_W / 2), max(right, x + COLUMN_W / 2)
+                top.rect("met4", kit.snap(start), bottom, kit.snap(end), upper)
+                middle = (bottom + upper) / 2
                 top.rect("via3", kit.snap(x - cut / 2), kit.snap(middle - cut / 2), kit.snap(x + cut / 2), kit.snap(middle + cut / 2))
-            if needs_pin:
-                top.pin(net, "met4", (0.0, low, PIN_LENGTH, high))
-                needs_pin = False
+                jogs.append((net, start, bottom, end, upper))
+
+    # the bank's other ports on the bottom edge, under their columns
+    for net in SPINE_ORDER:
+        if net in PORTS:
+            x = column_x(net)
+            top.rect("met4", kit.snap(x - COLUMN_W / 2), 0.0, kit.snap(x + COLUMN_W / 2), PIN_LENGTH)
+            top.rect("via3", kit.snap(x - cut / 2), kit.snap(PIN_LENGTH / 2 - cut / 2), kit.snap(x + cut / 2), kit.snap(PIN_LENGTH / 2 + cut / 2))
+            top.pin(net, "met4", (kit.snap(x - COLUMN_W / 2), 0.0, kit.snap(x + COLUMN_W / 2), PIN_LENGTH))
+            jogs.append((net, x - COLUMN_W / 2, 0.0, x + COLUMN_W / 2, PIN_LENGTH))
+    _check_jogs(kit, name, jogs)
 
     missing = [port for port in PORTS if port not in top.pins]
     if missing:
@@ -199,38 +256,52 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
     return top
 
 
-def _pin_choice(place):
-    """The stage's jog first, then from the bottom up."""
-    return (place[3] != "stage", place[0])
+def _check_jogs(kit, name, jogs):
+    """Met4 of different nets keeps its space."""
+    space = kit.rule("met4_space")
+    ordered = sorted(jogs, key=lambda jog: jog[2])
+    for index, first in enumerate(ordered):
+        for second in ordered[index + 1:]:
+            if second[2] >= first[4] + space - 1e-9:
+                break
+            if first[0] != second[0] and second[1] < first[3] + space - 1e-9 and first[1] < second[3] + space - 1e-9:
+                raise RuleError(f"met4 of {first[0]} and {second[0]} in {name} come too close near y = {second[2]:.2f} um")
 
 
-def _columns(spots):
-    """A column index for every net with two pins or more; nets whose spans miss each other share a column."""
-    spans = {}
-    for net, places in spots.items():
-        if len(places) > 1:
-            spans[net] = (min(place[0] for place in places), max(place[1] for place in places))
-    ranked = [net for net in SPINE_ORDER if net in spans]
-    rest = sorted((net for net in spans if net not in SPINE_ORDER), key=lambda net: spans[net])
-    # column 0 lies next to the subcells; the switching lines never share a column with the analog nets
-    columns, ends = {}, []
-    for group in (ranked, rest):
-        first = len(ends)
-        for net in group:
+def _columns(spans):
+    """A column index, left to right, for every net in the spine, and the column count.
+
+    The gate lines of each side share columns where their spans miss each other.
+    """
+    columns, count = {}, 0
+
+    def switch_columns(group):
+        nonlocal count
+        ends = []
+        for net in sorted((net for net in group if net in spans), key=lambda net: spans[net]):
             low, high = spans[net]
-            free = [index for index in range(first, len(ends)) if ends[index] + COLUMN_END_SPACE <= low]
+            free = [index for index, end in enumerate(ends) if end + COLUMN_END_SPACE <= low]
             if free:
-                columns[net] = free[0]
                 ends[free[0]] = high
+                columns[net] = count + free[0]
             else:
-                columns[net] = len(ends)
+                columns[net] = count + len(ends)
                 ends.append(high)
-    count = len(ends)
-    return {net: count - 1 - index for net, index in columns.items()}
+        count += len(ends)
+
+    switch_columns(SWITCH_GROUPS[0])
+    for net in SPINE_ORDER:
+        if net in spans:
+            columns[net] = count
+            count += 1
+    switch_columns(SWITCH_GROUPS[1])
+    unknown = [net for net in spans if net not in columns]
+    if unknown:
+        raise RuleError(f"nets {', '.join(sorted(unknown))} have no place in the spine")
+    return columns, count
 
 
 def schematic(kit="sky130"):
     """The bank's netlist for LVS, written from the same cells as its layout."""
     kit = load_kit(kit)
     return netlist_text(memory_bank(kit), title=f"memory_bank on {kit.name}")
-

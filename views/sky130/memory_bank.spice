@@ -78,25 +78,37 @@ Xsink_off s f_n hold vdd memory_cell_sink_off
 Xcstore g vss memory_cell_cstore
 .ends memory_cell
 
-.subckt bank_stage_bias_diode d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=1 m=1
-.ends bank_stage_bias_diode
+.subckt bank_stage_input_bias d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4.25 l=1 m=6
+.ends bank_stage_input_bias
 
-.subckt bank_stage_bp_mirror d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=3 l=1 m=1
-.ends bank_stage_bp_mirror
+.subckt bank_stage_input_cg d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4.25 l=0.35 m=6
+.ends bank_stage_input_cg
 
-.subckt bank_stage_nc_diode d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.5 l=1.3 m=1
-.ends bank_stage_nc_diode
+.subckt bank_stage_an_source d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4.25 l=1 m=4
+.ends bank_stage_an_source
 
-.subckt bank_stage_x_diode d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
-.ends bank_stage_x_diode
+.subckt bank_stage_ap_diode d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 m=1
+.ends bank_stage_ap_diode
+
+.subckt bank_stage_bp_diode d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4 l=1 m=1
+.ends bank_stage_bp_diode
+
+.subckt bank_stage_nc_source d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4.25 l=1 m=1
+.ends bank_stage_nc_source
 
 .subckt bank_stage_x_offset d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=4 l=1 m=4
 .ends bank_stage_x_offset
+
+.subckt bank_stage_x_diode d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
+.ends bank_stage_x_diode
 
 .subckt bank_stage_an_mirror d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=1
@@ -109,6 +121,50 @@ Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
 .subckt bank_stage_an_diode d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1
 .ends bank_stage_an_diode
+
+.subckt bank_stage_bias_diode d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=1 m=1
+.ends bank_stage_bias_diode
+
+.subckt bank_stage_bp_mirror d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=3 l=1 m=1
+.ends bank_stage_bp_mirror
+
+.subckt bank_stage_nc_diode d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.5 l=1.3 m=1
+.ends bank_stage_nc_diode
+
+.subckt bank_stage_ota_load_diode d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=2 l=1 m=1
+.ends bank_stage_ota_load_diode
+
+.subckt bank_stage_ota_load d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=2 l=1 m=1
+.ends bank_stage_ota_load
+
+.subckt bank_stage_replica_source d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4 l=1 m=1
+.ends bank_stage_replica_source
+
+.subckt bank_stage_replica_cg d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
+.ends bank_stage_replica_cg
+
+.subckt bank_stage_hold_cg d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
+.ends bank_stage_hold_cg
+
+.subckt bank_stage_hold_push d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2
+.ends bank_stage_hold_push
+
+.subckt bank_stage_hold_shunt d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
+.ends bank_stage_hold_shunt
+
+.subckt bank_stage_vcg_cap d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=8 l=4 m=2
+.ends bank_stage_vcg_cap
 
 .subckt bank_stage_ota_tail d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1 m=1
@@ -142,71 +198,29 @@ Xm0 d g s b sky130_fd_pr__nfet_01v8 w=3 l=1 m=1
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=8 l=4 m=4
 .ends bank_stage_hold_cap
 
-.subckt bank_stage_bp_diode d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4 l=1 m=1
-.ends bank_stage_bp_diode
-
-.subckt bank_stage_nc_source d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4.25 l=1 m=1
-.ends bank_stage_nc_source
-
-.subckt bank_stage_input_bias d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4.25 l=1 m=6
-.ends bank_stage_input_bias
-
-.subckt bank_stage_input_cg d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4.25 l=0.35 m=6
-.ends bank_stage_input_cg
-
-.subckt bank_stage_an_source d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4.25 l=1 m=4
-.ends bank_stage_an_source
-
-.subckt bank_stage_ap_diode d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 m=1
-.ends bank_stage_ap_diode
-
-.subckt bank_stage_ota_load_diode d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=2 l=1 m=1
-.ends bank_stage_ota_load_diode
-
-.subckt bank_stage_ota_load d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=2 l=1 m=1
-.ends bank_stage_ota_load
-
-.subckt bank_stage_replica_source d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4 l=1 m=1
-.ends bank_stage_replica_source
-
-.subckt bank_stage_replica_cg d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
-.ends bank_stage_replica_cg
-
-.subckt bank_stage_hold_cg d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
-.ends bank_stage_hold_cg
-
-.subckt bank_stage_hold_shunt d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
-.ends bank_stage_hold_shunt
-
-.subckt bank_stage_hold_push d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2
-.ends bank_stage_hold_push
-
-.subckt bank_stage_vcg_cap d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=8 l=4 m=2
-.ends bank_stage_vcg_cap
-
 .subckt bank_stage vdd vss vbus ibias bus hold bp ap an nc
-Xbias_diode ibias ibias vss vss bank_stage_bias_diode
-Xbp_mirror bp ibias vss vss bank_stage_bp_mirror
-Xnc_diode nc nc vss vss bank_stage_nc_diode
-Xx_diode x x vss vss bank_stage_x_diode
+Xinput_bias bus bp vdd vdd bank_stage_input_bias
+Xinput_cg x vcg bus vdd bank_stage_input_cg
+Xan_source an bp vdd vdd bank_stage_an_source
+Xap_diode ap ap vdd vdd bank_stage_ap_diode
+Xbp_diode bp bp vdd vdd bank_stage_bp_diode
+Xnc_source nc bp vdd vdd bank_stage_nc_source
 Xx_offset x ibias vss vss bank_stage_x_offset
+Xx_diode x x vss vss bank_stage_x_diode
 Xan_mirror an x vss vss bank_stage_an_mirror
 Xap_mirror ap x vss vss bank_stage_ap_mirror
 Xan_diode an an vss vss bank_stage_an_diode
+Xbias_diode ibias ibias vss vss bank_stage_bias_diode
+Xbp_mirror bp ibias vss vss bank_stage_bp_mirror
+Xnc_diode nc nc vss vss bank_stage_nc_diode
+Xota_load_diode om om vdd vdd bank_stage_ota_load_diode
+Xota_load ow om vdd vdd bank_stage_ota_load
+Xreplica_source rep bp vdd vdd bank_stage_replica_source
+Xreplica_cg rx vcg rep vdd bank_stage_replica_cg
+Xhold_cg hx vcg hold vdd bank_stage_hold_cg
+Xhold_push hold hx vdd vdd bank_stage_hold_push
+Xhold_shunt vss vcg hold vdd bank_stage_hold_shunt
+Xvcg_cap vdd vcg vdd vdd bank_stage_vcg_cap
 Xota_tail tail ibias vss vss bank_stage_ota_tail
 Xota_in om vbus tail vss bank_stage_ota_in
 Xota_feedback ow rep tail vss bank_stage_ota_feedback
@@ -215,85 +229,7 @@ Xvcg_sink vcg ibias vss vss bank_stage_vcg_sink
 Xreplica_diode rx rx vss vss bank_stage_replica_diode
 Xhold_sink hx ibias vss vss bank_stage_hold_sink
 Xhold_cap vss hold vss vss bank_stage_hold_cap
-Xbp_diode bp bp vdd vdd bank_stage_bp_diode
-Xnc_source nc bp vdd vdd bank_stage_nc_source
-Xinput_bias bus bp vdd vdd bank_stage_input_bias
-Xinput_cg x vcg bus vdd bank_stage_input_cg
-Xan_source an bp vdd vdd bank_stage_an_source
-Xap_diode ap ap vdd vdd bank_stage_ap_diode
-Xota_load_diode om om vdd vdd bank_stage_ota_load_diode
-Xota_load ow om vdd vdd bank_stage_ota_load
-Xreplica_source rep bp vdd vdd bank_stage_replica_source
-Xreplica_cg rx vcg rep vdd bank_stage_replica_cg
-Xhold_cg hx vcg hold vdd bank_stage_hold_cg
-Xhold_shunt vss vcg hold vdd bank_stage_hold_shunt
-Xhold_push hold hx vdd vdd bank_stage_hold_push
-Xvcg_cap vdd vcg vdd vdd bank_stage_vcg_cap
 .ends bank_stage
-
-.subckt bank_drivers_f_n_1_n d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-.ends bank_drivers_f_n_1_n
-
-.subckt bank_drivers_b_n_1_n d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-.ends bank_drivers_b_n_1_n
-
-.subckt bank_drivers_h_n_1_n d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-.ends bank_drivers_h_n_1_n
-
-.subckt bank_drivers_c_n_1_n d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-.ends bank_drivers_c_n_1_n
-
-.subckt bank_drivers_f_n_2_n d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-.ends bank_drivers_f_n_2_n
-
-.subckt bank_drivers_b_n_2_n d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-.ends bank_drivers_b_n_2_n
-
-.subckt bank_drivers_h_n_2_n d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-.ends bank_drivers_h_n_2_n
-
-.subckt bank_drivers_c_n_2_n d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-.ends bank_drivers_c_n_2_n
-
-.subckt bank_drivers_f_n_3_n d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-.ends bank_drivers_f_n_3_n
-
-.subckt bank_drivers_b_n_3_n d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-.ends bank_drivers_b_n_3_n
-
-.subckt bank_drivers_h_n_3_n d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-.ends bank_drivers_h_n_3_n
-
-.subckt bank_drivers_c_n_3_n d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-.ends bank_drivers_c_n_3_n
-
-.subckt bank_drivers_f_n_4_n d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-.ends bank_drivers_f_n_4_n
-
-.subckt bank_drivers_b_n_4_n d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-.ends bank_drivers_b_n_4_n
-
-.subckt bank_drivers_h_n_4_n d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-.ends bank_drivers_h_n_4_n
-
-.subckt bank_drivers_c_n_4_n d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-.ends bank_drivers_c_n_4_n
 
 .subckt bank_drivers_f_n_1_p d g s b
 Xm0 d g s b sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
@@ -327,6 +263,38 @@ Xm0 d g s b sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
 Xm0 d g s b sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
 .ends bank_drivers_c_n_2_p
 
+.subckt bank_drivers_f_n_1_n d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends bank_drivers_f_n_1_n
+
+.subckt bank_drivers_b_n_1_n d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends bank_drivers_b_n_1_n
+
+.subckt bank_drivers_h_n_1_n d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends bank_drivers_h_n_1_n
+
+.subckt bank_drivers_c_n_1_n d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends bank_drivers_c_n_1_n
+
+.subckt bank_drivers_f_n_2_n d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends bank_drivers_f_n_2_n
+
+.subckt bank_drivers_b_n_2_n d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends bank_drivers_b_n_2_n
+
+.subckt bank_drivers_h_n_2_n d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends bank_drivers_h_n_2_n
+
+.subckt bank_drivers_c_n_2_n d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends bank_drivers_c_n_2_n
+
 .subckt bank_drivers_f_n_3_p d g s b
 Xm0 d g s b sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
 .ends bank_drivers_f_n_3_p
@@ -359,23 +327,39 @@ Xm0 d g s b sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
 Xm0 d g s b sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1
 .ends bank_drivers_c_n_4_p
 
+.subckt bank_drivers_f_n_3_n d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends bank_drivers_f_n_3_n
+
+.subckt bank_drivers_b_n_3_n d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends bank_drivers_b_n_3_n
+
+.subckt bank_drivers_h_n_3_n d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends bank_drivers_h_n_3_n
+
+.subckt bank_drivers_c_n_3_n d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends bank_drivers_c_n_3_n
+
+.subckt bank_drivers_f_n_4_n d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends bank_drivers_f_n_4_n
+
+.subckt bank_drivers_b_n_4_n d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends bank_drivers_b_n_4_n
+
+.subckt bank_drivers_h_n_4_n d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends bank_drivers_h_n_4_n
+
+.subckt bank_drivers_c_n_4_n d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+.ends bank_drivers_c_n_4_n
+
 .subckt bank_drivers vdd vss freeze_1 f_n_1 to_bus_1 b_n_1 to_hold_1 h_n_1 to_cmp_1 c_n_1 freeze_2 f_n_2 to_bus_2 b_n_2 to_hold_2 h_n_2 to_cmp_2 c_n_2 freeze_3 f_n_3 to_bus_3 b_n_3 to_hold_3 h_n_3 to_cmp_3 c_n_3 freeze_4 f_n_4 to_bus_4 b_n_4 to_hold_4 h_n_4 to_cmp_4 c_n_4
-Xf_n_1_n f_n_1 freeze_1 vss vss bank_drivers_f_n_1_n
-Xb_n_1_n b_n_1 to_bus_1 vss vss bank_drivers_b_n_1_n
-Xh_n_1_n h_n_1 to_hold_1 vss vss bank_drivers_h_n_1_n
-Xc_n_1_n c_n_1 to_cmp_1 vss vss bank_drivers_c_n_1_n
-Xf_n_2_n f_n_2 freeze_2 vss vss bank_drivers_f_n_2_n
-Xb_n_2_n b_n_2 to_bus_2 vss vss bank_drivers_b_n_2_n
-Xh_n_2_n h_n_2 to_hold_2 vss vss bank_drivers_h_n_2_n
-Xc_n_2_n c_n_2 to_cmp_2 vss vss bank_drivers_c_n_2_n
-Xf_n_3_n f_n_3 freeze_3 vss vss bank_drivers_f_n_3_n
-Xb_n_3_n b_n_3 to_bus_3 vss vss bank_drivers_b_n_3_n
-Xh_n_3_n h_n_3 to_hold_3 vss vss bank_drivers_h_n_3_n
-Xc_n_3_n c_n_3 to_cmp_3 vss vss bank_drivers_c_n_3_n
-Xf_n_4_n f_n_4 freeze_4 vss vss bank_drivers_f_n_4_n
-Xb_n_4_n b_n_4 to_bus_4 vss vss bank_drivers_b_n_4_n
-Xh_n_4_n h_n_4 to_hold_4 vss vss bank_drivers_h_n_4_n
-Xc_n_4_n c_n_4 to_cmp_4 vss vss bank_drivers_c_n_4_n
 Xf_n_1_p f_n_1 freeze_1 vdd vdd bank_drivers_f_n_1_p
 Xb_n_1_p b_n_1 to_bus_1 vdd vdd bank_drivers_b_n_1_p
 Xh_n_1_p h_n_1 to_hold_1 vdd vdd bank_drivers_h_n_1_p
@@ -384,6 +368,14 @@ Xf_n_2_p f_n_2 freeze_2 vdd vdd bank_drivers_f_n_2_p
 Xb_n_2_p b_n_2 to_bus_2 vdd vdd bank_drivers_b_n_2_p
 Xh_n_2_p h_n_2 to_hold_2 vdd vdd bank_drivers_h_n_2_p
 Xc_n_2_p c_n_2 to_cmp_2 vdd vdd bank_drivers_c_n_2_p
+Xf_n_1_n f_n_1 freeze_1 vss vss bank_drivers_f_n_1_n
+Xb_n_1_n b_n_1 to_bus_1 vss vss bank_drivers_b_n_1_n
+Xh_n_1_n h_n_1 to_hold_1 vss vss bank_drivers_h_n_1_n
+Xc_n_1_n c_n_1 to_cmp_1 vss vss bank_drivers_c_n_1_n
+Xf_n_2_n f_n_2 freeze_2 vss vss bank_drivers_f_n_2_n
+Xb_n_2_n b_n_2 to_bus_2 vss vss bank_drivers_b_n_2_n
+Xh_n_2_n h_n_2 to_hold_2 vss vss bank_drivers_h_n_2_n
+Xc_n_2_n c_n_2 to_cmp_2 vss vss bank_drivers_c_n_2_n
 Xf_n_3_p f_n_3 freeze_3 vdd vdd bank_drivers_f_n_3_p
 Xb_n_3_p b_n_3 to_bus_3 vdd vdd bank_drivers_b_n_3_p
 Xh_n_3_p h_n_3 to_hold_3 vdd vdd bank_drivers_h_n_3_p
@@ -392,6 +384,14 @@ Xf_n_4_p f_n_4 freeze_4 vdd vdd bank_drivers_f_n_4_p
 Xb_n_4_p b_n_4 to_bus_4 vdd vdd bank_drivers_b_n_4_p
 Xh_n_4_p h_n_4 to_hold_4 vdd vdd bank_drivers_h_n_4_p
 Xc_n_4_p c_n_4 to_cmp_4 vdd vdd bank_drivers_c_n_4_p
+Xf_n_3_n f_n_3 freeze_3 vss vss bank_drivers_f_n_3_n
+Xb_n_3_n b_n_3 to_bus_3 vss vss bank_drivers_b_n_3_n
+Xh_n_3_n h_n_3 to_hold_3 vss vss bank_drivers_h_n_3_n
+Xc_n_3_n c_n_3 to_cmp_3 vss vss bank_drivers_c_n_3_n
+Xf_n_4_n f_n_4 freeze_4 vss vss bank_drivers_f_n_4_n
+Xb_n_4_n b_n_4 to_bus_4 vss vss bank_drivers_b_n_4_n
+Xh_n_4_n h_n_4 to_hold_4 vss vss bank_drivers_h_n_4_n
+Xc_n_4_n c_n_4 to_cmp_4 vss vss bank_drivers_c_n_4_n
 .ends bank_drivers
 
 .subckt memory_bank vdd vss vbus ibias bus cmp_a cmp_b freeze_1 to_bus_1 to_hold_1 to_cmp_1 freeze_2 to_bus_2 to_hold_2 to_cmp_2 freeze_3 to_bus_3 to_hold_3 to_cmp_3 freeze_4 to_bus_4 to_hold_4 to_cmp_4
