@@ -64,6 +64,22 @@ def test_cells_take_the_nets_of_cell_nets(bank):
 def test_stage_and_drivers_are_placed(bank):
     assert child(bank, "stage").nets == {port: port for port in design.STAGE_PORTS}
     assert child(bank, "drivers").nets == {port: port for port in design.DRIVER_PORTS}
+    assert child(bank, "hold_cap").nets == {"vss": "vss", "hold": "hold"}
+
+
+def test_every_stage_device_is_drawn_once(bank):
+    drawn = [instance.name for block in ("stage", "hold_cap") for instance in child(bank, block).cell.instances
+             if instance.cell.devices]
+    assert sorted(drawn) == sorted(entry[0] for entry in design.STAGE_NMOS + design.STAGE_PMOS)
+
+
+def test_the_hold_capacitor_lies_under_the_spine(bank):
+    cap = child(bank, "hold_cap")
+    box = cap.cell.bbox().transformed(cap.trans)
+    left_cells = [child(bank, f"cell_{index}").cell.bbox().transformed(child(bank, f"cell_{index}").trans) for index in (1, 3)]
+    right_cells = [child(bank, f"cell_{index}").cell.bbox().transformed(child(bank, f"cell_{index}").trans) for index in (2, 4)]
+    assert all(cell.right < box.left for cell in left_cells)
+    assert all(box.right < cell.left for cell in right_cells)
 
 
 def test_subcells_do_not_overlap(bank):
@@ -86,7 +102,7 @@ def test_left_cells_are_mirrored_against_the_spine(bank):
 
 def test_area_stays_in_its_budget(bank):
     width, height = bank.size_um()
-    assert width * height < 7_000
+    assert width * height < 6_000
 
 
 # spine
@@ -130,7 +146,9 @@ def test_each_device_takes_its_size_from_the_file(bank):
         expected[name] = sizing["drivers"]["nmos"]
     for name, *_ in design.DRIVER_PMOS:
         expected[name] = sizing["drivers"]["pmos"]
-    blocks = {"stage": design.STAGE_NMOS + design.STAGE_PMOS, "drivers": design.DRIVER_NMOS + design.DRIVER_PMOS}
+    stage = [entry for entry in design.STAGE_NMOS + design.STAGE_PMOS if entry[0] != design.HOLD_CAP]
+    hold_cap = [entry for entry in design.STAGE_NMOS if entry[0] == design.HOLD_CAP]
+    blocks = {"stage": stage, "hold_cap": hold_cap, "drivers": design.DRIVER_NMOS + design.DRIVER_PMOS}
     for block, devices in blocks.items():
         placed = {instance.name: instance for instance in child(bank, block).cell.instances}
         for name, d, g, s, b in devices:

@@ -7,6 +7,9 @@ from designs.cyclic_adc.memory_cell import memory_cell
 from slicetile.cell import Cell, new_layout
 from slicetile.kit import RuleError, load_kit
 from slicetile.lane_block import lane_block
+from slicetile.primitives.guard_ring import guard_ring, outer_edge, ring_gap
+from slicetile.primitives.mos import mos
+from slicetile.primitives.route import via
 from slicetile.spice import netlist_text
 
 SIZING = Path(__file__).parent / "sizing"
@@ -70,13 +73,15 @@ DRIVER_PMOS = [(f"{name}_p", output, control, "vdd", "vdd") for name, control, o
 # the lines of the lower cells lie low on the drivers' edge, those of the upper cells high
 DRIVER_PORTS = ["vdd", "vss"] + [net for _, control, output in DRIVERS for net in (control, output)]
 
-# the stage's bands, PMOS then NMOS in row order: the input stage and its mirrors, then the
-# common-gate bias and the hold-line buffer with the two MOS capacitors
+# The hold line's MOS capacitor lies turned on its side under the spine, where its gate meets the hold
+# column. The rest of the stage is drawn in two bands, PMOS then NMOS in row order: the input stage and
+# its mirrors, then the common-gate bias, the hold-line buffer and the vcg capacitor.
+HOLD_CAP = "hold_cap"
 STAGE_BANDS = [
-    ["input_bias", "input_cg", "an_source", "ap_diode", "bp_diode", "nc_source",
-     "x_offset", "x_diode", "an_mirror", "ap_mirror", "an_diode", "bias_diode", "bp_mirror", "nc_diode"],
-    ["ota_load_diode", "ota_load", "replica_source", "replica_cg", "hold_cg", "hold_push", "hold_shunt", "vcg_cap",
-     "ota_tail", "ota_in", "ota_feedback", "vcg_follower", "vcg_sink", "replica_diode", "hold_sink", "hold_cap"],
+    ["input_bias", "input_cg", "an_source", "bp_diode", "nc_source",
+     "x_offset", "x_diode", "an_mirror", "ap_mirror", "an_diode", "bp_mirror", "nc_diode", "replica_diode"],
+    ["ap_diode", "ota_load_diode", "ota_load", "replica_source", "replica_cg", "hold_cg", "hold_push", "hold_shunt", "vcg_cap",
+     "bias_diode", "ota_tail", "ota_in", "ota_feedback", "vcg_follower", "vcg_sink", "hold_sink"],
 ]
 # one band of drivers for the lower cells and one for the upper cells
 DRIVER_BANDS = [
@@ -93,10 +98,10 @@ LEFT_STACK = ["cell_1", "drivers", "cell_3"]
 RIGHT_STACK = ["cell_2", "stage", "cell_4"]
 
 # spine columns from left to right. The gate lines of each side sit at the spine's edge on that side,
-# so that their jogs stay short, and a supply column keeps the bus away from them. Another supply
+# so that their jogs stay short, and vdd and hold keep the bus away from them. A supply
 # column sits between ap and an, which swing apart in the write loop.
 SWITCH_GROUPS = [[f"{line}_{cell}" for line in ("f_n", "b_n", "h_n", "c_n") for cell in cells] for cells in ((1, 3), (2, 4))]
-SPINE_ORDER = ["vdd", "bus", "hold", "cmp_a", "cmp_b", "ap", "vss", "an", "nc", "bp", "ibias", "vbus"]
+SPINE_ORDER = ["vdd", "hold", "bus", "cmp_a", "cmp_b", "ap", "vss", "an", "nc", "bp", "ibias", "vbus"]
 
 STACK_SPACE = 1.4    # between subcells, above the nwell space
 SPINE_GAP = 0.6      # from the outer columns to the subcells
@@ -105,6 +110,8 @@ COLUMN_END_SPACE = 0.5
 PIN_LENGTH = 1.0
 # the bank's bottom pins sit under the lowest jogs
 BOTTOM = 0.8
+# from the hold capacitor's implant to the subcells beside the spine, for the nwell space
+CAP_CLEARANCE = 1.0
 
 
 def load_sizing(kit_name):
@@ -137,8 +144,47 @@ def load_sizing(kit_name):
 
 
 def bank_stage(kit, sizes, layout=None):
-    return lane_block(kit, "bank_stage", STAGE_PORTS, STAGE_NMOS, STAGE_PMOS, sizes, layout=layout,
+    nmos = [entry for entry in STAGE_NMOS if entry[0] != HOLD_CAP]
+    return lane_block(kit, "bank_stage", STAGE_PORTS, nmos, STAGE_PMOS, sizes, layout=layout,
                       bands=STAGE_BANDS, apart=[(["ap"], ["an"], 1.0)])
+
+
+def hold_capacitor(kit, sizes, layout=None):
+    """The hold line's MOS capacitor turned upright in its p ring; the gate pin is the upright met2 strip.
+
+    Drain and source reach the ring's sides on met2; the bank joins the ring to the vss column.
+    """
+    kit = load_kit(kit)
+    layout = layout if layout is not None else new_layout(kit)
+    (entry,) = [entry for entry in STAGE_NMOS if entry[0] == HOLD_CAP]
+    nets = dict(zip("dgsb", entry[1:]))
+    kind, w, l, fingers = sizes[HOLD_CAP]
+    top = Cell("bank_hold_cap", kit, layout)
+    for port in ("vss", "hold"):
+        top.add_port(port)
+    device = mos(kit, kind, w, l, fingers=int(fingers), layout=layout, name=f"{top.name}_{HOLD_CAP}")
+    length, height = device.size_um()
+    instance = top.place(device, HOLD_CAP, nets, 0.0, length, rotation=270)
+    box = (0.0, 0.0, height, length)
+    top.place(guard_ring(kit, "p", box, "vss", layout=layout, name=f"{top.name}_pring"), "pring", {"vss": "vss"})
+
+    side = ring_gap(kit) + kit.rule("tap_width") / 2
+    reach = kit.rule("via_size") / 2 + kit.rule("met1_enc_via_end")
+    for terminal, outward in (("s", -1), ("d", 1)):
+        _, strip = top.child_pin_boxes(instance, terminal)[0]
+        left, right = strip.left * kit.dbu, strip.right * kit.dbu
+        middle = kit.snap((strip.bottom + strip.top) / 2 * kit.dbu)
+        x = kit.snap(-side if outward < 0 else height + side)
+        top.rect("met2", min(left, x - reach), middle - 0.2, max(right, x + reach), middle + 0.2)
+        half = kit.rule("via_size") / 2
+        top.rect("via", kit.snap(x - half), kit.snap(middle - half), kit.snap(x + half), kit.snap(middle + half))
+    _, gate = top.child_pin_boxes(instance, "g")[0]
+    top.pin("hold", "met2", gate)
+    ring = outer_edge(kit, box)
+    top.pin("vss", "met1", (ring[0], ring[3] - kit.rule("tap_width"), ring[2], ring[3]))
+    top.intent.groups = []
+    top.intent.exceptions = []
+    return top
 
 
 def bank_drivers(kit, sizes, layout=None):
@@ -214,6 +260,25 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
         else:
             placed[label] = top.place(child, label, nets, right_edge, y)
 
+    # the hold capacitor under the spine, halfway up the middle row, its gate strip under the hold column
+    capacitor = hold_capacitor(kit, sizes, layout)
+    cap_box = capacitor.bbox()
+    (gate,) = capacitor.pins["hold"]
+    gate_x = (gate.box.left + gate.box.right) / 2 * kit.dbu
+    middle_low = heights["stage"]
+    middle_high = heights["cell_3"] - STACK_SPACE
+    cap_x = kit.snap(column_x("hold") - gate_x)
+    cap_y = kit.snap((middle_low + middle_high) / 2 - (cap_box.bottom + cap_box.top) / 2 * kit.dbu)
+    left, right = cap_x + cap_box.left * kit.dbu, cap_x + cap_box.right * kit.dbu
+    if left < left_edge + CAP_CLEARANCE or right > right_edge - CAP_CLEARANCE:
+        raise RuleError(f"the hold capacitor of {name} does not fit under the spine")
+    cap = top.place(capacitor, "hold_cap", {"vss": "vss", "hold": "hold"}, cap_x, cap_y)
+    _, gate = top.child_pin_boxes(cap, "hold")[0]
+    _cut(top, kit, "via2", column_x("hold"), kit.snap((gate.bottom + gate.top) / 2 * kit.dbu))
+    _, tap = top.child_pin_boxes(cap, "vss")[0]
+    stack = via(kit, "met1", "met3", COLUMN_W, 0.6, layout=layout)
+    top.place(stack, "hold_cap_vss", {"n": "vss"}, kit.snap(column_x("vss") - COLUMN_W / 2), kit.snap((tap.bottom + tap.top) / 2 * kit.dbu - 0.3))
+
     # spine: a met3 column a net, met4 jogs from the pins, a via3 at each crossing
     cut = kit.rule("via3_size")
     jogs = []
@@ -254,6 +319,11 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
     top.intent.groups = []
     top.intent.exceptions = []
     return top
+
+
+def _cut(top, kit, layer, x, y):
+    half = kit.rule(f"{layer}_size") / 2
+    top.rect(layer, kit.snap(x - half), kit.snap(y - half), kit.snap(x + half), kit.snap(y + half))
 
 
 def _check_jogs(kit, name, jogs):

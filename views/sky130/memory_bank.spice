@@ -90,10 +90,6 @@ Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4.25 l=0.35 m=6
 Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4.25 l=1 m=4
 .ends bank_stage_an_source
 
-.subckt bank_stage_ap_diode d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 m=1
-.ends bank_stage_ap_diode
-
 .subckt bank_stage_bp_diode d g s b
 Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4 l=1 m=1
 .ends bank_stage_bp_diode
@@ -122,10 +118,6 @@ Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1
 .ends bank_stage_an_diode
 
-.subckt bank_stage_bias_diode d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=1 m=1
-.ends bank_stage_bias_diode
-
 .subckt bank_stage_bp_mirror d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=3 l=1 m=1
 .ends bank_stage_bp_mirror
@@ -133,6 +125,14 @@ Xm0 d g s b sky130_fd_pr__nfet_01v8 w=3 l=1 m=1
 .subckt bank_stage_nc_diode d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.5 l=1.3 m=1
 .ends bank_stage_nc_diode
+
+.subckt bank_stage_replica_diode d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1
+.ends bank_stage_replica_diode
+
+.subckt bank_stage_ap_diode d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 m=1
+.ends bank_stage_ap_diode
 
 .subckt bank_stage_ota_load_diode d g s b
 Xm0 d g s b sky130_fd_pr__pfet_01v8 w=2 l=1 m=1
@@ -166,6 +166,10 @@ Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
 Xm0 d g s b sky130_fd_pr__pfet_01v8 w=8 l=4 m=2
 .ends bank_stage_vcg_cap
 
+.subckt bank_stage_bias_diode d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=1 m=1
+.ends bank_stage_bias_diode
+
 .subckt bank_stage_ota_tail d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1 m=1
 .ends bank_stage_ota_tail
@@ -186,23 +190,14 @@ Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1 m=1
 .ends bank_stage_vcg_sink
 
-.subckt bank_stage_replica_diode d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1
-.ends bank_stage_replica_diode
-
 .subckt bank_stage_hold_sink d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=3 l=1 m=1
 .ends bank_stage_hold_sink
-
-.subckt bank_stage_hold_cap d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=8 l=4 m=4
-.ends bank_stage_hold_cap
 
 .subckt bank_stage vdd vss vbus ibias bus hold bp ap an nc
 Xinput_bias bus bp vdd vdd bank_stage_input_bias
 Xinput_cg x vcg bus vdd bank_stage_input_cg
 Xan_source an bp vdd vdd bank_stage_an_source
-Xap_diode ap ap vdd vdd bank_stage_ap_diode
 Xbp_diode bp bp vdd vdd bank_stage_bp_diode
 Xnc_source nc bp vdd vdd bank_stage_nc_source
 Xx_offset x ibias vss vss bank_stage_x_offset
@@ -210,9 +205,10 @@ Xx_diode x x vss vss bank_stage_x_diode
 Xan_mirror an x vss vss bank_stage_an_mirror
 Xap_mirror ap x vss vss bank_stage_ap_mirror
 Xan_diode an an vss vss bank_stage_an_diode
-Xbias_diode ibias ibias vss vss bank_stage_bias_diode
 Xbp_mirror bp ibias vss vss bank_stage_bp_mirror
 Xnc_diode nc nc vss vss bank_stage_nc_diode
+Xreplica_diode rx rx vss vss bank_stage_replica_diode
+Xap_diode ap ap vdd vdd bank_stage_ap_diode
 Xota_load_diode om om vdd vdd bank_stage_ota_load_diode
 Xota_load ow om vdd vdd bank_stage_ota_load
 Xreplica_source rep bp vdd vdd bank_stage_replica_source
@@ -221,14 +217,13 @@ Xhold_cg hx vcg hold vdd bank_stage_hold_cg
 Xhold_push hold hx vdd vdd bank_stage_hold_push
 Xhold_shunt vss vcg hold vdd bank_stage_hold_shunt
 Xvcg_cap vdd vcg vdd vdd bank_stage_vcg_cap
+Xbias_diode ibias ibias vss vss bank_stage_bias_diode
 Xota_tail tail ibias vss vss bank_stage_ota_tail
 Xota_in om vbus tail vss bank_stage_ota_in
 Xota_feedback ow rep tail vss bank_stage_ota_feedback
 Xvcg_follower vdd ow vcg vss bank_stage_vcg_follower
 Xvcg_sink vcg ibias vss vss bank_stage_vcg_sink
-Xreplica_diode rx rx vss vss bank_stage_replica_diode
 Xhold_sink hx ibias vss vss bank_stage_hold_sink
-Xhold_cap vss hold vss vss bank_stage_hold_cap
 .ends bank_stage
 
 .subckt bank_drivers_f_n_1_p d g s b
@@ -394,6 +389,14 @@ Xh_n_4_n h_n_4 to_hold_4 vss vss bank_drivers_h_n_4_n
 Xc_n_4_n c_n_4 to_cmp_4 vss vss bank_drivers_c_n_4_n
 .ends bank_drivers
 
+.subckt bank_hold_cap_hold_cap d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=8 l=4 m=4
+.ends bank_hold_cap_hold_cap
+
+.subckt bank_hold_cap vss hold
+Xhold_cap vss hold vss vss bank_hold_cap_hold_cap
+.ends bank_hold_cap
+
 .subckt memory_bank vdd vss vbus ibias bus cmp_a cmp_b freeze_1 to_bus_1 to_hold_1 to_cmp_1 freeze_2 to_bus_2 to_hold_2 to_cmp_2 freeze_3 to_bus_3 to_hold_3 to_cmp_3 freeze_4 to_bus_4 to_hold_4 to_cmp_4
 Xcell_1 vdd vss bus hold cmp_a bp ap an nc f_n_1 b_n_1 h_n_1 c_n_1 memory_cell
 Xcell_2 vdd vss bus hold cmp_a bp ap an nc f_n_2 b_n_2 h_n_2 c_n_2 memory_cell
@@ -401,4 +404,5 @@ Xstage vdd vss vbus ibias bus hold bp ap an nc bank_stage
 Xdrivers vdd vss freeze_1 f_n_1 to_bus_1 b_n_1 to_hold_1 h_n_1 to_cmp_1 c_n_1 freeze_2 f_n_2 to_bus_2 b_n_2 to_hold_2 h_n_2 to_cmp_2 c_n_2 freeze_3 f_n_3 to_bus_3 b_n_3 to_hold_3 h_n_3 to_cmp_3 c_n_3 freeze_4 f_n_4 to_bus_4 b_n_4 to_hold_4 h_n_4 to_cmp_4 c_n_4 bank_drivers
 Xcell_3 vdd vss bus hold cmp_b bp ap an nc f_n_3 b_n_3 h_n_3 c_n_3 memory_cell
 Xcell_4 vdd vss bus hold cmp_b bp ap an nc f_n_4 b_n_4 h_n_4 c_n_4 memory_cell
+Xhold_cap vss hold bank_hold_cap
 .ends memory_bank
