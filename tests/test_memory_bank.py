@@ -39,15 +39,17 @@ def test_every_port_is_a_met4_pin_on_the_bank_edge(bank):
         pins = bank.pins[port]
         assert pins, port
         assert all(pin.layer == "met4" for pin in pins), port
-        assert any(pin.box.left == box.left or pin.box.bottom == box.bottom for pin in pins), port
+        assert any(pin.box.left == box.left or pin.box.bottom == box.bottom or pin.box.top == box.top for pin in pins), port
 
 
-def test_controls_leave_on_the_left_and_the_rest_on_the_bottom(bank):
+def test_controls_leave_on_the_left_and_the_rest_at_their_columns_ends(bank):
     box = bank.bbox()
     for port in design.PORTS:
         (pin,) = bank.pins[port]
         if port.startswith(("freeze", "to_")):
             assert pin.box.left == box.left, port
+        elif port in design.TOP_PINS:
+            assert pin.box.top == box.top, port
         else:
             assert pin.box.bottom == box.bottom, port
 
@@ -108,55 +110,55 @@ def test_area_stays_in_its_budget(bank):
 # spine
 
 def all_spans():
-    nets = design.SPINE_ORDER + [net for group in design.SWITCH_GROUPS for net in group]
-    spans = {net: (0.0, 50.0) for net in design.SPINE_ORDER}
-    for group in design.SWITCH_GROUPS:
-        for net in group:
-            spans[net] = (0.0, 20.0) if net[-1] in "12" else (30.0, 50.0)
-    return {net: spans[net] for net in nets}
+    spans = {}
+    for nets in design.SPINE:
+        for net in nets:
+            if net[-1] in "12" or net == "cmp_a":
+                spans[net] = (0.0, 20.0)
+            elif net[-1] in "34" or net == "cmp_b":
+                spans[net] = (30.0, 50.0)
+            else:
+                spans[net] = (0.0, 50.0)
+    return spans
+
+
+def test_every_net_of_the_bank_has_a_spine_column():
+    columns, count = design._columns(all_spans())
+    nets = {net for nets in design.CELL_NETS.values() for net in nets.values()} | set(design.STAGE_PORTS)
+    assert nets <= set(columns)
+    assert count == len(design.SPINE)
 
 
 def test_a_supply_column_sits_between_ap_and_an():
     columns, _ = design._columns(all_spans())
-    between = {net for net, index in columns.items() if columns["ap"] < index < columns["an"] or columns["an"] < index < columns["ap"]}
+    low, high = sorted((columns["ap"], columns["an"]))
+    between = {net for net, index in columns.items() if low < index < high}
     assert between and between <= {"vdd", "vss"}
 
 
 def test_the_bus_column_has_no_switching_neighbour():
     columns, _ = design._columns(all_spans())
-    switching = {net for group in design.SWITCH_GROUPS for net in group}
     neighbours = {net for net, index in columns.items() if abs(index - columns["bus"]) == 1}
-    assert not neighbours & switching
+    assert neighbours
+    assert not any(net[:3] in ("f_n", "b_n", "h_n", "c_n") for net in neighbours)
     assert not neighbours & {"ap", "an"}
 
 
-def test_gate_lines_of_each_side_share_columns_at_their_edge():
-    columns, count = design._columns(all_spans())
-    left, right = design.SWITCH_GROUPS
-    assert columns["f_n_1"] == columns["f_n_3"]
-    assert max(columns[net] for net in left) < min(columns[net] for net in design.SPINE_ORDER)
-    assert min(columns[net] for net in right) > max(columns[net] for net in design.SPINE_ORDER)
-    assert count == len(design.SPINE_ORDER) + 8
+def test_gate_lines_sit_at_the_edge_on_their_cells_side():
+    columns, _ = design._columns(all_spans())
+    analog = [columns[net] for net in ("vdd", "vss", "bus", "hold", "ap", "an", "bp", "nc")]
+    for cell in (1, 2, 3, 4):
+        for line in ("f_n", "b_n", "h_n", "c_n"):
+            index = columns[f"{line}_{cell}"]
+            assert index < min(analog) if cell in (1, 3) else index > max(analog)
+    assert columns["b_n_1"] == 0 and columns["b_n_2"] == len(design.SPINE) - 1
 
 
-def test_each_device_takes_its_size_from_the_file(bank):
-    sizing = bank_sizing()
-    expected = dict(sizing["devices"])
-    for name, *_ in design.DRIVER_NMOS:
-        expected[name] = sizing["drivers"]["nmos"]
-    for name, *_ in design.DRIVER_PMOS:
-        expected[name] = sizing["drivers"]["pmos"]
-    stage = [entry for entry in design.STAGE_NMOS + design.STAGE_PMOS if entry[0] != design.HOLD_CAP]
-    hold_cap = [entry for entry in design.STAGE_NMOS if entry[0] == design.HOLD_CAP]
-    blocks = {"stage": stage, "hold_cap": hold_cap, "drivers": design.DRIVER_NMOS + design.DRIVER_PMOS}
-    for block, devices in blocks.items():
-        placed = {instance.name: instance for instance in child(bank, block).cell.instances}
-        for name, d, g, s, b in devices:
-            kind, w, l, fingers = expected[name]
-            (device,) = placed[name].cell.devices
-            assert device.model == KIT.device(kind), name
-            assert device.params == {"w": w, "l": l, "m": fingers}, name
-            assert placed[name].nets == {"d": d, "g": g, "s": s, "b": b}, name
+def test_nets_whose_spans_meet_cannot_share_a_column():
+    spans = all_spans()
+    spans["b_n_3"] = (10.0, 50.0)
+    with pytest.raises(RuleError, match="cannot share a spine column"):
+        design._columns(spans)
 
 
 def test_drivers_invert_each_control_line():

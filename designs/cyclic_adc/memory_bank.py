@@ -97,11 +97,15 @@ DRIVER_LINES = ["vss"] + [line for _, _, line in DRIVERS] + ["vdd"]
 LEFT_STACK = ["cell_1", "drivers", "cell_3"]
 RIGHT_STACK = ["cell_2", "stage", "cell_4"]
 
-# spine columns from left to right. The gate lines of each side sit at the spine's edge on that side,
-# so that their jogs stay short, and vdd and hold keep the bus away from them. A supply
-# column sits between ap and an, which swing apart in the write loop.
-SWITCH_GROUPS = [[f"{line}_{cell}" for line in ("f_n", "b_n", "h_n", "c_n") for cell in cells] for cells in ((1, 3), (2, 4))]
-SPINE_ORDER = ["vdd", "hold", "bus", "cmp_a", "cmp_b", "ap", "vss", "an", "nc", "bp", "ibias", "vbus"]
+# Spine columns from left to right, each with the nets that share it. The gate lines of each side sit
+# at the spine's edge on that side, b_n and f_n nearest the cells, because the cells' bus and ap pins lie
+# beside theirs and the jogs then run side by side only briefly. vdd and hold keep the bus column away
+# from the gate lines, and vss sits between ap and an, which swing apart in the write loop.
+SPINE = [("b_n_1", "b_n_3"), ("f_n_1", "f_n_3"), ("h_n_1", "h_n_3"), ("c_n_1", "c_n_3"),
+         ("vdd",), ("hold",), ("bus",), ("cmp_a", "cmp_b"), ("ap",), ("vss",), ("an",), ("nc",), ("bp",), ("ibias",), ("vbus",),
+         ("c_n_2", "c_n_4"), ("h_n_2", "h_n_4"), ("f_n_2", "f_n_4"), ("b_n_2", "b_n_4")]
+# ports with a column end in a pin on the bank's bottom edge, cmp_b on the top edge
+TOP_PINS = ["cmp_b"]
 
 STACK_SPACE = 1.4    # between subcells, above the nwell space
 SPINE_GAP = 0.6      # from the outer columns to the subcells
@@ -111,7 +115,7 @@ PIN_LENGTH = 1.0
 # the bank's bottom pins sit under the lowest jogs
 BOTTOM = 0.8
 # from the hold capacitor's implant to the subcells beside the spine, for the nwell space
-CAP_CLEARANCE = 1.0
+CAP_CLEARANCE = 0.5
 
 
 def load_sizing(kit_name):
@@ -233,9 +237,10 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
                 low, high = pin_heights(label, pin.box)
                 old = spans.get(net, (low, high))
                 spans[net] = (min(old[0], low), max(old[1], high))
-    for net in SPINE_ORDER:
-        if net in PORTS:
-            spans[net] = (0.0, spans[net][1])
+    top_edge = heights["cell_3"] + cell.size_um()[1]
+    pinned = [net for nets in SPINE for net in nets if net in PORTS]
+    for net in pinned:
+        spans[net] = (spans[net][0], top_edge) if net in TOP_PINS else (0.0, spans[net][1])
     columns, count = _columns(spans)
 
     left_edge = cell.size_um()[0]
@@ -303,14 +308,14 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
                 top.rect("via3", kit.snap(x - cut / 2), kit.snap(middle - cut / 2), kit.snap(x + cut / 2), kit.snap(middle + cut / 2))
                 jogs.append((net, start, bottom, end, upper))
 
-    # the bank's other ports on the bottom edge, under their columns
-    for net in SPINE_ORDER:
-        if net in PORTS:
-            x = column_x(net)
-            top.rect("met4", kit.snap(x - COLUMN_W / 2), 0.0, kit.snap(x + COLUMN_W / 2), PIN_LENGTH)
-            top.rect("via3", kit.snap(x - cut / 2), kit.snap(PIN_LENGTH / 2 - cut / 2), kit.snap(x + cut / 2), kit.snap(PIN_LENGTH / 2 + cut / 2))
-            top.pin(net, "met4", (kit.snap(x - COLUMN_W / 2), 0.0, kit.snap(x + COLUMN_W / 2), PIN_LENGTH))
-            jogs.append((net, x - COLUMN_W / 2, 0.0, x + COLUMN_W / 2, PIN_LENGTH))
+    # the bank's other ports at the ends of their columns
+    for net in pinned:
+        x = column_x(net)
+        low = kit.snap(top_edge - PIN_LENGTH) if net in TOP_PINS else 0.0
+        box = (kit.snap(x - COLUMN_W / 2), low, kit.snap(x + COLUMN_W / 2), kit.snap(low + PIN_LENGTH))
+        top.rect("via3", kit.snap(x - cut / 2), kit.snap(low + PIN_LENGTH / 2 - cut / 2), kit.snap(x + cut / 2), kit.snap(low + PIN_LENGTH / 2 + cut / 2))
+        top.pin(net, "met4", box)
+        jogs.append((net, *box))
     _check_jogs(kit, name, jogs)
 
     missing = [port for port in PORTS if port not in top.pins]
@@ -339,36 +344,17 @@ def _check_jogs(kit, name, jogs):
 
 
 def _columns(spans):
-    """A column index, left to right, for every net in the spine, and the column count.
-
-    The gate lines of each side share columns where their spans miss each other.
-    """
-    columns, count = {}, 0
-
-    def switch_columns(group):
-        nonlocal count
-        ends = []
-        for net in sorted((net for net in group if net in spans), key=lambda net: spans[net]):
-            low, high = spans[net]
-            free = [index for index, end in enumerate(ends) if end + COLUMN_END_SPACE <= low]
-            if free:
-                ends[free[0]] = high
-                columns[net] = count + free[0]
-            else:
-                columns[net] = count + len(ends)
-                ends.append(high)
-        count += len(ends)
-
-    switch_columns(SWITCH_GROUPS[0])
-    for net in SPINE_ORDER:
-        if net in spans:
-            columns[net] = count
-            count += 1
-    switch_columns(SWITCH_GROUPS[1])
+    """A column index, left to right, for every net in the spine, and the column count."""
+    columns = {}
+    for index, nets in enumerate(SPINE):
+        ranges = sorted(spans[net] for net in nets if net in spans)
+        if any(high + COLUMN_END_SPACE > low for (_, high), (low, _) in zip(ranges, ranges[1:])):
+            raise RuleError(f"nets {', '.join(nets)} cannot share a spine column")
+        columns.update({net: index for net in nets if net in spans})
     unknown = [net for net in spans if net not in columns]
     if unknown:
         raise RuleError(f"nets {', '.join(sorted(unknown))} have no place in the spine")
-    return columns, count
+    return columns, len(SPINE)
 
 
 def schematic(kit="sky130"):
