@@ -74,14 +74,16 @@ DRIVER_PMOS = [(f"{name}_p", output, control, "vdd", "vdd") for name, control, o
 DRIVER_PORTS = ["vdd", "vss"] + [net for _, control, output in DRIVERS for net in (control, output)]
 
 # The hold line's MOS capacitor lies turned on its side under the spine, where its gate meets the hold
-# column. The rest of the stage is drawn in two bands, PMOS then NMOS in row order: the input stage and
-# its mirrors, then the common-gate bias, the hold-line buffer and the vcg capacitor.
+# column. The rest of the stage is drawn in two bands, PMOS then NMOS in row order. The first band holds
+# the devices on ap, an and x with the fewest PMOS ahead of them, so that those tracks cross the gap
+# between the rings early, and the second the input pair, the hold-line buffer and the vcg capacitor.
 HOLD_CAP = "hold_cap"
 STAGE_BANDS = [
-    ["input_bias", "input_cg", "an_source", "bp_diode", "nc_source",
-     "x_offset", "x_diode", "an_mirror", "ap_mirror", "an_diode", "bp_mirror", "nc_diode", "replica_diode"],
-    ["ap_diode", "ota_load_diode", "ota_load", "replica_source", "replica_cg", "hold_cg", "hold_push", "hold_shunt", "vcg_cap",
-     "bias_diode", "ota_tail", "ota_in", "ota_feedback", "vcg_follower", "vcg_sink", "hold_sink"],
+    ["ap_diode", "an_source", "bp_diode", "nc_source",
+     "ap_mirror", "an_mirror", "an_diode", "x_diode", "x_offset", "bp_mirror", "nc_diode", "bias_diode",
+     "ota_tail", "ota_in", "ota_feedback", "replica_diode", "hold_sink"],
+    ["input_bias", "input_cg", "hold_shunt", "hold_cg", "hold_push", "replica_cg", "replica_source", "ota_load_diode", "ota_load", "vcg_cap",
+     "vcg_follower", "vcg_sink"],
 ]
 # one band of drivers for the lower cells and one for the upper cells
 DRIVER_BANDS = [

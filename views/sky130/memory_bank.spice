@@ -78,13 +78,9 @@ Xsink_off s f_n hold vdd memory_cell_sink_off
 Xcstore g vss memory_cell_cstore
 .ends memory_cell
 
-.subckt bank_stage_input_bias d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4.25 l=1 m=6
-.ends bank_stage_input_bias
-
-.subckt bank_stage_input_cg d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4.25 l=0.35 m=6
-.ends bank_stage_input_cg
+.subckt bank_stage_ap_diode d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 m=1
+.ends bank_stage_ap_diode
 
 .subckt bank_stage_an_source d g s b
 Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4.25 l=1 m=4
@@ -98,25 +94,25 @@ Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4 l=1 m=1
 Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4.25 l=1 m=1
 .ends bank_stage_nc_source
 
-.subckt bank_stage_x_offset d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=4 l=1 m=4
-.ends bank_stage_x_offset
-
-.subckt bank_stage_x_diode d g s b
+.subckt bank_stage_ap_mirror d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
-.ends bank_stage_x_diode
+.ends bank_stage_ap_mirror
 
 .subckt bank_stage_an_mirror d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=1
 .ends bank_stage_an_mirror
 
-.subckt bank_stage_ap_mirror d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
-.ends bank_stage_ap_mirror
-
 .subckt bank_stage_an_diode d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1
 .ends bank_stage_an_diode
+
+.subckt bank_stage_x_diode d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
+.ends bank_stage_x_diode
+
+.subckt bank_stage_x_offset d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=4 l=1 m=4
+.ends bank_stage_x_offset
 
 .subckt bank_stage_bp_mirror d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=3 l=1 m=1
@@ -125,46 +121,6 @@ Xm0 d g s b sky130_fd_pr__nfet_01v8 w=3 l=1 m=1
 .subckt bank_stage_nc_diode d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.5 l=1.3 m=1
 .ends bank_stage_nc_diode
-
-.subckt bank_stage_replica_diode d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1
-.ends bank_stage_replica_diode
-
-.subckt bank_stage_ap_diode d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 m=1
-.ends bank_stage_ap_diode
-
-.subckt bank_stage_ota_load_diode d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=2 l=1 m=1
-.ends bank_stage_ota_load_diode
-
-.subckt bank_stage_ota_load d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=2 l=1 m=1
-.ends bank_stage_ota_load
-
-.subckt bank_stage_replica_source d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4 l=1 m=1
-.ends bank_stage_replica_source
-
-.subckt bank_stage_replica_cg d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
-.ends bank_stage_replica_cg
-
-.subckt bank_stage_hold_cg d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
-.ends bank_stage_hold_cg
-
-.subckt bank_stage_hold_push d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2
-.ends bank_stage_hold_push
-
-.subckt bank_stage_hold_shunt d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
-.ends bank_stage_hold_shunt
-
-.subckt bank_stage_vcg_cap d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=8 l=4 m=2
-.ends bank_stage_vcg_cap
 
 .subckt bank_stage_bias_diode d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=1 m=1
@@ -182,6 +138,54 @@ Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1
 .ends bank_stage_ota_feedback
 
+.subckt bank_stage_replica_diode d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1
+.ends bank_stage_replica_diode
+
+.subckt bank_stage_hold_sink d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=3 l=1 m=1
+.ends bank_stage_hold_sink
+
+.subckt bank_stage_input_bias d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4.25 l=1 m=6
+.ends bank_stage_input_bias
+
+.subckt bank_stage_input_cg d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4.25 l=0.35 m=6
+.ends bank_stage_input_cg
+
+.subckt bank_stage_hold_shunt d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
+.ends bank_stage_hold_shunt
+
+.subckt bank_stage_hold_cg d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
+.ends bank_stage_hold_cg
+
+.subckt bank_stage_hold_push d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2
+.ends bank_stage_hold_push
+
+.subckt bank_stage_replica_cg d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1
+.ends bank_stage_replica_cg
+
+.subckt bank_stage_replica_source d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4 l=1 m=1
+.ends bank_stage_replica_source
+
+.subckt bank_stage_ota_load_diode d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=2 l=1 m=1
+.ends bank_stage_ota_load_diode
+
+.subckt bank_stage_ota_load d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=2 l=1 m=1
+.ends bank_stage_ota_load
+
+.subckt bank_stage_vcg_cap d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=8 l=4 m=2
+.ends bank_stage_vcg_cap
+
 .subckt bank_stage_vcg_follower d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1
 .ends bank_stage_vcg_follower
@@ -190,40 +194,36 @@ Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1 m=1
 .ends bank_stage_vcg_sink
 
-.subckt bank_stage_hold_sink d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=3 l=1 m=1
-.ends bank_stage_hold_sink
-
 .subckt bank_stage vdd vss vbus ibias bus hold bp ap an nc
-Xinput_bias bus bp vdd vdd bank_stage_input_bias
-Xinput_cg x vcg bus vdd bank_stage_input_cg
+Xap_diode ap ap vdd vdd bank_stage_ap_diode
 Xan_source an bp vdd vdd bank_stage_an_source
 Xbp_diode bp bp vdd vdd bank_stage_bp_diode
 Xnc_source nc bp vdd vdd bank_stage_nc_source
-Xx_offset x ibias vss vss bank_stage_x_offset
-Xx_diode x x vss vss bank_stage_x_diode
-Xan_mirror an x vss vss bank_stage_an_mirror
 Xap_mirror ap x vss vss bank_stage_ap_mirror
+Xan_mirror an x vss vss bank_stage_an_mirror
 Xan_diode an an vss vss bank_stage_an_diode
+Xx_diode x x vss vss bank_stage_x_diode
+Xx_offset x ibias vss vss bank_stage_x_offset
 Xbp_mirror bp ibias vss vss bank_stage_bp_mirror
 Xnc_diode nc nc vss vss bank_stage_nc_diode
-Xreplica_diode rx rx vss vss bank_stage_replica_diode
-Xap_diode ap ap vdd vdd bank_stage_ap_diode
-Xota_load_diode om om vdd vdd bank_stage_ota_load_diode
-Xota_load ow om vdd vdd bank_stage_ota_load
-Xreplica_source rep bp vdd vdd bank_stage_replica_source
-Xreplica_cg rx vcg rep vdd bank_stage_replica_cg
-Xhold_cg hx vcg hold vdd bank_stage_hold_cg
-Xhold_push hold hx vdd vdd bank_stage_hold_push
-Xhold_shunt vss vcg hold vdd bank_stage_hold_shunt
-Xvcg_cap vdd vcg vdd vdd bank_stage_vcg_cap
 Xbias_diode ibias ibias vss vss bank_stage_bias_diode
 Xota_tail tail ibias vss vss bank_stage_ota_tail
 Xota_in om vbus tail vss bank_stage_ota_in
 Xota_feedback ow rep tail vss bank_stage_ota_feedback
+Xreplica_diode rx rx vss vss bank_stage_replica_diode
+Xhold_sink hx ibias vss vss bank_stage_hold_sink
+Xinput_bias bus bp vdd vdd bank_stage_input_bias
+Xinput_cg x vcg bus vdd bank_stage_input_cg
+Xhold_shunt vss vcg hold vdd bank_stage_hold_shunt
+Xhold_cg hx vcg hold vdd bank_stage_hold_cg
+Xhold_push hold hx vdd vdd bank_stage_hold_push
+Xreplica_cg rx vcg rep vdd bank_stage_replica_cg
+Xreplica_source rep bp vdd vdd bank_stage_replica_source
+Xota_load_diode om om vdd vdd bank_stage_ota_load_diode
+Xota_load ow om vdd vdd bank_stage_ota_load
+Xvcg_cap vdd vcg vdd vdd bank_stage_vcg_cap
 Xvcg_follower vdd ow vcg vss bank_stage_vcg_follower
 Xvcg_sink vcg ibias vss vss bank_stage_vcg_sink
-Xhold_sink hx ibias vss vss bank_stage_hold_sink
 .ends bank_stage
 
 .subckt bank_drivers_f_n_1_p d g s b
