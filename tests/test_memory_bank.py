@@ -209,3 +209,14 @@ def test_a_larger_device_needs_only_the_sizing_file(monkeypatch, tmp_path):
     bank = design.memory_bank("sky130")
     (device,) = child(child(bank, "stage").cell, "input_cg").cell.devices
     assert device.params == {"w": 8.0, "l": 0.35, "m": 8}
+
+
+def test_a_wider_hold_capacitor_widens_the_spine(monkeypatch, tmp_path):
+    text, count = re.subn(r"^hold_cap = .*$", 'hold_cap = ["nmos", 16.0, 4.0, 4]', SIZING_FILE.read_text(), flags=re.M)
+    assert count == 1
+    (tmp_path / "sky130.toml").write_text(text)
+    monkeypatch.setattr(design, "SIZING", tmp_path)
+    bank = design.memory_bank("sky130")
+    test_the_hold_capacitor_lies_under_the_spine(bank)
+    (device,) = child(child(bank, "hold_cap").cell, "hold_cap").cell.devices
+    assert device.params == {"w": 16.0, "l": 4.0, "m": 4}

@@ -247,10 +247,19 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
 
     left_edge = cell.size_um()[0]
     spine_left = kit.snap(left_edge + SPINE_GAP)
-    right_edge = kit.snap(spine_left + count * COLUMN_PITCH - (COLUMN_PITCH - COLUMN_W) + SPINE_GAP)
 
     def column_x(net):
         return kit.snap(spine_left + COLUMN_W / 2 + columns[net] * COLUMN_PITCH)
+
+    # the hold capacitor's gate strip lies under the hold column; a wide capacitor widens the spine
+    capacitor = hold_capacitor(kit, sizes, layout)
+    cap_box = capacitor.bbox()
+    (gate,) = capacitor.pins["hold"]
+    cap_x = kit.snap(column_x("hold") - (gate.box.left + gate.box.right) / 2 * kit.dbu)
+    if cap_x + cap_box.left * kit.dbu < left_edge + CAP_CLEARANCE:
+        raise RuleError(f"the hold capacitor of {name} reaches the left cells")
+    right_edge = kit.snap(max(spine_left + count * COLUMN_PITCH - (COLUMN_PITCH - COLUMN_W) + SPINE_GAP,
+                              cap_x + cap_box.right * kit.dbu + CAP_CLEARANCE))
 
     # subcells: the left ones mirrored against the spine, the drivers with their right edge there
     placed = {}
@@ -267,18 +276,11 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
         else:
             placed[label] = top.place(child, label, nets, right_edge, y)
 
-    # the hold capacitor under the spine, halfway up the middle row, its gate strip under the hold column
-    capacitor = hold_capacitor(kit, sizes, layout)
-    cap_box = capacitor.bbox()
-    (gate,) = capacitor.pins["hold"]
-    gate_x = (gate.box.left + gate.box.right) / 2 * kit.dbu
-    middle_low = heights["stage"]
-    middle_high = heights["cell_3"] - STACK_SPACE
-    cap_x = kit.snap(column_x("hold") - gate_x)
-    cap_y = kit.snap((middle_low + middle_high) / 2 - (cap_box.bottom + cap_box.top) / 2 * kit.dbu)
-    left, right = cap_x + cap_box.left * kit.dbu, cap_x + cap_box.right * kit.dbu
-    if left < left_edge + CAP_CLEARANCE or right > right_edge - CAP_CLEARANCE:
-        raise RuleError(f"the hold capacitor of {name} does not fit under the spine")
+    # the hold capacitor halfway up the middle row
+    middle = (heights["stage"] + heights["cell_3"] - STACK_SPACE) / 2
+    cap_y = kit.snap(middle - (cap_box.bottom + cap_box.top) / 2 * kit.dbu)
+    if cap_y + cap_box.bottom * kit.dbu < 0 or cap_y + cap_box.top * kit.dbu > top_edge:
+        raise RuleError(f"the hold capacitor of {name} is taller than the bank")
     cap = top.place(capacitor, "hold_cap", {"vss": "vss", "hold": "hold"}, cap_x, cap_y)
     _, gate = top.child_pin_boxes(cap, "hold")[0]
     _cut(top, kit, "via2", column_x("hold"), kit.snap((gate.bottom + gate.top) / 2 * kit.dbu))
