@@ -42,6 +42,7 @@ reports: views
 	$(PYTHON) benches/memory_cell_op.py --report doc/memory_cell_op.rst
 	$(PYTHON) benches/readback_report.py --jobs $(JOBS)
 
-# layout picture for the datasheet
+# layout pictures for the datasheet
 picture: views
 	$(PYTHON) -m slicetile.picture build/$(KIT)/memory_cell.gds doc/memory_cell.png
+	$(PYTHON) -m slicetile.picture build/$(KIT)/memory_bank.gds doc/memory_bank.png

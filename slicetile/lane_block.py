@@ -32,6 +32,7 @@ class Terminals:
     s_y: float
     s_right: float
     g_left: float
+    # a source on the ring net runs straight down to the ring
     tied: bool
     lead: float = 0.0
     extra: float = 0.0
@@ -225,15 +226,16 @@ def lane_block(kit, name, ports, nmos, pmos, sizes, layout=None, bands=None, apa
         band_lanes.append((lanes, spans, row_y))
         base = kit.snap(outer_edge(kit, (0.0, row_y, 1.0, band_top))[3] + BAND_SPACE - kit.rule("nwell_enc_ntap"))
 
-    # pins: left and right pins may share a height where their met4 lines keep apart
+    # Left pins go up from the bottom. A right pin takes the next height whose left pin, if any, has its
+    # column far enough to the left that the two met4 lines keep apart.
     right_edge = kit.snap(top.bbox().right * kit.dbu)
     first_y = kit.snap(margins["n"] + 0.4)
+
     def track_rank(port):
         if port in pin_order:
             return (0, pin_order.index(port))
         return (1, min(lanes.track_y(port) for lanes, _, _ in band_lanes if port in lanes.reach))
 
-    # left pins go up from the bottom; a right pin takes the next height whose left pin keeps clear of it
     left_pins = sorted((port for port in ports if port not in right_pins), key=track_rank)
     heights = {port: kit.snap(first_y + index * PIN_PITCH) for index, port in enumerate(left_pins)}
     at = {index: port for index, port in enumerate(left_pins)}

@@ -70,7 +70,6 @@ CELL_NETS = {
 
 DRIVER_NMOS = [(f"{name}_n", output, control, "vss", "vss") for name, control, output in DRIVERS]
 DRIVER_PMOS = [(f"{name}_p", output, control, "vdd", "vdd") for name, control, output in DRIVERS]
-# the lines of the lower cells lie low on the drivers' edge, those of the upper cells high
 DRIVER_PORTS = ["vdd", "vss"] + [net for _, control, output in DRIVERS for net in (control, output)]
 
 # The hold line's MOS capacitor lies turned on its side under the spine, where its gate meets the hold

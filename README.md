@@ -56,19 +56,19 @@ the same commit took 39 s (63 s of CPU).
 `make reports` rewrites the operating-point page (`doc/memory_cell_op.rst`), the read-back and simulation
 cost tables in `doc/` from fresh signoff runs of the bench, and the ihp-sg13g2 cost tables from runs of the
 bench on that kit's schematic at tt, at 50 ps and 10 ps. It took 92 s on commit 41dbf7a. `make picture`
-redraws the layout picture.
+redraws the layout pictures of the memory cell and the memory bank.
 
 ## Layout of the repository
 
 | folder | what it holds |
 |---|---|
-| slicetile/ | the library: kits, `Cell`, primitives, channel and lane wiring, writers, command line |
+| slicetile/ | the library: kits, `Cell`, primitives, channel and lane wiring, device blocks, writers, command line |
 | designs/cyclic_adc/ | generators of the channel's cells and their sizing per kit |
 | benches/ | ngspice decks, their drivers and the report writers |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | views/sky130/ | committed SPICE and LEF of the built cells, compared with fresh ones by signoff |
 | tests/ | pytest; tests/cases holds our own inputs |
-| doc/ | the memory cell's description, operating point and figures, the simulation cost, and the design review |
+| doc/ | the memory cell's description, operating point and figures, the memory bank's layout picture, the simulation cost, and the design review |
 
 ## Packages
 
