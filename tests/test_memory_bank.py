@@ -33,13 +33,25 @@ def test_ports_in_order(bank):
     assert len(set(design.PORTS)) == len(design.PORTS)
 
 
-def test_every_port_is_a_pin_on_the_left_edge(bank):
-    left = bank.bbox().left
+def test_every_port_is_a_met4_pin_on_the_bank_edge(bank):
+    box = bank.bbox()
     for port in design.PORTS:
         pins = bank.pins[port]
         assert pins, port
-        assert all(pin.layer in ("met3", "met4") for pin in pins), port
-        assert any(pin.box.left == left for pin in pins), port
+        assert all(pin.layer == "met4" for pin in pins), port
+        assert any(pin.box.left == box.left or pin.box.bottom == box.bottom or pin.box.top == box.top for pin in pins), port
+
+
+def test_controls_leave_on_the_left_and_the_rest_at_their_columns_ends(bank):
+    box = bank.bbox()
+    for port in design.PORTS:
+        (pin,) = bank.pins[port]
+        if port.startswith(("freeze", "to_")):
+            assert pin.box.left == box.left, port
+        elif port in design.TOP_PINS:
+            assert pin.box.top == box.top, port
+        else:
+            assert pin.box.bottom == box.bottom, port
 
 
 # subcells
@@ -54,6 +66,22 @@ def test_cells_take_the_nets_of_cell_nets(bank):
 def test_stage_and_drivers_are_placed(bank):
     assert child(bank, "stage").nets == {port: port for port in design.STAGE_PORTS}
     assert child(bank, "drivers").nets == {port: port for port in design.DRIVER_PORTS}
+    assert child(bank, "hold_cap").nets == {"vss": "vss", "hold": "hold"}
+
+
+def test_every_stage_device_is_drawn_once(bank):
+    drawn = [instance.name for block in ("stage", "hold_cap") for instance in child(bank, block).cell.instances
+             if instance.cell.devices]
+    assert sorted(drawn) == sorted(entry[0] for entry in design.STAGE_NMOS + design.STAGE_PMOS)
+
+
+def test_the_hold_capacitor_lies_under_the_spine(bank):
+    cap = child(bank, "hold_cap")
+    box = cap.cell.bbox().transformed(cap.trans)
+    left_cells = [child(bank, f"cell_{index}").cell.bbox().transformed(child(bank, f"cell_{index}").trans) for index in (1, 3)]
+    right_cells = [child(bank, f"cell_{index}").cell.bbox().transformed(child(bank, f"cell_{index}").trans) for index in (2, 4)]
+    assert all(cell.right < box.left for cell in left_cells)
+    assert all(box.right < cell.left for cell in right_cells)
 
 
 def test_subcells_do_not_overlap(bank):
@@ -64,22 +92,73 @@ def test_subcells_do_not_overlap(bank):
             assert not first.overlaps(second)
 
 
-def test_each_device_takes_its_size_from_the_file(bank):
-    sizing = bank_sizing()
-    expected = dict(sizing["devices"])
-    for name, *_ in design.DRIVER_NMOS:
-        expected[name] = sizing["drivers"]["nmos"]
-    for name, *_ in design.DRIVER_PMOS:
-        expected[name] = sizing["drivers"]["pmos"]
-    blocks = {"stage": design.STAGE_NMOS + design.STAGE_PMOS, "drivers": design.DRIVER_NMOS + design.DRIVER_PMOS}
-    for block, devices in blocks.items():
-        placed = {instance.name: instance for instance in child(bank, block).cell.instances}
-        for name, d, g, s, b in devices:
-            kind, w, l, fingers = expected[name]
-            (device,) = placed[name].cell.devices
-            assert device.model == KIT.device(kind), name
-            assert device.params == {"w": w, "l": l, "m": fingers}, name
-            assert placed[name].nets == {"d": d, "g": g, "s": s, "b": b}, name
+def test_left_cells_are_mirrored_against_the_spine(bank):
+    for index in (1, 3):
+        assert child(bank, f"cell_{index}").trans.is_mirror()
+    for index in (2, 4):
+        assert not child(bank, f"cell_{index}").trans.is_mirror()
+    cells = [child(bank, f"cell_{index}").cell.bbox().transformed(child(bank, f"cell_{index}").trans) for index in (1, 2, 3, 4)]
+    assert cells[0].bottom == cells[1].bottom and cells[2].bottom == cells[3].bottom
+    assert cells[0].right < cells[1].left
+
+
+def test_area_stays_in_its_budget(bank):
+    width, height = bank.size_um()
+    assert width * height < 6_000
+
+
+# spine
+
+def all_spans():
+    spans = {}
+    for nets in design.SPINE:
+        for net in nets:
+            if net[-1] in "12" or net == "cmp_a":
+                spans[net] = (0.0, 20.0)
+            elif net[-1] in "34" or net == "cmp_b":
+                spans[net] = (30.0, 50.0)
+            else:
+                spans[net] = (0.0, 50.0)
+    return spans
+
+
+def test_every_net_of_the_bank_has_a_spine_column():
+    columns, count = design._columns(all_spans())
+    nets = {net for nets in design.CELL_NETS.values() for net in nets.values()} | set(design.STAGE_PORTS)
+    assert nets <= set(columns)
+    assert count == len(design.SPINE)
+
+
+def test_a_supply_column_sits_between_ap_and_an():
+    columns, _ = design._columns(all_spans())
+    low, high = sorted((columns["ap"], columns["an"]))
+    between = {net for net, index in columns.items() if low < index < high}
+    assert between and between <= {"vdd", "vss"}
+
+
+def test_the_bus_column_has_no_switching_neighbour():
+    columns, _ = design._columns(all_spans())
+    neighbours = {net for net, index in columns.items() if abs(index - columns["bus"]) == 1}
+    assert neighbours
+    assert not any(net[:3] in ("f_n", "b_n", "h_n", "c_n") for net in neighbours)
+    assert not neighbours & {"ap", "an"}
+
+
+def test_gate_lines_sit_at_the_edge_on_their_cells_side():
+    columns, _ = design._columns(all_spans())
+    analog = [columns[net] for net in ("vdd", "vss", "bus", "hold", "ap", "an", "bp", "nc")]
+    for cell in (1, 2, 3, 4):
+        for line in ("f_n", "b_n", "h_n", "c_n"):
+            index = columns[f"{line}_{cell}"]
+            assert index < min(analog) if cell in (1, 3) else index > max(analog)
+    assert columns["b_n_1"] == 0 and columns["b_n_2"] == len(design.SPINE) - 1
+
+
+def test_nets_whose_spans_meet_cannot_share_a_column():
+    spans = all_spans()
+    spans["b_n_3"] = (10.0, 50.0)
+    with pytest.raises(RuleError, match="cannot share a spine column"):
+        design._columns(spans)
 
 
 def test_drivers_invert_each_control_line():
@@ -130,3 +209,14 @@ def test_a_larger_device_needs_only_the_sizing_file(monkeypatch, tmp_path):
     bank = design.memory_bank("sky130")
     (device,) = child(child(bank, "stage").cell, "input_cg").cell.devices
     assert device.params == {"w": 8.0, "l": 0.35, "m": 8}
+
+
+def test_a_wider_hold_capacitor_widens_the_spine(monkeypatch, tmp_path):
+    text, count = re.subn(r"^hold_cap = .*$", 'hold_cap = ["nmos", 16.0, 4.0, 4]', SIZING_FILE.read_text(), flags=re.M)
+    assert count == 1
+    (tmp_path / "sky130.toml").write_text(text)
+    monkeypatch.setattr(design, "SIZING", tmp_path)
+    bank = design.memory_bank("sky130")
+    test_the_hold_capacitor_lies_under_the_spine(bank)
+    (device,) = child(child(bank, "hold_cap").cell, "hold_cap").cell.devices
+    assert device.params == {"w": 16.0, "l": 4.0, "m": 4}

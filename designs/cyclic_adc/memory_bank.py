@@ -4,9 +4,12 @@ import tomllib
 from pathlib import Path
 
 from designs.cyclic_adc.memory_cell import memory_cell
-from slicetile.block import device_block
 from slicetile.cell import Cell, new_layout
 from slicetile.kit import RuleError, load_kit
+from slicetile.lane_block import lane_block
+from slicetile.primitives.guard_ring import guard_ring, outer_edge, ring_gap
+from slicetile.primitives.mos import mos
+from slicetile.primitives.route import via
 from slicetile.spice import netlist_text
 
 SIZING = Path(__file__).parent / "sizing"
@@ -51,6 +54,7 @@ STAGE_PMOS = [
     ("hold_shunt", "vss", "vcg", "hold", "vdd"),
     ("vcg_cap", "vdd", "vcg", "vdd", "vdd"),
     ("ota_cap", "vdd", "ow", "vdd", "vdd"),
+    ("bp_cap", "vdd", "bp", "vdd", "vdd"),
 ]
 STAGE_PORTS = ["vdd", "vss", "vbus", "ibias", "bus", "hold", "bp", "ap", "an", "nc"]
 
@@ -69,22 +73,53 @@ CELL_NETS = {
 
 DRIVER_NMOS = [(f"{name}_n", output, control, "vss", "vss") for name, control, output in DRIVERS]
 DRIVER_PMOS = [(f"{name}_p", output, control, "vdd", "vdd") for name, control, output in DRIVERS]
-# the lines of the lower cells lie low on the drivers' edge, those of the upper cells high
 DRIVER_PORTS = ["vdd", "vss"] + [net for _, control, output in DRIVERS for net in (control, output)]
 
-# bottom to top; the stage sits between the cell pairs so that bus, hold and the bias lines stay short
-STACK = ["cell_1", "cell_2", "stage", "drivers", "cell_3", "cell_4"]
+# The hold line's MOS capacitor lies turned on its side under the spine, where its gate meets the hold
+# column. The rest of the stage is drawn in two bands, PMOS then NMOS in row order. The first band holds
+# the devices on ap, an and x with the fewest PMOS ahead of them, so that those tracks cross the gap
+# between the rings early, and the second the input pair, the hold-line buffer and the vcg capacitor.
+HOLD_CAP = "hold_cap"
+STAGE_BANDS = [
+    ["ap_diode", "an_source", "bp_diode", "nc_source",
+     "ap_mirror", "an_mirror", "an_diode", "x_diode", "x_offset", "bp_mirror", "nc_diode", "bias_diode",
+     "ota_tail", "ota_in", "ota_feedback", "replica_diode", "hold_sink"],
+    ["input_bias", "input_cg", "hold_shunt", "hold_cg", "hold_push", "replica_cg", "replica_source", "ota_load_diode", "ota_load", "vcg_cap",
+     "vcg_follower", "vcg_sink", "vcg_filter", "ota_cap", "bp_cap"],
+]
+# one band of drivers for the lower cells and one for the upper cells
+DRIVER_BANDS = [
+    [f"{name}_{side}" for side in ("p", "n") for name, *_ in DRIVERS if name.endswith(tuple(cells))]
+    for cells in (("_1", "_2"), ("_3", "_4"))
+]
+# the drivers' controls leave on the bank's left edge; supplies and gate lines face the spine, lower cells low.
+# vdd's column lies left of the controls' columns, so its pin goes above theirs.
+DRIVER_LINES = ["vss"] + [line for _, _, line in DRIVERS] + ["vdd"]
 
-# spine columns nearest the cells first: the bus and the stage's outputs, then the supplies,
-# which keep the switching gate lines further out away from the analog columns
-SPINE_ORDER = ["bus", "hold", "cmp_a", "cmp_b", "ap", "an", "nc", "bp", "vss", "vdd"]
+# left and right of the spine, bottom to top; the left stack is mirrored so that its pins face the spine,
+# except the drivers, whose gate-line pins already sit on their right edge
+LEFT_STACK = ["cell_1", "drivers", "cell_3"]
+RIGHT_STACK = ["cell_2", "stage", "cell_4"]
+
+# Spine columns from left to right, each with the nets that share it. The gate lines of each side sit
+# at the spine's edge on that side, b_n and f_n nearest the cells, because the cells' bus and ap pins lie
+# beside theirs and the jogs then run side by side only briefly. vdd and hold keep the bus column away
+# from the gate lines, and vss sits between ap and an, which swing apart in the write loop.
+SPINE = [("b_n_1", "b_n_3"), ("f_n_1", "f_n_3"), ("h_n_1", "h_n_3"), ("c_n_1", "c_n_3"),
+         ("vdd",), ("hold",), ("bus",), ("cmp_a", "cmp_b"), ("ap",), ("vss",), ("an",), ("nc",), ("bp",), ("ibias",), ("vbus",),
+         ("c_n_2", "c_n_4"), ("h_n_2", "h_n_4"), ("f_n_2", "f_n_4"), ("b_n_2", "b_n_4")]
+# ports with a column end in a pin on the bank's bottom edge, cmp_b on the top edge
+TOP_PINS = ["cmp_b"]
 
 STACK_SPACE = 1.4    # between subcells, above the nwell space
-SPINE_GAP = 0.6      # from the last column to the subcells
+SPINE_GAP = 0.6      # from the outer columns to the subcells
 COLUMN_W, COLUMN_PITCH = 0.4, 0.7
 COLUMN_END_SPACE = 0.5
-SPINE_LEFT = 0.5     # the first column's left edge; the port pins cross the columns on met4
 PIN_LENGTH = 1.0
+# the bank's bottom pins sit under the lowest jogs
+BOTTOM = 0.8
+# from the hold capacitor's implant to the subcells beside the spine, for the nwell space
+CAP_CLEARANCE = 0.5
 
 
 def load_sizing(kit_name):
@@ -116,12 +151,53 @@ def load_sizing(kit_name):
     return sizes
 
 
-def bank_stage(kit, sizes, layout=None, max_width=60.0):
-    return device_block(kit, "bank_stage", STAGE_PORTS, STAGE_NMOS, STAGE_PMOS, sizes, layout=layout, max_width=max_width)
+def bank_stage(kit, sizes, layout=None):
+    nmos = [entry for entry in STAGE_NMOS if entry[0] != HOLD_CAP]
+    return lane_block(kit, "bank_stage", STAGE_PORTS, nmos, STAGE_PMOS, sizes, layout=layout,
+                      bands=STAGE_BANDS, apart=[(["ap"], ["an"], 1.0)])
 
 
-def bank_drivers(kit, sizes, layout=None, max_width=60.0):
-    return device_block(kit, "bank_drivers", DRIVER_PORTS, DRIVER_NMOS, DRIVER_PMOS, sizes, layout=layout, max_width=max_width)
+def hold_capacitor(kit, sizes, layout=None):
+    """The hold line's MOS capacitor turned upright in its p ring; the gate pin is the upright met2 strip.
+
+    Drain and source reach the ring's sides on met2; the bank joins the ring to the vss column.
+    """
+    kit = load_kit(kit)
+    layout = layout if layout is not None else new_layout(kit)
+    (entry,) = [entry for entry in STAGE_NMOS if entry[0] == HOLD_CAP]
+    nets = dict(zip("dgsb", entry[1:]))
+    kind, w, l, fingers = sizes[HOLD_CAP]
+    top = Cell("bank_hold_cap", kit, layout)
+    for port in ("vss", "hold"):
+        top.add_port(port)
+    device = mos(kit, kind, w, l, fingers=int(fingers), layout=layout, name=f"{top.name}_{HOLD_CAP}")
+    length, height = device.size_um()
+    instance = top.place(device, HOLD_CAP, nets, 0.0, length, rotation=270)
+    box = (0.0, 0.0, height, length)
+    top.place(guard_ring(kit, "p", box, "vss", layout=layout, name=f"{top.name}_pring"), "pring", {"vss": "vss"})
+
+    side = ring_gap(kit) + kit.rule("tap_width") / 2
+    reach = kit.rule("via_size") / 2 + kit.rule("met1_enc_via_end")
+    for terminal, outward in (("s", -1), ("d", 1)):
+        _, strip = top.child_pin_boxes(instance, terminal)[0]
+        left, right = strip.left * kit.dbu, strip.right * kit.dbu
+        middle = kit.snap((strip.bottom + strip.top) / 2 * kit.dbu)
+        x = kit.snap(-side if outward < 0 else height + side)
+        top.rect("met2", min(left, x - reach), middle - 0.2, max(right, x + reach), middle + 0.2)
+        half = kit.rule("via_size") / 2
+        top.rect("via", kit.snap(x - half), kit.snap(middle - half), kit.snap(x + half), kit.snap(middle + half))
+    _, gate = top.child_pin_boxes(instance, "g")[0]
+    top.pin("hold", "met2", gate)
+    ring = outer_edge(kit, box)
+    top.pin("vss", "met1", (ring[0], ring[3] - kit.rule("tap_width"), ring[2], ring[3]))
+    top.intent.groups = []
+    top.intent.exceptions = []
+    return top
+
+
+def bank_drivers(kit, sizes, layout=None):
+    return lane_block(kit, "bank_drivers", DRIVER_PORTS, DRIVER_NMOS, DRIVER_PMOS, sizes, layout=layout,
+                      bands=DRIVER_BANDS, right_pins=DRIVER_LINES, pin_order=DRIVER_LINES)
 
 
 def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
@@ -132,66 +208,121 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
     for port in PORTS:
         top.add_port(port)
 
-    # subcells; the blocks are wrapped to the cell's width so that the stack stays one column
     cell = memory_cell(kit, layout=layout)
-    width = cell.size_um()[0]
     children = {f"cell_{index}": (cell, CELL_NETS[index]) for index in (1, 2, 3, 4)}
-    children["stage"] = (bank_stage(kit, sizes, layout, width), {port: port for port in STAGE_PORTS})
-    children["drivers"] = (bank_drivers(kit, sizes, layout, width), {port: port for port in DRIVER_PORTS})
+    children["stage"] = (bank_stage(kit, sizes, layout), {port: port for port in STAGE_PORTS})
+    children["drivers"] = (bank_drivers(kit, sizes, layout), {port: port for port in DRIVER_PORTS})
 
-    # pins of every subcell, at their heights in the stack
-    spots, y = {}, 0.0
+    # heights in both stacks; the cells of a row share theirs, so that their pins meet the spine side by side
     heights = {}
-    for label in STACK:
-        child, nets = children[label]
-        heights[label] = y
-        y = kit.snap(y + child.size_um()[1] + STACK_SPACE)
-    for label in STACK:
-        child, nets = children[label]
-        box = child.bbox()
+    for stack in (LEFT_STACK, RIGHT_STACK):
+        y = BOTTOM
+        for label in stack:
+            heights[label] = y
+            y = kit.snap(y + children[label][0].size_um()[1] + STACK_SPACE)
+    upper = max(heights["cell_3"], heights["cell_4"])
+    heights["cell_3"] = heights["cell_4"] = upper
+
+    # the stage is flipped upside down, which puts its pins above the drivers' pins
+    def pin_heights(label, box):
+        child = children[label][0]
+        base, height = heights[label], child.bbox().height() * kit.dbu
+        low, high = box.bottom * kit.dbu, box.top * kit.dbu
+        if label == "stage":
+            low, high = height - high, height - low
+        return round(base + low, 6), round(base + high, 6)
+
+    spans = {}
+    for label, (child, nets) in children.items():
         for port, net in nets.items():
             for pin in child.pins.get(port, []):
-                low = round((pin.box.bottom - box.bottom) * kit.dbu + heights[label], 6)
-                high = round((pin.box.top - box.bottom) * kit.dbu + heights[label], 6)
-                right = round((pin.box.right - box.left) * kit.dbu, 6)
-                spots.setdefault(net, []).append((low, high, right, label))
+                if label == "drivers" and port not in DRIVER_LINES:
+                    continue
+                low, high = pin_heights(label, pin.box)
+                old = spans.get(net, (low, high))
+                spans[net] = (min(old[0], low), max(old[1], high))
+    top_edge = heights["cell_3"] + cell.size_um()[1]
+    pinned = [net for nets in SPINE for net in nets if net in PORTS]
+    for net in pinned:
+        spans[net] = (spans[net][0], top_edge) if net in TOP_PINS else (0.0, spans[net][1])
+    columns, count = _columns(spans)
 
-    columns = _columns(spots)
-    count = max(columns.values(), default=-1) + 1
-    spine_right = kit.snap(SPINE_LEFT + count * COLUMN_PITCH - (COLUMN_PITCH - COLUMN_W))
-    x0 = kit.snap(spine_right + SPINE_GAP)
+    left_edge = cell.size_um()[0]
+    spine_left = kit.snap(left_edge + SPINE_GAP)
 
-    # subcells placed by their bounding boxes
-    for label in STACK:
+    def column_x(net):
+        return kit.snap(spine_left + COLUMN_W / 2 + columns[net] * COLUMN_PITCH)
+
+    # the hold capacitor's gate strip lies under the hold column; a wide capacitor widens the spine
+    capacitor = hold_capacitor(kit, sizes, layout)
+    cap_box = capacitor.bbox()
+    (gate,) = capacitor.pins["hold"]
+    cap_x = kit.snap(column_x("hold") - (gate.box.left + gate.box.right) / 2 * kit.dbu)
+    if cap_x + cap_box.left * kit.dbu < left_edge + CAP_CLEARANCE:
+        raise RuleError(f"the hold capacitor of {name} reaches the left cells")
+    right_edge = kit.snap(max(spine_left + count * COLUMN_PITCH - (COLUMN_PITCH - COLUMN_W) + SPINE_GAP,
+                              cap_x + cap_box.right * kit.dbu + CAP_CLEARANCE))
+
+    # subcells: the left ones mirrored against the spine, the drivers with their right edge there
+    placed = {}
+    for label in ["cell_1", "cell_2", "stage", "drivers", "cell_3", "cell_4"]:
         child, nets = children[label]
-        box = child.bbox()
-        top.place(child, label, nets, kit.snap(x0 - box.left * kit.dbu), kit.snap(heights[label] - box.bottom * kit.dbu))
+        box, y = child.bbox(), heights[label]
+        width, height = box.width() * kit.dbu, box.height() * kit.dbu
+        if label in ("cell_1", "cell_3"):
+            placed[label] = top.place(child, label, nets, left_edge, y, rotation=180, mirror=True)
+        elif label == "drivers":
+            placed[label] = top.place(child, label, nets, kit.snap(left_edge - width), y)
+        elif label == "stage":
+            placed[label] = top.place(child, label, nets, right_edge, kit.snap(y + height), mirror=True)
+        else:
+            placed[label] = top.place(child, label, nets, right_edge, y)
+
+    # the hold capacitor halfway up the middle row
+    middle = (heights["stage"] + heights["cell_3"] - STACK_SPACE) / 2
+    cap_y = kit.snap(middle - (cap_box.bottom + cap_box.top) / 2 * kit.dbu)
+    if cap_y + cap_box.bottom * kit.dbu < 0 or cap_y + cap_box.top * kit.dbu > top_edge:
+        raise RuleError(f"the hold capacitor of {name} is taller than the bank")
+    cap = top.place(capacitor, "hold_cap", {"vss": "vss", "hold": "hold"}, cap_x, cap_y)
+    _, gate = top.child_pin_boxes(cap, "hold")[0]
+    _cut(top, kit, "via2", column_x("hold"), kit.snap((gate.bottom + gate.top) / 2 * kit.dbu))
+    _, tap = top.child_pin_boxes(cap, "vss")[0]
+    stack = via(kit, "met1", "met3", COLUMN_W, 0.6, layout=layout)
+    top.place(stack, "hold_cap_vss", {"n": "vss"}, kit.snap(column_x("vss") - COLUMN_W / 2), kit.snap((tap.bottom + tap.top) / 2 * kit.dbu - 0.3))
 
     # spine: a met3 column a net, met4 jogs from the pins, a via3 at each crossing
     cut = kit.rule("via3_size")
-
-    def column_x(net):
-        return kit.snap(spine_right - COLUMN_W / 2 - (count - 1 - columns[net]) * COLUMN_PITCH)
-
-    for net, places in spots.items():
-        x = column_x(net) if net in columns else None
-        if x is None and net not in PORTS:
-            raise RuleError(f"net {net} of {name} reaches only one pin")
-        if x is not None:
-            low = min(place[0] for place in places)
-            high = max(place[1] for place in places)
-            top.rect("met3", kit.snap(x - COLUMN_W / 2), low, kit.snap(x + COLUMN_W / 2), high)
-        # a port's first jog runs on to the bank's left edge, where its pin is
-        needs_pin = net in PORTS
-        for low, high, right, label in sorted(places, key=_pin_choice):
-            start = 0.0 if needs_pin else x - COLUMN_W / 2
-            top.rect("met4", start, low, kit.snap(x0 + right), high)
-            if x is not None:
-                middle = (low + high) / 2
+    jogs = []
+    for net in columns:
+        low, high = spans[net]
+        x = column_x(net)
+        top.rect("met3", kit.snap(x - COLUMN_W / 2), low, kit.snap(x + COLUMN_W / 2), high)
+    for label, instance in placed.items():
+        for port, net in instance.nets.items():
+            for _, box in top.child_pin_boxes(instance, port):
+                left, bottom, right, upper = (round(value * kit.dbu, 6) for value in (box.left, box.bottom, box.right, box.top))
+                if label == "drivers" and port not in DRIVER_LINES:
+                    # controls run out to the bank's left edge
+                    top.rect("met4", 0.0, bottom, right, upper)
+                    top.pin(net, "met4", (0.0, bottom, PIN_LENGTH, upper))
+                    jogs.append((net, 0.0, bottom, right, upper))
+                    continue
+                x = column_x(net)
+                start, end = min(left, x - COLUMN_W / 2), max(right, x + COLUMN_W / 2)
+                top.rect("met4", kit.snap(start), bottom, kit.snap(end), upper)
+                middle = (bottom + upper) / 2
                 top.rect("via3", kit.snap(x - cut / 2), kit.snap(middle - cut / 2), kit.snap(x + cut / 2), kit.snap(middle + cut / 2))
-            if needs_pin:
-                top.pin(net, "met4", (0.0, low, PIN_LENGTH, high))
-                needs_pin = False
+                jogs.append((net, start, bottom, end, upper))
+
+    # the bank's other ports at the ends of their columns
+    for net in pinned:
+        x = column_x(net)
+        low = kit.snap(top_edge - PIN_LENGTH) if net in TOP_PINS else 0.0
+        box = (kit.snap(x - COLUMN_W / 2), low, kit.snap(x + COLUMN_W / 2), kit.snap(low + PIN_LENGTH))
+        top.rect("via3", kit.snap(x - cut / 2), kit.snap(low + PIN_LENGTH / 2 - cut / 2), kit.snap(x + cut / 2), kit.snap(low + PIN_LENGTH / 2 + cut / 2))
+        top.pin(net, "met4", box)
+        jogs.append((net, *box))
+    _check_jogs(kit, name, jogs)
 
     missing = [port for port in PORTS if port not in top.pins]
     if missing:
@@ -201,38 +332,38 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
     return top
 
 
-def _pin_choice(place):
-    """The stage's jog first, then from the bottom up."""
-    return (place[3] != "stage", place[0])
+def _cut(top, kit, layer, x, y):
+    half = kit.rule(f"{layer}_size") / 2
+    top.rect(layer, kit.snap(x - half), kit.snap(y - half), kit.snap(x + half), kit.snap(y + half))
 
 
-def _columns(spots):
-    """A column index for every net with two pins or more; nets whose spans miss each other share a column."""
-    spans = {}
-    for net, places in spots.items():
-        if len(places) > 1:
-            spans[net] = (min(place[0] for place in places), max(place[1] for place in places))
-    ranked = [net for net in SPINE_ORDER if net in spans]
-    rest = sorted((net for net in spans if net not in SPINE_ORDER), key=lambda net: spans[net])
-    # column 0 lies next to the subcells; the switching lines never share a column with the analog nets
-    columns, ends = {}, []
-    for group in (ranked, rest):
-        first = len(ends)
-        for net in group:
-            low, high = spans[net]
-            free = [index for index in range(first, len(ends)) if ends[index] + COLUMN_END_SPACE <= low]
-            if free:
-                columns[net] = free[0]
-                ends[free[0]] = high
-            else:
-                columns[net] = len(ends)
-                ends.append(high)
-    count = len(ends)
-    return {net: count - 1 - index for net, index in columns.items()}
+def _check_jogs(kit, name, jogs):
+    """Met4 of different nets keeps its space."""
+    space = kit.rule("met4_space")
+    ordered = sorted(jogs, key=lambda jog: jog[2])
+    for index, first in enumerate(ordered):
+        for second in ordered[index + 1:]:
+            if second[2] >= first[4] + space - 1e-9:
+                break
+            if first[0] != second[0] and second[1] < first[3] + space - 1e-9 and first[1] < second[3] + space - 1e-9:
+                raise RuleError(f"met4 of {first[0]} and {second[0]} in {name} come too close near y = {second[2]:.2f} um")
+
+
+def _columns(spans):
+    """A column index, left to right, for every net in the spine, and the column count."""
+    columns = {}
+    for index, nets in enumerate(SPINE):
+        ranges = sorted(spans[net] for net in nets if net in spans)
+        if any(high + COLUMN_END_SPACE > low for (_, high), (low, _) in zip(ranges, ranges[1:])):
+            raise RuleError(f"nets {', '.join(nets)} cannot share a spine column")
+        columns.update({net: index for net in nets if net in spans})
+    unknown = [net for net in spans if net not in columns]
+    if unknown:
+        raise RuleError(f"nets {', '.join(sorted(unknown))} have no place in the spine")
+    return columns, len(SPINE)
 
 
 def schematic(kit="sky130"):
     """The bank's netlist for LVS, written from the same cells as its layout."""
     kit = load_kit(kit)
     return netlist_text(memory_bank(kit), title=f"memory_bank on {kit.name}")
-
