@@ -84,8 +84,9 @@ STAGE_BANDS = [
     ["ap_diode", "an_source", "bp_diode", "nc_source",
      "ap_mirror", "an_mirror", "an_diode", "x_diode", "x_offset", "bp_mirror", "nc_diode", "bias_diode",
      "ota_tail", "ota_in", "ota_feedback", "replica_diode", "hold_sink"],
-    ["input_bias", "input_cg", "hold_shunt", "hold_cg", "hold_push", "replica_cg", "replica_source", "ota_load_diode", "ota_load", "vcg_cap",
-     "vcg_follower", "vcg_sink", "vcg_filter", "ota_cap", "bp_cap"],
+    ["input_bias", "input_cg", "hold_shunt", "hold_cg", "hold_push", "replica_cg", "replica_source", "ota_load_diode", "ota_load",
+     "vcg_follower", "vcg_sink"],
+    ["vcg_cap", "ota_cap", "bp_cap", "vcg_filter"],
 ]
 # one band of drivers for the lower cells and one for the upper cells
 DRIVER_BANDS = [

@@ -187,10 +187,6 @@ Xm0 d g s b sky130_fd_pr__pfet_01v8 w=2 l=1 m=1
 Xm0 d g s b sky130_fd_pr__pfet_01v8 w=2 l=1 m=1
 .ends bank_stage_ota_load
 
-.subckt bank_stage_vcg_cap d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=8 l=4 m=4
-.ends bank_stage_vcg_cap
-
 .subckt bank_stage_vcg_follower d g s b
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1
 .ends bank_stage_vcg_follower
@@ -199,17 +195,21 @@ Xm0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1
 Xm0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1 m=1
 .ends bank_stage_vcg_sink
 
-.subckt bank_stage_vcg_filter d g s b
-Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=10 m=1
-.ends bank_stage_vcg_filter
+.subckt bank_stage_vcg_cap d g s b
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=8 l=4 m=2
+.ends bank_stage_vcg_cap
 
 .subckt bank_stage_ota_cap d g s b
 Xm0 d g s b sky130_fd_pr__pfet_01v8 w=4 l=4 m=2
 .ends bank_stage_ota_cap
 
 .subckt bank_stage_bp_cap d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8 w=8 l=4 m=4
+Xm0 d g s b sky130_fd_pr__pfet_01v8 w=8 l=4 m=2
 .ends bank_stage_bp_cap
+
+.subckt bank_stage_vcg_filter d g s b
+Xm0 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=10 m=1
+.ends bank_stage_vcg_filter
 
 .subckt bank_stage vdd vss vbus ibias bus hold bp ap an nc
 Xap_diode ap ap vdd vdd bank_stage_ap_diode
@@ -238,12 +238,12 @@ Xreplica_cg rx vcg rep vdd bank_stage_replica_cg
 Xreplica_source rep bp vdd vdd bank_stage_replica_source
 Xota_load_diode om om vdd vdd bank_stage_ota_load_diode
 Xota_load ow om vdd vdd bank_stage_ota_load
-Xvcg_cap vdd vcg vdd vdd bank_stage_vcg_cap
 Xvcg_follower vdd ow vcg_drive vss bank_stage_vcg_follower
 Xvcg_sink vcg_drive ibias vss vss bank_stage_vcg_sink
-Xvcg_filter vcg_drive vdd vcg vss bank_stage_vcg_filter
+Xvcg_cap vdd vcg vdd vdd bank_stage_vcg_cap
 Xota_cap vdd ow vdd vdd bank_stage_ota_cap
 Xbp_cap vdd bp vdd vdd bank_stage_bp_cap
+Xvcg_filter vcg_drive vdd vcg vss bank_stage_vcg_filter
 .ends bank_stage
 
 .subckt bank_drivers_f_n_1_p d g s b
