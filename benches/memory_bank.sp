@@ -5,6 +5,8 @@
 Vdd vdd 0 {{vdd}}
 Vvbus vbus 0 {vbus}
 Iibias vdd ibias {ibias}
+* the bias source's output resistance; without it the first transient step fails on the extracted bank at tt
+Ribias ibias 0 1e9
 
 * comparator inputs, held at Vbus as the comparator blocks will
 Vcmp_a cmp_a 0 {vbus}

@@ -5,6 +5,8 @@
 Vdd vdd 0 {{vdd}}
 Vvbus vbus 0 {vbus}
 Iibias vdd ibias {ibias}
+* the bias source's output resistance; without it the first transient step fails on the extracted bank at tt
+Ribias ibias 0 1e9
 Vcmp_a cmp_a 0 {vbus}
 Vcmp_b cmp_b 0 {vbus}
 Vsource source 0 {{vdd}}
