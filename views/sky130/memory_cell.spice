@@ -33,7 +33,7 @@ Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=1
 .ends memory_cell_compare_switch
 
 .subckt memory_cell_branch_cascode_p d g s b
-Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1
+Xm0 d g s b sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 m=1
 .ends memory_cell_branch_cascode_p
 
 .subckt memory_cell_branch_source d g s b
