@@ -213,15 +213,39 @@ and the right end of the PMOS ring. Its met3 bottom plate (vss) shields the wiri
 plate, and its tab is tied to the p ring. The series resistor stands right of the capacitor on the
 substrate. Its upper end meets the ``g`` track, and its lower end climbs to met4 and runs onto the top
 plate. The devices on ``g`` sit where the rings meet, and the wires of ``g`` and ``store`` keep 2.5 um from
-those of ``s``, ``pcg``, ``pq`` and ``f_n``, the nets that step at the freeze, both between stubs and
-between tracks. The resistor stands 2.5 um right of the last of those wires. That costs 2.4 um of width,
-and the drawn body of 0.57 um gives 3.99 kOhm at tt. In the extraction ``s`` couples 0.41 fF into ``g``
-and 0.03 fF into ``store``, where the ``g`` track crosses the stubs of ``s`` and ``pcg`` on its way to the
-resistor.
+those of ``s``, ``pcg``, ``pq`` and the switch lines, both between stubs and between tracks. ``d``, ``nc``
+and ``an`` keep 1.5 um, and a vss track runs right over the ``g`` track as far as the p ring's right side.
+The resistor stands 2.5 um right of the last stepping wire and 1.5 um right of the last of the others, and
+the drawn body of 0.57 um gives 3.99 kOhm at tt. What still couples into ``g`` lies mostly inside the
+devices on it and where the ``g`` track crosses the stubs of the other nets on its way to the resistor.
 
-Every port is a met4 pin on the left edge, at its own height. A met3 column left of the capacitor takes
-each port from its track up or down to its pin, so the bank can join the pins with met4 jogs to the left
-of x = 0. The origin is the lower left corner of the cell, which takes 41.085 x 13.36 um (549 um²).
+Every port is a met4 pin on the left edge, and a met3 column left of the capacitor takes each port from its
+track up or down to its pin, so the bank can join the pins with met4 jogs to the left of x = 0. From the
+bottom the pins are vdd, ``f_n``, ``b_n``, ``h_n``, ``c_n``, vss, ``bus``, ``hold``, ``cmp``, ``ap``, vdd,
+``an``, vdd, ``nc`` and ``bp``. So vss parts the switch lines from the analog lines, and ``an`` has a vdd pin
+on either side, because it swings against ``ap`` and ``nc`` in the write loop. Each vdd pin runs as far as
+the longer of its neighbours. The ``an`` track also keeps a free track from those of ``ap`` and ``nc``. The
+origin is the lower left corner of the cell, which takes 43.645 x 13.36 um (583 um²).
+
+The extracted couplings per cell, from ``signoff extract`` of the single cell:
+
+=====================  ==========  ========
+nets                   before      now
+=====================  ==========  ========
+g, d                   2.04 fF     0.41 fF
+g, nc                  0.92 fF     0.42 fF
+g, pcg                 0.53 fF     0.52 fF
+g, s                   0.41 fF     0.40 fF
+g, pq                  0.39 fF     0.39 fF
+g, an                  0.26 fF     0.04 fF
+g and store, in all    4.75 fF     2.35 fF
+an, nc                 4.01 fF     0.15 fF
+ap, f_n                0.97 fF     0.08 fF
+bus, b_n               0.70 fF     0.34 fF
+=====================  ==========  ========
+
+"Before" is the layout of 41.085 x 13.36 um, where ``g`` kept its distance only from the stepping nets
+and the pins went up the edge in the order of their tracks.
 
 Sign-off
 --------

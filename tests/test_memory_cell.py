@@ -40,7 +40,8 @@ def test_ports_in_order(memory_cell_top):
 
 def test_every_port_has_a_met4_pin(memory_cell_top):
     for port in design.PORTS:
-        assert [pin.layer for pin in memory_cell_top.pins[port]] == ["met4"], port
+        count = design.PIN_ORDER.count(port)
+        assert [pin.layer for pin in memory_cell_top.pins[port]] == ["met4"] * count, port
 
 
 def test_devices_follow_the_sizing_file(memory_cell_top):
@@ -219,11 +220,50 @@ def test_cell_starts_at_the_origin(memory_cell_top):
 
 
 def test_pins_touch_the_left_edge_at_distinct_heights(memory_cell_top):
-    boxes = [memory_cell_top.pins[port][0].box for port in design.PORTS]
+    boxes = [pin.box for port in design.PORTS for pin in memory_cell_top.pins[port]]
     assert all(box.left == 0 for box in boxes)
     assert all(min(box.width(), box.height()) * KIT.dbu >= 0.4 - 1e-9 for box in boxes)
     ordered = sorted(boxes, key=lambda box: box.bottom)
     assert all(lower.top < upper.bottom for lower, upper in zip(ordered, ordered[1:]))
+
+
+def test_pins_go_up_the_edge_in_pin_order(memory_cell_top):
+    pins = sorted((pin.box.bottom, port) for port in design.PORTS for pin in memory_cell_top.pins[port])
+    assert [port for _, port in pins] == design.PIN_ORDER
+    assert sorted(set(design.PIN_ORDER)) == sorted(design.PORTS)
+
+
+def test_a_supply_pin_parts_the_switch_lines_from_the_analog_lines():
+    switching = {"f_n", "b_n", "h_n", "c_n"}
+    analog = {"bus", "hold", "cmp", "ap", "an", "nc", "bp"}
+    apart = [{"ap", "an"}, {"an", "nc"}]
+    for lower, upper in zip(design.PIN_ORDER, design.PIN_ORDER[1:]):
+        pair = {lower, upper}
+        assert not (pair & switching and pair & analog), pair
+        assert pair not in apart, pair
+
+
+def test_signal_nets_keep_their_space_from_the_storage_node(monkeypatch):
+    lanes = lanes_of_a_fresh_cell(monkeypatch)
+    for net in design.SIGNAL:
+        assert lanes.spacing("g", net) == design.SIGNAL_SPACE
+    for net in design.SWITCHING:
+        assert lanes.spacing("g", net) == design.STORAGE_SPACE
+    g_stubs = [stub.x for stub in lanes.stubs if stub.net == "g"]
+    signal = [stub.x for stub in lanes.stubs if stub.net in design.SIGNAL]
+    assert min(abs(a - b) for a in g_stubs for b in signal) >= design.SIGNAL_SPACE + lanes.stub_width - 1e-9
+    g_low, g_high = lanes.reach["g"]
+    for net in design.SIGNAL:
+        low, high = lanes.reach[net]
+        if low < g_high + design.SIGNAL_SPACE and g_low < high + design.SIGNAL_SPACE:
+            assert abs(lanes.track_y(net) - lanes.track_y("g")) - lanes.width >= design.SIGNAL_SPACE - 1e-9, net
+
+
+def test_a_vss_track_covers_the_storage_node_track(monkeypatch):
+    lanes = lanes_of_a_fresh_cell(monkeypatch)
+    assert lanes.tracks["vss"] == lanes.tracks["g"] + 1
+    g_low, g_high = lanes.reach["g"]
+    assert lanes.reach["vss"][0] <= g_low
 
 
 def test_every_switch_of_the_freeze_is_on_f_n():

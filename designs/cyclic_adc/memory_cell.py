@@ -47,6 +47,18 @@ NMOS_ORDER = ["branch_cascode", "transconductor", "cascode_bias", "branch_sink"]
 STORAGE = ["g", "store"]
 STEPPING = ["s", "pcg", "pq", "f_n"]
 STORAGE_SPACE = 2.5
+# The other switch lines keep the same space. The nets of the signal path keep a smaller one, because
+# their stubs sit beside g's on the transconductor and the branch cascode, and a vss track runs between
+# g's track and theirs.
+SWITCHING = ["b_n", "h_n", "c_n"]
+SIGNAL = ["d", "nc", "an"]
+SIGNAL_SPACE = 1.5
+# an keeps a free track from ap and nc
+APART_SPACE = 0.5
+
+# Pins up the left edge, bottom first. vss lies between the switch lines and the analog lines, and a
+# vdd pin on either side of an, which swings against ap and nc in the write loop.
+PIN_ORDER = ["vdd", "f_n", "b_n", "h_n", "c_n", "vss", "bus", "hold", "cmp", "ap", "vdd", "an", "vdd", "nc", "bp"]
 
 SUPPLIES = {"vss", "vdd"}
 DEVICE_GAP = 0.4      # between device outlines, for the lvtn and implant spaces
@@ -54,7 +66,7 @@ STUB_OFFSET = 0.15    # from a device outline to the centre of a stub beside it
 RING_SPACE = 0.5      # between the outer tap edges of the two rings
 COLUMN_PITCH = 0.8    # between the met3 columns that take ports to their pins
 FIRST_COLUMN = 1.2    # clear of the vdd stack on the n ring's left side
-PIN_PITCH = 0.8
+PIN_PITCH = 0.75
 PIN_LENGTH = 1.0
 PAD_W = 0.4
 
@@ -206,7 +218,9 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
 
     # stubs and tracks over the rows; g keeps its distance from the nets that step at the freeze
     lanes = Lanes(top, 0.0)
-    lanes.keep_apart(STORAGE, STEPPING, STORAGE_SPACE)
+    lanes.keep_apart(STORAGE, STEPPING + SWITCHING, STORAGE_SPACE)
+    lanes.keep_apart(STORAGE, SIGNAL, SIGNAL_SPACE)
+    lanes.keep_apart(["an"], ["ap", "nc"], APART_SPACE)
     terminals = {device: _terminals(kit, devices[device], nets[device], lanes) for device in rows}
 
     # PMOS in an n ring from the left edge, then NMOS in a p ring; the origin is the n ring's well corner
@@ -253,13 +267,17 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     end_left, end_right = ends["r0"].left * kit.dbu, ends["r0"].right * kit.dbu
     body_left = kit.snap_up((end_left + end_right) / 2 - kit.rule("prec_res_width") / 2)
     stepping_right = max(lanes.reach[net][1] for net in STEPPING if net in lanes.reach)
+    signal_right = max(lanes.reach[net][1] for net in SIGNAL if net in lanes.reach)
     tap_right = p_right + ring_gap(kit) + kit.rule("tap_width")
     res_x = kit.snap_up(max(stepping_right + STORAGE_SPACE - end_left,
+                            signal_right + SIGNAL_SPACE - end_left,
                             tap_right + kit.rule("res_diff_space") - body_left,
                             cap_x + cap.size_um()[0] + kit.rule("met3_space") + PAD_W / 2 - (end_left + end_right) / 2))
     lanes.extend("g", res_x + end_left, res_x + end_right)
 
-    lanes.assign(first=["g"])
+    # a vss track right over g's as far as the p ring's right side
+    lanes.extend("vss", lanes.reach["g"][0], tap_right)
+    lanes.assign(first=["g", "vss"])
     lanes.draw()
 
     box_top = kit.snap(lanes.top() + 0.3)
@@ -288,16 +306,9 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     top.place(stack, "cstore_bottom", {"n": "vss"}, kit.snap(side_x - PAD_W / 2), kit.snap(row_y + 1.0))
     _cut(top, kit, "via", p_side_x, lanes.track_y("vss"))
 
-    # vdd from the n ring's left side straight up to its pin; the others by their columns
-    slots = iter(kit.snap(row_y + 0.4 + index * PIN_PITCH) for index in range(len(PORTS)))
-    vdd_y = next(slots)
-    vdd_x = kit.snap(well + kit.rule("tap_width") / 2)
-    stack = via(kit, "met1", "met4", PAD_W, 0.6, layout=layout)
-    top.place(stack, "vdd_up", {"n": "vdd"}, kit.snap(vdd_x - PAD_W / 2), kit.snap(vdd_y - 0.3))
-    top.pin("vdd", "met4", (0.0, vdd_y - 0.2, PIN_LENGTH, vdd_y + 0.2))
-    pin_y = {"vdd": vdd_y}
-    for port in sorted(columns, key=lambda port: lanes.track_y(port)):
-        pin_y[port] = next(slots)
+    # vdd from the n ring's left side straight up to each of its pins; the others by their columns
+    heights = [kit.snap(row_y + 0.4 + index * PIN_PITCH) for index in range(len(PIN_ORDER))]
+    pin_y = {port: y for port, y in zip(PIN_ORDER, heights) if port != "vdd"}
     for port in PORTS[1:]:
         x, y, track = columns[port], pin_y[port], lanes.track_y(port)
         low, high = sorted((y, track))
@@ -308,6 +319,22 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
         _cut(top, kit, "via3", x, y)
         top.rect("met4", 0.0, y - 0.2, kit.snap(x + PAD_W / 2), y + 0.2)
         top.pin(port, "met4", (0.0, y - 0.2, PIN_LENGTH, y + 0.2))
+
+    # a vdd pin runs as far as the longer of its neighbours, so that it shields them from each other
+    vdd_x = kit.snap(well + kit.rule("tap_width") / 2)
+    # the stack stops at met3, because a met4 pad of its height would crowd the pins above and below
+    stack = via(kit, "met1", "met3", PAD_W, 0.6, layout=layout)
+    ends = {port: kit.snap(columns[port] + PAD_W / 2) for port in pin_y}
+    for index, y in enumerate(heights):
+        if PIN_ORDER[index] != "vdd":
+            continue
+        neighbours = [PIN_ORDER[other] for other in (index - 1, index + 1) if 0 <= other < len(PIN_ORDER)]
+        length = max([PIN_LENGTH] + [ends[port] for port in neighbours if port in ends])
+        label = "vdd_up" if "vdd" not in top.pins else f"vdd_up_{len(top.pins['vdd']) + 1}"
+        top.place(stack, label, {"n": "vdd"}, kit.snap(vdd_x - PAD_W / 2), kit.snap(y - 0.3))
+        _cut(top, kit, "via3", vdd_x, y)
+        top.rect("met4", 0.0, y - 0.2, length, y + 0.2)
+        top.pin("vdd", "met4", (0.0, y - 0.2, PIN_LENGTH, y + 0.2))
 
     bbox = top.bbox()
     if bbox.left != 0 or bbox.bottom != 0:
