@@ -45,7 +45,7 @@ def test_fault_says_what_it_is(patch):
     assert touched(patch)
 
 
-def test_storage_capacitor_is_an_eighth(tmp_path, memory_cell_top):
+def test_storage_capacitor_is_cut_to_about_an_eighth(tmp_path, memory_cell_top):
     sizing = "designs/cyclic_adc/sizing/sky130.toml"
     folder = patched_copy(FAULTS / "storage_capacitor.patch", tmp_path, [sizing])
     spec = importlib.util.spec_from_file_location("faulty_memory_cell", folder / "designs/cyclic_adc/memory_cell.py")
@@ -55,7 +55,7 @@ def test_storage_capacitor_is_an_eighth(tmp_path, memory_cell_top):
     wanted = tomllib.loads((ROOT / sizing).read_text())["storage"]["capacitance"]
     w, l = mim_in(netlist_text(module.memory_cell("sky130")))
     capacitance = mim_capacitance(KIT, w, l)
-    # within one grid step of the plate's length above an eighth
-    step = capacitance - mim_capacitance(KIT, w, l - KIT.grid)
-    assert wanted / 8 <= capacitance < wanted / 8 + step
+    # the narrowest plate that reaches the resistor: between an eighth and a seventh
+    assert w == KIT.mim["min_side"]
+    assert wanted / 8 <= capacitance < wanted / 7
     assert mim_capacitance(KIT, *mim_in(netlist_text(memory_cell_top))) >= wanted

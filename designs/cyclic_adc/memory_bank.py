@@ -105,9 +105,10 @@ RIGHT_STACK = ["cell_2", "stage", "cell_4"]
 # Spine columns from left to right, each with the nets that share it. The gate lines of each side sit
 # at the spine's edge on that side, b_n and f_n nearest the cells, because the cells' bus and ap pins lie
 # beside theirs and the jogs then run side by side only briefly. vdd and hold keep the bus column away
-# from the gate lines, and vss sits between ap and an, which swing apart in the write loop.
+# from the gate lines, vss sits between ap and an, which swing apart in the write loop, and vbus, held from
+# outside, between an and nc.
 SPINE = [("b_n_1", "b_n_3"), ("f_n_1", "f_n_3"), ("h_n_1", "h_n_3"), ("c_n_1", "c_n_3"),
-         ("vdd",), ("hold",), ("bus",), ("cmp_a", "cmp_b"), ("ap",), ("vss",), ("an",), ("nc",), ("bp",), ("ibias",), ("vbus",),
+         ("vdd",), ("hold",), ("bus",), ("cmp_a", "cmp_b"), ("ap",), ("vss",), ("an",), ("vbus",), ("nc",), ("ibias",), ("bp",),
          ("c_n_2", "c_n_4"), ("h_n_2", "h_n_4"), ("f_n_2", "f_n_4"), ("b_n_2", "b_n_4")]
 # ports with a column end in a pin on the bank's bottom edge, cmp_b on the top edge
 TOP_PINS = ["cmp_b"]

@@ -1,0 +1,194 @@
+Memory bank
+===========
+
+The memory bank is one ADC's set of four current memory cells on a shared bus, with everything they need
+to work on their own: the amplifier input stage that all four share, the hold line and its buffer, the
+bias lines and a switch driver for every switch. It is drawn and signed off on sky130 in DRC, LVS,
+extraction and LEF (``memory_bank`` in ``signoff/cyclic_adc_sky130.toml``). Its testbench is signoff's
+``memory_cell`` bench, which writes, parks and reads back sixteen currents at full timing on the extracted
+bank at every corner.
+
+.. image:: memory_bank.png
+   :width: 100%
+
+Design
+------
+
+Each cell (Current memory cell) holds its transconductor, storage capacitor, bias source and its half of
+the amplifier, the output branch. Only one cell of the bank is written in any state, so the part of the
+amplifier that senses the bus is shared and lives in the stage. The stage, its bias and the hold-line
+buffer are one block (``bank_stage``); the hold line's MOS capacitor is a block of its own under the
+spine, and the sixteen inverters that drive the cells' switch gates are another (``bank_drivers``).
+
+Input stage
+~~~~~~~~~~~
+
+The bus is held near Vbus by a PMOS common gate (``input_cg``), whose source is the bus and whose gate
+``vcg`` sits one gate-source voltage below Vbus. ``input_bias`` feeds it 24 uA from ``bp``, so the bus
+stays low-impedance until 24 uA leaves it, more than the 20 uA of a full-scale step against the written
+cell's old value. A current the written cell does not yet sink goes through ``input_cg`` into ``x``.
+``x_offset`` takes a fixed 13 uA off ``x`` and the rest flows in ``x_diode``, which is mirrored twice:
+
+- ``ap_mirror`` pulls its copy out of ``ap_diode``, a replica of the cells' branch source, so more
+  current into the bus lowers ``ap`` and every branch source pushes more current into its gate,
+- ``an_mirror`` takes its copy from ``an_source``'s 32 uA before the rest reaches ``an_diode``, a replica
+  of the branch sink, so more current into the bus lowers ``an``.
+
+Because ``an_diode`` can never carry more than ``an_source`` gives, no branch sink is driven above 32 uA,
+four times its quiescent 8 uA. That is the cap that keeps the frozen cells' sinks within what their
+``sink_off`` switches and the hold line can carry when another cell is written downwards (design review,
+row 15). The loop gain from the bus into the storage node is about 4 x 8 uA / 12 uA = 2.7, set by
+geometry. The short mirrors off ``x`` settle the branch's balance at about 10.5 uA in ``x`` rather than
+12 uA, so ``x_offset`` is sized to leave no constant copy error at tt.
+
+``vcg`` comes from a replica of the input: ``replica_source`` and ``replica_cg`` at the same current
+density, with ``replica_diode`` as the drain load. A small amplifier (``ota_*``) compares the replica's
+source with ``vbus`` and moves ``vcg`` through a follower until they agree, so the bus sits at Vbus when
+the input carries its bias current. The ``vbus`` pin drives the amplifier's gate only. The follower
+reaches ``vcg`` through a long triode NMOS (``vcg_filter``, about 200 kOhm at tt, 100 to 400 kOhm over the
+corners) onto a MOS capacitor
+(``vcg_cap``), and the amplifier's output has a capacitor of its own (``ota_cap``). Without the filter the
+bus and the hold line kicked ``vcg`` through the common gates' overlap by up to 70 mV within a state, the
+amplifier answered with a slow swing, and every write ended on a moving input.
+
+The write loop's only integrator is the storage node. Its other poles (the bus, ``x``, ``ap`` and ``an``
+with four cells' gates each, and the cells' cascode nodes) left too little phase margin, so each cell
+joins its capacitor through a 4 kOhm series resistor, whose zero near the crossover buys back the margin
+(Current memory cell, Design).
+
+Hold line
+~~~~~~~~~
+
+The hold line carries the parked cells' terminals, the frozen cells' dumped branch currents and the
+local bias of their cascode gates. ``hold_cg`` is a common gate like the input's, on the same ``vcg``
+and at the replica's current density, with a fixed sink (``hold_sink``) at its drain ``hx``. ``hx`` drives
+``hold_push``, a PMOS from vdd into the hold line, so the three transistors form a flipped follower that
+sources whatever the line needs while ``hold_cg`` keeps its own current. ``hold_shunt``, also on ``vcg``,
+sinks current pushed into the line, with a current that grows as the line rises. ``hold_cap`` (about
+1.1 pF) holds the line through the fast edges of the frozen branches.
+
+Bias
+~~~~
+
+``ibias`` (5 uA into ``bias_diode``) is the only bias input. It sets ``bp`` (half of I_B in ``bp_diode``,
+with ``bp_cap`` on the line), ``nc`` (the branch current in ``nc_diode``), the common gates' bias, the
+amplifier's tail and ``x_offset``. ``bp`` sets I_B of every cell, so a kick on it at a freeze is stored
+in the written cell, about 2 LSB a millivolt.
+
+Switch drivers
+~~~~~~~~~~~~~~
+
+Every switch gate of a cell (``f_n``, ``b_n``, ``h_n``, ``c_n``) is driven by its own inverter from a
+logic-level control port, so the controls are active high: ``freeze_k`` high freezes cell k, and
+``to_bus_k``, ``to_hold_k`` and ``to_cmp_k`` high close its terminal switches.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``vdd``, ``vss``
+     - supply
+     - core supply
+   * - ``vbus``
+     - input
+     - bus potential (1.15 V), drives gates only
+   * - ``ibias``
+     - input
+     - master bias current, 5 uA into the bank
+   * - ``bus``
+     - inout
+     - the bank's bus, held at Vbus by the stage
+   * - ``cmp_a``, ``cmp_b``
+     - inout
+     - comparator inputs of cells 1 and 2, and of cells 3 and 4, held at Vbus by the comparator blocks
+   * - ``freeze_k``
+     - input
+     - high: cell k frozen, low: cell k written (k = 1 to 4)
+   * - ``to_bus_k``, ``to_hold_k``, ``to_cmp_k``
+     - input
+     - high: cell k's terminal on the bus, the hold line or its comparator input
+
+Testbench
+---------
+
+``benches/memory_bank.py`` is a signoff command bench (``memory_cell`` in the configuration). signoff runs
+it once for each corner on the bank that Magic extracted, and it prints its figures as ``name = number``.
+The bench's own elements are ideal: the supply, ``vbus`` (1.15 V), 5 uA into ``ibias`` with a 1 GOhm
+output resistance, the two comparator inputs held at Vbus, 100 fF on the bus for the reference and the
+input, the written current from a supply of its own, and the meter.
+
+States last 12.5 ns. A written cell is released 0.5 ns after its state starts and frozen 0.5 ns before it
+ends, and the written current changes only while every cell is frozen. A terminal switch that closes at
+a state's start has closed 0.1 ns before it and the one it replaces opens 0.1 ns after it, so no terminal
+floats. The pattern is:
+
+1. four warm-up writes (+2R, -2R, +2R, -2R into cells 1 to 4), not judged,
+2. a tare state with the meter on the bus and no cell on it,
+3. four groups of four writes into cells 1 to 4 in turn, as a conversion uses them, each followed by
+   four read states in the same order, so every written value is parked for exactly three states (cells 1
+   and 3 on their comparator input for the first of them, as the comparator blocks judge them, the others
+   on the hold line) before it is read,
+4. four slow writes, each three states long, of the currents whose normal writes took the largest steps.
+
+The sixteen currents cover -2R to +2R in steps of 4R/15. Cell 4 goes from -2R to +2R in the first group
+and from +2R to -2R in the second, while cells 1 to 3 are parked: that is the case of design review row
+15, a held cell read after another cell was written downwards at full scale.
+
+In a read state the meter, an ideal source at Vbus, holds the bus. The stage's input shares the bus, so
+the meter source's own current also carries what the common gate takes (``stage_offset_ua``, a few uA
+that move with ``vcg``). The read is therefore taken by an ammeter that the bench puts in series with each
+cell's bus terminal in its copy of the netlist. A cell that sinks from the bus reads positive, in the
+sense of the written current. The meter check repeats the largest positive read as a DC point of the
+cell's bias source, transconductor and bus switch at the read's gate voltage and ``bp``, with the switch
+onto Vbus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Limit (own row)
+   * - ``copy_gain_error_pct``
+     - slope of a least-squares line of read against written current, minus 1
+     - within 0.05 %
+   * - ``copy_bow_lsb``
+     - largest distance of a read from that line, in 8-bit LSB (R/64 = 78.125 nA)
+     - 0.1 LSB
+   * - ``copy_offset_pct_of_threshold``
+     - the line's constant, in % of T = R/2
+     - within 10 %
+   * - ``settling_error_lsb``
+     - largest difference between the value a write leaves and the value its slow repeat leaves, each read
+       off the gate 0.35 ns after the freeze and turned into current with the transconductance of the
+       sixteen writes
+     - 0.1 LSB
+   * - ``hold_drift_lsb``
+     - largest change of a parked gate from 0.4 ns into its first parked state to the end of its third,
+       turned into current the same way
+     - 0.05 LSB
+   * - ``phase_margin_deg``
+     - the write loop's phase margin in state 3, worst of cell 3 written at -2R, 0 and +2R
+     - at least 60 degrees
+   * - ``idd_ua``
+     - average current from vdd and ``vbus`` over the whole pattern, ``ibias`` included
+     - at most 130 uA
+   * - ``meter_check_pct``
+     - the meter check's difference, in % of 2R
+     - at most 1 %
+   * - ``margin_check_deg``
+     - difference between the AC margin at zero and the margin from a step's overshoot at zero
+     - at most 15 degrees
+
+The loop runs start from a DC operating point of state 3: cell 3 written, cells 1 and 2 on the bus as if
+read, cell 4 on the hold line, and the three frozen gates held at the voltage where a cell holds zero by
+100 MOhm from ideal sources. The loop is opened at the written cell's transconductor gate: a 1 MH inductor
+closes it at DC and a 1 F capacitor drives the gate with the AC test signal, and the returned signal is
+the storage node. The same state with the loop closed is stepped by 0.1R at the input, and the overshoot
+of the gate gives a second phase margin through the two-pole relation. The two agree within a few
+degrees where the loop is well damped, which catches a margin off by a factor of two or a loop of the
+wrong sense.
