@@ -316,10 +316,12 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
                 top.rect("via3", kit.snap(x - cut / 2), kit.snap(middle - cut / 2), kit.snap(x + cut / 2), kit.snap(middle + cut / 2))
                 jogs.append((net, start, bottom, end, upper))
 
-    # the bank's other ports at the ends of their columns
+    # the bank's other ports at the ends of their columns; a top pin keeps the met4 space above the highest jog,
+    # which a shorter cell can bring close to the top edge
+    highest = max(jog[4] for jog in jogs)
     for net in pinned:
         x = column_x(net)
-        low = kit.snap(top_edge - PIN_LENGTH) if net in TOP_PINS else 0.0
+        low = kit.snap(max(top_edge - PIN_LENGTH, highest + kit.rule("met4_space"))) if net in TOP_PINS else 0.0
         box = (kit.snap(x - COLUMN_W / 2), low, kit.snap(x + COLUMN_W / 2), kit.snap(low + PIN_LENGTH))
         top.rect("via3", kit.snap(x - cut / 2), kit.snap(low + PIN_LENGTH / 2 - cut / 2), kit.snap(x + cut / 2), kit.snap(low + PIN_LENGTH / 2 + cut / 2))
         top.pin(net, "met4", box)
