@@ -565,13 +565,13 @@ def held_netlist(text, gates, broken):
     """The netlist with cells 1, 2 and 4 held at their gate voltages, and cell 3's loop opened if broken.
 
     100 Mohm outweighs the off switches' leakage at DC and, on 350 fF, keeps a gate for far longer than a run.
-    Cell 3 gets the same holder at the voltage of cell 1: its 10 nS is nothing against the loop's few
-    hundred uS, but it gives the DC operating point a path to start from, without which it can end with the
-    written gate far below ground.
+    Cell 3 gets a 1 Mohm holder at the voltage of cell 1. Its 1 uS is nothing against the loop's few hundred
+    uS and its pole lies below 1 MHz, but it gives the DC operating point a path to start from, without
+    which it can end with the written gate far below ground.
     """
     for cell in (1, 2, 4):
         text = rewired(text, cell, [f"Rheld_{cell} {{g}} held_{cell} 1e8", f"Vheld_{cell} held_{cell} 0 {gates[cell]:.6f}"])
-    holder = [f"Rheld_3 {{g}} held_3 1e8", f"Vheld_3 held_3 0 {gates[1]:.6f}"]
+    holder = [f"Rheld_3 {{g}} held_3 1e6", f"Vheld_3 held_3 0 {gates[1]:.6f}"]
     if broken:
         text = rewired(text, 3, holder + ["Lloop {g} loop_gate 1e6", "Cloop loop_gate loop_drive 1", "Vloop loop_drive 0 dc 0 ac 1"],
                        gate_to="loop_gate")
