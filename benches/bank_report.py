@@ -97,9 +97,19 @@ def step_table(coarse, fine, corner):
     return lines
 
 
+def tree():
+    """The commit that ran, and whether files outside doc/ had changed."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                           capture_output=True, text=True, cwd=ROOT).stdout.strip()
+    if not commit:
+        raise ReportError("the tree is not a git checkout, so the run cannot be named")
+    return f"commit {commit}{' with uncommitted changes' if dirty else ''}"
+
+
 def page(commit, corners, coarse, fine):
     text = [HEADER, "", "Memory bank figures", "===================", "",
-            f"From ``make reports`` on commit {commit}: signoff's ``memory_cell`` bench on the extracted bank at "
+            f"From ``make reports`` on {commit}: signoff's ``memory_cell`` bench on the extracted bank at "
             f"every corner, and once more at {FINE_CORNER} with a {FINE_STEP} step limit.", ""]
     text += table("Figures per corner", FIGURES, corners, coarse) + [""]
     text += table("Cost per corner", {row: spec for row, spec in COST.items()}, corners, coarse) + [""]
@@ -107,11 +117,11 @@ def page(commit, corners, coarse, fine):
     return "\n".join(text)
 
 
-def run(command):
+def simulate(command):
+    """One signoff sim; it exits with 1 where a row is missed, and a run that gave no value fails in table()."""
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
+    if result.returncode not in (0, 1):
         raise ReportError(f"{' '.join(command)} exited with {result.returncode}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return result.stdout
 
 
 def main(argv=None):
@@ -119,10 +129,10 @@ def main(argv=None):
     parser.add_argument("--jobs", default="2")
     args = parser.parse_args(argv)
     try:
-        commit = run(["git", "rev-parse", "--short", "HEAD"]).strip()
+        commit = tree()
         coarse_out, fine_out = OUT / "bank", OUT / "bank_fine"
-        run(["signoff", "sim", CONFIG, BENCH, "-j", args.jobs, "--out", str(coarse_out)])
-        run(["signoff", "sim", CONFIG, BENCH, "--corner", FINE_CORNER, "-D", f"bank_step={FINE_STEP}", "--out", str(fine_out)])
+        simulate(["signoff", "sim", CONFIG, BENCH, "-j", args.jobs, "--out", str(coarse_out)])
+        simulate(["signoff", "sim", CONFIG, BENCH, "--corner", FINE_CORNER, "-D", f"bank_step={FINE_STEP}", "--out", str(fine_out)])
         coarse = read_values(ROOT / coarse_out / "spec" / "values.csv")
         fine = read_values(ROOT / fine_out / "spec" / "values.csv")
         corners = list(coarse["phase_margin"])

@@ -38,8 +38,10 @@ Review of the plan
      - The memory cell has three terminal switches (bus, hold line, comparator input), all at Vbus, and its
        terminal moves make-before-break, so it never floats. The read-back bench parks every written current
        on the hold line for one state before reading it.
-     - Now: the read-back bench (doc/memory_cell.rst). The hold_drift_lsb row of the memory_cell bench comes
-       with the memory bank (step 3).
+     - The memory_cell bench on the extracted bank: every written value is parked for three states, cells 1
+       and 3 on their comparator input first, and ``hold_drift_lsb`` (row ``hold_drift``) judges the gate's
+       change. ``tests/test_memory_bank_bench.py``: ``test_every_write_is_parked_three_states_before_its_read``,
+       ``test_a_terminal_switch_closes_before_the_one_it_replaces_opens``, ``test_largest_hold_drift``.
    * - 4
      - Opening a switch at the amplifier's input does not freeze the cell: 1 mV left at an integrating input
        moves the gate about 19 mV over a 37.5 ns hold.
@@ -47,8 +49,8 @@ Review of the plan
      - The freeze is made in the cell's output branch. The PMOS cascode's gate is pulled to vdd and the NMOS
        cascode's source is lifted to the hold line, so both halves stop at the same edge, and no switch
        terminal touches the storage node.
-     - Now: the read-back bench's gate step and read-back error after a held state. hold_drift_lsb comes with
-       the memory bank (step 3).
+     - ``hold_drift_lsb`` of the memory_cell bench (row ``hold_drift``), over three parked states while the
+       shared stage drives other writes; ``test_largest_hold_drift``.
    * - 5
      - The guard-ring check read its regions from the generator's intent, so a ring that was never drawn
        passed.
@@ -61,10 +63,11 @@ Review of the plan
        current budget.
      - blocks 5 MS/s or 200 uA
      - One write per state, so the amplifier's input stage is shared by the four cells of a bank and each
-       cell holds only its output branch (6 uA quiescent here).
-     - Now: the read-back bench at 12.5 ns states at all four corners, with a stand-in input stage.
-       settling_error_lsb and phase_margin_deg on the extracted bank, and the supply_current row, come with
-       the memory bank (step 3) and the adc bench (step 8).
+       cell holds only its output branch (8 uA quiescent on sky130).
+     - The memory_cell bench at 12.5 ns states on the extracted bank at every corner: ``settling_error_lsb``
+       (row ``settling_error``, against three-state writes), ``phase_margin_deg`` (row ``phase_margin``) and
+       ``idd_ua`` (row ``bank_supply_current``); ``test_largest_settling_difference``,
+       ``test_margin_of_a_one_pole_loop``. The supply_current row comes with the adc bench (step 8).
    * - 7
      - Switch charge is a gain and bow error, because the transconductance changes over the range. The first
        plan's 0.3 T allowance gave 2.5 % slope per copy.
@@ -72,8 +75,9 @@ Review of the plan
      - The freeze switches nothing at the storage node: the PMOS half is cut at its cascode's gate and the
        NMOS half at its cascode's source, whose gate is held. What still couples in is measured as the gate
        step, budgeted at 1.5 mV.
-     - Now: the read-back bench reports the gate step, the gain error and the residual from a straight line.
-       copy_gain_error_pct and copy_bow_lsb come with the memory bank (step 3).
+     - ``copy_gain_error_pct`` and ``copy_bow_lsb`` of the memory_cell bench (rows ``copy_gain_error`` and
+       ``copy_bow``); ``test_known_line``, ``test_bow_at_one_point``,
+       ``test_largest_of_two_bows_in_either_order``.
    * - 8
      - The redundancy budget was larger than the window: with 0.2 T of reference constant and the 0.4 T test
        the total reached 1.1 T.
@@ -218,9 +222,10 @@ rows carry the findings of that reading (15 to 19) and one found while measuring
        frozen cell at the cap keeps ``s`` 0.3 V above the point where its cascode conducts. Frozen sinks
        off the live line would need a switch at the level of ``an``, which no PMOS switch passes on
        ihp-sg13g2.
-     - Now, the cell's side: the ``capped`` state of the operating-point deck on both kits (Current memory
-       cell, section Operating point). The hold-line buffer at three capped sinks, and a held cell read while
-       another is written from +2R to -2R, come with the issue "Memory bank on sky130".
+     - The cell's side: the ``capped`` state of the operating-point deck on both kits. The bank's side: the
+       memory_cell bench writes cell 4 from +2R to -2R while cells 1 to 3 are parked and judges their
+       ``hold_drift_lsb`` at every corner, with the stage's real cap on ``an`` and the hold-line buffer;
+       ``test_cell_4_swings_while_cells_1_to_3_are_parked``.
    * - 16
      - ``ap`` and ``an`` carry four gates each in the bank, three to four times the single-cell bench's
        load, and a 10 uA stage cannot keep their poles above the write loop's crossover.
@@ -228,7 +233,8 @@ rows carry the findings of that reading (15 to 19) and one found while measuring
      - The stage is sized from the poles of ``ap`` and ``an`` on the extracted bank. The single cell shows the
        same limit: with the stand-in stage, the poles of ``ap``, ``pq``, ``s`` and ``d`` each cost a few
        degrees after extraction, and the branch current went from 6 to 8 uA on sky130 for it (row 24).
-     - The issue "Memory bank on sky130": phase_margin_deg and idd_ua at every corner on the extracted bank.
+     - ``phase_margin_deg`` and ``idd_ua`` of the memory_cell bench at every corner on the extracted bank
+       (rows ``phase_margin`` and ``bank_supply_current``), and ``margin_check_deg``; rows 27, 30 and 32.
    * - 17
      - The freeze that cut the PMOS cascode's gate through a switch to its bias line cannot work on
        ihp-sg13g2: that line sits near 0.15 to 0.3 V at 1.08 V, where no PMOS switch conducts.
@@ -251,8 +257,8 @@ rows carry the findings of that reading (15 to 19) and one found while measuring
      - The copy gain must come down to about 0.1 %, and the project's own row keeps 0.05 %. The single
        cell's read-back reports its gain error, but with the stand-in stage it measures the loop as much as
        the cell.
-     - The read-back bench's gain error now; copy_gain_error_pct and copy_bow_lsb of the memory_cell bench
-       with the issue "Memory bank on sky130"; the adc bench's dnl and inl rows.
+     - ``copy_gain_error_pct`` and ``copy_bow_lsb`` of the memory_cell bench (rows ``copy_gain_error`` and
+       ``copy_bow``); the adc bench's dnl and inl rows (step 8).
    * - 20
      - The single cell's read-back subtracted what the stand-in input stage held at the end of the write,
        so a write that had not finished counted as no error.
@@ -263,8 +269,9 @@ rows carry the findings of that reading (15 to 19) and one found while measuring
        The stand-in now drives replicas of both halves with their cascodes, and the read current of the
        operating-point deck lies within 0.5 % of 2R of the written one at ss_cold (Current memory cell,
        section Operating point).
-     - Now: signoff's read-back bench on the extracted cell at every corner, with ``readback_stand_in``
-       beside ``readback_error``. The row is open in signoff/pending.
+     - Signoff's read-back bench on the extracted cell, with ``readback_stand_in`` beside ``readback_error``.
+       On the bank, with the real stage, every copy figure is judged against the written current and
+       ``settling_error_lsb`` against a three-state write of the same current.
 
 Changes made for one freeze on both kits
 ----------------------------------------
@@ -324,3 +331,94 @@ Changes made for one freeze on both kits
        swing of ``pq`` at the freeze, which grows with vdd. A real input stage whose drive recovers faster
        after slewing than the stand-in's diode loads is the other part.
      - Open in signoff/pending (``cyclic_adc_sky130:spec:readback_error``) with its best figure.
+
+Changes made for the memory bank
+--------------------------------
+
+The runs named "exploratory" below were made on the schematic with estimated wiring capacitances, or on an
+earlier extraction, and are not kept. The bank's figures on the extracted layout are in Memory bank
+(section Figures), from the signoff run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - The first stage (8 uA in the common gate, a loop gain of 4 into the storage node) slewed the bus
+       0.4 V low on a full-scale downward write, because the common gate turned off, and its recovery
+       carried the gate past its target. With the hold line's common gate on the same ``vcg``, the bank
+       then oscillated in large signal and the hold line swung between 0.67 and 1.26 V at tt.
+     - blocks every write
+     - The common gate carries 24 uA and ``x_offset`` takes 13 uA of it off ``x``, so a 20 uA step out of
+       the bus leaves it on, and the loop gain is about 2.7. ``vcg`` and the hold line each have a MOS
+       capacitor.
+     - ``phase_margin_deg`` and ``settling_error_lsb`` of the memory_cell bench.
+   * - 27
+     - The write loop's non-dominant poles (the bus, ``x``, ``ap`` and ``an`` with four cells each, the
+       cascode nodes) left 12 to 25 degrees at the worst corner in exploratory AC runs with estimated wiring,
+       and the plan had dropped the series resistor with the storage capacitor (row 11).
+     - blocks the phase margin row
+     - A 4 kOhm xhigh resistor joins the storage node to the capacitor, and its zero lies near the crossover.
+       With an ideal resistor the exploratory runs gave 64 to 77 degrees. 6 and 8 kOhm pushed the crossover
+       out and lost margin at +2R on the extraction. The loop is still a single integrator.
+     - ``phase_margin_deg`` at every corner, and ``margin_check_deg`` (the AC margin against a step's
+       overshoot).
+   * - 28
+     - The bus and hold line kicked ``vcg`` through the common gates' overlap by up to 70 mV within a state,
+       and the replica amplifier answered slowly, so every write ended on a moving input (settling 22 LSB
+       at tt, exploratory).
+     - blocks settling
+     - ``vcg`` is fed through a triode NMOS of about 200 kOhm onto its capacitor, and the amplifier has a
+       capacitor at its output. ``vcg`` then held within 1 mV and the exploratory settling fell to 1.6 LSB.
+     - ``settling_error_lsb``.
+   * - 29
+     - The meter source holds the bus in a read state, but the stage's common gate shares the bus, so the
+       source's current also carried a few uA that moved with ``vcg``: reads were off by several LSB.
+     - voids the copy figures
+     - The bench reads a cell through a 0 V source that it places in series with that cell's bus terminal,
+       in its own copy of the extracted netlist. The meter check (DC point of bias source, transconductor
+       and bus switch) agrees within 1 % of 2R where the row passes.
+     - ``tests/test_memory_bank_bench.py`` (the ammeters' placement, and the ammeter's sign in ngspice);
+       ``meter_check_pct``.
+   * - 30
+     - The first bank layout (13,611 um², cells stacked in one column with a spine beside them) put ``ap``
+       and ``an`` on neighbouring columns for its whole height: 32 fF between them, 45 fF between ``an`` and
+       ``nc``, and the loop had no margin left after extraction at tt.
+     - blocks the phase margin row
+     - Two columns of cells around a central spine, with supply columns between lines that swing apart, and
+       the cell's pins reordered with supply pins between groups: ``ap`` to ``an`` 0.9 fF, the storage node
+       to other signals 2.5 fF a cell. The extraction still settles far worse than the schematic with
+       estimated wiring: on the extracted bank at tt with its coupling capacitors removed, taking away the
+       cells' capacitance on ``s`` as well took the settling error from 13.5 to 2.5 LSB (exploratory).
+     - drc, lvs, pex and lef of ``memory_bank``; ``phase_margin_deg``.
+   * - 31
+     - Settling of a large step is limited by the loop's crossover at -2R, where the transconductor carries
+       5 uA: about 45 MHz at tt and 25 MHz at ss 85 C on the extraction. The transconductance changes 3.3
+       times over the range and the margin at +2R on ff -40 C caps the loop gain. Because cells alternate in
+       sign between groups, an unfinished step also shows as a copy gain error.
+     - blocks the settling, copy gain and bow rows
+     - Tried, exploratory: a PMOS cascode of 12 um instead of 4 (kept: the upward write at ss 85 C was
+       limited by it; settling 12.8 to 7.9 LSB on the schematic), a loop gain of 3.2 (margin at ff -40 C
+       fell below 50 degrees), I_B = 4R (no better at tt, worse at ss 85 C), smaller bias currents in the
+       replica, the hold buffer and the cells' cascode bias (settling 4 to 6 times worse). Open.
+     - ``settling_error_lsb``, ``copy_gain_error_pct``, ``copy_bow_lsb``; open in signoff/pending.
+   * - 32
+     - The bank draws about 220 to 260 uA against its own row of 130 uA and the ADC's 200 uA: 60 uA of cell
+       bias, 30 uA of branches, 11 uA of cascode bias in the cells, 63 uA in the stage (24 uA common gate,
+       32 uA for the ``an`` cap, 8 uA on ``ap``), 36 uA through the hold line's push device, most of it the
+       frozen cells' cascode bias, and 32 uA of bias lines.
+     - blocks the supply current rows
+     - Not fixed. The cuts tried (row 31) cost settling. The levers left are the plan's: a lower R and I_B,
+       frozen cells whose cascode bias stops, and a cap on ``an`` set by a smaller replica.
+     - ``idd_ua``; open in signoff/pending.
+   * - 33
+     - A storage capacitor of exactly an eighth cannot be drawn: the narrowest plate that still reaches the
+       series resistor's store end holds 48 fF, a seventh and a bit of 350 fF.
+     - weakens the fault's planting
+     - The fault patch draws that plate. Its header says so.
+     - ``tests/test_faults.py``; the ``storage_capacitor`` fault of the configuration.

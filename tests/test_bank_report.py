@@ -60,6 +60,6 @@ def test_page_names_the_commit_and_both_steps(tmp_path):
     fine_rows = [(row, "tt", 10.0 if row == "bank_step" else 2.0) for row in list(report.FIGURES) + list(report.COST)]
     (tmp_path / "fine").mkdir()
     fine = report.read_values(values_file(tmp_path / "fine", fine_rows))
-    text = report.page("abc1234", CORNERS, coarse, fine)
-    assert "commit abc1234" in text and text.startswith(report.HEADER)
+    text = report.page("commit abc1234", CORNERS, coarse, fine)
+    assert "on commit abc1234" in text and text.startswith(report.HEADER)
     assert "     - 1 ps" in text and "     - 10 ps" in text
