@@ -192,3 +192,212 @@ the storage node. The same state with the loop closed is stepped by 0.1R at the 
 of the gate gives a second phase margin through the two-pole relation. The two agree within a few
 degrees where the loop is well damped, which catches a margin off by a factor of two or a loop of the
 wrong sense.
+
+Figures
+-------
+
+The bank is clean in drc, lvs, pex and lef. Its bench rows are all open: the write loop is stable at every
+corner, but after extraction it settles too slowly for the accuracy the rows ask. The figures below are
+from ``signoff run signoff/cyclic_adc_sky130.toml`` on commit 49e90fd, on the extracted bank at a 50 ps
+step limit. ``make reports`` writes the same figures with the step check into Figure tables below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - copy gain error
+     - within 0.05 %
+     - +12.70 %
+     - -1.30 %
+     - -2.14 %
+     - -2.03 %
+   * - copy bow
+     - 0.1 LSB
+     - 20.9 LSB
+     - 41.9 LSB
+     - 42.0 LSB
+     - 13.6 LSB
+   * - copy offset
+     - within 10 % of T
+     - +2.4 %
+     - -41.0 %
+     - -30.8 %
+     - +10.0 %
+   * - largest copy error
+     -
+     - 38.0 LSB
+     - 56.7 LSB
+     - 54.6 LSB
+     - 14.5 LSB
+   * - settling error
+     - 0.1 LSB
+     - 61.1 LSB
+     - 37.8 LSB
+     - 36.6 LSB
+     - 56.1 LSB
+   * - hold drift
+     - 0.05 LSB
+     - 2.17 LSB
+     - 2.94 LSB
+     - 5.66 LSB
+     - 2.86 LSB
+   * - phase margin (worst of -2R, 0, +2R)
+     - at least 60 degrees
+     - 54.9
+     - 57.0
+     - 59.3
+     - 39.8
+   * - highest crossover
+     -
+     - 88 MHz
+     - 91 MHz
+     - 62 MHz
+     - 143 MHz
+   * - margin at zero, AC / from a step
+     - within 15 degrees
+     - 59.1 / 55.7
+     - 63.5 / 60.7
+     - 65.0 / 65.4
+     - 56.0 / 46.0
+   * - supply current
+     - at most 130 uA
+     - 244 uA
+     - 221 uA
+     - 228 uA
+     - 261 uA
+   * - meter check
+     - at most 1 % of 2R
+     - 0.94 %
+     - 1.36 %
+     - 0.98 %
+     - 1.48 %
+
+On the schematic with wiring capacitances estimated before the layout (10 to 50 fF on the shared lines),
+the same bench gave a settling error of 1.3 LSB, a copy gain error of -0.5 %, a bow of 1.2 LSB, a hold drift
+of 0.5 LSB and 71 degrees at tt, and 7.9 LSB, -2.6 %, 5.5 LSB, 0.5 LSB and 76 degrees at ss_hot
+(exploratory runs, not kept). The gap is the layout's capacitance: in exploratory runs on the extracted
+bank at tt, removing the coupling capacitors took the settling error from 61 to 13.5 LSB, and removing
+also the cells' own capacitance to the supplies took it to 1.2 LSB. The largest single part is the node
+``s`` between each branch's NMOS cascode and sink: it is lifted to the hold line while frozen, and after an
+upward write has driven ``an`` low, the sink must pull it down again before the NMOS half takes part in
+the loop, so the gate overshoots. Design review rows 26 to 33 record what was changed and tried.
+
+The ``vbus`` pin draws no DC current (below 1 nA at every corner). With no cell on the bus, the common
+gate takes 1.5 to 3.6 uA from a meter source at exactly Vbus, which is why the bench reads each cell through
+its own ammeter.
+
+Budgets
+-------
+
+Current, from a DC operating point of state 3 on the schematic at tt (cell 3 written at zero, cells 1 and 2
+on the bus, cell 4 on the hold line); the bench's average over the pattern on the extracted bank is in
+Figures. The plan's lines are from its current budget for one ADC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - bank, tt
+     - plan
+   * - cell bias sources, 4 x I_B
+     - 59.8 uA
+     - 60 uA
+   * - output branches (frozen ones through the hold line)
+     - 30.1 uA
+     - 24 uA
+   * - cascode gate bias inside the cells
+     - 10.7 uA
+     - not budgeted
+   * - input stage (common gate 23.6, ``an`` cap 31.9, ``ap`` 7.5)
+     - 63.0 uA
+     - 20 uA (start)
+   * - hold line, through ``hold_push``
+     - 37.5 uA
+     - 14 uA
+   * - bias lines and ``ibias``
+     - 32.4 uA
+     - 10 uA
+   * - switch drivers
+     - dynamic, in the bench's average
+     - 15 uA
+   * - total
+     - 233.5 uA
+     - 143 uA of the ADC's 187 uA
+
+The hold line's share is mostly the frozen cells' cascode bias, which their ``cascode_bias`` mirrors draw
+from the hold line through ``cascode_off`` and ``dump_switch``.
+
+Area, as signoff prints it (``memory_bank.area_um2``), against the plan's 2,400 um² for a bank:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - area
+     - plan
+   * - four memory cells, 43.6 x 13.4 um each
+     - 2,332 um²
+     - 2,000 um²
+   * - stage block, 43.2 x 36.3 um
+     - 1,570 um²
+     - 400 um² for stage, hold-line buffer and drivers
+   * - drivers block, 28.3 x 23.4 um
+     - 661 um²
+     -
+   * - hold-line capacitor, 10.5 x 18.8 um
+     - 199 um²
+     -
+   * - spine, jogs and space
+     - 2,002 um²
+     -
+   * - bank, 101.5 x 66.6 um
+     - 6,764 um²
+     - 2,400 um²
+
+The stage block holds three MOS capacitors (``vcg_cap``, ``bp_cap``, ``ota_cap``, 160 um² of gate) and a
+10 um long ``vcg_filter``.
+
+Simulation cost
+---------------
+
+The bench's transient covers 625 ns (50 states). On the extracted bank (148 transistors, 4 MIM capacitors,
+4 resistors and about 1,000 parasitic capacitors) at the 50 ps step limit it took 72 to 83 s of
+CPU per corner, 0.78 to 0.90 ms per simulated ns and transistor, with 16,000 to 17,500 time points; the
+three AC runs and the step took about 33 s more. That is 2.5 to 3 times the single cell's cost per ns and
+transistor on its extraction (about 0.3 ms at 50 ps), because the bank's extraction carries far more
+capacitors and the pattern keeps its loop moving. At a 10 ps step limit at tt (``make reports`` on
+commit df941c5, the same design) every figure moved by less than 0.1 LSB, 0.01 % or 0.1 degree, and the
+transient took 255 s and 64,500 time points instead of 70 s and 16,750. Figure tables gives both runs.
+
+The plan budgets the ``adc`` bench at 1.0 to 1.4 us of characterisation and 0.4 to 0.6 us of full
+conversions on about 500 transistors per run. At the bank's 0.85 ms per ns and transistor that is 10 to 14
+CPU minutes per run on sky130, and six runs per kit (four corners and two mismatch samples) take 60 to 85
+CPU minutes, 30 to 43 minutes of a two-core machine before anything else runs. ihp-sg13g2 has not been
+measured on the bank; at the ring oscillator's ratio between the kits (about 2.7) its six runs would take
+another 80 to 115 minutes of two cores. The ``adc`` bench as planned therefore cannot fit in CI on two
+cores for both kits. It needs the plan's levers (both ADCs and every search in one run, fewer fit points,
+one tile conversion per corner) and a cheaper bank before it is built.
+
+Open items and what is not checked yet
+--------------------------------------
+
+- Every row of the memory_cell bench but the margin check misses its limit at one corner or more on the
+  extracted bank (Figures); each stands in signoff/pending with its worst figure and what was tried. The layout's
+  capacitance, the ``s`` node above all, costs most of the accuracy that the schematic shows.
+- The supply current is nearly twice the bank's row, and the area nearly three times the plan's.
+- The storage capacitor fault cannot be caught yet, because its row (phase margin) already fails. Its patch
+  draws 48 fF, the narrowest plate that builds.
+- Mismatch, noise and the comparator blocks' own input are not in the bench; cells 1 and 3 park on ideal
+  sources at Vbus.
+- The bank is not drawn on ihp-sg13g2 yet.
+
+Figure tables
+-------------
+
+.. include:: memory_bank_figures.rst
+   :start-line: 4

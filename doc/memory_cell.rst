@@ -257,15 +257,11 @@ corner on the extracted cell. Its report is ``build/signoff/cyclic_adc_sky130/re
 Open items and what is not checked yet
 --------------------------------------
 
-- On the extracted cell the read-back meets 1 % of 2R only at tt (0.80 %). It misses the limit at the
-  other corners, from 1.21 % at ss_cold to 4.29 % at ff_cold, in signoff's run at 50 ps. Two cases set the
-  figure. The upward full-scale write (-2R to +2R) slews for about 4 ns and overshoots, and does not
-  settle within the state. At ff -40 C the freeze moves the gate: the falling ``f_n`` couples through
-  ``sink_off`` into ``s`` while the NMOS cascode still conducts, and ``pq`` falls first at the high
-  supply. A half-size dummy on ``s`` helped at ff but not at the other corners (Design review, row 25);
-  the bank's real input stage is the other part of the fix.
-- The loop with a real input stage, its phase margin and its static error.
-- The load of four source gates on ``ap`` and of the frozen cells' sinks on the hold line.
-- Mismatch, noise, and hold drift over three parked states.
+- On the extracted cell the read-back misses 1 % of 2R at every corner, from 3.73 % at tt to 8.76 % at
+  ss_hot, in signoff's run at 50 ps on commit 49e90fd. Since the read-back of the compact layout (0.80 % at
+  tt) the cell gained its series resistor and a PMOS cascode three times as wide, both set for the bank's
+  real stage, and the single-cell bench still drives it with the stand-in of the first cell. The bank's
+  memory_cell bench judges the cell with the real stage (Memory bank); the read-back's row stays open.
+- Mismatch and noise.
 - The ihp-sg13g2 cell at corners other than ss_cold. Exploratory runs of the operating-point deck at the
   other three corners (not kept) left the saturation and cut margins within 0.04 V of their limits.

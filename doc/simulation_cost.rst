@@ -261,5 +261,5 @@ What is not measured yet
 
 - The cost on ihp-sg13g2 at the other corners and on an extracted cell, which comes with the cell's layout
   on that kit.
-- The cost of the memory bank and of the ``adc`` bench, which the CI budget estimates from these figures.
+- The cost of the ``adc`` bench. The memory bank's cost is measured in Memory bank (section Simulation cost).
 - Mismatch samples, which the read-back does not run.

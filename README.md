@@ -4,8 +4,9 @@ slicetile is a Python library of parameterised analog layout primitives for the 
 planned). A primitive is described once and writes its GDS through klayout.db, a SPICE subcircuit that
 serves as the LVS schematic, a LEF abstract and an intent record. Its first product is the channel of the
 current-mode cyclic ADC from "ASICs for Belle II DEPFET Pixel Detector" (section VI.B). The current memory
-cell of that channel is built and signed off in DRC, LVS, extraction and LEF; the rest of the channel is on
-the list of open items (`signoff/pending`).
+cell and the memory bank (four cells with their shared input stage, hold-line buffer and switch drivers)
+are built and clean in DRC, LVS, extraction and LEF on sky130. Their benches' open rows and the rest of the
+channel are on the list of open items (`signoff/pending`).
 
 ## Set-up on a fresh machine
 
@@ -23,7 +24,8 @@ Run the tests (this is what `.ci/run` calls):
 
     python3 -m pip install -e ".[test]" && make test
 
-`make` first writes `build/sky130/memory_cell.{gds,spice,lef,intent.json}` and the primitives' trial cells.
+`make` first writes `build/sky130/memory_cell.{gds,spice,lef,intent.json}`, the same views of
+`memory_bank`, and the primitives' trial cells.
 It then runs the operating-point deck, `benches/memory_cell_op.py`, which simulates one memory cell's
 schematic at the ss_cold corner of each kit (sky130 at 1.62 V, ihp-sg13g2 at 1.08 V, both at -40 C) in
 write, hold, compare, read and capped, at -2R, 0 and +2R. It judges the overdrive of every conducting PMOS
@@ -31,15 +33,20 @@ switch (at least 0.15 V), Vds - Vdsat of every device that must be saturated (at
 margin of the frozen cascodes (at least 0.3 V), and prints the worst of each with `pass` or `FAIL`. A
 figure that misses its limit, or a kit that cannot be simulated, stops the make there. Last comes
 `signoff run signoff/cyclic_adc_sky130.toml`. signoff checks every cell in DRC, LVS, extraction and LEF,
-compares the committed views with the built ones, and runs the memory cell's read-back bench (`readback`)
-at its four corners on the extracted cell, judging its rows `readback_error` and `readback_meter_check`. It
-prints one line per check and ends with its verdict, `SIGNOFF OPEN` while items of `signoff/pending` are
-open. `make test` runs the same steps with pytest between the views and the operating-point deck, and
+compares the committed views with the built ones, and runs two benches at the four corners of the locked
+limits on the extracted cells: the memory cell's read-back (`readback`, rows `readback_error` and
+`readback_meter_check`) and the memory bank's write, park and read-back pattern (`memory_cell`,
+`benches/memory_bank.py`, rows `copy_gain_error`, `copy_bow`, `copy_offset`, `settling_error`,
+`hold_drift`, `phase_margin`, `bank_supply_current`, `bank_meter_check` and `bank_margin_check`). Last it
+plants the storage capacitor fault (`tests/faults/storage_capacitor.patch`) in a copy and re-runs the row
+it names. It prints one line per check and ends with its verdict, `SIGNOFF OPEN` while every failing item
+stands in `signoff/pending`. `make test` runs the same steps with pytest between the views and the operating-point deck, and
 prints the open items of `signoff/pending` at the end. Both run at most three simulations at once
 (`make JOBS=2` sets fewer).
 
-While working on the bench, `signoff sim signoff/cyclic_adc_sky130.toml readback --corner tt` runs it at
-one corner (`--schematic` on the schematic netlist, `-D readback_step=10p` at a finer step limit). signoff
+While working on a bench, `signoff sim signoff/cyclic_adc_sky130.toml readback --corner tt` (or
+`memory_cell`) runs it at one corner (`--schematic` on the schematic netlist, `-D readback_step=10p` or
+`-D bank_step=10p` at a finer step limit). signoff
 does not run it on ihp-sg13g2 yet, because the cell has no layout there. Instead,
 
     python3 benches/memory_cell_readback_ihp.py --corner tt --step 50p
@@ -54,8 +61,10 @@ sky130 decks, each of which reads the kit's whole combined model library. `signo
 the same commit took 39 s (63 s of CPU).
 
 `make reports` rewrites the operating-point page (`doc/memory_cell_op.rst`), the read-back and simulation
-cost tables in `doc/` from fresh signoff runs of the bench, and the ihp-sg13g2 cost tables from runs of the
-bench on that kit's schematic at tt, at 50 ps and 10 ps. It took 92 s on commit 41dbf7a. `make picture`
+cost tables in `doc/` from fresh signoff runs of the bench, the ihp-sg13g2 cost tables from runs of the
+bench on that kit's schematic at tt, at 50 ps and 10 ps, and the memory bank's figure tables
+(`doc/memory_bank_figures.rst`, `benches/bank_report.py`) from signoff runs of the `memory_cell` bench at
+every corner and at 10 ps at tt. `make picture`
 redraws the layout pictures of the memory cell and the memory bank.
 
 ## Layout of the repository
@@ -68,7 +77,7 @@ redraws the layout pictures of the memory cell and the memory bank.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | views/sky130/ | committed SPICE and LEF of the built cells, compared with fresh ones by signoff |
 | tests/ | pytest; tests/cases holds our own inputs |
-| doc/ | the memory cell's description, operating point and figures, the memory bank's layout picture, the simulation cost, and the design review |
+| doc/ | the memory cell's and the memory bank's datasheets, operating point and figures, the simulation cost, and the design review |
 
 ## Packages
 
