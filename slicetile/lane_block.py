@@ -8,6 +8,7 @@ from slicetile.kit import RuleError, load_kit
 from slicetile.lanes import Lanes
 from slicetile.primitives.guard_ring import guard_ring, outer_edge, ring_gap
 from slicetile.primitives.mos import PIN_WIDTH, mos
+from slicetile.primitives.route import cut
 
 DEVICE_GAP = 0.4      # between device outlines, for the lvtn and implant spaces
 STUB_OFFSET = 0.15    # from a device outline to the centre of a stub beside it
@@ -67,7 +68,7 @@ def _terminals(kit, device, nets, ring_net, lanes):
     return terminals
 
 
-def _plan_row(kit, names, terminals, nets, lanes, x0, stubs):
+def plan_row(kit, names, terminals, nets, lanes, x0, stubs):
     """x of each device, left to right, each as far left as the stub spaces allow, and the row's right edge."""
     placed, x, right, body = {}, x0, x0, x0
     for name in names:
@@ -110,11 +111,6 @@ def _wire(top, kit, instance, terminals, lanes, ring_inner):
         s_x = kit.snap(x - STUB_OFFSET - terminals.lead)
         top.rect("met2", kit.snap(s_x - reach), kit.snap(y + terminals.s_y - pad), kit.snap(x + terminals.s_right - 0.1), kit.snap(y + terminals.s_y + pad))
         lanes.stub(nets["s"], s_x, y + terminals.s_y, via=True)
-
-
-def _cut(top, kit, layer, x, y):
-    half = kit.rule(f"{layer}_size") / 2
-    top.rect(layer, kit.snap(x - half), kit.snap(y - half), kit.snap(x + half), kit.snap(y + half))
 
 
 def lane_block(kit, name, ports, nmos, pmos, sizes, layout=None, bands=None, apart=(), right_pins=(), pin_order=()):
@@ -166,7 +162,7 @@ def lane_block(kit, name, ports, nmos, pmos, sizes, layout=None, bands=None, apa
                 left = margins[kind]
             else:
                 left = kit.snap(left + 2 * ring + RING_SPACE + (margins["n"] - ring if kind == "n" else 0.0))
-            found, right = _plan_row(kit, devices, terminals, nets, lanes, kit.snap(left + 0.1), stubs)
+            found, right = plan_row(kit, devices, terminals, nets, lanes, kit.snap(left + 0.1), stubs)
             x_of.update(found)
             spans.append((kind, left, right))
             left = right
@@ -220,7 +216,7 @@ def lane_block(kit, name, ports, nmos, pmos, sizes, layout=None, bands=None, apa
         for kind, low, high in spans:
             net = rings[kind]
             if net in lanes.reach:
-                _cut(top, kit, "via", kit.snap(low - gap - kit.rule("tap_width") / 2), lanes.track_y(net))
+                cut(top, kit, "via", kit.snap(low - gap - kit.rule("tap_width") / 2), lanes.track_y(net))
             cell = guard_ring(kit, kind, (low, row_y, high, band_top), net, layout=layout, name=f"{top.name}_{kind}ring_{len(band_lanes)}")
             top.place(cell, f"{kind}ring_{len(band_lanes)}", {net: net})
         band_lanes.append((lanes, spans, row_y))
@@ -254,10 +250,10 @@ def lane_block(kit, name, ports, nmos, pmos, sizes, layout=None, bands=None, apa
         top.rect("met3", kit.snap(x - PAD_W / 2), kit.snap(low - 0.2), kit.snap(x + PAD_W / 2), kit.snap(high + 0.2))
         for lanes, _, _ in band_lanes:
             if net in lanes.reach:
-                _cut(top, kit, "via2", x, lanes.track_y(net))
+                cut(top, kit, "via2", x, lanes.track_y(net))
         if net in heights:
             y = heights[net]
-            _cut(top, kit, "via3", x, y)
+            cut(top, kit, "via3", x, y)
             if net in right_pins:
                 top.rect("met4", kit.snap(x - PAD_W / 2), y - 0.2, right_edge, y + 0.2)
                 top.pin(net, "met4", (kit.snap(right_edge - PIN_LENGTH), y - 0.2, right_edge, y + 0.2))

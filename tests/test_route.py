@@ -140,3 +140,16 @@ def test_route_corners_are_square():
     assert (region(cell, "met1") ^ pins.merged()).is_empty()
     assert {pin.layer for pin in cell.pins["x"]} == {"met1"}
     assert cell.bbox() == db.Box(-70, -70, 3075, 1075)
+
+
+def test_cut_is_centred_and_of_the_rule_size():
+    from slicetile.cell import Cell
+    from slicetile.primitives.route import cut
+
+    kit = load_kit("sky130")
+    cell = Cell("cut_trial", kit)
+    cut(cell, kit, "via3", 1.0, 2.0)
+    (box,) = [shape.box for shape in cell.cell.shapes(cell.layer_index("via3")).each()]
+    size = kit.rule("via3_size")
+    assert (box.center().x * kit.dbu, box.center().y * kit.dbu) == pytest.approx((1.0, 2.0))
+    assert box.width() * kit.dbu == pytest.approx(size) and box.height() * kit.dbu == pytest.approx(size)

@@ -9,7 +9,7 @@ from slicetile.kit import RuleError, load_kit
 from slicetile.lane_block import lane_block
 from slicetile.primitives.guard_ring import guard_ring, outer_edge, ring_gap
 from slicetile.primitives.mos import mos
-from slicetile.primitives.route import via
+from slicetile.primitives.route import cut, via
 from slicetile.spice import netlist_text
 
 SIZING = Path(__file__).parent / "sizing"
@@ -287,13 +287,13 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
         raise RuleError(f"the hold capacitor of {name} is taller than the bank")
     cap = top.place(capacitor, "hold_cap", {"vss": "vss", "hold": "hold"}, cap_x, cap_y)
     _, gate = top.child_pin_boxes(cap, "hold")[0]
-    _cut(top, kit, "via2", column_x("hold"), kit.snap((gate.bottom + gate.top) / 2 * kit.dbu))
+    cut(top, kit, "via2", column_x("hold"), kit.snap((gate.bottom + gate.top) / 2 * kit.dbu))
     _, tap = top.child_pin_boxes(cap, "vss")[0]
     stack = via(kit, "met1", "met3", COLUMN_W, 0.6, layout=layout)
     top.place(stack, "hold_cap_vss", {"n": "vss"}, kit.snap(column_x("vss") - COLUMN_W / 2), kit.snap((tap.bottom + tap.top) / 2 * kit.dbu - 0.3))
 
     # spine: a met3 column a net, met4 jogs from the pins, a via3 at each crossing
-    cut = kit.rule("via3_size")
+    via3 = kit.rule("via3_size")
     jogs = []
     for net in columns:
         low, high = spans[net]
@@ -313,7 +313,7 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
                 start, end = min(left, x - COLUMN_W / 2), max(right, x + COLUMN_W / 2)
                 top.rect("met4", kit.snap(start), bottom, kit.snap(end), upper)
                 middle = (bottom + upper) / 2
-                top.rect("via3", kit.snap(x - cut / 2), kit.snap(middle - cut / 2), kit.snap(x + cut / 2), kit.snap(middle + cut / 2))
+                top.rect("via3", kit.snap(x - via3 / 2), kit.snap(middle - via3 / 2), kit.snap(x + via3 / 2), kit.snap(middle + via3 / 2))
                 jogs.append((net, start, bottom, end, upper))
 
     # the bank's other ports at the ends of their columns; a top pin keeps the met4 space above the highest jog,
@@ -323,7 +323,7 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
         x = column_x(net)
         low = kit.snap(max(top_edge - PIN_LENGTH, highest + kit.rule("met4_space"))) if net in TOP_PINS else 0.0
         box = (kit.snap(x - COLUMN_W / 2), low, kit.snap(x + COLUMN_W / 2), kit.snap(low + PIN_LENGTH))
-        top.rect("via3", kit.snap(x - cut / 2), kit.snap(low + PIN_LENGTH / 2 - cut / 2), kit.snap(x + cut / 2), kit.snap(low + PIN_LENGTH / 2 + cut / 2))
+        top.rect("via3", kit.snap(x - via3 / 2), kit.snap(low + PIN_LENGTH / 2 - via3 / 2), kit.snap(x + via3 / 2), kit.snap(low + PIN_LENGTH / 2 + via3 / 2))
         top.pin(net, "met4", box)
         jogs.append((net, *box))
     _check_jogs(kit, name, jogs)
@@ -334,11 +334,6 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
     top.intent.groups = []
     top.intent.exceptions = []
     return top
-
-
-def _cut(top, kit, layer, x, y):
-    half = kit.rule(f"{layer}_size") / 2
-    top.rect(layer, kit.snap(x - half), kit.snap(y - half), kit.snap(x + half), kit.snap(y + half))
 
 
 def _check_jogs(kit, name, jogs):

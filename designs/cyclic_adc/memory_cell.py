@@ -6,12 +6,13 @@ from pathlib import Path
 
 from slicetile.cell import Cell, new_layout
 from slicetile.kit import RuleError, load_kit
+from slicetile.lane_block import plan_row
 from slicetile.lanes import Lanes
 from slicetile.primitives.guard_ring import guard_ring, outer_edge, ring_gap
 from slicetile.primitives.mimcap import mimcap
 from slicetile.primitives.mos import PIN_WIDTH, mos
 from slicetile.primitives.polyres import polyres, res_xhigh_length, res_xhigh_ohms
-from slicetile.primitives.route import via
+from slicetile.primitives.route import cut, via
 
 SIZING = Path(__file__).parent / "sizing"
 
@@ -155,30 +156,6 @@ def _terminals(kit, device, nets, lanes):
     return terminals
 
 
-def _plan_row(kit, order, terminals, nets, lanes, x0, stubs):
-    """x of each device, left to right, each as far left as the spaces between stubs allow, and the row's right edge."""
-    placed, x, right, body = {}, x0, x0, x0
-    for name in order:
-        device = terminals[name]
-        local = device.stubs(nets[name])
-        # clear of the last device and its stubs, the row starting at x0 with the left stub inside it
-        x = max(x, right, kit.snap_up(body + device.lead + STUB_OFFSET + lanes.stub_width / 2))
-        while True:
-            shortfall = 0.0
-            for dx, net in local:
-                for other_x, other in stubs:
-                    shortfall = max(shortfall, lanes.stub_pitch(net, other) - abs(x + dx - other_x))
-            if shortfall <= 1e-9:
-                break
-            x = kit.snap_up(x + shortfall)
-        placed[name] = x
-        stubs.extend((round(x + dx, 6), net) for dx, net in local)
-        right = kit.snap_up(x + device.width + device.extra + STUB_OFFSET + lanes.stub_width / 2)
-        body = kit.snap_up(x + device.width)
-        x = kit.snap_up(body + DEVICE_GAP)
-    return placed, right
-
-
 def _wire_device(top, kit, instance, terminals, lanes, ring_inner):
     """Met2 pads beside the device for the s and g stubs, the d stub over the drain column, a supply source to its ring."""
     nets, x, y = instance.nets, instance.trans.disp.x * kit.dbu, instance.trans.disp.y * kit.dbu
@@ -229,9 +206,9 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     n_left = row_y = kit.snap(well + ring)
     stubs = []
     # the first stub keeps clear of the vdd stack on the ring's side
-    x_of, n_right = _plan_row(kit, PMOS_ORDER, terminals, nets, lanes, kit.snap(n_left + 0.1), stubs)
+    x_of, n_right = plan_row(kit, PMOS_ORDER, terminals, nets, lanes, kit.snap(n_left + 0.1), stubs)
     p_left = kit.snap(n_right + 2 * ring + RING_SPACE)
-    nmos_x, p_right = _plan_row(kit, NMOS_ORDER, terminals, nets, lanes, p_left, stubs)
+    nmos_x, p_right = plan_row(kit, NMOS_ORDER, terminals, nets, lanes, p_left, stubs)
     x_of.update(nmos_x)
 
     # instances follow NMOS_ROW and PMOS_ROW, so that the netlist keeps its order
@@ -304,7 +281,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     # bottom plate and p ring meet through a stack on the ring's right side
     stack = via(kit, "met1", "met3", PAD_W, 0.6, layout=layout)
     top.place(stack, "cstore_bottom", {"n": "vss"}, kit.snap(side_x - PAD_W / 2), kit.snap(row_y + 1.0))
-    _cut(top, kit, "via", p_side_x, lanes.track_y("vss"))
+    cut(top, kit, "via", p_side_x, lanes.track_y("vss"))
 
     # vdd from the n ring's left side straight up to each of its pins; the others by their columns
     heights = [kit.snap(row_y + 0.4 + index * PIN_PITCH) for index in range(len(PIN_ORDER))]
@@ -315,8 +292,8 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
         if high - low < 0.2:
             high = low + 0.2
         top.rect("met3", x - PAD_W / 2, kit.snap(low - 0.2), x + PAD_W / 2, kit.snap(high + 0.2))
-        _cut(top, kit, "via2", x, track)
-        _cut(top, kit, "via3", x, y)
+        cut(top, kit, "via2", x, track)
+        cut(top, kit, "via3", x, y)
         top.rect("met4", 0.0, y - 0.2, kit.snap(x + PAD_W / 2), y + 0.2)
         top.pin(port, "met4", (0.0, y - 0.2, PIN_LENGTH, y + 0.2))
 
@@ -332,7 +309,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
         length = max([PIN_LENGTH] + [ends[port] for port in neighbours if port in ends])
         label = "vdd_up" if "vdd" not in top.pins else f"vdd_up_{len(top.pins['vdd']) + 1}"
         top.place(stack, label, {"n": "vdd"}, kit.snap(vdd_x - PAD_W / 2), kit.snap(y - 0.3))
-        _cut(top, kit, "via3", vdd_x, y)
+        cut(top, kit, "via3", vdd_x, y)
         top.rect("met4", 0.0, y - 0.2, length, y + 0.2)
         top.pin("vdd", "met4", (0.0, y - 0.2, PIN_LENGTH, y + 0.2))
 
@@ -364,11 +341,6 @@ def _port_columns(kit, lanes, right_x):
     for port, x in columns.items():
         lanes.extend(port, x - 0.3, x + 0.3)
     return columns
-
-
-def _cut(top, kit, layer, x, y):
-    half = kit.rule(f"{layer}_size") / 2
-    top.rect(layer, kit.snap(x - half), kit.snap(y - half), kit.snap(x + half), kit.snap(y + half))
 
 
 def series_resistor(kit, sizing):

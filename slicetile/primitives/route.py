@@ -284,3 +284,9 @@ def route(kit, layer, width, points, net="n", layout=None, name=None):
 
 def _tag(value):
     return format_number(value).replace(".", "p").replace("-", "m")
+
+
+def cut(top, kit, layer, x, y):
+    """One square cut of layer centred on (x, y) um in cell top."""
+    half = kit.rule(f"{layer}_size") / 2
+    top.rect(layer, kit.snap(x - half), kit.snap(y - half), kit.snap(x + half), kit.snap(y + half))
