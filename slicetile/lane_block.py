@@ -2,12 +2,11 @@
 
 from dataclasses import dataclass
 
-from slicetile.block import check_devices
 from slicetile.cell import Cell, new_layout
 from slicetile.kit import RuleError, load_kit
 from slicetile.lanes import Lanes
 from slicetile.primitives.guard_ring import guard_ring, outer_edge, ring_gap
-from slicetile.primitives.mos import PIN_WIDTH, mos
+from slicetile.primitives.mos import KINDS, PIN_WIDTH, mos
 from slicetile.primitives.route import cut
 
 DEVICE_GAP = 0.4      # between device outlines, for the lvtn and implant spaces
@@ -43,6 +42,47 @@ class Terminals:
         if not self.tied:
             found.append((-STUB_OFFSET - self.lead, nets["s"]))
         return found
+
+
+def check_devices(kit, ports, nmos, pmos, sizes):
+    """Refuse a device list that cannot be drawn; returns the ring net of each side, p and n."""
+    names = set()
+    for side, devices in (("nmos", nmos), ("pmos", pmos)):
+        for entry in devices:
+            if len(entry) != 5:
+                raise RuleError(f"{side} device {entry!r} must be (name, d, g, s, b)")
+            name = entry[0]
+            if name in names:
+                raise RuleError(f"device {name} is listed twice")
+            names.add(name)
+            if name not in sizes:
+                raise RuleError(f"device {name} has no size")
+            size = sizes[name]
+            if len(size) != 4 or not isinstance(size[0], str):
+                raise RuleError(f"device {name} must be sized as [kind, w, l, fingers], not {list(size)}")
+            kind = size[0]
+            if kind not in KINDS or kind not in kit.devices:
+                known = ", ".join(kind for kind in KINDS if kind in kit.devices)
+                raise RuleError(f"device {name} has unknown kind {kind!r} for kit {kit.name}; known: {known}")
+            welled = KINDS[kind][1] is not None
+            if welled != (side == "pmos"):
+                raise RuleError(f"device {name} of kind {kind} cannot sit in the {side} rows")
+
+    rings = {}
+    for ring, devices in (("p", nmos), ("n", pmos)):
+        bodies = {entry[4] for entry in devices}
+        if len(bodies) > 1:
+            raise RuleError(f"the {ring} ring ties one body net, but the devices use {', '.join(sorted(bodies))}")
+        if bodies:
+            rings[ring] = bodies.pop()
+
+    used = {net for entry in nmos + pmos for net in entry[1:]}
+    unused = [port for port in ports if port not in used]
+    if unused:
+        raise RuleError(f"ports {', '.join(unused)} are used by no device")
+    if len(set(ports)) != len(ports):
+        raise RuleError("a port is listed twice")
+    return rings
 
 
 def _terminals(kit, device, nets, ring_net, lanes):

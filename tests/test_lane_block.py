@@ -86,3 +86,26 @@ def test_bands_must_hold_every_device_once():
 def test_a_port_that_no_device_uses_fails():
     with pytest.raises(RuleError, match="used by no device"):
         block(ports=PORTS + ["spare"])
+
+
+# refused lists
+
+def test_an_unknown_kind_fails():
+    with pytest.raises(RuleError, match="unknown kind 'nmos_hv'"):
+        block(sizes=SIZES | {"pull_down": ["nmos_hv", 1.0, 0.5, 1]})
+
+
+def test_a_pmos_kind_in_the_nmos_rows_fails():
+    with pytest.raises(RuleError, match="pull_down of kind pmos cannot sit in the nmos rows"):
+        block(sizes=SIZES | {"pull_down": ["pmos", 1.0, 0.5, 1]})
+
+
+def test_a_device_without_a_size_fails_with_its_name():
+    sizes = {name: size for name, size in SIZES.items() if name != "pull_up"}
+    with pytest.raises(RuleError, match="device pull_up has no size"):
+        block(sizes=sizes)
+
+
+def test_two_body_nets_in_one_ring_fail():
+    with pytest.raises(RuleError, match="p ring ties one body net"):
+        block(nmos=NMOS + [("other", "out", "in", "vss", "in")], sizes=SIZES | {"other": ["nmos", 1.0, 0.5, 1]})
