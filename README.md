@@ -54,17 +54,19 @@ does not run it on ihp-sg13g2 yet, because the cell has no layout there. Instead
 runs the same bench on the ihp-sg13g2 schematic at one corner of that kit's locked limits and prints the
 same figures.
 
-On this 8-core machine, on a fresh clone of commit 9b5ec16 with an empty HOME, `make test` took 44 s (68 s
-of CPU). Of that, the views took 2 s, pytest 5 s and the operating-point deck 25 s, most of it in its two
-sky130 decks, each of which reads the kit's whole combined model library. `signoff run` took the last
-12 s, of which its spec check (the read-back at four corners) took 11 s. `make` on another fresh clone of
-the same commit took 39 s (63 s of CPU).
+On this 8-core machine, on a fresh clone of commit a994435 with an empty HOME and `CI=true`, `.ci/run`
+took 7 min 23 s (14 min of CPU), of which `make test` took 432 s. pytest took 13 s and the
+operating-point deck about 30 s, most of it in its two sky130 decks, each of which reads the kit's whole
+combined model library. In `signoff run` (three simulations at once) the drawn checks took about 20 s, the
+spec check 195 s (the memory bank's bench at four corners, about 110 s of CPU a corner, and the read-back)
+and the fault check 190 s, because the fault re-runs the bank's bench at every corner. It has not been
+timed on two cores; from its CPU time it should take about 15 minutes there.
 
 `make reports` rewrites the operating-point page (`doc/memory_cell_op.rst`), the read-back and simulation
 cost tables in `doc/` from fresh signoff runs of the bench, the ihp-sg13g2 cost tables from runs of the
 bench on that kit's schematic at tt, at 50 ps and 10 ps, and the memory bank's figure tables
 (`doc/memory_bank_figures.rst`, `benches/bank_report.py`) from signoff runs of the `memory_cell` bench at
-every corner and at 10 ps at tt. `make picture`
+every corner and at 10 ps at tt. The bank's tables alone took 6 min 46 s on commit df941c5. `make picture`
 redraws the layout pictures of the memory cell and the memory bank.
 
 ## Layout of the repository
