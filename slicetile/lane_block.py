@@ -85,7 +85,8 @@ def check_devices(kit, ports, nmos, pmos, sizes):
     return rings
 
 
-def _terminals(kit, device, nets, ring_net, lanes):
+def device_terminals(kit, device, nets, ring_net, lanes):
+    """The drain and source columns of a placed-to-be device, from the via cuts under its d and s pins."""
     def box(port):
         pin = device.pins[port][0].box
         return pin.left * kit.dbu, pin.bottom * kit.dbu, pin.right * kit.dbu, pin.top * kit.dbu
@@ -131,7 +132,7 @@ def plan_row(kit, names, terminals, nets, lanes, x0, stubs):
     return placed, right
 
 
-def _wire(top, kit, instance, terminals, lanes, ring_inner):
+def wire_device(top, kit, instance, terminals, lanes, ring_inner):
     """Met2 pads for the s and g stubs, the d stub over the drain column, a source on the ring net down to the ring."""
     nets, x, y = instance.nets, instance.trans.disp.x * kit.dbu, instance.trans.disp.y * kit.dbu
     half = lanes.stub_width / 2
@@ -195,7 +196,7 @@ def lane_block(kit, name, ports, nmos, pmos, sizes, layout=None, bands=None, apa
             lanes.keep_apart(nets_a, nets_b, space)
         groups = [(kind, [device for device in band if side_of[device] == kind]) for kind in ("n", "p")]
         groups = [(kind, devices) for kind, devices in groups if devices]
-        terminals = {device: _terminals(kit, cells[device], nets[device], rings[side_of[device]], lanes) for device in band}
+        terminals = {device: device_terminals(kit, cells[device], nets[device], rings[side_of[device]], lanes) for device in band}
         stubs, x_of, spans, left = [], {}, [], None
         for kind, devices in groups:
             if left is None:
@@ -249,7 +250,7 @@ def lane_block(kit, name, ports, nmos, pmos, sizes, layout=None, bands=None, apa
         ring_inner = row_y - gap
         for device in band:
             placed = top.place(cells[device], device, nets[device], x_of[device], row_y)
-            _wire(top, kit, placed, terminals[device], lanes, ring_inner)
+            wire_device(top, kit, placed, terminals[device], lanes, ring_inner)
         lanes.assign()
         lanes.draw()
         band_top = kit.snap(lanes.top() + 0.3)

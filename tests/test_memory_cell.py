@@ -171,12 +171,13 @@ def lanes_of_a_fresh_cell(monkeypatch):
 @pytest.mark.parametrize("size", [(1.0, 0.15), (2.0, 0.5), (0.42, 1.3), (4.0, 0.5)])
 @pytest.mark.parametrize("nets", [("g", "nc", "s"), ("g", "pcg", "pq"), ("pcg", "pcg", "vdd"), ("d", "g", "vss")])
 def test_stubs_of_a_device_keep_their_space(size, nets):
+    from slicetile.lane_block import device_terminals
     from slicetile.primitives.mos import mos
 
     device = mos(KIT, "nmos", *size, layout=new_layout(KIT))
     lanes = design.Lanes(Cell("probe", KIT), 0.0)
     lanes.keep_apart(["g"], design.STEPPING, design.STORAGE_SPACE)
-    terminals = design._terminals(KIT, device, dict(zip("dgs", nets)), lanes)
+    terminals = device_terminals(KIT, device, dict(zip("dgs", nets)), "vss", lanes)
     stubs = sorted(terminals.stubs(dict(zip("dgs", nets))))
     for (left, first), (right, second) in zip(stubs, stubs[1:]):
         assert right - left >= lanes.stub_pitch(first, second) - 1e-9

@@ -6,11 +6,11 @@ from pathlib import Path
 
 from slicetile.cell import Cell, new_layout
 from slicetile.kit import RuleError, load_kit
-from slicetile.lane_block import plan_row
+from slicetile.lane_block import device_terminals, plan_row, wire_device
 from slicetile.lanes import Lanes
 from slicetile.primitives.guard_ring import guard_ring, outer_edge, ring_gap
 from slicetile.primitives.mimcap import mimcap
-from slicetile.primitives.mos import PIN_WIDTH, mos
+from slicetile.primitives.mos import mos
 from slicetile.primitives.polyres import polyres, res_xhigh_length, res_xhigh_ohms
 from slicetile.primitives.route import cut, via
 
@@ -61,9 +61,6 @@ APART_SPACE = 0.5
 # vdd pin on either side of an, which swings against ap and nc in the write loop.
 PIN_ORDER = ["vdd", "f_n", "b_n", "h_n", "c_n", "vss", "bus", "hold", "cmp", "ap", "vdd", "an", "vdd", "nc", "bp"]
 
-SUPPLIES = {"vss", "vdd"}
-DEVICE_GAP = 0.4      # between device outlines, for the lvtn and implant spaces
-STUB_OFFSET = 0.15    # from a device outline to the centre of a stub beside it
 RING_SPACE = 0.5      # between the outer tap edges of the two rings
 COLUMN_PITCH = 0.8    # between the met3 columns that take ports to their pins
 FIRST_COLUMN = 1.2    # clear of the vdd stack on the n ring's left side
@@ -107,77 +104,6 @@ def load_sizing(kit_name):
     return sizing
 
 
-@dataclass
-class Terminals:
-    """Where a device's wires leave it, in its own coordinates."""
-
-    width: float
-    height: float
-    d_column: float
-    s_column: float
-    d_low: float
-    g_y: float
-    s_y: float
-    s_right: float
-    g_left: float
-    lead: float = 0.0
-    extra: float = 0.0
-
-    def stubs(self, nets):
-        """Stub centres (x, net) beside and over the device, the stub on s left of it and the one on g right of it."""
-        found = [(self.d_column, nets["d"]), (self.width + STUB_OFFSET + self.extra, nets["g"])]
-        if nets["s"] not in SUPPLIES:
-            found.append((-STUB_OFFSET - self.lead, nets["s"]))
-        return found
-
-
-def _terminals(kit, device, nets, lanes):
-    """The drain and source columns are found from the via cuts under the d and s pins."""
-    def box(port):
-        pin = device.pins[port][0].box
-        return pin.left * kit.dbu, pin.bottom * kit.dbu, pin.right * kit.dbu, pin.top * kit.dbu
-
-    cuts = [shape.bbox().center() for shape in device.cell.shapes(device.layer_index("via")).each()]
-
-    def columns(port):
-        pin = device.pins[port][0].box
-        return sorted(round(cut.x * kit.dbu, 6) for cut in cuts if pin.contains(cut))
-
-    width, height = device.size_um()
-    d, g, s = box("d"), box("g"), box("s")
-    terminals = Terminals(width, height, columns("d")[0], columns("s")[0], d[1], (g[1] + g[3]) / 2, (s[1] + s[3]) / 2, s[2], g[0])
-
-    # push the side stubs out where a stepping net would run beside g, or where a stub would crowd the d stub
-    need_s = lanes.stub_pitch(nets["s"], nets["d"])
-    need_g = lanes.stub_pitch(nets["g"], nets["d"])
-    if nets["s"] not in SUPPLIES:
-        terminals.lead = kit.snap_up(max(0.0, need_s - (terminals.d_column + STUB_OFFSET)))
-    terminals.extra = kit.snap_up(max(0.0, need_g - (width + STUB_OFFSET - terminals.d_column)))
-    return terminals
-
-
-def _wire_device(top, kit, instance, terminals, lanes, ring_inner):
-    """Met2 pads beside the device for the s and g stubs, the d stub over the drain column, a supply source to its ring."""
-    nets, x, y = instance.nets, instance.trans.disp.x * kit.dbu, instance.trans.disp.y * kit.dbu
-    half = lanes.stub_width / 2
-    pad = PIN_WIDTH / 2
-    reach = kit.rule("via_size") / 2 + kit.rule("met2_enc_via_end")
-
-    lanes.stub(nets["d"], x + terminals.d_column, y + terminals.d_low)
-
-    g_x = kit.snap(x + terminals.width + STUB_OFFSET + terminals.extra)
-    top.rect("met2", kit.snap(x + terminals.g_left + 0.1), kit.snap(y + terminals.g_y - pad), kit.snap(g_x + reach), kit.snap(y + terminals.g_y + pad))
-    lanes.stub(nets["g"], g_x, y + terminals.g_y, via=True)
-
-    if nets["s"] in SUPPLIES:
-        column = kit.snap(x + terminals.s_column)
-        top.rect("met1", column - half, kit.snap(ring_inner - 0.15), column + half, kit.snap(y + 0.1))
-    else:
-        s_x = kit.snap(x - STUB_OFFSET - terminals.lead)
-        top.rect("met2", kit.snap(s_x - reach), kit.snap(y + terminals.s_y - pad), kit.snap(x + terminals.s_right - 0.1), kit.snap(y + terminals.s_y + pad))
-        lanes.stub(nets["s"], s_x, y + terminals.s_y, via=True)
-
-
 def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     kit = load_kit(kit)
     sizing = sizing or load_sizing(kit.name)
@@ -198,7 +124,8 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     lanes.keep_apart(STORAGE, STEPPING + SWITCHING, STORAGE_SPACE)
     lanes.keep_apart(STORAGE, SIGNAL, SIGNAL_SPACE)
     lanes.keep_apart(["an"], ["ap", "nc"], APART_SPACE)
-    terminals = {device: _terminals(kit, devices[device], nets[device], lanes) for device in rows}
+    ring_nets = {name: "vss" for name, *_ in NMOS_ROW} | {name: "vdd" for name, *_ in PMOS_ROW}
+    terminals = {device: device_terminals(kit, devices[device], nets[device], ring_nets[device], lanes) for device in rows}
 
     # PMOS in an n ring from the left edge, then NMOS in a p ring; the origin is the n ring's well corner
     ring = outer_edge(kit, (0.0, 0.0, 1.0, 1.0))[2] - 1.0
@@ -217,7 +144,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     lanes.y0 = kit.snap(row_top + 0.2)
     ring_inner = row_y - ring_gap(kit)
     for device in rows:
-        _wire_device(top, kit, placed[device], terminals[device], lanes, ring_inner)
+        wire_device(top, kit, placed[device], terminals[device], lanes, ring_inner)
 
     # storage capacitor over both rows, its bottom plate tab on the p ring's right side
     cap = mimcap(kit, capacitance=sizing.capacitance, layout=layout, name=f"{name}_cstore")
