@@ -422,3 +422,16 @@ earlier extraction, and are not kept. The bank's figures on the extracted layout
      - weakens the fault's planting
      - The fault patch draws that plate. Its header says so.
      - ``tests/test_faults.py``; the ``storage_capacitor`` fault of the configuration.
+   * - 34
+     - The freeze leaves ``s`` at the hold line's 1.1 V. On an upward write the stage drives ``an`` low at
+       once, so the written cell's sink stays off and ``s`` stays near 1 V for the whole slew. When ``an``
+       comes back near the target, the sink must first pull ``s`` down by about 0.9 V before the NMOS half
+       takes part in the loop again, and the source alone carries the gate past its target (on the extracted
+       bank at tt the gate passed its three-state value by about 60 mV on the -2R to +2R step).
+     - blocks the settling, copy gain and bow rows
+     - Not fixed. Tried, exploratory: a narrower ``sink_off`` (1.2 um, less charge on ``s``; settling 61 to
+       58 LSB), a source-follower clamp that keeps ``an`` above a floor (no change, its floor is too soft),
+       and a series limiter under ``an_mirror`` (it degenerates the mirror and moves the branch's balance by
+       about 10 uA). Candidates: a floor on the sink's drive that leaves the balance alone, ``s`` frozen at a
+       level nearer its write level, or a short reset of ``s`` after the release.
+     - ``settling_error_lsb``; open in signoff/pending.
