@@ -45,9 +45,9 @@ geometry. The short mirrors off ``x`` settle the branch's balance at about 10.5 
 density, with ``replica_diode`` as the drain load. A small amplifier (``ota_*``) compares the replica's
 source with ``vbus`` and moves ``vcg`` through a follower until they agree, so the bus sits at Vbus when
 the input carries its bias current. The ``vbus`` pin drives the amplifier's gate only. The follower
-reaches ``vcg`` through a long triode NMOS (``vcg_filter``, about 200 kOhm at tt, 100 to 400 kOhm over the
-corners) onto a MOS capacitor
-(``vcg_cap``), and the amplifier's output has a capacitor of its own (``ota_cap``). Without the filter the
+reaches ``vcg`` through a long triode NMOS (``vcg_filter``, about 200 kOhm at tt, 100 to 400 kOhm over
+the corners) onto a MOS capacitor (``vcg_cap``), and the amplifier's output has a capacitor of its own
+(``ota_cap``). Without the filter the
 bus and the hold line kicked ``vcg`` through the common gates' overlap by up to 70 mV within a state, the
 amplifier answered with a slow swing, and every write ended on a moving input.
 
@@ -70,9 +70,10 @@ sinks current pushed into the line, with a current that grows as the line rises.
 Bias
 ~~~~
 
-``ibias`` (5 uA into ``bias_diode``) is the only bias input. It sets ``bp`` (half of I_B in ``bp_diode``,
-with ``bp_cap`` on the line), ``nc`` (the branch current in ``nc_diode``), the common gates' bias, the
-amplifier's tail and ``x_offset``. ``bp`` sets I_B of every cell, so a kick on it at a freeze is stored
+``ibias`` (5 uA into ``bias_diode``) is the only bias input. Its mirrors set ``bp`` (half of I_B in
+``bp_diode``, with ``bp_cap`` on the line), the amplifier's tail, the follower's sink, ``hold_sink`` and
+``x_offset``. ``bp`` in turn sets ``nc`` (the branch current in ``nc_diode``), the replica's and the
+input's bias and ``an_source``. ``bp`` sets I_B of every cell, so a kick on it at a freeze is stored
 in the written cell, about 2 LSB a millivolt.
 
 Switch drivers
@@ -186,9 +187,10 @@ onto Vbus.
 
 The loop runs start from a DC operating point of state 3: cell 3 written, cells 1 and 2 on the bus as if
 read, cell 4 on the hold line, and the three frozen gates held at the voltage where a cell holds zero by
-100 MOhm from ideal sources. The loop is opened at the written cell's transconductor gate: a 1 MH inductor
-closes it at DC and a 1 F capacitor drives the gate with the AC test signal, and the returned signal is
-the storage node. The same state with the loop closed is stepped by 0.1R at the input, and the overshoot
+100 MOhm from ideal sources. Cell 3's gate gets a 1 MOhm holder too, which gives the DC point a start and
+lies far below the loop's crossover. The loop is opened at the written cell's transconductor gate: a 1 MH
+inductor closes it at DC and a 1 F capacitor drives the gate with the AC test signal, and the returned
+signal is the storage node ``g``. The same state with the loop closed is stepped by 0.1R at the input, and the overshoot
 of the gate gives a second phase margin through the two-pole relation. The two agree within a few
 degrees where the loop is well damped, which catches a margin off by a factor of two or a loop of the
 wrong sense.
@@ -196,8 +198,8 @@ wrong sense.
 Figures
 -------
 
-The bank is clean in drc, lvs, pex and lef. Its bench rows are all open: the write loop is stable at every
-corner, but after extraction it settles too slowly for the accuracy the rows ask. The figures below are
+The bank is clean in drc, lvs, pex and lef. Of its bench rows only the margin check passes: the write loop
+is stable at every corner, but after extraction it settles too slowly for the accuracy the rows ask. The figures below are
 from ``signoff run signoff/cyclic_adc_sky130.toml`` on commit 49e90fd, on the extracted bank at a 50 ps
 step limit. ``make reports`` writes the same figures with the step check into Figure tables below.
 
