@@ -622,9 +622,27 @@ def loop_figures(corner, sizing, netlist_text, gates, reference):
         "phase_margin_zero_deg": margins[0.0][1],
         # no measurable overshoot is taken as 0.01 %, whose two-pole margin is a lower bound
         "phase_margin_step_deg": margin_from_overshoot(max(overshoot, 1e-4)),
-        "margin_check_deg": abs(margins[0.0][1] - margin_from_overshoot(max(overshoot, 1e-4))),
+        "margin_check_deg": margin_difference(margins[0.0][1], margin_from_overshoot(max(overshoot, 1e-4))),
         "step_overshoot_pct": 100 * overshoot, "loop_cpu_s": cpu,
     }
+
+
+def margin_difference(ac, step):
+    """How far the AC margin and the step's margin lie apart, in degrees."""
+    if not (math.isfinite(ac) and math.isfinite(step)):
+        raise BenchError("a phase margin is not a number")
+    return abs(ac - step)
+
+
+def supply_figures(supply, vbus_pin):
+    """The bank's current in uA from the averages of i(Vdd) and i(Vvbus).
+
+    A source that delivers current reads negative in ngspice, so what the bank draws from vdd is -i(Vdd)
+    and what flows into its vbus pin is -i(Vvbus).
+    """
+    if not (math.isfinite(supply) and math.isfinite(vbus_pin)):
+        raise BenchError("a supply current is not a number")
+    return {"idd_ua": 1e6 * (-supply - vbus_pin), "vbus_pin_ua": -1e6 * vbus_pin}
 
 
 def step_overshoot(start, final, peak, dip):
@@ -652,8 +670,7 @@ def bench(corner, sizing, step):
     read = [meter_reading(values[f"read{number}"], values[f"tare{cell}"]) for number, (_, cell, _) in enumerate(plan_.writes)]
     result = copy_figures(written, read, reference)
     result.update(drift_figures(values, plan_, written, reference))
-    result["idd_ua"] = 1e6 * (-values["supply"] - values["vbus_pin"])
-    result["vbus_pin_ua"] = 1e6 * values["vbus_pin"]
+    result.update(supply_figures(values["supply"], values["vbus_pin"]))
     result["stage_offset_ua"] = 1e6 * values["stage"]
 
     # meter check: the DC point of bias source and transconductor at the frozen gate, bp and the meter's Vbus

@@ -46,10 +46,11 @@ density, with ``replica_diode`` as the drain load. A small amplifier (``ota_*``)
 source with ``vbus`` and moves ``vcg`` through a follower until they agree, so the bus sits at Vbus when
 the input carries its bias current. The ``vbus`` pin drives the amplifier's gate only. The follower
 reaches ``vcg`` through a long triode NMOS (``vcg_filter``, about 200 kOhm at tt, 100 to 400 kOhm over
-the corners) onto a MOS capacitor (``vcg_cap``), and the amplifier's output has a capacitor of its own
+the corners in an exploratory DC run, not kept) onto a MOS capacitor (``vcg_cap``), and the amplifier's output has a capacitor of its own
 (``ota_cap``). Without the filter the
 bus and the hold line kicked ``vcg`` through the common gates' overlap by up to 70 mV within a state, the
-amplifier answered with a slow swing, and every write ended on a moving input.
+amplifier answered with a slow swing, and every write ended on a moving input (exploratory schematic runs
+at tt, not kept; Design review, row 28).
 
 The write loop's only integrator is the storage node. Its other poles (the bus, ``x``, ``ap`` and ``an``
 with four cells' gates each, and the cells' cascode nodes) left too little phase margin, so each cell
@@ -64,8 +65,8 @@ local bias of their cascode gates. ``hold_cg`` is a common gate like the input's
 and at the replica's current density, with a fixed sink (``hold_sink``) at its drain ``hx``. ``hx`` drives
 ``hold_push``, a PMOS from vdd into the hold line, so the three transistors form a flipped follower that
 sources whatever the line needs while ``hold_cg`` keeps its own current. ``hold_shunt``, also on ``vcg``,
-sinks current pushed into the line, with a current that grows as the line rises. ``hold_cap`` (about
-1.1 pF) holds the line through the fast edges of the frozen branches.
+sinks current pushed into the line, with a current that grows as the line rises. ``hold_cap`` (128 um² of
+gate, about 1.1 pF by hand at 8.5 fF/um²) holds the line through the fast edges of the frozen branches.
 
 Bias
 ~~~~
@@ -74,7 +75,8 @@ Bias
 ``bp_diode``, with ``bp_cap`` on the line), the amplifier's tail, the follower's sink, ``hold_sink`` and
 ``x_offset``. ``bp`` in turn sets ``nc`` (the branch current in ``nc_diode``), the replica's and the
 input's bias and ``an_source``. ``bp`` sets I_B of every cell, so a kick on it at a freeze is stored
-in the written cell, about 2 LSB a millivolt.
+in the written cell, about 2 LSB a millivolt (by hand: the bias source's 150 uS or so times 1 mV is
+0.15 uA).
 
 Switch drivers
 ~~~~~~~~~~~~~~
@@ -297,8 +299,8 @@ Budgets
 -------
 
 Current, from a DC operating point of state 3 on the schematic at tt (cell 3 written at zero, cells 1 and 2
-on the bus, cell 4 on the hold line); the bench's average over the pattern on the extracted bank is in
-Figures. The plan's lines are from its current budget for one ADC.
+on the bus, cell 4 on the hold line), an exploratory run on the sizing of commit 49e90fd, not kept; the
+bench's average over the pattern on the extracted bank is in Figures. The plan's lines are from its current budget for one ADC.
 
 .. list-table::
    :header-rows: 1
@@ -334,7 +336,8 @@ Figures. The plan's lines are from its current budget for one ADC.
 The hold line's share is mostly the frozen cells' cascode bias, which their ``cascode_bias`` mirrors draw
 from the hold line through ``cascode_off`` and ``dump_switch``.
 
-Area, as signoff prints it (``memory_bank.area_um2``), against the plan's 2,400 um² for a bank:
+Area, as signoff prints it (``memory_bank.area_um2``, CI run on commit 2968791), against the plan's 2,400 um²
+for a bank:
 
 .. list-table::
    :header-rows: 1

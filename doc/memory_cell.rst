@@ -28,7 +28,9 @@ While the cell is written, the shared stage moves the difference between the two
 the gate, which is the loop's only integrator. In the bank the loop's other poles left it 12 to 25 degrees
 of phase margin at the worst corner, so the capacitor's top plate sits on its own node ``store`` and a
 ``res_xhigh_po_0p35`` resistor of 4 kOhm (``series_resistance`` in the sizing file) joins ``store`` to
-``g``. The zero it adds raised the margin to 64 to 77 degrees with an ideal resistor. The resistor carries no
+``g``. The zero it adds raised the margin to 64 to 77 degrees with an ideal resistor (exploratory AC runs
+with estimated wiring, not kept; Design review, row 27). On the extracted bank the margin is 39.8 to 59.3
+degrees (Memory bank, section Figures). The resistor carries no
 DC current, so the operating point does not change. The PMOS cascode's gate is biased inside the cell by a
 diode-connected PMOS from vdd (``cascode_diode``) and a small NMOS mirror of ``nc`` (``cascode_bias``).
 That holds ``pq`` about 0.3 V below vdd on sky130 and 0.17 V on ihp-sg13g2 at the slow cold corner, whatever
@@ -227,25 +229,25 @@ on either side, because it swings against ``ap`` and ``nc`` in the write loop. E
 the longer of its neighbours. The ``an`` track also keeps a free track from those of ``ap`` and ``nc``. The
 origin is the lower left corner of the cell, which takes 43.645 x 13.36 um (583 um²).
 
-The extracted couplings per cell, from ``signoff extract`` of the single cell:
+The extracted couplings per cell, from ``signoff extract`` of the single cell. "Before" is the layout of
+41.085 x 13.36 um on commit 8f55910, where ``g`` kept its distance only from the stepping nets and the pins
+went up the edge in the order of their tracks. "Now" is commit 2968791, whose PMOS cascode has three
+fingers; its wider drain on ``g`` is most of what ``g`` still sees of ``pcg`` and ``pq``.
 
 =====================  ==========  ========
 nets                   before      now
 =====================  ==========  ========
-g, d                   2.04 fF     0.41 fF
+g, d                   2.04 fF     0.40 fF
 g, nc                  0.92 fF     0.42 fF
-g, pcg                 0.53 fF     0.52 fF
+g, pcg                 0.53 fF     0.95 fF
 g, s                   0.41 fF     0.40 fF
-g, pq                  0.39 fF     0.39 fF
+g, pq                  0.39 fF     1.09 fF
 g, an                  0.26 fF     0.04 fF
-g and store, in all    4.75 fF     2.35 fF
+g and store, in all    4.75 fF     3.50 fF
 an, nc                 4.01 fF     0.15 fF
 ap, f_n                0.97 fF     0.08 fF
 bus, b_n               0.70 fF     0.34 fF
 =====================  ==========  ========
-
-"Before" is the layout of 41.085 x 13.36 um, where ``g`` kept its distance only from the stepping nets
-and the pins went up the edge in the order of their tracks.
 
 Sign-off
 --------

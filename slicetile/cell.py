@@ -97,6 +97,12 @@ class Cell:
     def bbox(self):
         return self.cell.bbox()
 
+    def check_origin(self):
+        """Refuse a cell whose bounding box does not start at (0, 0), where its users place it."""
+        box = self.bbox()
+        if box.left != 0 or box.bottom != 0:
+            raise RuleError(f"{self.name} starts at ({box.left * self.kit.dbu}, {box.bottom * self.kit.dbu}) um, not at the origin")
+
     def size_um(self):
         box = self.bbox()
         return box.width() * self.kit.dbu, box.height() * self.kit.dbu

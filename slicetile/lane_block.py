@@ -302,9 +302,7 @@ def lane_block(kit, name, ports, nmos, pmos, sizes, layout=None, bands=None, apa
                 top.rect("met4", 0.0, y - 0.2, kit.snap(x + PAD_W / 2), y + 0.2)
                 top.pin(net, "met4", (0.0, y - 0.2, PIN_LENGTH, y + 0.2))
 
-    box = top.bbox()
-    if box.left != 0 or box.bottom != 0:
-        raise RuleError(f"{name} starts at ({box.left * kit.dbu}, {box.bottom * kit.dbu}) um, not at the origin")
+    top.check_origin()
     top.intent.groups = []
     top.intent.exceptions = []
     return top

@@ -570,3 +570,29 @@ def test_ngspice_sign_of_the_ammeter(tmp_path):
     match = re.search(r"^i\(vsense\)\s*=\s*(\S+)", result.stdout, re.M | re.I)
     assert match, result.stdout + result.stderr
     assert bank.meter_reading(float(match[1]), 0.0) == pytest.approx(10e-6, rel=1e-3)
+
+
+# supply current and the margin check
+
+def test_supply_current_counts_what_the_sources_deliver():
+    # 230 uA from vdd and 2 nA into the vbus pin, as ngspice signs sources that deliver
+    figures = bank.supply_figures(-230e-6, -2e-9)
+    assert figures["idd_ua"] == pytest.approx(230.002)
+    assert figures["vbus_pin_ua"] == pytest.approx(0.002)
+    assert bank.supply_figures(-230e-6, 2e-9)["idd_ua"] == pytest.approx(229.998)
+
+
+@pytest.mark.parametrize("supply, pin", [(float("nan"), 0.0), (-1e-4, float("inf"))])
+def test_garbled_supply_current_fails(supply, pin):
+    with pytest.raises(bank.BenchError):
+        bank.supply_figures(supply, pin)
+
+
+@pytest.mark.parametrize("ac, step", [(60.0, 45.0), (45.0, 60.0)])
+def test_margin_difference_in_either_order(ac, step):
+    assert bank.margin_difference(ac, step) == pytest.approx(15.0)
+
+
+def test_margin_difference_of_a_garbled_margin_fails():
+    with pytest.raises(bank.BenchError):
+        bank.margin_difference(float("nan"), 60.0)

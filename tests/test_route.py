@@ -153,3 +153,15 @@ def test_cut_is_centred_and_of_the_rule_size():
     size = kit.rule("via3_size")
     assert (box.center().x * kit.dbu, box.center().y * kit.dbu) == pytest.approx((1.0, 2.0))
     assert box.width() * kit.dbu == pytest.approx(size) and box.height() * kit.dbu == pytest.approx(size)
+
+
+def test_a_cell_off_the_origin_is_refused():
+    from slicetile.cell import Cell
+
+    kit = load_kit("sky130")
+    cell = Cell("origin_trial", kit)
+    cell.rect("met1", 0.0, 0.0, 1.0, 1.0)
+    cell.check_origin()
+    cell.rect("met1", -0.5, 0.0, 0.0, 1.0)
+    with pytest.raises(RuleError, match="not at the origin"):
+        cell.check_origin()

@@ -240,9 +240,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
         top.rect("met4", 0.0, y - 0.2, length, y + 0.2)
         top.pin("vdd", "met4", (0.0, y - 0.2, PIN_LENGTH, y + 0.2))
 
-    bbox = top.bbox()
-    if bbox.left != 0 or bbox.bottom != 0:
-        raise RuleError(f"{name} starts at ({bbox.left * kit.dbu}, {bbox.bottom * kit.dbu}) um, not at the origin")
+    top.check_origin()
     top.intent.groups = []
     top.intent.exceptions = []
     return top
