@@ -75,8 +75,11 @@ class Cell:
         return self.kit.to_dbu(value)
 
     def layer_index(self, key):
-        number, datatype = self.kit.layer(key)
-        return self.layout.layer(number, datatype)
+        """The layout's index of a role's layer, or None where the kit has no such layer."""
+        found = self.kit.layer(key)
+        if found is None:
+            return None
+        return self.layout.layer(*found)
 
     def make_box(self, x1, y1, x2, y2):
         for value in (x1, y1, x2, y2):
@@ -87,11 +90,12 @@ class Cell:
         box = self.make_box(x1, y1, x2, y2)
         if box.empty() or box.width() == 0 or box.height() == 0:
             raise RuleError(f"empty {layer} shape in {self.name}")
-        self.cell.shapes(self.layer_index(layer)).insert(box)
-        return box
+        return self.shape(layer, box)
 
     def shape(self, layer, box):
-        self.cell.shapes(self.layer_index(layer)).insert(box)
+        index = self.layer_index(layer)
+        if index is not None:
+            self.cell.shapes(index).insert(box)
         return box
 
     def bbox(self):

@@ -28,6 +28,8 @@ class Kit:
         self.dbu = data["dbu"]
         self.devices = data["devices"]
         self.layers = {key: tuple(value) for key, value in data["layers"].items()}
+        # roles this kit does not have: shapes on them are not drawn
+        self.absent = set(data.get("absent", {}).get("layers", []))
         self.rules = data["rules"]
         self.metals = data["metals"]["order"]
         self.cuts = data["metals"]["cuts"]
@@ -45,6 +47,10 @@ class Kit:
             raise KitError(f"kit {self.name} has no rule '{key}'") from None
 
     def layer(self, key):
+        """GDS layer and datatype of a role, or None where the kit has no such layer."""
+        base = key.rsplit("_", 1)[0] if key.endswith(("_pin", "_label")) else key
+        if key in self.absent or base in self.absent:
+            return None
         try:
             return self.layers[key]
         except KeyError:
