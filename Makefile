@@ -1,8 +1,8 @@
 # slicetile: views, benches and sign-off of the cyclic ADC channel
 
-KIT ?= sky130
+KITS := sky130 ihp-sg13g2
 PYTHON ?= python3
-CONFIG := signoff/cyclic_adc_$(KIT).toml
+CONFIGS := signoff/cyclic_adc_sky130.toml signoff/cyclic_adc_sg13g2.toml
 
 # signoff runs each corner of a bench as one ngspice thread; at most three at once
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
@@ -12,7 +12,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
 all: views op signoff
 
 views:
-	$(PYTHON) -m slicetile.cli build --kit $(KIT)
+	for kit in $(KITS); do $(PYTHON) -m slicetile.cli build --kit $$kit || exit 1; done
 	$(PYTHON) tests/cases/try_primitives_a.py
 	$(PYTHON) tests/cases/try_primitives_b.py
 
@@ -20,19 +20,20 @@ views:
 op: views
 	$(PYTHON) benches/memory_cell_op.py
 
+# both kits are signed off even where the first run fails
 signoff: views op
-	signoff run $(CONFIG) -j $(JOBS)
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 test: views
 	$(PYTHON) -m pytest -q
 	$(PYTHON) benches/memory_cell_op.py
-	signoff run $(CONFIG) -j $(JOBS)
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 	@echo "--- open items (signoff/pending) ---"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
 # committed small views, compared with fresh ones by sign-off's rebuilt check
 refresh: views
-	cp build/$(KIT)/*.spice build/$(KIT)/*.lef views/$(KIT)/
+	for kit in $(KITS); do mkdir -p views/$$kit && cp build/$$kit/*.spice build/$$kit/*.lef views/$$kit/ || exit 1; done
 
 clean:
 	rm -rf build spec
@@ -45,5 +46,7 @@ reports: views
 
 # layout pictures for the datasheets
 picture: views
-	$(PYTHON) -m slicetile.picture build/$(KIT)/memory_cell.gds doc/memory_cell.png
-	$(PYTHON) -m slicetile.picture build/$(KIT)/memory_bank.gds doc/memory_bank.png
+	$(PYTHON) -m slicetile.picture build/sky130/memory_cell.gds doc/memory_cell.png sky130
+	$(PYTHON) -m slicetile.picture build/sky130/memory_bank.gds doc/memory_bank.png sky130
+	$(PYTHON) -m slicetile.picture build/ihp-sg13g2/memory_cell.gds doc/memory_cell_ihp.png ihp-sg13g2
+	$(PYTHON) -m slicetile.picture build/ihp-sg13g2/memory_bank.gds doc/memory_bank_ihp.png ihp-sg13g2
