@@ -1,11 +1,13 @@
-"""P+ poly precision resistor, 2 kohm/sq (sky130_fd_pr__res_xhigh_po_0p35)."""
+"""High-resistance poly resistor: res_xhigh on sky130 (2 kohm/sq, 0.35 um wide), res_high (rhigh) on ihp-sg13g2."""
 
 import math
+
+import klayout.db as db
 
 from slicetile.cell import Cell
 from slicetile.kit import RuleError, load_kit
 from slicetile.primitives.mimcap import cut_edges
-from slicetile.primitives.route import check_length, limit
+from slicetile.primitives.route import Sketch, check_length, cut_array, cut_row, limit, rule_dbu
 
 # tt values of sky130_fd_pr__res_xhigh_po (models_resistors.spice, parameters_res_nom.spice)
 SHEET_OHMS = 2000.0
@@ -16,7 +18,7 @@ CROWDING_WIDTH = 0.69
 HEAD_OHM_UM = 188.2
 HEAD_WIDTH = 1.41
 
-KINDS = ("res_xhigh",)
+KINDS = ("res_xhigh", "res_high")
 PIN_WIDTH = 0.6
 
 
@@ -54,13 +56,59 @@ def res_xhigh_length(kit, ohms):
     return length
 
 
-def polyres(kit, length, kind="res_xhigh", layout=None, name=None):
+def _resistor(kit):
+    if "resistor" not in kit.data:
+        raise RuleError(f"kit {kit.name} has no [resistor] section")
+    return kit.data["resistor"]
+
+
+def _checked_width(kit, width):
+    if width is None:
+        return kit.rule("res_width")
+    check_length(kit, "polyres width", width)
+    if width < kit.rule("res_width") - 1e-9:
+        raise RuleError(f"polyres width = {width} um is below {limit(kit, 'res_width')}")
+    return width
+
+
+def res_high_ohms(kit, length, width=None):
+    """Resistance of a res_high body at tt, both ends included."""
     kit = load_kit(kit)
-    if kind not in KINDS:
-        raise RuleError(f"polyres kind '{kind}' is not drawn; known: {', '.join(KINDS)}")
+    model = _resistor(kit)
+    width = _checked_width(kit, width)
+    return model["sheet_ohms"] * length / (width - model["width_bias"]) + 2 * model["end_ohm_um"] / width
+
+
+def res_high_length(kit, ohms, width=None):
+    """Body length in um, on the grid, for a resistance at tt."""
+    kit = load_kit(kit)
+    model = _resistor(kit)
+    width = _checked_width(kit, width)
+    if isinstance(ohms, bool) or not isinstance(ohms, (int, float)) or not math.isfinite(ohms):
+        raise RuleError(f"resistance must be a number in ohm, not {ohms!r}")
+    if ohms <= 0:
+        raise RuleError(f"resistance = {ohms} ohm must be positive")
+    length = (ohms - 2 * model["end_ohm_um"] / width) * (width - model["width_bias"]) / model["sheet_ohms"]
+    length = round(kit.snap(length), 6)
+    if length < kit.rule("res_min_length") - 1e-9:
+        raise RuleError(f"{ohms} ohm needs a body of {length} um, below {limit(kit, 'res_min_length')}")
+    return length
+
+
+def polyres(kit, length, kind=None, width=None, layout=None, name=None):
+    kit = load_kit(kit)
+    if kind is None:
+        kind = next((known for known in KINDS if known in kit.devices), None)
+    if kind not in KINDS or kind not in kit.devices:
+        known = [known for known in KINDS if known in kit.devices]
+        raise RuleError(f"polyres kind '{kind}' is not drawn for kit {kit.name}; known: {', '.join(known)}")
     check_length(kit, "polyres length", length)
     if length < kit.rule("res_min_length") - 1e-9:
         raise RuleError(f"polyres length = {length} um is below {limit(kit, 'res_min_length')}")
+    if kind == "res_high":
+        return _res_high(kit, length, _checked_width(kit, width), layout, name)
+    if width is not None and width != kit.rule("prec_res_width"):
+        raise RuleError(f"a {kind} body is {limit(kit, 'prec_res_width')} wide, not {width} um")
 
     cell = Cell(name or f"polyres_{_label(length)}", kit, layout)
     for port in ("r0", "r1", "b"):
@@ -110,4 +158,64 @@ def polyres(kit, length, kind="res_xhigh", layout=None, name=None):
         cell.pin(port, "met2", (pin_x, start, pin_x + pin_width, end))
 
     cell.add_device("res", kind, ["r0", "r1", "b"], l=length)
+    return cell
+
+
+def _res_high(kit, length, width, layout, name):
+    """GatPoly body under the kit's marker and silicide block, a row of Cont at each end."""
+    resistor = _resistor(kit)
+
+    def rule(key):
+        return rule_dbu(kit, key)
+
+    grid = kit.to_dbu(kit.grid)
+    body_w, body_l = kit.to_dbu(width), kit.to_dbu(length)
+    licon = rule("licon_size")
+    to_block = rule("salblock_cont_space")
+    head = to_block + licon + rule("poly_enc_licon_end")
+    pad_w = max(body_w, kit.to_dbu(PIN_WIDTH))
+    pad_w += (pad_w - body_w) % (2 * grid)
+    pad_h = kit.to_dbu(PIN_WIDTH)
+    sketch = Sketch()
+
+    # body, block and marker; the body runs from y = 0 to body_l
+    sketch.add("poly", 0, -head, body_w, body_l + head)
+    sketch.add(resistor["body"], 0, 0, body_w, body_l)
+    ext = rule("salblock_ext")
+    sketch.add(resistor["block"], -ext, 0, body_w + ext, body_l)
+    for layer, key in resistor["cover"].items():
+        margin = rule(key)
+        sketch.add(layer, -margin, -head - margin, body_w + margin, body_l + head + margin)
+
+    # heads: Cont exactly salblock_cont_space from the block (Rhi.d), then a pad from li to met2
+    inset = rule("poly_enc_licon")
+    columns = cut_row(inset, body_w - inset, licon, rule("licon_space"), grid)
+    pad_x = (body_w - pad_w) // 2
+    enclose = rule("li_enc_licon_end")
+    rows = {"r0": -to_block - licon, "r1": body_l + to_block}
+    for port, row in rows.items():
+        for x in columns:
+            sketch.add("licon", x, row, x + licon, row + licon)
+        if port == "r0":
+            pad = (pad_x, row + licon + enclose - pad_h, pad_x + pad_w, row + licon + enclose)
+        else:
+            pad = (pad_x, row - enclose, pad_x + pad_w, row - enclose + pad_h)
+        box = db.Box(*pad)
+        for lower, upper in (("li", "met1"), ("met1", "met2")):
+            cut, cuts, _, _ = cut_array(kit, lower, upper, box)
+            for cut_box in cuts:
+                sketch.add(cut, cut_box.left, cut_box.bottom, cut_box.right, cut_box.top)
+        sketch.add("li", *pad)
+        sketch.add("met1", *pad)
+        sketch.pin(port, "met2", *pad)
+
+    if name is None:
+        name = f"polyres_w{_label(width)}_l{_label(length)}"
+    cell = Cell(name, kit, layout)
+    for port in ("r0", "r1", "b"):
+        cell.add_port(port)
+    cell.body_ports.add("b")
+    outline = sketch.bbox()
+    sketch.draw(cell, -outline.left, -outline.bottom)
+    cell.add_device("res", "res_high", ["r0", "r1", "b"], w=width, l=length)
     return cell
