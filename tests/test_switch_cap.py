@@ -1,5 +1,6 @@
 import pytest
 
+from slicetile.gds import write_gds
 from slicetile.kit import KitError, RuleError, load_kit
 from slicetile.primitives.mimcap import mim_capacitance
 from slicetile.primitives.switch_cap import switch_cap
@@ -110,3 +111,64 @@ def test_pin_layers():
         for pin in pins:
             sides = sorted([pin.box.width() * KIT.dbu, pin.box.height() * KIT.dbu])
             assert sides[0] >= 0.3 - 1e-9 and sides[1] >= 0.6 - 1e-9
+
+
+# ihp-sg13g2: sg13_lv_pmos switch, plate reached through a TopMetal1 bridge
+
+IHP = load_kit("ihp-sg13g2")
+
+
+def test_ihp_dummy_half_width_below_minimum_fails():
+    with pytest.raises(RuleError, match="Act.a"):
+        switch_cap(IHP, 0.29, 0.13, 100, dummy=True)
+
+
+@pytest.mark.xfail(reason="mos on ihp-sg13g2 finds no room for a Cont row in a 0.15 um finger and raises IndexError", strict=True)
+def test_ihp_dummy_half_width_at_minimum_passes():
+    assert instance(switch_cap(IHP, 0.3, 0.13, 100, dummy=True), "dum").cell.devices[0].params["w"] == 0.15
+
+
+def test_ihp_switch_length_limit():
+    with pytest.raises(RuleError, match="Gat.a"):
+        switch_cap(IHP, 1.0, 0.125, 100)
+    switch_cap(IHP, 1.0, 0.13, 100)
+
+
+def test_ihp_capacitance_limits():
+    with pytest.raises(RuleError, match="MIM.f"):
+        switch_cap(IHP, 1.0, 0.13, mim_capacitance(IHP, 1.14, 1.14))
+    switch_cap(IHP, 1.0, 0.13, mim_capacitance(IHP, 1.145, 1.145))
+    with pytest.raises(RuleError, match="MIM.g"):
+        switch_cap(IHP, 1.0, 0.13, mim_capacitance(IHP, 75, 75) + 1)
+    with pytest.raises(RuleError, match="number in fF"):
+        switch_cap(IHP, 1.0, 0.13, "1p")
+
+
+def test_ihp_netlist():
+    cell = switch_cap(IHP, 1.0, 0.13, 100, dummy=True, name="sample_b")
+    lines = netlist_text(cell).splitlines()
+    assert "Xsw top clk_n in vdd pmos_w0p5_l0p13_f2" in lines
+    assert "Xm0 d g s b sg13_lv_pmos w=0.5u l=0.13u m=2" in lines
+    assert "Xcap top bot mimcap_8p115x8p115" in lines
+
+
+def test_ihp_plate_reached_on_top_metal():
+    cell = switch_cap(IHP, 1.0, 0.13, 100, dummy=True)
+    layers = {port: sorted({pin.layer for pin in pins}) for port, pins in cell.pins.items()}
+    assert layers["top"] == ["met5"] and layers["bot"] == ["met4"]
+    land = instance(cell, "land")
+    assert land.cell.name.startswith("via_met4_met5_1p64x1p64")
+    dbu = IHP.dbu
+    bridges = [shape.box for shape in cell.cell.shapes(cell.layer_index("met5")).each()]
+    (_, plate), = cell.child_pin_boxes(instance(cell, "cap"), "c0")
+    assert any(box.left == land.trans.disp.x and box.right == plate.left for box in bridges)
+    assert all(box.height() * dbu >= IHP.rule("met5_width") - 1e-9 for box in bridges)
+
+
+def test_ihp_same_gds_twice(tmp_path):
+    images = []
+    for index in range(2):
+        path = tmp_path / f"switch_{index}.gds"
+        write_gds(switch_cap(IHP, 2.0, 0.5, 300, dummy=True, name="sample_c"), path)
+        images.append(path.read_bytes())
+    assert images[0] == images[1]

@@ -160,7 +160,7 @@ def build(kit_name):
     names = ", ".join(f'"{cell.name}"' for cell in cells)
     folder = out.relative_to(ROOT)
     (out / "try_b.toml").write_text(
-        f'include = "{LIMITS[kit.name]}"\n[library]\ncells = [{names}]\n'
+        f'include = "{LIMITS[kit.name]}"\nname = "try_b-{kit.name}"\n[library]\ncells = [{names}]\n'
         f'layout = "{folder}/{{cell}}.gds"\nschematic = "{folder}/{{cell}}.spice"\nlef = "{folder}/{{cell}}.lef"\n'
     )
     return cells
