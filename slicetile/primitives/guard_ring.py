@@ -18,6 +18,22 @@ def ring_gap(kit):
     return max(gap, kit.rule("diff_tap_space") - kit.rule("implant_enc_diff"))
 
 
+def ring_width(kit):
+    """The narrowest ring in um: the tap width, or a licon and an mcon across it with their least enclosures."""
+    return max(value for value, _ in _width_terms(kit))
+
+
+def _width_terms(kit):
+    """Each lower bound of the ring width with the text that names its rules."""
+    terms = [(kit.rule("tap_width"), limit(kit, "tap_width"))]
+    for cut, enclosures in (("licon", ("diff_enc_licon",)), ("mcon", ("li_enc_mcon", "met1_enc_mcon"))):
+        for key in enclosures:
+            value = kit.snap(kit.rule(f"{cut}_size") + 2 * kit.rule(key))
+            text = f"{format_number(value)} um, a {cut} of {limit(kit, f'{cut}_size')} with {limit(kit, key)} either side"
+            terms.append((value, text))
+    return terms
+
+
 def smallest_box(kit):
     """Shortest side of the box, so that the hole in the ring's implant keeps the implant spacing."""
     return kit.snap_up(kit.rule("implant_space") + 2 * kit.rule("implant_enc_tap") - 2 * ring_gap(kit))
@@ -38,10 +54,11 @@ def guard_ring(kit, kind, box, net, width=None, layout=None, name=None):
         raise RuleError(f"guard ring box must be (x1, y1, x2, y2) in um, not {box!r}") from None
     corners = [check_coordinate(kit, f"guard ring box {label}", value) for label, value in zip(("x1", "y1", "x2", "y2"), box)]
     if width is None:
-        width = kit.rule("tap_width")
+        width = ring_width(kit)
     check_length(kit, "guard ring width", width)
-    if width < kit.rule("tap_width") - 1e-9:
-        raise RuleError(f"guard ring width {format_number(width)} um is under {limit(kit, 'tap_width')}")
+    for value, text in _width_terms(kit):
+        if width < value - 1e-9:
+            raise RuleError(f"guard ring width {format_number(width)} um is under {text}")
     shortest = smallest_box(kit)
     if min(x2 - x1, y2 - y1) < shortest - 1e-9:
         raise RuleError(
@@ -113,6 +130,6 @@ def inner_edge(kit, box):
 
 def outer_edge(kit, box, width=None):
     """The ring's outer tap edge, in um."""
-    width = kit.rule("tap_width") if width is None else width
+    width = ring_width(kit) if width is None else width
     x1, y1, x2, y2 = inner_edge(kit, box)
     return (round(x1 - width, 6), round(y1 - width, 6), round(x2 + width, 6), round(y2 + width, 6))

@@ -150,16 +150,27 @@ def cut_array(kit, lower, upper, box):
     """Cuts between two adjacent metals filling box, each metal enclosing them by its rules.
 
     The larger (end) enclosure is taken on one pair of opposite sides, whichever way gives more cuts.
+    Where the kit names a wider space for large arrays ({cut}_space_array beyond {cut}_array_lines lines
+    each way), one direction takes it.
     """
     grid = kit.to_dbu(kit.grid)
     cut, size, space, side, end, keys = _cut_rules(kit, lower, upper)
+    spacings = [(space, space)]
+    lines = None
+    if f"{cut}_space_array" in kit.rules:
+        wide, lines = rule_dbu(kit, f"{cut}_space_array"), kit.rule(f"{cut}_array_lines")
+        spacings += [(wide, space), (space, wide)]
     best = []
     for enclose_x, enclose_y in ((side, end), (end, side)):
-        xs = cut_row(box.left + enclose_x, box.right - enclose_x, size, space, grid)
-        ys = cut_row(box.bottom + enclose_y, box.top - enclose_y, size, space, grid)
-        cuts = [db.Box(x, y, x + size, y + size) for x in xs for y in ys]
-        if len(cuts) > len(best):
-            best = cuts
+        for space_x, space_y in spacings:
+            xs = cut_row(box.left + enclose_x, box.right - enclose_x, size, space_x, grid)
+            ys = cut_row(box.bottom + enclose_y, box.top - enclose_y, size, space_y, grid)
+            # an array of more than so many lines each way needs the wider space one way
+            if lines is not None and space_x == space_y and len(xs) > lines and len(ys) > lines:
+                continue
+            cuts = [db.Box(x, y, x + size, y + size) for x in xs for y in ys]
+            if len(cuts) > len(best):
+                best = cuts
     return cut, best, (size + 2 * side, size + 2 * end), keys
 
 
