@@ -123,7 +123,6 @@ def test_ihp_dummy_half_width_below_minimum_fails():
         switch_cap(IHP, 0.29, 0.13, 100, dummy=True)
 
 
-@pytest.mark.xfail(reason="mos on ihp-sg13g2 finds no room for a Cont row in a 0.15 um finger and raises IndexError", strict=True)
 def test_ihp_dummy_half_width_at_minimum_passes():
     assert instance(switch_cap(IHP, 0.3, 0.13, 100, dummy=True), "dum").cell.devices[0].params["w"] == 0.15
 
