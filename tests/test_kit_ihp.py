@@ -34,12 +34,15 @@ def deck_values():
     return json.loads(path.read_text())["drc_rules"]
 
 
-def cited_value(comment, values):
-    """The deck's value of the first rule that a comment names and the deck knows, or None."""
+def cited_value(comment, values, suffix=""):
+    """The deck's value of the first rule that a comment names and the deck knows, or None.
+
+    A count that goes with a rule (the lines of a via array) is the deck's value of the rule plus _nr.
+    """
     names = [comment.split()[0]] if comment else []
     names += re.findall(r"\(([A-Za-z0-9]+\.[a-z][a-z0-9]*)", comment)
     for name in names:
-        key = name.replace(".", "_")
+        key = name.replace(".", "_") + suffix
         for candidate in (key, key.capitalize(), key[0].upper() + key[1:].lower()):
             if candidate in values:
                 return values[candidate]
@@ -131,7 +134,7 @@ def test_ihp_values_equal_the_cited_rules_of_the_deck():
     for key, comment in rule_comments("ihp-sg13g2").items():
         if not RULE_NAME.match(comment):
             continue
-        value = cited_value(comment, values)
+        value = cited_value(comment, values, "_nr" if key.endswith("_lines") else "")
         if value is None:
             continue
         checked += 1
@@ -147,6 +150,7 @@ def test_cited_value_reads_a_comment():
     assert cited_value("M3.a (Mn.a)", values) == 0.2
     assert cited_value("no rule in this kit", values) is None
     assert cited_value("", values) is None
+    assert cited_value("V1.b1", {"V1_b1": 0.29, "V1_b1_nr": 3}, "_nr") == 3
 
 
 def test_a_value_unlike_its_rule_is_caught():

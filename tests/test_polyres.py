@@ -21,11 +21,11 @@ def layer_boxes(cell, layer):
 
 def test_length_below_minimum_fails():
     with pytest.raises(RuleError, match="res_min_length"):
-        polyres(KIT, 0.495)
+        polyres(KIT, 0.505)
 
 
 def test_length_at_minimum_passes():
-    assert polyres(KIT, 0.5).devices[0].params == {"l": 0.5}
+    assert polyres(KIT, 0.51).devices[0].params == {"l": 0.51}
 
 
 @pytest.mark.parametrize("length", [0, -3.0])
@@ -73,8 +73,8 @@ def test_length_within_half_a_grid_step(ohms):
 
 
 def test_resistance_too_small_fails():
-    shortest = res_xhigh_ohms(KIT, 0.5)
-    assert res_xhigh_length(KIT, shortest) == pytest.approx(0.5)
+    shortest = res_xhigh_ohms(KIT, 0.51)
+    assert res_xhigh_length(KIT, shortest) == pytest.approx(0.51)
     with pytest.raises(RuleError, match="res_min_length"):
         res_xhigh_length(KIT, shortest - 40)
     with pytest.raises(RuleError, match="positive"):
