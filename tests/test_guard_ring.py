@@ -2,9 +2,10 @@ import klayout.db as db
 import pytest
 
 from slicetile.cell import new_layout
+from slicetile.gds import write_gds
 from slicetile.kit import KitError, RuleError, load_kit
 from slicetile.lef import lef_text
-from slicetile.primitives.guard_ring import guard_ring, inner_edge
+from slicetile.primitives.guard_ring import guard_ring, inner_edge, outer_edge, ring_width
 from slicetile.spice import netlist_text
 
 KIT = load_kit("sky130")
@@ -85,3 +86,60 @@ def test_n_ring_well_fills_inside():
     assert well.count() == 1 and list(well.each())[0].holes() == 0
     assert db.Region(db.Box(*[KIT.to_dbu(value) for value in BOX])).inside(well).count() == 1
     assert region(guard_ring(KIT, "p", BOX, "vss"), "nwell").is_empty()
+
+
+# ihp-sg13g2
+
+IHP = load_kit("ihp-sg13g2")
+
+
+@pytest.mark.parametrize(
+    "bad, good, rule",
+    [
+        (dict(width=0.145), dict(width=0.15 * 2), "Act.a"),
+        (dict(width=0.295), dict(width=0.3), "Cnt.c"),
+        (dict(width=0.205), dict(width=0.305), "Cnt.a"),
+        (dict(box=(0, 0, 0.245, 2)), dict(box=(0, 0, 0.25, 2)), "pSD.b"),
+        (dict(box=(0, 0, 2, 0.245)), dict(box=(0, 0, 2, 0.25)), "pSD.b"),
+        (dict(box=(0, 0, 2, 1.0025)), dict(box=(0, 0, 2, 1.005)), "grid"),
+        (dict(box="0 0 2 1"), dict(box=(0, 0, 2, 1)), "x1, y1, x2, y2"),
+        (dict(kind="ptap"), dict(kind="p"), "known: p, n"),
+    ],
+)
+def test_ihp_limits(bad, good, rule):
+    arguments = dict(kind="p", box=BOX, net="vss")
+    layout = new_layout(IHP)
+    with pytest.raises(RuleError, match=rule):
+        guard_ring(IHP, layout=layout, **(arguments | bad))
+    assert layout.cells() == 0
+    assert guard_ring(IHP, **(arguments | good)).pins
+
+
+def test_ring_width_takes_the_greatest_bound():
+    # sky130's tap is wider than a contact needs; on ihp-sg13g2 the contact needs more than the tap
+    assert ring_width(KIT) == pytest.approx(0.29)
+    assert ring_width(IHP) == pytest.approx(0.3)
+    assert outer_edge(IHP, BOX)[0] == pytest.approx(inner_edge(IHP, BOX)[0] - 0.3)
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_ihp_ring_cuts_inside_tap_and_metal(kind):
+    cell = guard_ring(IHP, kind, BOX, "b")
+    tap, li, met1 = region(cell, "tap"), region(cell, "li"), region(cell, "met1")
+    margin = IHP.to_dbu(0.07)
+    for box in boxes(cell, "licon"):
+        assert (db.Region(box.enlarged(margin, margin)) - tap).is_empty()
+    margin = IHP.to_dbu(0.05)
+    for box in boxes(cell, "mcon"):
+        assert (db.Region(box.enlarged(margin, margin)) - li).is_empty()
+        assert (db.Region(box.enlarged(margin, margin)) - met1).is_empty()
+    assert cell.layer_index("nsdm") is None
+    assert bool(boxes(cell, "psdm")) == (kind == "p")
+    assert bool(boxes(cell, "nwell")) == (kind == "n")
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_ihp_same_gds_twice(tmp_path, kind):
+    first = write_gds(guard_ring(IHP, kind, BOX, "b"), tmp_path / "first.gds").read_bytes()
+    second = write_gds(guard_ring(IHP, kind, BOX, "b"), tmp_path / "second.gds").read_bytes()
+    assert first == second

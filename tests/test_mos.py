@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from slicetile.cell import new_layout
+from slicetile.gds import write_gds
 from slicetile.kit import KitError, RuleError, load_kit
 from slicetile.primitives.mos import mos
 from slicetile.spice import netlist_text
@@ -145,3 +146,93 @@ def test_dummies_share_the_source():
         contact = db.Region([box for box in boxes(cell, "licon") if bar.contains(box.center())])
         assert contact.count() == 1
         assert not met1.interacting(contact).interacting(source_vias).is_empty()
+
+
+# ihp-sg13g2
+
+IHP = load_kit("ihp-sg13g2")
+
+
+@pytest.mark.parametrize(
+    "bad, good, rule",
+    [
+        (dict(kind="nmos", w=0.145, l=0.13), dict(kind="nmos", w=0.15, l=0.13), "Act.a"),
+        (dict(kind="pmos", w=0.145, l=0.13), dict(kind="pmos", w=0.15, l=0.13), "Act.a"),
+        (dict(kind="nmos", w=1, l=0.125), dict(kind="nmos", w=1, l=0.13), "Gat.a"),
+        (dict(kind="pmos", w=1, l=0.125), dict(kind="pmos", w=1, l=0.13), "Gat.a"),
+        (dict(kind="nmos", w=0.1525, l=0.13), dict(kind="nmos", w=0.155, l=0.13), "grid"),
+        (dict(kind="pmos_lvt", w=1, l=1), dict(kind="pmos", w=1, l=1), "known: nmos, pmos"),
+        (dict(kind="nmos", w=1, l=1, fingers=3, dummies=1), dict(kind="nmos", w=1, l=1, fingers=4, dummies=1), "even"),
+        (dict(kind="nmos", w="1", l=1), dict(kind="nmos", w=1, l=1), "length"),
+    ],
+)
+def test_ihp_limits(bad, good, rule):
+    layout = new_layout(IHP)
+    with pytest.raises(RuleError, match=rule):
+        mos(IHP, layout=layout, **bad)
+    assert layout.cells() == 0
+    assert mos(IHP, **good).devices
+
+
+def test_ihp_netlist_line():
+    cell = mos(IHP, "pmos", 0.15, 0.13, fingers=2, multiplier=2)
+    assert "Xm0 d g s b sg13_lv_pmos w=0.15u l=0.13u m=4" in netlist_text(cell).splitlines()
+
+
+@pytest.mark.parametrize(
+    "kind, size",
+    [("nmos", dict(w=0.15, l=0.13)), ("pmos", dict(w=0.2, l=0.13, fingers=4, dummies=1)), ("nmos", dict(w=5, l=0.5, fingers=10))],
+)
+def test_ihp_same_gds_twice(tmp_path, kind, size):
+    first = write_gds(mos(IHP, kind, **size), tmp_path / "first.gds").read_bytes()
+    second = write_gds(mos(IHP, kind, **size), tmp_path / "second.gds").read_bytes()
+    assert first == second
+
+
+def ihp_um(value):
+    return IHP.to_dbu(value)
+
+
+def test_ihp_columns_hold_their_cuts():
+    cell = mos(IHP, "nmos", 1, 0.13, fingers=2)
+    li, met1 = region(cell, "li"), region(cell, "met1")
+    for cut, metal, side, end in (("licon", li, 0.0, 0.05), ("mcon", li, 0.01, 0.05), ("mcon", met1, 0.005, 0.05)):
+        for box in boxes(cell, cut):
+            wide = db.Region(box.enlarged(ihp_um(side), ihp_um(end)))
+            tall = db.Region(box.enlarged(ihp_um(end), ihp_um(side)))
+            assert (wide - metal).is_empty() or (tall - metal).is_empty(), (cut, box)
+    for box in boxes(cell, "mcon"):
+        assert box.width() == box.height() == ihp_um(0.19)
+    for layer, area in (("li", 0.09), ("met1", 0.144)):
+        for polygon in region(cell, layer).each():
+            assert polygon.area() >= ihp_um(1) * ihp_um(area), layer
+
+
+def test_ihp_narrow_row_gets_pads():
+    cell = mos(IHP, "nmos", 0.15, 0.13, fingers=2)
+    diff = region(cell, "diff")
+    gates = region(cell, "poly") & diff
+    assert {box.height() for box in (polygon.bbox() for polygon in gates.each())} == {ihp_um(0.15)}
+    for box in boxes(cell, "licon"):
+        if not diff.interacting(db.Region(box)).is_empty():
+            assert (db.Region(box.enlarged(ihp_um(0.07), ihp_um(0.07))) - diff).is_empty()
+    row = gates.bbox()
+    pads = diff - db.Region(db.Box(diff.bbox().left, row.bottom, diff.bbox().right, row.top))
+    assert pads.count() == 6  # above and below each of three columns
+    assert region(cell, "poly").separation_check(pads, ihp_um(0.07)).is_empty()
+    assert not region(cell, "poly").separation_check(pads, ihp_um(0.075)).is_empty()
+
+
+def test_ihp_outline_keeps_the_derived_implant():
+    cell = mos(IHP, "nmos", 1, 0.13)
+    assert not boxes(cell, "psdm")
+    diff = region(cell, "diff").bbox()
+    margin = ihp_um(0.3)
+    assert cell.outline.contains(diff.enlarged(margin, margin).p1) and cell.outline.contains(diff.enlarged(margin, margin).p2)
+    assert cell.bbox().inside(cell.outline)
+    pmos = mos(IHP, "pmos", 1, 0.13)
+    (implant,) = boxes(pmos, "psdm")
+    (well,) = boxes(pmos, "nwell")
+    (diff,) = boxes(pmos, "diff")
+    assert implant.contains(diff.enlarged(margin, margin).p1) and implant.contains(diff.enlarged(margin, margin).p2)
+    assert well.contains(diff.enlarged(ihp_um(0.31), ihp_um(0.31)).p1)

@@ -165,3 +165,119 @@ def test_a_cell_off_the_origin_is_refused():
     cell.rect("met1", -0.5, 0.0, 0.0, 1.0)
     with pytest.raises(RuleError, match="not at the origin"):
         cell.check_origin()
+
+
+# ihp-sg13g2
+
+IHP = load_kit("ihp-sg13g2")
+
+
+def ihp_refuses(build, rule, **arguments):
+    layout = new_layout(IHP)
+    with pytest.raises(RuleError, match=rule):
+        build(IHP, layout=layout, **arguments)
+    assert layout.cells() == 0
+
+
+@pytest.mark.parametrize(
+    "bad, good, rule",
+    [
+        (dict(bottom="li", top="met1", width=0.205, height=1.0), dict(bottom="li", top="met1", width=0.21, height=1.0), "V1.c"),
+        (dict(bottom="li", top="met1", width=0.21, height=0.685), dict(bottom="li", top="met1", width=0.21, height=0.69), "M2.d"),
+        (dict(bottom="li", top="met1", width=1.0, height=0.155), dict(bottom="li", top="met1", width=1.0, height=0.29), "M1.a"),
+        (dict(bottom="met1", top="met2", width=0.195, height=1.0), dict(bottom="met1", top="met2", width=0.2, height=1.0), "M2.a"),
+        (dict(bottom="met2", top="met3", width=0.2, height=0.715), dict(bottom="met2", top="met3", width=0.2, height=0.72), "M3.d"),
+        (dict(bottom="met3", top="met4", width=0.2, height=0.715), dict(bottom="met3", top="met4", width=0.2, height=0.72), "M4.d"),
+        (dict(bottom="met4", top="met5", width=1.635, height=1.64), dict(bottom="met4", top="met5", width=1.64, height=1.64), "TM1.a"),
+        (dict(bottom="li", top="met5", width=1.64, height=1.635), dict(bottom="li", top="met5", width=1.64, height=1.64), "TM1.a"),
+        (dict(bottom="met5", top="met4", width=2, height=2), dict(bottom="met4", top="met5", width=2, height=2), "must lie below"),
+        (dict(bottom="met1", top="met6", width=2, height=2), dict(bottom="met1", top="met3", width=2, height=2), "not a routing metal"),
+        (dict(bottom="met1", top="met2", width=0.2025, height=1), dict(bottom="met1", top="met2", width=0.205, height=1), "grid"),
+    ],
+)
+def test_ihp_via_limits(bad, good, rule):
+    ihp_refuses(via, rule, **bad)
+    assert via(IHP, **good).pins
+
+
+def cut_spaces(cell, cut):
+    """The spaces between neighbouring cuts along x and along y."""
+    cuts = boxes(cell, cut)
+    xs, ys = sorted({box.left for box in cuts}), sorted({box.bottom for box in cuts})
+    size = cuts[0].width()
+    return {right - left - size for left, right in zip(xs, xs[1:])}, {top - bottom - size for bottom, top in zip(ys, ys[1:])}
+
+
+def test_ihp_large_cut_array_takes_the_wide_space_one_way():
+    # 1.3 um holds 3 x 3 Via2 at 0.22 um; 2 um would hold 5 x 5, so one way takes V2.b1's 0.29 um
+    small = via(IHP, "met1", "met2", 1.3, 1.3)
+    assert len(boxes(small, "via")) == 9
+    assert cut_spaces(small, "via") == ({220}, {220})
+    large = via(IHP, "met1", "met2", 2.0, 2.0)
+    assert len(boxes(large, "via")) == 20
+    assert sorted(cut_spaces(large, "via"), key=min) == [{220}, {290}]
+    flat = via(IHP, "met1", "met2", 3.0, 1.0)
+    assert cut_spaces(flat, "via")[1] == {220}
+
+
+def test_ihp_top_via_encloses_by_its_rules():
+    cell = via(IHP, "met3", "met5", 1.64, 1.64)
+    outline = db.Box(0, 0, 1640, 1640)
+    for cut, side, end in (("via3", 0.005, 0.05), ("via4", 0.42, 0.42)):
+        cuts = boxes(cell, cut)
+        side, end = IHP.to_dbu(side), IHP.to_dbu(end)
+        assert cuts, cut
+        for box in cuts:
+            assert box.enlarged(side, end).inside(outline) or box.enlarged(end, side).inside(outline), cut
+    assert {box.width() for box in boxes(cell, "via4")} == {420}
+    assert "LAYER TopMetal1 ;" in lef_text(cell)
+
+
+@pytest.mark.parametrize(
+    "bad, good, rule",
+    [
+        (dict(layer="li", width=0.155, length=1), dict(layer="li", width=0.16, length=1), "M1.a"),
+        (dict(layer="li", width=0.16, length=0.56), dict(layer="li", width=0.16, length=0.565), "M1.d"),
+        (dict(layer="met1", width=0.195, length=1), dict(layer="met1", width=0.2, length=1), "M2.a"),
+        (dict(layer="met1", width=0.2, length=0.715), dict(layer="met1", width=0.2, length=0.72), "M2.d"),
+        (dict(layer="met4", width=0.2, length=0.715), dict(layer="met4", width=0.2, length=0.72), "M5.d"),
+        (dict(layer="met5", width=1.635, length=2), dict(layer="met5", width=1.64, length=2), "TM1.a"),
+        (dict(layer="met5", width=1.64, length=1.635), dict(layer="met5", width=1.64, length=1.64), "TM1.a"),
+        (dict(layer="met6", width=2, length=2), dict(layer="met5", width=2, length=2), "not a routing metal"),
+        (dict(layer="met1", width=None, length=1), dict(layer="met1", width=0.3, length=1), "length"),
+    ],
+)
+def test_ihp_strap_limits(bad, good, rule):
+    ihp_refuses(strap, rule, **bad)
+    assert strap(IHP, **good).pins
+
+
+@pytest.mark.parametrize(
+    "bad, good, rule",
+    [
+        (dict(layer="met2", width=0.195, points=[(0, 0), (1, 0)]), dict(layer="met2", width=0.2, points=[(0, 0), (1, 0)]), "M3.a"),
+        (dict(layer="met2", width=0.2, points=[(0, 0), (0.5, 0)]), dict(layer="met2", width=0.2, points=[(0, 0), (0.52, 0)]), "M3.d"),
+        (dict(layer="li", width=0.16, points=[(0, 0), (0.39, 0)]), dict(layer="li", width=0.16, points=[(0, 0), (0.405, 0)]), "M1.d"),
+        (dict(layer="met5", width=1.635, points=[(0, 0), (3, 0)]), dict(layer="met5", width=1.64, points=[(0, 0), (3, 0)]), "TM1.a"),
+        (dict(layer="met3", width=0.2, points=[(0, 0), (1, 1)]), dict(layer="met3", width=0.2, points=[(0, 0), (1, 0), (1, 1)]), "diagonal"),
+        (dict(layer="met3", width=0.2, points=[(0, 0), ("a", 1)]), dict(layer="met3", width=0.2, points=[(0, 0), (0, 1)]), "coordinate"),
+    ],
+)
+def test_ihp_route_limits(bad, good, rule):
+    ihp_refuses(route, rule, **bad)
+    assert route(IHP, **good).pins
+
+
+@pytest.mark.parametrize(
+    "build, arguments",
+    [
+        (via, dict(bottom="li", top="met5", width=1.64, height=1.64)),
+        (via, dict(bottom="met1", top="met2", width=2.0, height=2.0)),
+        (strap, dict(layer="met5", width=1.64, length=3)),
+        (route, dict(layer="met3", width=0.2, points=[(0, 0), (2, 0), (2, 1)])),
+    ],
+)
+def test_ihp_same_gds_twice(tmp_path, build, arguments):
+    first = write_gds(build(IHP, **arguments), tmp_path / "first.gds").read_bytes()
+    second = write_gds(build(IHP, **arguments), tmp_path / "second.gds").read_bytes()
+    assert first == second

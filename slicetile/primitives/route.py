@@ -283,7 +283,7 @@ def route(kit, layer, width, points, net="n", layout=None, name=None):
     area = region.area() * kit.dbu * kit.dbu
     area_key = f"{layer}_area"
     if area_key in kit.rules and area < kit.rule(area_key) - 1e-9:
-        raise RuleError(f"route on {layer}: area {area:.4f} um2 is under {format_number(kit.rule(area_key))} um2 ({area_key})")
+        raise RuleError(f"route on {layer}: area {area:.4f} um2 is under {format_number(kit.rule(area_key))} um2 ({area_key}, {_rule_notes(kit.name).get(area_key, '')})")
 
     cell = Cell(name or f"route_{layer}_{_tag(width)}", kit, layout)
     cell.add_port(net)
