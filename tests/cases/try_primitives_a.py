@@ -173,8 +173,8 @@ def sweep_cell(kit, kind):
 
 def wiring_cell(kit):
     """For each pair of metals a via stack, a strap into it below and a bent route out of it above,
-    then one stack through every metal and rings of both kinds wider than the least."""
-    # one small transistor, so that the cell has a device to match
+    then one stack through every metal, a wide via and rings of both kinds wider than the least."""
+    # one small transistor, because LVS needs a device to match
     kind = "nmos"
     size = SWEEP[kit.name][kind][0]
     nets = {"d": "d", "g": "g", "s": "s", "b": "vss"}
@@ -225,7 +225,8 @@ def wiring_cell(kit):
     copy_pins(top, instance, net, net)
     x = kit.snap(x + 2.0 + 2.0)
 
-    # rings of both kinds, one and a half times the least width, around nothing
+    # rings of both kinds, one and a half times the least width, around nothing; the p ring is on vss
+    # too, because two nets that both tap the substrate are one net
     width = kit.snap(1.5 * ring_width(kit))
     outer = outer_edge(kit, (0.0, 0.0, 2.0, 2.0), width)
     lead = kit.snap(1.0 - outer[0])
@@ -235,7 +236,7 @@ def wiring_cell(kit):
         ring = guard_ring(kit, ring_kind, box, net, width=width, layout=layout, name=f"guard_ring_{ring_kind}_wide")
         ring_instance = top.place(ring, f"ring_{ring_kind}", {net: net})
         copy_pins(top, ring_instance, net, net)
-        x = kit.snap(box[2] + outer[2] - 2.0 + 2.0)
+        x = kit.snap(box[2] + (outer[2] - 2.0) + 1.0)
     return top
 
 
