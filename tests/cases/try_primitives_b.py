@@ -32,7 +32,7 @@ MIM_SIZES = {
     "ihp-sg13g2": [("min", None), ("1p", 1000), (40, 1.2), (1.145, 30), (50, None)],
 }
 RES_SIZES = {
-    "sky130": [(None, "min"), (None, 5), (None, 20), (None, 50)],
+    "sky130": [(None, "min"), (None, 2), (None, 5), (None, 20), (None, 50)],
     "ihp-sg13g2": [(0.5, "min"), (0.5, 50), (1.0, 10), (2.0, "min"), (3.0, 20)],
 }
 SWITCH_SIZES = {
