@@ -19,7 +19,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from designs.cyclic_adc import memory_cell as design  # noqa: E402
-from slicetile.primitives.polyres import res_xhigh_length  # noqa: E402
+from slicetile.kit import KitError, RuleError  # noqa: E402
+from slicetile.spice import netlist_text  # noqa: E402
 from readback_report import tree  # noqa: E402
 
 OVERDRIVE_MIN = 0.15     # V, every PMOS switch that conducts
@@ -72,10 +73,6 @@ KITS = {
         "cards": {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"},
     },
 }
-
-# rhigh of ihp-sg13g2 at res_typ: 1360 ohm/sq over w - 0.08 um (the subcircuit's and the r3_cmc model's
-# width offsets) and 80 ohm um at each end, so 4 kohm takes 1.135 um at w = 0.5 um
-RHIGH = {"sheet": 1360.0, "narrowing": 0.08, "end": 80.0, "width": 0.5}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -150,35 +147,13 @@ def device_card(kit, kind, w, l, m):
     return f"{model} w={w:g}u l={l:g}u ng=1 m={int(m)}"
 
 
-def resistor_card(kit, ohms):
-    """The series resistor of the storage capacitor in the kit's own high-resistance poly."""
-    if kit == "sky130":
-        return f"sky130_fd_pr__res_xhigh_po_0p35 l={res_xhigh_length(kit, ohms):g}"
-    width = RHIGH["width"]
-    length = (ohms - 2 * RHIGH["end"] / width) * (width - RHIGH["narrowing"]) / RHIGH["sheet"]
-    if length <= 0:
-        raise BenchError(f"a series resistance of {ohms:g} ohm is below the two ends of an rhigh")
-    return f"rhigh w={width:g}u l={round(length / 0.005) * 0.005:.3f}u"
-
-
-def kit_netlist(kit, sizing):
-    """The cell's schematic as nested subcircuits, one a device, for a kit the library cannot draw yet."""
-    devices = sizing["devices"]
-    lines = [f"* memory_cell on {kit}: written by benches/memory_cell_op.py from the sizing file"]
-    rows = design.NMOS_ROW + design.PMOS_ROW
-    for name, *_ in rows:
-        kind, w, l, m = devices[name]
-        lines += [f".subckt memory_cell_{name} d g s b", f"Xm0 d g s b {device_card(kit, kind, w, l, m)}",
-                  f".ends memory_cell_{name}"]
-    side = math.sqrt(sizing["storage"]["capacitance"] / sizing["storage"].get("density", 2.0))
-    capacitor = f"cap_cmim w={side:.3f}u l={side:.3f}u" if kit != "sky130" else f"sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}"
-    lines += [".subckt memory_cell_cstore c0 c1", f"Xcap c0 c1 {capacitor}", ".ends memory_cell_cstore"]
-    lines += [".subckt memory_cell_rstore r0 r1 b",
-              f"Xres r0 r1 b {resistor_card(kit, float(sizing['storage']['series_resistance']))}",
-              ".ends memory_cell_rstore", f".subckt memory_cell {' '.join(design.PORTS)}"]
-    lines += [f"X{name} {d} {g} {s} {b} memory_cell_{name}" for name, d, g, s, b in rows]
-    lines += ["Xcstore store vss memory_cell_cstore", "Xrstore store g vss memory_cell_rstore", ".ends memory_cell", ""]
-    return "\n".join(lines)
+def cell_netlist(kit):
+    """The cell's netlist as its generator writes it for the kit's build."""
+    try:
+        cell = design.memory_cell(kit)
+    except (KitError, RuleError) as error:
+        raise BenchError(f"the memory cell does not build on {kit}: {error}") from None
+    return netlist_text(cell, title=f"memory_cell on {kit}")
 
 
 def copy_lines(kit, sizing, state, tag, current):
@@ -365,13 +340,8 @@ def run_kit(kit, out):
     folder = out / kit
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(kit))
-    if kit == "sky130":
-        netlist = ROOT / "build" / "sky130" / "memory_cell.spice"
-        if not netlist.is_file():
-            raise BenchError(f"netlist {netlist} is missing; run make views first")
-    else:
-        netlist = folder / "memory_cell.spice"
-        netlist.write_text(kit_netlist(kit, sizing))
+    netlist = folder / "memory_cell.spice"
+    netlist.write_text(cell_netlist(kit))
 
     # the written gate voltages come from the write loop's operating point
     write = folder / "write.sp"

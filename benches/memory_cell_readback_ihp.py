@@ -26,7 +26,7 @@ def prepare(corner_name, out):
         f"* {corner_name}", *op.model_lines(KIT, corner["process"], corner.get("cap", "typ")),
         f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}", ""]))
     netlist = folder / "memory_cell.spice"
-    netlist.write_text(op.kit_netlist(KIT, op.load_sizing(KIT)))
+    netlist.write_text(op.cell_netlist(KIT))
     # no mismatch at a corner run, so no seed, as signoff leaves it
     return {
         "SIGNOFF_CORNER": corner_name, "SIGNOFF_PROCESS": corner["process"], "SIGNOFF_VDD": str(corner["vdd"]),

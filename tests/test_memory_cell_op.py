@@ -128,29 +128,41 @@ def test_an_unknown_kit_has_no_sizing():
         op.load_sizing("nokit")
 
 
-def test_the_ihp_netlist_holds_every_device_of_the_sizing_file():
+def test_the_sky130_netlist_is_the_committed_view():
+    view = Path(__file__).resolve().parents[1] / "views" / "sky130" / "memory_cell.spice"
+    assert op.cell_netlist("sky130") == view.read_text()
+
+
+def test_the_ihp_netlist_is_the_generators_with_every_device_of_the_sizing_file():
     sizing = op.load_sizing("ihp-sg13g2")
-    text = op.kit_netlist("ihp-sg13g2", sizing)
+    text = op.cell_netlist("ihp-sg13g2")
+    assert text.startswith("* memory_cell on ihp-sg13g2: written by slicetile from its generator")
     for name, (kind, w, l, m) in sizing["devices"].items():
         model = op.KITS["ihp-sg13g2"]["cards"][kind]
-        assert f"Xm0 d g s b {model} w={w:g}u l={l:g}u ng=1 m={m}" in text, name
-    assert text.count("cap_cmim") == 1
-    assert f".subckt memory_cell {' '.join(op.design.PORTS)}" in text
+        assert f"Xm0 d g s b {model} w={w:g}u l={l:g}u m={m}" in text, name
     lines = text.splitlines()
-    assert "Xres r0 r1 b rhigh w=0.5u l=1.135u" in lines
+    assert sum(" cap_cmim " in line for line in lines) == 1
+    assert sum(" rhigh " in line for line in lines) == 1
+    assert f".subckt memory_cell {' '.join(op.design.PORTS)}" in lines
     assert "Xcstore store vss memory_cell_cstore" in lines
     assert "Xrstore store g vss memory_cell_rstore" in lines
 
 
-def test_the_rhigh_card_gives_the_sizing_files_resistance(tmp_path):
+def test_a_kit_the_cell_cannot_build_fails():
+    with pytest.raises(op.BenchError, match="nokit"):
+        op.cell_netlist("nokit")
+
+
+def test_the_drawn_rhigh_gives_the_sizing_files_resistance(tmp_path):
     if not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"):
         pytest.fail("ngspice and PDK_ROOT are needed")
     ohms = op.load_sizing("ihp-sg13g2")["storage"]["series_resistance"]
+    (card,) = [line.split(maxsplit=4)[4] for line in op.cell_netlist("ihp-sg13g2").splitlines() if " rhigh " in line]
     (tmp_path / ".spiceinit").write_text(op.spiceinit("ihp-sg13g2"))
     deck = tmp_path / "rhigh.sp"
     deck.write_text("\n".join([
         "* one rhigh", *op.model_lines("ihp-sg13g2", "tt", "typ", "typ"), "V1 a 0 0.01",
-        f"X1 a 0 0 {op.resistor_card('ihp-sg13g2', ohms)}",
+        f"X1 a 0 0 {card}",
         ".control", "op", "let q0 = -0.01 / i(V1)", 'echo "ohms = $&q0"', ".endc", ".end", ""]))
     text, _ = op.run_ngspice(deck, tmp_path / "rhigh.log")
     assert op.parse_values(text, ["ohms"])["ohms"] == pytest.approx(ohms, rel=0.005)

@@ -146,6 +146,8 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     for device in rows:
         wire_device(top, kit, placed[device], terminals[device], lanes, ring_inner)
 
+    bottom, top_plate = kit.mim["bottom"], kit.mim["top"]
+
     # storage capacitor over both rows, its bottom plate tab on the p ring's right side
     cap = mimcap(kit, capacitance=sizing.capacitance, layout=layout, name=f"{name}_cstore")
     tab = cap.pins["c1"][0].box
@@ -156,7 +158,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     cap_y = 0.0
 
     # the port columns keep left of the bottom plate
-    plate_side_x = kit.snap(cap_x - kit.rule("bottom_plate_space") - 0.2 - PAD_W / 2)
+    plate_side_x = kit.snap(cap_x - plate_space(kit) - 0.2 - PAD_W / 2)
 
     # vss to the p ring's left side, under the crossing track
     p_side_x = kit.snap(p_left - ring_gap(kit) - kit.rule("tap_width") / 2)
@@ -166,6 +168,8 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     columns = _port_columns(kit, lanes, plate_side_x)
 
     # series resistor right of the capacitor, clear of the stepping wires, the p ring's tap and the bottom plate
+    store_strap = kit.snap_up(max(PAD_W, kit.rule(f"{top_plate}_width")))
+    store_pad = PAD_W if store_strap <= PAD_W else store_strap
     resistor = polyres(kit, res_xhigh_length(kit, sizing.resistance), layout=layout, name=f"{name}_rstore")
     ends = {port: resistor.pins[port][0].box for port in ("r0", "r1")}
     end_left, end_right = ends["r0"].left * kit.dbu, ends["r0"].right * kit.dbu
@@ -176,7 +180,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     res_x = kit.snap_up(max(stepping_right + STORAGE_SPACE - end_left,
                             signal_right + SIGNAL_SPACE - end_left,
                             tap_right + kit.rule("res_diff_space") - body_left,
-                            cap_x + cap.size_um()[0] + kit.rule("met3_space") + PAD_W / 2 - (end_left + end_right) / 2))
+                            cap_x + cap.size_um()[0] + kit.rule(f"{bottom}_space") + store_pad / 2 - (end_left + end_right) / 2))
     lanes.extend("g", res_x + end_left, res_x + end_right)
 
     # a vss track right over g's as far as the p ring's right side
@@ -192,21 +196,32 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
 
     cap_instance = top.place(cap, "cstore", {"c0": "store", "c1": "vss"}, cap_x, cap_y)
 
-    # the resistor's top end meets the g track, its bottom end climbs to met4 and runs onto the top plate
+    # the resistor's top end meets the g track, its bottom end climbs to the top plate's metal and runs onto it
     g_top = lanes.track_y("g") + lanes.width / 2
     res_y = kit.snap(g_top - ends["r1"].top * kit.dbu)
     top.place(resistor, "rstore", {"r0": "store", "r1": "g", "b": "vss"}, res_x, res_y)
     store_x = kit.snap(res_x + (end_left + end_right) / 2)
     store_y = kit.snap(res_y + (ends["r0"].bottom + ends["r0"].top) / 2 * kit.dbu)
-    if not cap_y + plate.bottom * kit.dbu + 0.3 < store_y < cap_y + plate.top * kit.dbu - 0.3:
+    margin = max(0.3, store_strap / 2)
+    if not cap_y + plate.bottom * kit.dbu + margin < store_y < cap_y + plate.top * kit.dbu - margin:
         raise RuleError("the resistor's store end misses the storage capacitor's top plate")
-    stack = via(kit, "met2", "met4", PAD_W, 0.6, layout=layout)
-    top.place(stack, "store_up", {"n": "store"}, kit.snap(store_x - PAD_W / 2), kit.snap(store_y - 0.3))
     plate_right = top.child_pin_boxes(cap_instance, "c0")[0][1].right * kit.dbu
-    top.rect("met4", kit.snap(plate_right - 0.5), store_y - 0.2, store_x + PAD_W / 2, store_y + 0.2)
+    if store_strap <= PAD_W:
+        stack = via(kit, "met2", top_plate, PAD_W, 0.6, layout=layout)
+        top.place(stack, "store_up", {"n": "store"}, kit.snap(store_x - PAD_W / 2), kit.snap(store_y - 0.3))
+        top.rect(top_plate, kit.snap(plate_right - 0.5), store_y - 0.2, store_x + PAD_W / 2, store_y + 0.2)
+    else:
+        # A top plate metal wider than the pads takes a pad of its own width over the small stack.
+        below = kit.metals[kit.metals.index(top_plate) - 1]
+        stack = via(kit, "met2", below, PAD_W, 0.6, layout=layout)
+        top.place(stack, "store_up", {"n": "store"}, kit.snap(store_x - PAD_W / 2), kit.snap(store_y - 0.3))
+        half = store_strap / 2
+        stack = via(kit, below, top_plate, store_strap, store_strap, layout=layout)
+        top.place(stack, "store_top", {"n": "store"}, kit.snap(store_x - half), kit.snap(store_y - half))
+        top.rect(top_plate, kit.snap(plate_right - store_strap), kit.snap(store_y - half), kit.snap(store_x + half), kit.snap(store_y + half))
 
     # bottom plate and p ring meet through a stack on the ring's right side
-    stack = via(kit, "met1", "met3", PAD_W, 0.6, layout=layout)
+    stack = via(kit, "met1", bottom, PAD_W, 0.6, layout=layout)
     top.place(stack, "cstore_bottom", {"n": "vss"}, kit.snap(side_x - PAD_W / 2), kit.snap(row_y + 1.0))
     cut(top, kit, "via", p_side_x, lanes.track_y("vss"))
 
@@ -244,6 +259,13 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     top.intent.groups = []
     top.intent.exceptions = []
     return top
+
+
+def plate_space(kit):
+    """Space in um from the port columns and pins to the storage capacitor's bottom plate."""
+    if "bottom_plate_space" in kit.rules:
+        return kit.rule("bottom_plate_space")
+    return kit.rule(f"{kit.mim['bottom']}_space_wide")
 
 
 def _port_columns(kit, lanes, right_x):
