@@ -23,7 +23,8 @@ class Lanes:
     metal: str = "met2"
     stub_metal: str = "met1"
     width: float = 0.28
-    pitch: float = 0.42
+    # the track width and the metal's space, unless given
+    pitch: float = None
     stub_width: float = 0.26
     # room between two nets that share a track
     end_space: float = 0.3
@@ -31,6 +32,14 @@ class Lanes:
     reach: dict = field(default_factory=dict)
     apart: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if self.pitch is None:
+            kit = self.cell.kit
+            self.pitch = kit.snap_up(self.width + kit.rule(f"{self.metal}_space"))
+        if self.pitch - self.width < self.cell.kit.rule(f"{self.metal}_space") - 1e-9:
+            raise RuleError(f"tracks of {self.cell.name} at a pitch of {self.pitch} um leave less than "
+                            f"the {self.metal} space of {self.cell.kit.rule(f'{self.metal}_space')} um")
 
     def stub(self, net, x, y, via=False):
         self.stubs.append(Stub(net, round(x, 6), round(y, 6), via))

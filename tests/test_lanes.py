@@ -75,3 +75,16 @@ def test_draw_makes_stubs_cuts_and_tracks():
 def test_unknown_net_has_no_track():
     with pytest.raises(RuleError, match="net z has no track"):
         lanes().track_y("z")
+
+
+# track pitch from the kit
+
+def test_the_pitch_is_the_track_width_and_the_metal_space():
+    assert lanes().pitch == pytest.approx(0.42)
+    assert Lanes(Cell("wires", "ihp-sg13g2"), 0.0).pitch == pytest.approx(0.49)
+
+
+def test_a_pitch_just_under_the_metal_space_fails():
+    with pytest.raises(RuleError, match="met2 space of 0.21"):
+        Lanes(Cell("wires", "ihp-sg13g2"), 0.0, pitch=0.485)
+    assert Lanes(Cell("wires", "ihp-sg13g2"), 0.0, pitch=0.49).pitch == 0.49
