@@ -185,6 +185,7 @@ def lane_block(kit, name, ports, nmos, pmos, sizes, layout=None, bands=None, apa
         cells[device] = mos(kit, kind, w, l, fingers=int(fingers), layout=layout, name=f"{top.name}_{device}")
 
     ring = outer_edge(kit, (0.0, 0.0, 1.0, 1.0))[2] - 1.0
+    tap_width = kit.snap(ring - ring_gap(kit))
     margins = {"n": kit.snap(kit.rule("nwell_enc_ntap") + ring), "p": kit.snap(kit.rule("implant_enc_tap") + ring)}
     gap = ring_gap(kit)
 
@@ -213,7 +214,7 @@ def lane_block(kit, name, ports, nmos, pmos, sizes, layout=None, bands=None, apa
         for kind, low, _ in spans:
             net = rings[kind]
             if net in lanes.reach or net in ports:
-                side_x = kit.snap(low - gap - kit.rule("tap_width") / 2)
+                side_x = kit.snap(low - gap - tap_width / 2)
                 lanes.extend(net, side_x - 0.3, side_x + 0.3)
         plans.append((band, lanes, terminals, x_of, spans, groups))
 
@@ -246,7 +247,7 @@ def lane_block(kit, name, ports, nmos, pmos, sizes, layout=None, bands=None, apa
     for band, lanes, terminals, x_of, spans, groups in plans:
         row_y = kit.snap(base + max(margins[kind] for kind, _ in groups))
         row_top = max(row_y + terminals[device].height for device in band)
-        lanes.y0 = kit.snap(row_top + 0.2)
+        lanes.y0 = kit.snap(row_top + max(0.2, kit.rule(f"{lanes.metal}_space")))
         ring_inner = row_y - gap
         for device in band:
             placed = top.place(cells[device], device, nets[device], x_of[device], row_y)
@@ -257,7 +258,7 @@ def lane_block(kit, name, ports, nmos, pmos, sizes, layout=None, bands=None, apa
         for kind, low, high in spans:
             net = rings[kind]
             if net in lanes.reach:
-                cut(top, kit, "via", kit.snap(low - gap - kit.rule("tap_width") / 2), lanes.track_y(net))
+                cut(top, kit, "via", kit.snap(low - gap - tap_width / 2), lanes.track_y(net))
             cell = guard_ring(kit, kind, (low, row_y, high, band_top), net, layout=layout, name=f"{top.name}_{kind}ring_{len(band_lanes)}")
             top.place(cell, f"{kind}ring_{len(band_lanes)}", {net: net})
         band_lanes.append((lanes, spans, row_y))

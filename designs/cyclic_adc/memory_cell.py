@@ -129,6 +129,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
 
     # PMOS in an n ring from the left edge, then NMOS in a p ring; the origin is the n ring's well corner
     ring = outer_edge(kit, (0.0, 0.0, 1.0, 1.0))[2] - 1.0
+    tap_width = kit.snap(ring - ring_gap(kit))
     well = kit.rule("nwell_enc_ntap")
     n_left = row_y = kit.snap(well + ring)
     stubs = []
@@ -141,7 +142,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     # instances follow NMOS_ROW and PMOS_ROW, so that the netlist keeps its order
     placed = {device: top.place(devices[device], device, nets[device], x_of[device], row_y) for device in rows}
     row_top = max(row_y + terminals[device].height for device in rows)
-    lanes.y0 = kit.snap(row_top + 0.2)
+    lanes.y0 = kit.snap(row_top + max(0.2, kit.rule(f"{lanes.metal}_space")))
     ring_inner = row_y - ring_gap(kit)
     for device in rows:
         wire_device(top, kit, placed[device], terminals[device], lanes, ring_inner)
@@ -153,7 +154,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     tab = cap.pins["c1"][0].box
     plate = cap.pins["c0"][0].box
     # the stack's met1 juts out of the ring, away from the devices
-    side_x = kit.snap(p_right + ring_gap(kit) + kit.rule("tap_width") + 0.1 - PAD_W / 2)
+    side_x = kit.snap(p_right + ring_gap(kit) + tap_width + 0.1 - PAD_W / 2)
     cap_x = kit.snap(side_x - (tab.left + tab.right) / 2 * kit.dbu)
     cap_y = 0.0
 
@@ -161,7 +162,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     plate_side_x = kit.snap(cap_x - plate_space(kit) - 0.2 - PAD_W / 2)
 
     # vss to the p ring's left side, under the crossing track
-    p_side_x = kit.snap(p_left - ring_gap(kit) - kit.rule("tap_width") / 2)
+    p_side_x = kit.snap(p_left - ring_gap(kit) - tap_width / 2)
     lanes.extend("vss", p_side_x - 0.3, p_side_x + 0.3)
 
     # port columns, left of the capacitor
@@ -176,7 +177,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     body_left = kit.snap_up((end_left + end_right) / 2 - kit.rule("prec_res_width") / 2)
     stepping_right = max(lanes.reach[net][1] for net in STEPPING if net in lanes.reach)
     signal_right = max(lanes.reach[net][1] for net in SIGNAL if net in lanes.reach)
-    tap_right = p_right + ring_gap(kit) + kit.rule("tap_width")
+    tap_right = p_right + ring_gap(kit) + tap_width
     res_x = kit.snap_up(max(stepping_right + STORAGE_SPACE - end_left,
                             signal_right + SIGNAL_SPACE - end_left,
                             tap_right + kit.rule("res_diff_space") - body_left,
@@ -240,7 +241,9 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
         top.pin(port, "met4", (0.0, y - 0.2, PIN_LENGTH, y + 0.2))
 
     # a vdd pin runs as far as the longer of its neighbours, so that it shields them from each other
-    vdd_x = kit.snap(well + kit.rule("tap_width") / 2)
+    # a stack moves left of the ring's middle where the lowest tracks come close
+    track_left = min(low for low, _ in lanes.reach.values())
+    vdd_x = kit.snap(min(well + tap_width / 2, track_left - kit.rule("met2_space") - PAD_W / 2))
     # the stack stops at met3, because a met4 pad of its height would crowd the pins above and below
     stack = via(kit, "met1", "met3", PAD_W, 0.6, layout=layout)
     ends = {port: kit.snap(columns[port] + PAD_W / 2) for port in pin_y}
