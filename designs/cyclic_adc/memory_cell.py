@@ -11,7 +11,7 @@ from slicetile.lanes import Lanes
 from slicetile.primitives.guard_ring import guard_ring, outer_edge, ring_gap
 from slicetile.primitives.mimcap import mimcap
 from slicetile.primitives.mos import mos
-from slicetile.primitives.polyres import polyres, res_xhigh_length, res_xhigh_ohms
+from slicetile.primitives.polyres import polyres, res_high_length, res_high_ohms, res_xhigh_length, res_xhigh_ohms
 from slicetile.primitives.route import cut, via
 
 SIZING = Path(__file__).parent / "sizing"
@@ -60,6 +60,12 @@ APART_SPACE = 0.5
 # Pins up the left edge, bottom first. vss lies between the switch lines and the analog lines, and a
 # vdd pin on either side of an, which swings against ap and nc in the write loop.
 PIN_ORDER = ["vdd", "f_n", "b_n", "h_n", "c_n", "vss", "bus", "hold", "cmp", "ap", "vdd", "an", "vdd", "nc", "bp"]
+
+# series resistor kinds: body length and resistance at tt, and the rule of the body's width
+RESISTORS = {
+    "res_xhigh": (res_xhigh_length, res_xhigh_ohms, "prec_res_width"),
+    "res_high": (res_high_length, res_high_ohms, "res_width"),
+}
 
 RING_SPACE = 0.5      # between the outer tap edges of the two rings
 COLUMN_PITCH = 0.8    # between the met3 columns that take ports to their pins
@@ -159,7 +165,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     cap_y = 0.0
 
     # the port columns keep left of the bottom plate
-    plate_side_x = kit.snap(cap_x - plate_space(kit) - 0.2 - PAD_W / 2)
+    plate_side_x = kit.snap(cap_x - kit.rule("bottom_plate_space") - 0.2 - PAD_W / 2)
 
     # vss to the p ring's left side, under the crossing track
     p_side_x = kit.snap(p_left - ring_gap(kit) - tap_width / 2)
@@ -171,10 +177,12 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     # series resistor right of the capacitor, clear of the stepping wires, the p ring's tap and the bottom plate
     store_strap = kit.snap_up(max(PAD_W, kit.rule(f"{top_plate}_width")))
     store_pad = PAD_W if store_strap <= PAD_W else store_strap
-    resistor = polyres(kit, res_xhigh_length(kit, sizing.resistance), layout=layout, name=f"{name}_rstore")
+    kind = resistor_kind(kit)
+    length, _ = series_resistor(kit, sizing)
+    resistor = polyres(kit, length, kind=kind, layout=layout, name=f"{name}_rstore")
     ends = {port: resistor.pins[port][0].box for port in ("r0", "r1")}
     end_left, end_right = ends["r0"].left * kit.dbu, ends["r0"].right * kit.dbu
-    body_left = kit.snap_up((end_left + end_right) / 2 - kit.rule("prec_res_width") / 2)
+    body_left = kit.snap_up((end_left + end_right) / 2 - kit.rule(RESISTORS[kind][2]) / 2)
     stepping_right = max(lanes.reach[net][1] for net in STEPPING if net in lanes.reach)
     signal_right = max(lanes.reach[net][1] for net in SIGNAL if net in lanes.reach)
     tap_right = p_right + ring_gap(kit) + tap_width
@@ -264,13 +272,6 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     return top
 
 
-def plate_space(kit):
-    """Space in um from the port columns and pins to the storage capacitor's bottom plate."""
-    if "bottom_plate_space" in kit.rules:
-        return kit.rule("bottom_plate_space")
-    return kit.rule(f"{kit.mim['bottom']}_space_wide")
-
-
 def _port_columns(kit, lanes, right_x):
     """x of each port's met3 column, near the left end of its track and left of right_x."""
     columns, last = {}, FIRST_COLUMN - COLUMN_PITCH
@@ -293,10 +294,19 @@ def _port_columns(kit, lanes, right_x):
     return columns
 
 
+def resistor_kind(kit):
+    """The kit's high-resistance poly for the series resistor."""
+    for kind in RESISTORS:
+        if kind in kit.devices:
+            return kind
+    raise RuleError(f"kit {kit.name} has none of the series resistor's kinds ({', '.join(RESISTORS)})")
+
+
 def series_resistor(kit, sizing):
     """Body length in um and resistance at tt in ohm of the drawn series resistor."""
-    length = res_xhigh_length(kit, sizing.resistance)
-    return length, res_xhigh_ohms(kit, length)
+    length_of, ohms_of, _ = RESISTORS[resistor_kind(kit)]
+    length = length_of(kit, sizing.resistance)
+    return length, ohms_of(kit, length)
 
 
 def schematic_sizes(sizing):
