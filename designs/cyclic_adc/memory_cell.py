@@ -176,7 +176,6 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
 
     # series resistor right of the capacitor, clear of the stepping wires, the p ring's tap and the bottom plate
     store_strap = kit.snap_up(max(PAD_W, kit.rule(f"{top_plate}_width")))
-    store_pad = PAD_W if store_strap <= PAD_W else store_strap
     kind = resistor_kind(kit)
     length, _ = series_resistor(kit, sizing)
     resistor = polyres(kit, length, kind=kind, layout=layout, name=f"{name}_rstore")
@@ -189,7 +188,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     res_x = kit.snap_up(max(stepping_right + STORAGE_SPACE - end_left,
                             signal_right + SIGNAL_SPACE - end_left,
                             tap_right + kit.rule("res_diff_space") - body_left,
-                            cap_x + cap.size_um()[0] + kit.rule(f"{bottom}_space") + store_pad / 2 - (end_left + end_right) / 2))
+                            cap_x + cap.size_um()[0] + kit.rule(f"{bottom}_space") + store_strap / 2 - (end_left + end_right) / 2))
     lanes.extend("g", res_x + end_left, res_x + end_right)
 
     # a vss track right over g's as far as the p ring's right side
@@ -220,7 +219,8 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
         top.place(stack, "store_up", {"n": "store"}, kit.snap(store_x - PAD_W / 2), kit.snap(store_y - 0.3))
         top.rect(top_plate, kit.snap(plate_right - 0.5), store_y - 0.2, store_x + PAD_W / 2, store_y + 0.2)
     else:
-        # A top plate metal wider than the pads takes a pad of its own width over the small stack.
+        # TopMetal1, the top plate's metal on ihp-sg13g2, is far wider than the pads, so the small stack
+        # stops one metal below and a square of the top metal's width carries the top via.
         below = kit.metals[kit.metals.index(top_plate) - 1]
         stack = via(kit, "met2", below, PAD_W, 0.6, layout=layout)
         top.place(stack, "store_up", {"n": "store"}, kit.snap(store_x - PAD_W / 2), kit.snap(store_y - 0.3))
@@ -249,7 +249,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
         top.pin(port, "met4", (0.0, y - 0.2, PIN_LENGTH, y + 0.2))
 
     # a vdd pin runs as far as the longer of its neighbours, so that it shields them from each other
-    # a stack moves left of the ring's middle where the lowest tracks come close
+    # The stacks move left of the ring's middle where the lowest tracks would come within a met2 space.
     track_left = min(low for low, _ in lanes.reach.values())
     vdd_x = kit.snap(min(well + tap_width / 2, track_left - kit.rule("met2_space") - PAD_W / 2))
     # the stack stops at met3, because a met4 pad of its height would crowd the pins above and below
