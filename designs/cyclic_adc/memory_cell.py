@@ -11,7 +11,7 @@ from slicetile.lanes import Lanes
 from slicetile.primitives.guard_ring import guard_ring, outer_edge, ring_gap
 from slicetile.primitives.mimcap import mimcap
 from slicetile.primitives.mos import mos
-from slicetile.primitives.polyres import polyres, res_xhigh_length, res_xhigh_ohms
+from slicetile.primitives.polyres import polyres, res_high_length, res_high_ohms, res_xhigh_length, res_xhigh_ohms
 from slicetile.primitives.route import cut, via
 
 SIZING = Path(__file__).parent / "sizing"
@@ -60,6 +60,12 @@ APART_SPACE = 0.5
 # Pins up the left edge, bottom first. vss lies between the switch lines and the analog lines, and a
 # vdd pin on either side of an, which swings against ap and nc in the write loop.
 PIN_ORDER = ["vdd", "f_n", "b_n", "h_n", "c_n", "vss", "bus", "hold", "cmp", "ap", "vdd", "an", "vdd", "nc", "bp"]
+
+# series resistor kinds: body length and resistance at tt, and the rule of the body's width
+RESISTORS = {
+    "res_xhigh": (res_xhigh_length, res_xhigh_ohms, "prec_res_width"),
+    "res_high": (res_high_length, res_high_ohms, "res_width"),
+}
 
 RING_SPACE = 0.5      # between the outer tap edges of the two rings
 COLUMN_PITCH = 0.8    # between the met3 columns that take ports to their pins
@@ -129,6 +135,7 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
 
     # PMOS in an n ring from the left edge, then NMOS in a p ring; the origin is the n ring's well corner
     ring = outer_edge(kit, (0.0, 0.0, 1.0, 1.0))[2] - 1.0
+    tap_width = kit.snap(ring - ring_gap(kit))
     well = kit.rule("nwell_enc_ntap")
     n_left = row_y = kit.snap(well + ring)
     stubs = []
@@ -141,17 +148,19 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     # instances follow NMOS_ROW and PMOS_ROW, so that the netlist keeps its order
     placed = {device: top.place(devices[device], device, nets[device], x_of[device], row_y) for device in rows}
     row_top = max(row_y + terminals[device].height for device in rows)
-    lanes.y0 = kit.snap(row_top + 0.2)
+    lanes.y0 = kit.snap(row_top + max(0.2, kit.rule(f"{lanes.metal}_space")))
     ring_inner = row_y - ring_gap(kit)
     for device in rows:
         wire_device(top, kit, placed[device], terminals[device], lanes, ring_inner)
+
+    bottom, top_plate = kit.mim["bottom"], kit.mim["top"]
 
     # storage capacitor over both rows, its bottom plate tab on the p ring's right side
     cap = mimcap(kit, capacitance=sizing.capacitance, layout=layout, name=f"{name}_cstore")
     tab = cap.pins["c1"][0].box
     plate = cap.pins["c0"][0].box
     # the stack's met1 juts out of the ring, away from the devices
-    side_x = kit.snap(p_right + ring_gap(kit) + kit.rule("tap_width") + 0.1 - PAD_W / 2)
+    side_x = kit.snap(p_right + ring_gap(kit) + tap_width + 0.1 - PAD_W / 2)
     cap_x = kit.snap(side_x - (tab.left + tab.right) / 2 * kit.dbu)
     cap_y = 0.0
 
@@ -159,24 +168,27 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
     plate_side_x = kit.snap(cap_x - kit.rule("bottom_plate_space") - 0.2 - PAD_W / 2)
 
     # vss to the p ring's left side, under the crossing track
-    p_side_x = kit.snap(p_left - ring_gap(kit) - kit.rule("tap_width") / 2)
+    p_side_x = kit.snap(p_left - ring_gap(kit) - tap_width / 2)
     lanes.extend("vss", p_side_x - 0.3, p_side_x + 0.3)
 
     # port columns, left of the capacitor
     columns = _port_columns(kit, lanes, plate_side_x)
 
     # series resistor right of the capacitor, clear of the stepping wires, the p ring's tap and the bottom plate
-    resistor = polyres(kit, res_xhigh_length(kit, sizing.resistance), layout=layout, name=f"{name}_rstore")
+    store_strap = kit.snap_up(max(PAD_W, kit.rule(f"{top_plate}_width")))
+    kind = resistor_kind(kit)
+    length, _ = series_resistor(kit, sizing)
+    resistor = polyres(kit, length, kind=kind, layout=layout, name=f"{name}_rstore")
     ends = {port: resistor.pins[port][0].box for port in ("r0", "r1")}
     end_left, end_right = ends["r0"].left * kit.dbu, ends["r0"].right * kit.dbu
-    body_left = kit.snap_up((end_left + end_right) / 2 - kit.rule("prec_res_width") / 2)
+    body_left = kit.snap_up((end_left + end_right) / 2 - kit.rule(RESISTORS[kind][2]) / 2)
     stepping_right = max(lanes.reach[net][1] for net in STEPPING if net in lanes.reach)
     signal_right = max(lanes.reach[net][1] for net in SIGNAL if net in lanes.reach)
-    tap_right = p_right + ring_gap(kit) + kit.rule("tap_width")
+    tap_right = p_right + ring_gap(kit) + tap_width
     res_x = kit.snap_up(max(stepping_right + STORAGE_SPACE - end_left,
                             signal_right + SIGNAL_SPACE - end_left,
                             tap_right + kit.rule("res_diff_space") - body_left,
-                            cap_x + cap.size_um()[0] + kit.rule("met3_space") + PAD_W / 2 - (end_left + end_right) / 2))
+                            cap_x + cap.size_um()[0] + kit.rule(f"{bottom}_space") + store_strap / 2 - (end_left + end_right) / 2))
     lanes.extend("g", res_x + end_left, res_x + end_right)
 
     # a vss track right over g's as far as the p ring's right side
@@ -192,21 +204,33 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
 
     cap_instance = top.place(cap, "cstore", {"c0": "store", "c1": "vss"}, cap_x, cap_y)
 
-    # the resistor's top end meets the g track, its bottom end climbs to met4 and runs onto the top plate
+    # the resistor's top end meets the g track, its bottom end climbs to the top plate's metal and runs onto it
     g_top = lanes.track_y("g") + lanes.width / 2
     res_y = kit.snap(g_top - ends["r1"].top * kit.dbu)
     top.place(resistor, "rstore", {"r0": "store", "r1": "g", "b": "vss"}, res_x, res_y)
     store_x = kit.snap(res_x + (end_left + end_right) / 2)
     store_y = kit.snap(res_y + (ends["r0"].bottom + ends["r0"].top) / 2 * kit.dbu)
-    if not cap_y + plate.bottom * kit.dbu + 0.3 < store_y < cap_y + plate.top * kit.dbu - 0.3:
+    margin = max(0.3, store_strap / 2)
+    if not cap_y + plate.bottom * kit.dbu + margin < store_y < cap_y + plate.top * kit.dbu - margin:
         raise RuleError("the resistor's store end misses the storage capacitor's top plate")
-    stack = via(kit, "met2", "met4", PAD_W, 0.6, layout=layout)
-    top.place(stack, "store_up", {"n": "store"}, kit.snap(store_x - PAD_W / 2), kit.snap(store_y - 0.3))
     plate_right = top.child_pin_boxes(cap_instance, "c0")[0][1].right * kit.dbu
-    top.rect("met4", kit.snap(plate_right - 0.5), store_y - 0.2, store_x + PAD_W / 2, store_y + 0.2)
+    if store_strap <= PAD_W:
+        stack = via(kit, "met2", top_plate, PAD_W, 0.6, layout=layout)
+        top.place(stack, "store_up", {"n": "store"}, kit.snap(store_x - PAD_W / 2), kit.snap(store_y - 0.3))
+        top.rect(top_plate, kit.snap(plate_right - 0.5), store_y - 0.2, store_x + PAD_W / 2, store_y + 0.2)
+    else:
+        # TopMetal1, the top plate's metal on ihp-sg13g2, is far wider than the pads, so the small stack
+        # stops one metal below and a square of the top metal's width carries the top via.
+        below = kit.metals[kit.metals.index(top_plate) - 1]
+        stack = via(kit, "met2", below, PAD_W, 0.6, layout=layout)
+        top.place(stack, "store_up", {"n": "store"}, kit.snap(store_x - PAD_W / 2), kit.snap(store_y - 0.3))
+        half = store_strap / 2
+        stack = via(kit, below, top_plate, store_strap, store_strap, layout=layout)
+        top.place(stack, "store_top", {"n": "store"}, kit.snap(store_x - half), kit.snap(store_y - half))
+        top.rect(top_plate, kit.snap(plate_right - store_strap), kit.snap(store_y - half), kit.snap(store_x + half), kit.snap(store_y + half))
 
     # bottom plate and p ring meet through a stack on the ring's right side
-    stack = via(kit, "met1", "met3", PAD_W, 0.6, layout=layout)
+    stack = via(kit, "met1", bottom, PAD_W, 0.6, layout=layout)
     top.place(stack, "cstore_bottom", {"n": "vss"}, kit.snap(side_x - PAD_W / 2), kit.snap(row_y + 1.0))
     cut(top, kit, "via", p_side_x, lanes.track_y("vss"))
 
@@ -225,7 +249,9 @@ def memory_cell(kit="sky130", sizing=None, layout=None, name="memory_cell"):
         top.pin(port, "met4", (0.0, y - 0.2, PIN_LENGTH, y + 0.2))
 
     # a vdd pin runs as far as the longer of its neighbours, so that it shields them from each other
-    vdd_x = kit.snap(well + kit.rule("tap_width") / 2)
+    # The stacks move left of the ring's middle where the lowest tracks would come within a met2 space.
+    track_left = min(low for low, _ in lanes.reach.values())
+    vdd_x = kit.snap(min(well + tap_width / 2, track_left - kit.rule("met2_space") - PAD_W / 2))
     # the stack stops at met3, because a met4 pad of its height would crowd the pins above and below
     stack = via(kit, "met1", "met3", PAD_W, 0.6, layout=layout)
     ends = {port: kit.snap(columns[port] + PAD_W / 2) for port in pin_y}
@@ -268,10 +294,19 @@ def _port_columns(kit, lanes, right_x):
     return columns
 
 
+def resistor_kind(kit):
+    """The kit's high-resistance poly for the series resistor."""
+    for kind in RESISTORS:
+        if kind in kit.devices:
+            return kind
+    raise RuleError(f"kit {kit.name} has none of the series resistor's kinds ({', '.join(RESISTORS)})")
+
+
 def series_resistor(kit, sizing):
     """Body length in um and resistance at tt in ohm of the drawn series resistor."""
-    length = res_xhigh_length(kit, sizing.resistance)
-    return length, res_xhigh_ohms(kit, length)
+    length_of, ohms_of, _ = RESISTORS[resistor_kind(kit)]
+    length = length_of(kit, sizing.resistance)
+    return length, ohms_of(kit, length)
 
 
 def schematic_sizes(sizing):
