@@ -9,8 +9,8 @@ cut and the gate holds its voltage on a 350 fF MIM capacitor, which joins the ga
 series resistor. When the cell is read, it sinks the same
 current from whatever node its terminal is switched to.
 
-The cell has one topology on both kits. It is drawn and signed off on sky130. On ihp-sg13g2 it is sized
-and checked by its operating point only, because the library draws that kit with a later issue.
+The cell has one topology on both kits, and the same generator draws it on sky130 and on ihp-sg13g2
+from each kit's sizing file. Both layouts are clean in DRC, LVS, extraction and LEF.
 
 Design
 ------
@@ -27,8 +27,8 @@ node ``g``:
 While the cell is written, the shared stage moves the difference between the two halves in and out of
 the gate, which is the loop's only integrator. In the bank the loop's other poles left it 12 to 25 degrees
 of phase margin at the worst corner, so the capacitor's top plate sits on its own node ``store`` and a
-``res_xhigh_po_0p35`` resistor of 4 kOhm (``series_resistance`` in the sizing file) joins ``store`` to
-``g``. The zero it adds raised the margin to 64 to 77 degrees with an ideal resistor (exploratory AC runs
+poly resistor of 4 kOhm (``series_resistance`` in the sizing file) joins ``store`` to ``g``. It is a
+``res_xhigh_po_0p35`` on sky130 and an ``rhigh`` on ihp-sg13g2. The zero it adds raised the margin to 64 to 77 degrees with an ideal resistor (exploratory AC runs
 with estimated wiring, not kept; Design review, row 27). On the extracted bank the margin is 39.8 to 59.3
 degrees (Memory bank, section Figures). The resistor carries no
 DC current, so the operating point does not change. The PMOS cascode's gate is biased inside the cell by a
@@ -148,8 +148,7 @@ Operating point
 
 ``benches/memory_cell_op.py`` runs the cell's schematic at the ss_cold corner of each kit's locked limits
 (ss, -40 C, 1.62 V on sky130 and 1.08 V on ihp-sg13g2, with IHP's PSP models loaded from their OSDI files
-under PDK_ROOT). The sky130 netlist is the generator's, and the ihp-sg13g2 netlist is written from its
-sizing file by the deck. Every state runs at stored currents of -2R, 0 and +2R:
+under PDK_ROOT). On both kits the netlist is the generator's. Every state runs at stored currents of -2R, 0 and +2R:
 
 .. list-table::
    :header-rows: 1
@@ -249,12 +248,44 @@ ap, f_n                0.97 fF     0.08 fF
 bus, b_n               0.70 fF     0.34 fF
 =====================  ==========  ========
 
+Layout on ihp-sg13g2
+~~~~~~~~~~~~~~~~~~~~
+
+.. image:: memory_cell_ihp.png
+   :width: 100%
+
+The generator names its layers by role, and the kit file maps each role to a layer of the kit. On
+ihp-sg13g2 the first metal over the contacts (role ``li``) is Metal1, so every role above it lies one metal
+higher than on sky130: the devices' pins are on Metal3 and the pins of the cell on
+Metal5. The MIM lies between Metal5 and TopMetal1, so the bottom plate is Metal5 and the top plate is
+reached through Vmim. TopMetal1 must be 1.64 um wide (TM1.a), so the resistor's end meets the top plate
+through a 1.64 um pad. The track pitch follows the kit's metal space (0.49 um against 0.42 um on sky130).
+IHP has no low-threshold PMOS, so the PMOS cascode and the switches are ``sg13_lv_pmos``. The cell takes
+45.81 x 16.425 um (752 um²), more than on sky130, because the PMOS row is longer. The pins are in the same
+order as on sky130.
+
 Sign-off
 --------
 
-``signoff run signoff/cyclic_adc_sky130.toml`` checks the cell in DRC (KLayout deck and Magic's full
-rules), LVS against the generator's netlist, extraction and LEF, and runs the read-back bench at every
-corner on the extracted cell. Its report is ``build/signoff/cyclic_adc_sky130/report.json``.
+``signoff run signoff/cyclic_adc_sky130.toml`` and ``signoff run signoff/cyclic_adc_sg13g2.toml`` check
+the cell in DRC (the kit's KLayout deck, and on sky130 also Magic's full rules), LVS against the
+generator's netlist, extraction and LEF, and run the read-back bench at every corner of the kit on the
+extracted cell. Their reports are ``build/signoff/<configuration>/report.json``.
+
+Read-back on ihp-sg13g2, extracted cell, 50 ps step limit, signoff run on commit 174b81f (23 transistors,
+375 ns):
+
+=======  ==============  ===========  ==========  ========  =========  ========
+corner   read-back error  meter check  gain error  offset    gate step  CPU
+=======  ==============  ===========  ==========  ========  =========  ========
+tt       2.41 %          0.049 %      -1.86 %     -0.82 %   1.09 mV    7.1 s
+ss_cold  7.97 %          0.046 %      -5.79 %     -0.42 %   3.71 mV    6.8 s
+ss_hot   5.17 %          0.048 %      -4.58 %     +0.41 %   4.15 mV    7.1 s
+ff_cold  4.16 %          0.048 %      -1.52 %     -2.86 %   2.31 mV    7.8 s
+=======  ==============  ===========  ==========  ========  =========  ========
+
+Errors are in % of 2R. The transient cost 0.74 to 0.85 ms per simulated ns and transistor. At 10 ps at tt
+the read-back error moved from 2.4054 % to 2.4056 %.
 
 Open items and what is not checked yet
 --------------------------------------
@@ -265,5 +296,8 @@ Open items and what is not checked yet
   real stage, and the single-cell bench still drives it with the stand-in of the first cell. The bank's
   memory_cell bench judges the cell with the real stage (Memory bank); the read-back's row stays open.
 - Mismatch and noise.
-- The ihp-sg13g2 cell at corners other than ss_cold. Exploratory runs of the operating-point deck at the
-  other three corners (not kept) left the saturation and cut margins within 0.04 V of their limits.
+- On ihp-sg13g2 the read-back misses 1 % of 2R at every corner too, from 2.41 % at tt to 7.97 % at
+  ss_cold (commit 174b81f), mostly as gain error with the same stand-in stage.
+- The operating point of the ihp-sg13g2 cell at corners other than ss_cold. Exploratory runs of the
+  operating-point deck at the other three corners (not kept) left the saturation and cut margins within
+  0.04 V of their limits.
