@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from memory_cell_op import KITS  # noqa: E402
 from memory_cell_readback import (  # noqa: E402
     NUMBER, BenchError, card, corner_from, count_transistors, parse_check, parse_usage, pwl,
     run_ngspice, split_subcircuits, step_ps,
@@ -198,6 +199,18 @@ def measures(plan_, gate, sense):
 
 # netlists: the schematic nests each cell in a subcircuit, the extracted bank is flat
 
+def models(kit, polarity):
+    """Lower-case model names of the kit's transistors of one polarity (nmos or pmos)."""
+    if kit not in KITS:
+        raise BenchError(f"unknown kit {kit}; known: {', '.join(sorted(KITS))}")
+    return {model.lower() for kind, model in KITS[kit]["cards"].items() if kind.startswith(polarity)}
+
+
+def is_model(line, names):
+    """Whether a device line names one of these models."""
+    return any(word.lower() in names for word in line.split()[1:] if "=" not in word)
+
+
 def bank_body(text):
     _, bodies = split_subcircuits(text)
     if "memory_bank" not in bodies:
@@ -217,12 +230,13 @@ def cell_node(text, cell, net):
     raise BenchError(f"no net {net} of cell {cell} in the memory_bank netlist")
 
 
-def rewired(text, cell, add, gate_to=None):
+def rewired(text, cell, add, gate_to=None, kit="sky130"):
     """The netlist with lines added beside one cell's storage gate, and its transconductor's gate moved.
 
     Lines in add name the gate node as {g}. In the nested schematic the cell gets a subcircuit of its own.
     """
     node = cell_node(text, cell, "g").split(".")[-1]
+    nmos = models(kit, "nmos")
     lines = text.splitlines()
     if "." not in cell_node(text, cell, "g")[5:]:
         # flat: edit the memory_bank body itself
@@ -235,7 +249,7 @@ def rewired(text, cell, add, gate_to=None):
                 out += [entry.format(g=node) for entry in add]
                 inside = False
             elif inside and gate_to and words and words[0][0] in "xXmM" and len(words) > 2 and words[2].lower() == node \
-                    and re.search(r"nfet", line, re.I):
+                    and is_model(line, nmos):
                 words[2] = gate_to
                 line = " ".join(words)
                 moved += 1
@@ -270,13 +284,14 @@ def rewired(text, cell, add, gate_to=None):
     return "\n".join(out + copy) + "\n"
 
 
-def sensed(text):
+def sensed(text, kit="sky130"):
     """The netlist with a 0 V source in series with each cell's bus terminal, the bench's ammeter of a read.
 
     The stage's input device shares the bus with the meter source, so the meter source's own current also
     carries whatever the stage takes; the cell's terminal current is read where it enters the cell.
     """
     bodies = bank_body(text)
+    pmos = models(kit, "pmos")
     lines = text.splitlines()
     if any(line.split()[0].lower() == "xcell_1" for line in bodies["memory_bank"]):
         out = []
@@ -297,7 +312,7 @@ def sensed(text):
             inside = True
         elif inside and words and words[0].lower() == ".ends":
             inside = False
-        elif inside and words and words[0][0] in "xXmM" and len(words) > 4 and re.search(r"pfet", line, re.I):
+        elif inside and words and words[0][0] in "xXmM" and len(words) > 4 and is_model(line, pmos):
             nets = [word.lower() for word in words[1:4]]
             for cell in CELLS:
                 if nets[1] == f"b_n_{cell}" and "bus" in (nets[0], nets[2]):
@@ -473,7 +488,7 @@ def parse_ac(text):
 
 # runs
 
-def meter_check_deck(corner, sizing, gate, bias):
+def meter_check_deck(corner, sizing, gate, bias, kit="sky130"):
     """Second simulation: the read cell's current from a DC point of its bias source, transconductor and
     bus switch alone, with the switch closed onto the meter's Vbus."""
     devices = sizing["devices"]
@@ -484,9 +499,9 @@ Vdd vdd 0 {{vdd}}
 Vbp bp 0 {bias:.6f}
 Vg g 0 {gate:.6f}
 Vd meter 0 {vbus}
-Xbias d bp vdd vdd {card(devices['bias_source'])}
-Xtc d g 0 0 {card(devices['transconductor'])}
-Xswitch d 0 meter vdd {card(devices['bus_switch'])}
+Xbias d bp vdd vdd {card(devices['bias_source'], kit)}
+Xtc d g 0 0 {card(devices['transconductor'], kit)}
+Xswitch d 0 meter vdd {card(devices['bus_switch'], kit)}
 .control
 set num_threads=1
 op
@@ -496,7 +511,7 @@ print -i(Vd)
 """
 
 
-def zero_gate_deck(corner, sizing, bias):
+def zero_gate_deck(corner, sizing, bias, kit="sky130"):
     """The gate voltage at which the cell's bias source and transconductor cancel, with the drain at Vbus."""
     devices = sizing["devices"]
     return f"""* gate voltage of a cell that holds zero
@@ -505,8 +520,8 @@ Vdd vdd 0 {{vdd}}
 Vbp bp 0 {bias:.6f}
 Vg g 0 0.6
 Vd d 0 {sizing['vbus']['volts']}
-Xbias d bp vdd vdd {card(devices['bias_source'])}
-Xtc d g 0 0 {card(devices['transconductor'])}
+Xbias d bp vdd vdd {card(devices['bias_source'], kit)}
+Xtc d g 0 0 {card(devices['transconductor'], kit)}
 .control
 set num_threads=1
 dc Vg 0.2 1.4 0.5m
@@ -516,9 +531,15 @@ meas dc zero_gate when i(Vd)=0
 """
 
 
-def load_sizing():
-    with open(ROOT / "designs" / "cyclic_adc" / "sizing" / "sky130.toml", "rb") as handle:
-        return tomllib.load(handle)
+def load_sizing(kit="sky130"):
+    if kit not in KITS:
+        raise BenchError(f"unknown kit {kit}; known: {', '.join(sorted(KITS))}")
+    path = ROOT / "designs" / "cyclic_adc" / "sizing" / f"{kit}.toml"
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"sizing of {kit} is unreadable: {error}") from None
 
 
 def control_ports():
@@ -561,7 +582,7 @@ def loop_deck(corner, sizing, netlist, analysis, input_text):
         input=input_text, controls=control_ports(), sources=sources, analysis=analysis)
 
 
-def held_netlist(text, gates, broken):
+def held_netlist(text, gates, broken, kit="sky130"):
     """The netlist with cells 1, 2 and 4 held at their gate voltages, and cell 3's loop opened if broken.
 
     100 Mohm outweighs the off switches' leakage at DC and, on 350 fF, keeps a gate for far longer than a run.
@@ -570,25 +591,25 @@ def held_netlist(text, gates, broken):
     which it can end with the written gate far below ground.
     """
     for cell in (1, 2, 4):
-        text = rewired(text, cell, [f"Rheld_{cell} {{g}} held_{cell} 1e8", f"Vheld_{cell} held_{cell} 0 {gates[cell]:.6f}"])
+        text = rewired(text, cell, [f"Rheld_{cell} {{g}} held_{cell} 1e8", f"Vheld_{cell} held_{cell} 0 {gates[cell]:.6f}"], kit=kit)
     holder = [f"Rheld_3 {{g}} held_3 1e6", f"Vheld_3 held_3 0 {gates[1]:.6f}"]
     if broken:
         text = rewired(text, 3, holder + ["Lloop {g} loop_gate 1e6", "Cloop loop_gate loop_drive 1", "Vloop loop_drive 0 dc 0 ac 1"],
-                       gate_to="loop_gate")
+                       gate_to="loop_gate", kit=kit)
     else:
-        text = rewired(text, 3, holder)
+        text = rewired(text, 3, holder, kit=kit)
     return text
 
 
 LOOP_POINTS = (-2.0, 0.0, 2.0)    # currents written into cell 3 in the loop runs, in units of R
 
 
-def loop_figures(corner, sizing, netlist_text, gates, reference):
+def loop_figures(corner, sizing, netlist_text, gates, reference, kit="sky130"):
     """Phase margin from AC runs of the opened loop, and from the overshoot of a small step at zero."""
     folder = corner.folder
     gate = cell_node(netlist_text, 3, "g")
     broken = folder / "loop_netlist.spice"
-    broken.write_text(held_netlist(netlist_text, gates, True))
+    broken.write_text(held_netlist(netlist_text, gates, True, kit))
     margins, cpu = {}, 0.0
     for point in LOOP_POINTS:
         tag = f"{point:+.0f}".replace("+", "p").replace("-", "m")
@@ -601,7 +622,7 @@ def loop_figures(corner, sizing, netlist_text, gates, reference):
         margins[point] = phase_margin(*parse_ac(output))
 
     held = folder / "loop_netlist_closed.spice"
-    held.write_text(held_netlist(netlist_text, gates, False))
+    held.write_text(held_netlist(netlist_text, gates, False, kit))
     step = 0.1 * reference
     tran = folder / "loop_step.sp"
     tran.write_text(loop_deck(corner, sizing, held, "\n".join([
@@ -653,13 +674,13 @@ def step_overshoot(start, final, peak, dip):
     return (peak - final) / rise if rise > 0 else (final - dip) / -rise
 
 
-def bench(corner, sizing, step):
+def bench(corner, sizing, step, kit="sky130"):
     reference = sizing["currents"]["reference"]
     plan_ = plan()
     netlist_text = corner.netlist.read_text()
     deck = corner.folder / "memory_bank.sp"
     netlist = corner.folder / "sensed_netlist.spice"
-    netlist.write_text(sensed(netlist_text))
+    netlist.write_text(sensed(netlist_text, kit))
     text = pattern_deck(corner, sizing, plan_, step, netlist_text, netlist)
     deck.write_text(text)
     output, cpu = run_ngspice(deck, corner.folder / "memory_bank.log")
@@ -676,16 +697,16 @@ def bench(corner, sizing, step):
     # meter check: the DC point of bias source and transconductor at the frozen gate, bp and the meter's Vbus
     largest = written.index(max(written))
     check = corner.folder / "meter_check.sp"
-    check.write_text(meter_check_deck(corner, sizing, values[f"frozen{largest}"], values["bp"]))
+    check.write_text(meter_check_deck(corner, sizing, values[f"frozen{largest}"], values["bp"], kit))
     check_output, check_cpu = run_ngspice(check, corner.folder / "meter_check.log")
     result["meter_check_pct"] = 100 * abs(parse_check(check_output) - read[largest]) / (2 * reference)
 
     # the loop in state 3: the parked and read cells hold zero, so cell 3 takes what the input writes
     zero = corner.folder / "zero_gate.sp"
-    zero.write_text(zero_gate_deck(corner, sizing, values["bp"]))
+    zero.write_text(zero_gate_deck(corner, sizing, values["bp"], kit))
     zero_output, _ = run_ngspice(zero, corner.folder / "zero_gate.log")
     gate = parse_values(zero_output, ["zero_gate"])["zero_gate"]
-    result.update(loop_figures(corner, sizing, netlist_text, {cell: gate for cell in (1, 2, 4)}, reference))
+    result.update(loop_figures(corner, sizing, netlist_text, {cell: gate for cell in (1, 2, 4)}, reference, kit))
 
     sim_ns = len(plan_.states) * STATE_NS
     _, bodies = split_subcircuits(netlist_text)
@@ -704,11 +725,12 @@ def bench(corner, sizing, step):
 def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--step", required=True, help="transient step limit, for example 50p")
+    parser.add_argument("--kit", default="sky130", help="the kit of the netlist and its sizing file")
     args = parser.parse_args(argv)
     try:
         step_ps(args.step)
         corner = corner_from(os.environ if environment is None else environment)
-        result = bench(corner, load_sizing(), args.step)
+        result = bench(corner, load_sizing(args.kit), args.step, args.kit)
     except BenchError as error:
         print(f"memory_cell bench: {error}", file=sys.stderr)
         return 1

@@ -511,7 +511,7 @@ def environment(tmp_path):
 def test_meter_check_at_the_limit(monkeypatch, capsys, environment, margin, warned):
     # the figures are printed either way, and the row bank_meter_check judges the meter
     result = {"copy_bow_lsb": 0.2, "meter_check_pct": 1.0 + margin}
-    monkeypatch.setattr(bank, "bench", lambda corner, sizing, step: result)
+    monkeypatch.setattr(bank, "bench", lambda corner, sizing, step, kit: result)
     assert bank.main(["--step", "50p"], environment=environment) == 0
     out, err = capsys.readouterr()
     assert f"meter_check_pct = {1.0 + margin:.6g}" in out
@@ -519,7 +519,7 @@ def test_meter_check_at_the_limit(monkeypatch, capsys, environment, margin, warn
 
 
 def test_bench_error_prints_no_figures(monkeypatch, capsys, environment):
-    def fails(corner, sizing, step):
+    def fails(corner, sizing, step, kit):
         raise bank.BenchError("ngspice gave no value for tare")
 
     monkeypatch.setattr(bank, "bench", fails)
@@ -596,3 +596,71 @@ def test_margin_difference_in_either_order(ac, step):
 def test_margin_difference_of_a_garbled_margin_fails():
     with pytest.raises(bank.BenchError):
         bank.margin_difference(float("nan"), 60.0)
+
+
+# the kit of the netlist
+
+FLAT_IHP = """* flat bank on ihp-sg13g2
+.subckt memory_bank vdd vss bus
+X0 xcell_1_d xcell_1_g vss vss sg13_lv_nmos w=0.6u l=0.5u
+X1 xcell_3_d xcell_3_g vss vss sg13_lv_nmos w=0.6u l=0.5u
+X2 xcell_3_d bp vdd vdd sg13_lv_pmos w=8u l=1u
+X3 xcell_3_g vss cap_cmim w=15.28u l=15.28u
+""" + "".join(f"X{10 + cell} xcell_{cell}_d b_n_{cell} bus vdd sg13_lv_pmos w=1u l=0.13u\n" for cell in (1, 2, 3, 4)) + """.ends memory_bank
+"""
+
+
+def test_models_of_each_kit():
+    assert bank.models("sky130", "pmos") == {"sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"}
+    assert bank.models("ihp-sg13g2", "nmos") == {"sg13_lv_nmos"}
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(bank.BenchError, match="nokit"):
+        bank.models("nokit", "nmos")
+    with pytest.raises(bank.BenchError, match="nokit"):
+        bank.load_sizing("nokit")
+
+
+def test_flat_ihp_cell_is_rewired_and_sensed():
+    found = bodies(bank.rewired(FLAT_IHP, 3, [], gate_to="loop_gate", kit="ihp-sg13g2"))["memory_bank"]
+    assert found[1].split()[2] == "loop_gate" and found[0].split()[2] == "xcell_1_g"
+    body = bodies(bank.sensed(FLAT_IHP, "ihp-sg13g2"))["memory_bank"]
+    for cell in (1, 2, 3, 4):
+        assert f"Vsense_{cell} bus_sense_{cell} bus 0" in body
+
+
+def test_flat_ihp_netlist_read_as_sky130_fails():
+    with pytest.raises(bank.BenchError, match="0 transistors"):
+        bank.rewired(FLAT_IHP, 3, [], gate_to="loop_gate")
+    with pytest.raises(bank.BenchError):
+        bank.sensed(FLAT_IHP)
+
+
+def test_ihp_decks_take_the_kit_cards_and_vbus():
+    sizing = bank.load_sizing("ihp-sg13g2")
+    corner = type("Corner", (), {"header": "header.spice"})
+    deck = bank.meter_check_deck(corner, sizing, 0.55, 0.7, "ihp-sg13g2")
+    assert "Vd meter 0 0.8" in deck
+    assert "Xtc d g 0 0 sg13_lv_nmos w=" in deck and "sky130" not in deck
+    assert "sg13_lv_pmos" in bank.zero_gate_deck(corner, sizing, 0.7, "ihp-sg13g2")
+
+
+def test_main_refuses_an_unknown_kit(capsys, environment):
+    assert bank.main(["--step", "50p", "--kit", "nokit"], environment=environment) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "nokit" in err
+
+
+def test_main_passes_the_kit_on(monkeypatch, capsys, environment):
+    seen = {}
+
+    def record(corner, sizing, step, kit):
+        seen.update(kit=kit, vbus=sizing["vbus"]["volts"])
+        return {"meter_check_pct": 0.5}
+
+    monkeypatch.setattr(bank, "bench", record)
+    assert bank.main(["--step", "50p", "--kit", "ihp-sg13g2"], environment=environment) == 0
+    assert seen == {"kit": "ihp-sg13g2", "vbus": 0.8}
+    assert bank.main(["--step", "50p"], environment=environment) == 0
+    assert seen["kit"] == "sky130"
