@@ -221,3 +221,49 @@ def test_a_wider_hold_capacitor_widens_the_spine(monkeypatch, tmp_path):
     test_the_hold_capacitor_lies_under_the_spine(bank)
     (device,) = child(child(bank, "hold_cap").cell, "hold_cap").cell.devices
     assert device.params == {"w": 16.0, "l": 4.0, "m": 4}
+
+
+# ihp-sg13g2
+
+IHP = load_kit("ihp-sg13g2")
+
+
+@pytest.fixture(scope="module")
+def ihp_bank():
+    return design.memory_bank("ihp-sg13g2")
+
+
+def test_column_pitch_is_the_column_and_the_kits_met3_space():
+    assert design.column_pitch(KIT) == pytest.approx(0.7)
+    assert design.column_pitch(IHP) == pytest.approx(0.61)
+
+
+def test_a_kit_without_a_stack_space_fails():
+    other = load_kit("ihp-sg13g2")
+    other.name = "nokit"
+    with pytest.raises(RuleError, match="nokit"):
+        design.stack_space(other)
+
+
+def test_ihp_bank_has_every_port_on_met4(ihp_bank):
+    assert ihp_bank.ports == design.PORTS
+    for port in design.PORTS:
+        assert ihp_bank.pins[port] and all(pin.layer == "met4" for pin in ihp_bank.pins[port]), port
+
+
+def test_ihp_stage_takes_the_ihp_sizing(ihp_bank):
+    text = netlist_text(ihp_bank)
+    assert "sg13_lv_nmos" in text and "sky130" not in text
+    assert len(re.findall(r"^Xcell_\d ", text, re.M)) == 4
+
+
+def test_hold_capacitor_lies_inside_its_ring_by_its_outline():
+    # on ihp-sg13g2 a device's outline is wider than its shapes, by the implant margin the kit derives,
+    # so the turned device's pins must lie inside the ring's box (0, 0, outline height, outline width)
+    capacitor = design.hold_capacitor(IHP, design.load_sizing("ihp-sg13g2"))
+    (instance,) = [child for child in capacitor.instances if child.name == design.HOLD_CAP]
+    outline = instance.cell.outline
+    for terminal in ("d", "g", "s"):
+        for _, box in capacitor.child_pin_boxes(instance, terminal):
+            assert box.left >= 0 and box.right <= outline.height(), terminal
+            assert box.bottom >= 0 and box.top <= outline.width(), terminal

@@ -7,7 +7,7 @@ from designs.cyclic_adc.memory_cell import memory_cell
 from slicetile.cell import Cell, new_layout
 from slicetile.kit import RuleError, load_kit
 from slicetile.lane_block import lane_block
-from slicetile.primitives.guard_ring import guard_ring, outer_edge, ring_gap
+from slicetile.primitives.guard_ring import guard_ring, outer_edge, ring_gap, ring_width
 from slicetile.primitives.mos import mos
 from slicetile.primitives.route import cut, via
 from slicetile.spice import netlist_text
@@ -113,9 +113,11 @@ SPINE = [("b_n_1", "b_n_3"), ("f_n_1", "f_n_3"), ("h_n_1", "h_n_3"), ("c_n_1", "
 # ports with a column end in a pin on the bank's bottom edge, cmp_b on the top edge
 TOP_PINS = ["cmp_b"]
 
-STACK_SPACE = 1.4    # between subcells, above the nwell space
+# between subcells: above the nwell space (sky130 nwell.2a, 1.27 um; ihp-sg13g2 NW.b, 0.62 um) with room
+# for the rings' implants
+STACK_SPACE = {"sky130": 1.4, "ihp-sg13g2": 1.0}
 SPINE_GAP = 0.6      # from the outer columns to the subcells
-COLUMN_W, COLUMN_PITCH = 0.4, 0.7
+COLUMN_W = 0.4
 COLUMN_END_SPACE = 0.5
 PIN_LENGTH = 1.0
 # the bank's bottom pins sit under the lowest jogs
@@ -173,12 +175,14 @@ def hold_capacitor(kit, sizes, layout=None):
     for port in ("vss", "hold"):
         top.add_port(port)
     device = mos(kit, kind, w, l, fingers=int(fingers), layout=layout, name=f"{top.name}_{HOLD_CAP}")
-    length, height = device.size_um()
+    # the device's outline holds the implant margins that a kit derives without drawing them
+    outline = device.outline
+    length, height = outline.width() * kit.dbu, outline.height() * kit.dbu
     instance = top.place(device, HOLD_CAP, nets, 0.0, length, rotation=270)
     box = (0.0, 0.0, height, length)
     top.place(guard_ring(kit, "p", box, "vss", layout=layout, name=f"{top.name}_pring"), "pring", {"vss": "vss"})
 
-    side = ring_gap(kit) + kit.rule("tap_width") / 2
+    side = ring_gap(kit) + ring_width(kit) / 2
     reach = kit.rule("via_size") / 2 + kit.rule("met1_enc_via_end")
     for terminal, outward in (("s", -1), ("d", 1)):
         _, strip = top.child_pin_boxes(instance, terminal)[0]
@@ -191,7 +195,7 @@ def hold_capacitor(kit, sizes, layout=None):
     _, gate = top.child_pin_boxes(instance, "g")[0]
     top.pin("hold", "met2", gate)
     ring = outer_edge(kit, box)
-    top.pin("vss", "met1", (ring[0], ring[3] - kit.rule("tap_width"), ring[2], ring[3]))
+    top.pin("vss", "met1", (ring[0], ring[3] - ring_width(kit), ring[2], ring[3]))
     top.intent.groups = []
     top.intent.exceptions = []
     return top
@@ -202,8 +206,20 @@ def bank_drivers(kit, sizes, layout=None):
                       bands=DRIVER_BANDS, right_pins=DRIVER_LINES, pin_order=DRIVER_LINES)
 
 
+def column_pitch(kit):
+    """Met3 columns side by side at the kit's met3 space."""
+    return kit.snap(COLUMN_W + kit.rule("met3_space"))
+
+
+def stack_space(kit):
+    if kit.name not in STACK_SPACE:
+        raise RuleError(f"no memory bank stack space for kit {kit.name}")
+    return STACK_SPACE[kit.name]
+
+
 def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
     kit = load_kit(kit)
+    pitch, space = column_pitch(kit), stack_space(kit)
     sizes = sizing or load_sizing(kit.name)
     layout = layout if layout is not None else new_layout(kit)
     top = Cell(name, kit, layout)
@@ -221,7 +237,7 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
         y = BOTTOM
         for label in stack:
             heights[label] = y
-            y = kit.snap(y + children[label][0].size_um()[1] + STACK_SPACE)
+            y = kit.snap(y + children[label][0].size_um()[1] + space)
     upper = max(heights["cell_3"], heights["cell_4"])
     heights["cell_3"] = heights["cell_4"] = upper
 
@@ -253,7 +269,7 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
     spine_left = kit.snap(left_edge + SPINE_GAP)
 
     def column_x(net):
-        return kit.snap(spine_left + COLUMN_W / 2 + columns[net] * COLUMN_PITCH)
+        return kit.snap(spine_left + COLUMN_W / 2 + columns[net] * pitch)
 
     # the hold capacitor's gate strip lies under the hold column; a wide capacitor widens the spine
     capacitor = hold_capacitor(kit, sizes, layout)
@@ -262,7 +278,7 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
     cap_x = kit.snap(column_x("hold") - (gate.box.left + gate.box.right) / 2 * kit.dbu)
     if cap_x + cap_box.left * kit.dbu < left_edge + CAP_CLEARANCE:
         raise RuleError(f"the hold capacitor of {name} reaches the left cells")
-    right_edge = kit.snap(max(spine_left + count * COLUMN_PITCH - (COLUMN_PITCH - COLUMN_W) + SPINE_GAP,
+    right_edge = kit.snap(max(spine_left + count * pitch - (pitch - COLUMN_W) + SPINE_GAP,
                               cap_x + cap_box.right * kit.dbu + CAP_CLEARANCE))
 
     # subcells: the left ones mirrored against the spine, the drivers with their right edge there
@@ -281,7 +297,7 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
             placed[label] = top.place(child, label, nets, right_edge, y)
 
     # the hold capacitor halfway up the middle row
-    middle = (heights["stage"] + heights["cell_3"] - STACK_SPACE) / 2
+    middle = (heights["stage"] + heights["cell_3"] - space) / 2
     cap_y = kit.snap(middle - (cap_box.bottom + cap_box.top) / 2 * kit.dbu)
     if cap_y + cap_box.bottom * kit.dbu < 0 or cap_y + cap_box.top * kit.dbu > top_edge:
         raise RuleError(f"the hold capacitor of {name} is taller than the bank")
