@@ -267,3 +267,41 @@ def test_hold_capacitor_lies_inside_its_ring_by_its_outline():
         for _, box in capacitor.child_pin_boxes(instance, terminal):
             assert box.left >= 0 and box.right <= outline.height(), terminal
             assert box.bottom >= 0 and box.top <= outline.width(), terminal
+
+
+# the planted fault on ihp-sg13g2
+
+def test_ihp_fault_cuts_the_storage_capacitor_to_an_eighth(tmp_path):
+    import importlib.util
+    import shutil
+    import subprocess
+    from pathlib import Path
+
+    from slicetile.primitives.mimcap import mim_capacitance
+
+    root = Path(__file__).resolve().parents[1]
+    patch = root / "tests" / "faults" / "storage_capacitor_ihp.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    target = tmp_path / "designs" / "cyclic_adc" / "memory_cell.py"
+    target.parent.mkdir(parents=True)
+    shutil.copy(root / "designs" / "cyclic_adc" / "memory_cell.py", target)
+    shutil.copytree(root / "designs" / "cyclic_adc" / "sizing", target.parent / "sizing")
+    result = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    spec = importlib.util.spec_from_file_location("faulty_memory_cell_ihp", target)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+
+    def capacitance(kit_name, build):
+        kit = load_kit(kit_name)
+        (line,) = [line for line in netlist_text(build(kit_name)).splitlines() if kit.device("mim") in line.split()]
+        sizes = dict(word.split("=") for word in line.split() if "=" in word)
+        return mim_capacitance(kit, *(float(sizes[key].rstrip("u")) for key in ("w", "l")))
+
+    from designs.cyclic_adc.memory_cell import memory_cell
+    wanted = capacitance("ihp-sg13g2", memory_cell)
+    assert wanted / 8 * 0.98 <= capacitance("ihp-sg13g2", module.memory_cell) <= wanted / 8 * 1.02
+    # sky130 keeps its capacitor
+    assert capacitance("sky130", module.memory_cell) == pytest.approx(capacitance("sky130", memory_cell))
