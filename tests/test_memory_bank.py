@@ -221,3 +221,87 @@ def test_a_wider_hold_capacitor_widens_the_spine(monkeypatch, tmp_path):
     test_the_hold_capacitor_lies_under_the_spine(bank)
     (device,) = child(child(bank, "hold_cap").cell, "hold_cap").cell.devices
     assert device.params == {"w": 16.0, "l": 4.0, "m": 4}
+
+
+# ihp-sg13g2
+
+IHP = load_kit("ihp-sg13g2")
+
+
+@pytest.fixture(scope="module")
+def ihp_bank():
+    return design.memory_bank("ihp-sg13g2")
+
+
+def test_column_pitch_is_the_column_and_the_kits_met3_space():
+    assert design.column_pitch(KIT) == pytest.approx(0.7)
+    assert design.column_pitch(IHP) == pytest.approx(0.61)
+
+
+def test_a_kit_without_a_stack_space_fails():
+    other = load_kit("ihp-sg13g2")
+    other.name = "nokit"
+    with pytest.raises(RuleError, match="nokit"):
+        design.stack_space(other)
+
+
+def test_ihp_bank_has_every_port_on_met4(ihp_bank):
+    assert ihp_bank.ports == design.PORTS
+    for port in design.PORTS:
+        assert ihp_bank.pins[port] and all(pin.layer == "met4" for pin in ihp_bank.pins[port]), port
+
+
+def test_ihp_stage_takes_the_ihp_sizing(ihp_bank):
+    text = netlist_text(ihp_bank)
+    assert "sg13_lv_nmos" in text and "sky130" not in text
+    assert len(re.findall(r"^Xcell_\d ", text, re.M)) == 4
+
+
+def test_hold_capacitor_lies_inside_its_ring_by_its_outline():
+    # on ihp-sg13g2 a device's outline is wider than its shapes, by the implant margin the kit derives,
+    # so the turned device's pins must lie inside the ring's box (0, 0, outline height, outline width)
+    capacitor = design.hold_capacitor(IHP, design.load_sizing("ihp-sg13g2"))
+    (instance,) = [child for child in capacitor.instances if child.name == design.HOLD_CAP]
+    outline = instance.cell.outline
+    for terminal in ("d", "g", "s"):
+        for _, box in capacitor.child_pin_boxes(instance, terminal):
+            assert box.left >= 0 and box.right <= outline.height(), terminal
+            assert box.bottom >= 0 and box.top <= outline.width(), terminal
+
+
+# the planted fault on ihp-sg13g2
+
+def test_ihp_fault_cuts_the_storage_capacitor_to_an_eighth(tmp_path):
+    import importlib.util
+    import shutil
+    import subprocess
+    from pathlib import Path
+
+    from slicetile.primitives.mimcap import mim_capacitance
+
+    root = Path(__file__).resolve().parents[1]
+    patch = root / "tests" / "faults" / "storage_capacitor_ihp.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    target = tmp_path / "designs" / "cyclic_adc" / "memory_cell.py"
+    target.parent.mkdir(parents=True)
+    shutil.copy(root / "designs" / "cyclic_adc" / "memory_cell.py", target)
+    shutil.copytree(root / "designs" / "cyclic_adc" / "sizing", target.parent / "sizing")
+    result = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    spec = importlib.util.spec_from_file_location("faulty_memory_cell_ihp", target)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+
+    def capacitance(kit_name, build):
+        kit = load_kit(kit_name)
+        (line,) = [line for line in netlist_text(build(kit_name)).splitlines() if kit.device("mim") in line.split()]
+        sizes = dict(word.split("=") for word in line.split() if "=" in word)
+        return mim_capacitance(kit, *(float(sizes[key].rstrip("u")) for key in ("w", "l")))
+
+    from designs.cyclic_adc.memory_cell import memory_cell
+    wanted = capacitance("ihp-sg13g2", memory_cell)
+    assert wanted / 8 * 0.98 <= capacitance("ihp-sg13g2", module.memory_cell) <= wanted / 8 * 1.02
+    # sky130 keeps its capacitor
+    assert capacitance("sky130", module.memory_cell) == pytest.approx(capacitance("sky130", memory_cell))
