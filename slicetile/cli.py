@@ -18,9 +18,6 @@ DESIGNS = {
     "memory_bank": ("designs.cyclic_adc.memory_bank", "memory_bank"),
 }
 
-# cells whose generator does not draw the kit yet: a full build skips them with the reason
-UNFINISHED = {"ihp-sg13g2": {"memory_bank"}}
-
 
 def generate(name, kit):
     if name not in DESIGNS:
@@ -29,20 +26,12 @@ def generate(name, kit):
     return getattr(importlib.import_module(module), function)(kit)
 
 
-def build(kit_name, cells, out, skipped=None):
-    """Write the views of cells; a cell of UNFINISHED that fails goes into skipped with its reason, if given."""
+def build(kit_name, cells, out):
     kit = load_kit(kit_name)
     out = Path(out)
     written = []
     for name in cells:
-        if skipped is not None and name in UNFINISHED.get(kit.name, ()):
-            try:
-                cell = generate(name, kit)
-            except Exception as error:
-                skipped[name] = f"{type(error).__name__}: {error}"
-                continue
-        else:
-            cell = generate(name, kit)
+        cell = generate(name, kit)
 
         # every text view is made before anything is written, so a refused cell leaves no files
         texts = {
@@ -69,17 +58,13 @@ def main(argv=None):
     root = Path.cwd()
     if str(root) not in sys.path:
         sys.path.insert(0, str(root))
-    # only a build of every cell may skip an unfinished one; a cell asked for by name must build
-    skipped = None if args.cells else {}
     try:
-        written = build(args.kit, args.cells or sorted(DESIGNS), args.out or f"build/{args.kit}", skipped)
+        written = build(args.kit, args.cells or sorted(DESIGNS), args.out or f"build/{args.kit}")
     except (KitError, RuleError, OSError) as error:
         print(f"slicetile: {error}", file=sys.stderr)
         return 1
     for path in written:
         print(f"wrote {path}")
-    for name, reason in (skipped or {}).items():
-        print(f"skipped {name}: its generator does not draw {args.kit} yet ({reason})")
     return 0
 
 

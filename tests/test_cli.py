@@ -88,47 +88,12 @@ def test_cell_refused_by_the_lef_writer_leaves_nothing(pinless_design, tmp_path)
     assert written(out) == []
 
 
-# cells whose generator does not draw a kit yet
+# ihp-sg13g2
 
-@pytest.fixture
-def unfinished_design(monkeypatch):
-    """A design 'broken' whose generator raises, listed as unfinished on sky130."""
-
-    def broken(kit):
-        raise IndexError("list index out of range")
-
-    module = types.ModuleType("broken_design")
-    module.broken = broken
-    monkeypatch.setitem(sys.modules, "broken_design", module)
-    monkeypatch.setitem(cli.DESIGNS, "broken", ("broken_design", "broken"))
-    monkeypatch.setitem(cli.UNFINISHED, "sky130", {"broken"})
-
-
-def test_a_full_build_skips_an_unfinished_cell_with_its_reason(unfinished_design, tmp_path, capsys):
-    out = tmp_path / "out"
-    assert cli.main(["build", "--out", str(out)]) == 0
-    assert written(out) == EVERY_VIEW
-    lines = capsys.readouterr().out.splitlines()
-    assert "skipped broken: its generator does not draw sky130 yet (IndexError: list index out of range)" in lines
-
-
-def test_an_unfinished_cell_asked_for_by_name_fails(unfinished_design, tmp_path):
-    with pytest.raises(IndexError):
-        cli.main(["build", "--out", str(tmp_path / "out"), "broken"])
-    assert written(tmp_path / "out") == []
-
-
-def test_a_failing_cell_that_is_not_listed_as_unfinished_fails_the_full_build(unfinished_design, monkeypatch, tmp_path):
-    monkeypatch.setitem(cli.UNFINISHED, "sky130", set())
-    with pytest.raises(IndexError):
-        cli.main(["build", "--out", str(tmp_path / "out")])
-
-
-def test_the_ihp_build_writes_the_memory_cell(tmp_path, capsys):
+def test_the_ihp_build_writes_every_cell(tmp_path, capsys):
     out = tmp_path / "out"
     assert cli.main(["build", "--kit", "ihp-sg13g2", "--out", str(out)]) == 0
     assert set(VIEWS) <= set(written(out))
     report = capsys.readouterr().out.splitlines()
     assert all(f"wrote {out / view}" in report for view in VIEWS)
-    # the bank is either built or skipped with a reason, never left out silently
-    assert any(line.startswith(("wrote", "skipped")) and "memory_bank" in line for line in report)
+    assert f"wrote {out / 'memory_bank.gds'}" in report
