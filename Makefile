@@ -42,7 +42,7 @@ clean:
 reports: views
 	$(PYTHON) benches/memory_cell_op.py --report doc/memory_cell_op.rst
 	$(PYTHON) benches/readback_report.py --jobs $(JOBS)
-	$(PYTHON) benches/bank_report.py --jobs $(JOBS)
+	for kit in $(KITS); do $(PYTHON) benches/bank_report.py --kit $$kit --jobs $(JOBS) || exit 1; done
 
 # layout pictures for the datasheets
 picture: views

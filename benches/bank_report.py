@@ -7,15 +7,20 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "signoff/cyclic_adc_sky130.toml"
 BENCH = "memory_cell"
 OUT = Path("build/reports")
 FINE_STEP = "10p"
 FINE_CORNER = "tt"
-PAGE = Path("doc/memory_bank_figures.rst")
+# kit: configuration, page, title
+KITS = {
+    "sky130": ("signoff/cyclic_adc_sky130.toml", Path("doc/memory_bank_figures.rst"), "Memory bank figures on sky130"),
+    "ihp-sg13g2": ("signoff/cyclic_adc_sg13g2.toml", Path("doc/memory_bank_figures_ihp.rst"),
+                   "Memory bank figures on ihp-sg13g2"),
+}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # row: heading, format, limit text
@@ -107,8 +112,8 @@ def tree():
     return f"commit {commit}{' with uncommitted changes' if dirty else ''}"
 
 
-def page(commit, corners, coarse, fine):
-    text = [HEADER, "", "Memory bank figures", "===================", "",
+def page(commit, corners, coarse, fine, title=KITS["sky130"][2]):
+    text = [HEADER, "", title, "=" * len(title), "",
             f"From ``make reports`` on {commit}: signoff's ``memory_cell`` bench on the extracted bank at "
             f"every corner, and once more at {FINE_CORNER} with a {FINE_STEP} step limit.", ""]
     text += table("Figures per corner", FIGURES, corners, coarse) + [""]
@@ -124,23 +129,44 @@ def simulate(command):
         raise ReportError(f"{' '.join(command)} exited with {result.returncode}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
 
 
+def corners_of(config):
+    """The corner names of a configuration's locked limits, in their order."""
+    path = ROOT / config
+    if not path.is_file():
+        raise ReportError(f"{config} is missing")
+    with open(path, "rb") as handle:
+        included = tomllib.load(handle).get("include")
+    if not included:
+        raise ReportError(f"{config} includes no limits file")
+    with open(ROOT / included, "rb") as handle:
+        corners = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    if not corners:
+        raise ReportError(f"{included} has no corners")
+    return corners
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", default="2")
+    parser.add_argument("--kit", default="sky130")
     args = parser.parse_args(argv)
+    if args.kit not in KITS:
+        print(f"bank_report: unknown kit '{args.kit}'; known: {', '.join(KITS)}", file=sys.stderr)
+        return 1
+    config, target, title = KITS[args.kit]
     try:
         commit = tree()
-        coarse_out, fine_out = OUT / "bank", OUT / "bank_fine"
-        simulate(["signoff", "sim", CONFIG, BENCH, "-j", args.jobs, "--out", str(coarse_out)])
-        simulate(["signoff", "sim", CONFIG, BENCH, "--corner", FINE_CORNER, "-D", f"bank_step={FINE_STEP}", "--out", str(fine_out)])
+        corners = corners_of(config)
+        coarse_out, fine_out = OUT / args.kit / "bank", OUT / args.kit / "bank_fine"
+        simulate(["signoff", "sim", config, BENCH, "-j", args.jobs, "--out", str(coarse_out)])
+        simulate(["signoff", "sim", config, BENCH, "--corner", FINE_CORNER, "-D", f"bank_step={FINE_STEP}", "--out", str(fine_out)])
         coarse = read_values(ROOT / coarse_out / "spec" / "values.csv")
         fine = read_values(ROOT / fine_out / "spec" / "values.csv")
-        corners = list(coarse["phase_margin"])
-        (ROOT / PAGE).write_text(page(commit, corners, coarse, fine))
+        (ROOT / target).write_text(page(commit, corners, coarse, fine, title))
     except ReportError as error:
         print(f"bank_report: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {PAGE}")
+    print(f"wrote {target}")
     return 0
 
 

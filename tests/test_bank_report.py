@@ -63,3 +63,34 @@ def test_page_names_the_commit_and_both_steps(tmp_path):
     text = report.page("commit abc1234", CORNERS, coarse, fine)
     assert "on commit abc1234" in text and text.startswith(report.HEADER)
     assert "     - 1 ps" in text and "     - 10 ps" in text
+
+
+def test_corners_come_from_the_locked_limits_of_each_kit():
+    assert report.corners_of(report.KITS["sky130"][0]) == CORNERS
+    assert report.corners_of(report.KITS["ihp-sg13g2"][0]) == CORNERS
+
+
+def test_corners_of_a_missing_or_bare_configuration_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(report, "ROOT", tmp_path)
+    with pytest.raises(report.ReportError, match="missing"):
+        report.corners_of("none.toml")
+    (tmp_path / "bare.toml").write_text('kind = "analog"\n')
+    with pytest.raises(report.ReportError, match="no limits"):
+        report.corners_of("bare.toml")
+    (tmp_path / "limits.toml").write_text('kind = "analog"\n')
+    (tmp_path / "empty.toml").write_text('include = "limits.toml"\n')
+    with pytest.raises(report.ReportError, match="no corners"):
+        report.corners_of("empty.toml")
+
+
+def test_each_kit_has_its_own_page_and_title(tmp_path):
+    coarse = report.read_values(values_file(tmp_path, full_rows()))
+    (tmp_path / "fine").mkdir()
+    fine = report.read_values(values_file(tmp_path / "fine", [(row, "tt", 2.0) for row in list(report.FIGURES) + list(report.COST)]))
+    text = report.page("commit abc1234", CORNERS, coarse, fine, report.KITS["ihp-sg13g2"][2])
+    assert "Memory bank figures on ihp-sg13g2\n=================================\n" in text
+    assert report.KITS["sky130"][1] != report.KITS["ihp-sg13g2"][1]
+
+
+def test_an_unknown_kit_fails():
+    assert report.main(["--kit", "nokit"]) == 1
