@@ -7,7 +7,7 @@ from slicetile.kit import RuleError, load_kit
 from slicetile.lanes import Lanes
 from slicetile.primitives.guard_ring import guard_ring, outer_edge, ring_gap
 from slicetile.primitives.mos import KINDS, PIN_WIDTH, mos
-from slicetile.primitives.route import cut
+from slicetile.primitives.route import cut, limit
 
 DEVICE_GAP = 0.4      # between device outlines, for the lvtn and implant spaces
 STUB_OFFSET = 0.15    # from a device outline to the centre of a stub beside it
@@ -97,7 +97,9 @@ def device_terminals(kit, device, nets, ring_net, lanes):
         pin = device.pins[port][0].box
         return sorted(round(cut.x * kit.dbu, 6) for cut in cuts if pin.contains(cut))
 
-    width, height = device.size_um()
+    # The outline, not the drawn box, because on ihp-sg13g2 an NMOS's shapes start one undrawn
+    # implant margin right of its origin, and a stub at the drawn width would land on the last column.
+    width, height = device.outline.width() * kit.dbu, device.outline.height() * kit.dbu
     d, g, s = box("d"), box("g"), box("s")
     tied = nets["s"] == ring_net
     terminals = Terminals(width, height, columns("d")[0], columns("s")[0], d[1], (g[1] + g[3]) / 2, (s[1] + s[3]) / 2, s[2], g[0], tied)
@@ -106,7 +108,28 @@ def device_terminals(kit, device, nets, ring_net, lanes):
     if not tied:
         terminals.lead = kit.snap_up(max(0.0, need_s - (terminals.d_column + STUB_OFFSET)))
     terminals.extra = kit.snap_up(max(0.0, need_g - (width + STUB_OFFSET - terminals.d_column)))
+    check_stubs_clear(kit, device, terminals, lanes)
     return terminals
+
+
+def check_stubs_clear(kit, device, terminals, lanes):
+    """Refuse a device whose own stub metal reaches the g or s stub beside it, which would short the nets."""
+    metal = lanes.stub_metal
+    space = kit.rule(f"{metal}_space")
+    end = kit.rule(f"{metal}_enc_{kit.cuts[lanes.metal]}_end") + kit.rule(f"{kit.cuts[lanes.metal]}_size") / 2
+    shapes = [shape.bbox() for shape in device.cell.shapes(device.layer_index(metal)).each()]
+    half = lanes.stub_width / 2
+    beside = [("g", terminals.width + STUB_OFFSET + terminals.extra, terminals.g_y)]
+    if not terminals.tied:
+        beside.append(("s", -STUB_OFFSET - terminals.lead, terminals.s_y))
+    for port, x, y in beside:
+        for shape in shapes:
+            if shape.top * kit.dbu <= y - end:
+                continue
+            gap = max(shape.left * kit.dbu - (x + half), (x - half) - shape.right * kit.dbu)
+            if gap < space - 1e-9:
+                raise RuleError(f"the {port} stub of {device.name} lies {max(gap, 0.0):.3f} um from the device's own "
+                                f"{metal}, under {limit(kit, f'{metal}_space')}")
 
 
 def plan_row(kit, names, terminals, nets, lanes, x0, stubs):
