@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from slicetile.gds import write_gds
@@ -171,3 +172,16 @@ def test_ihp_same_gds_twice(tmp_path):
         write_gds(switch_cap(IHP, 2.0, 0.5, 300, dummy=True, name="sample_c"), path)
         images.append(path.read_bytes())
     assert images[0] == images[1]
+
+
+@pytest.mark.parametrize("dummy", [False, True])
+def test_ihp_devices_lie_in_the_ring_by_their_outlines(dummy):
+    cell = switch_cap(IHP, 1.0, 0.13, 100, dummy=dummy)
+    (record,) = instance(cell, "ring").cell.intent.guarded
+    box = db.Box(*[round(value / IHP.dbu) for value in record["box"]])
+    names = ["sw", "dum"] if dummy else ["sw"]
+    outlines = [instance(cell, name).cell.outline.transformed(instance(cell, name).trans) for name in names]
+    assert all(outline.inside(box) for outline in outlines), (outlines, box)
+    if dummy:
+        gap = max(IHP.rule("implant_space"), IHP.rule("diff_space"))
+        assert outlines[1].left - outlines[0].right >= round(gap / IHP.dbu)

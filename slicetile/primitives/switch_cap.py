@@ -18,6 +18,10 @@ def _tag(value):
     return format_number(value).replace(".", "p")
 
 
+def _size(kit, box):
+    return box.width() * kit.dbu, box.height() * kit.dbu
+
+
 def _um(kit, box):
     return [round(value * kit.dbu, 6) for value in (box.left, box.bottom, box.right, box.top)]
 
@@ -53,17 +57,19 @@ def switch_cap(kit, switch_w, switch_l, capacitance, dummy=False, layout=None, n
         cell.add_port(port)
 
     # transistors side by side, the dummy on the capacitor's side
+    # each placed and ringed by its outline, which holds the implant margins a kit may leave undrawn
     switch = mos(kit, kind, finger_w, switch_l, fingers=fingers, layout=layout)
     placed = [cell.place(switch, "sw", {"d": "top", "g": "clk_n", "s": "in", "b": "vdd"})]
-    width, height = switch.size_um()
+    width, height = _size(kit, switch.outline)
     if dummy:
         half = mos(kit, kind, finger_w, switch_l, layout=layout)
         keys = ("implant_space", "diff_space") + (("lvtn_space",) if kind == "pmos_lvt" else ())
         gap = max(kit.rule(key) for key in keys)
         x = kit.snap_up(width + gap)
         placed.append(cell.place(half, "dum", {"d": "top", "g": "clk", "s": "top", "b": "vdd"}, x=x))
-        width = x + half.size_um()[0]
-        height = max(height, half.size_um()[1])
+        half_width, half_height = _size(kit, half.outline)
+        width = x + half_width
+        height = max(height, half_height)
     width, height = round(width, 6), round(height, 6)
 
     # n ring on vdd, with a met2 pin on its left side
