@@ -49,12 +49,18 @@ class Channel:
         self.reach[net] = (min(low, x_low), max(high, x_high))
 
     def check(self):
-        """Stubs of different nets must not overlap; refuse a layout that would short them."""
+        """Stubs keep the crossing's width and the metal space apart; refuse a layout that would short them.
+
+        Stubs of one net get no exception unless they coincide, because closer ones leave a notch on the
+        stub metal or merge the crossings' cuts.
+        """
         kit = self.cell.kit
         space = kit.rule(f"{self.stub_metal}_space")
         ordered = sorted(self.stubs, key=lambda stub: stub.x)
         for left, right in zip(ordered, ordered[1:]):
-            if left.net != right.net and right.x - left.x < self.width + 0.2 + space - 1e-9:
+            if left.net == right.net and right.x - left.x < 1e-9:
+                continue
+            if right.x - left.x < self.width + 0.2 + space - 1e-9:
                 raise RuleError(
                     f"stubs of {left.net} and {right.net} in {self.cell.name} are {right.x - left.x:.3f} um apart, "
                     f"under {self.width + 0.2 + space:.3f} um"

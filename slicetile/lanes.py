@@ -16,7 +16,7 @@ class Stub:
 
 @dataclass
 class Lanes:
-    """Every stub rises from (x, y) to its net's track; a net's track runs across all its stubs and extensions."""
+    """Every stub runs from (x, y) to its net's track; a net's track runs across all its stubs and extensions."""
 
     cell: object
     y0: float
@@ -123,10 +123,15 @@ class Lanes:
         end = kit.rule(f"{self.stub_metal}_enc_{cut}_end")
         half, cut_half = self.stub_width / 2, size / 2
 
+        # a stub may rise or fall to its track; each end covers its cut
         for stub in self.stubs:
             ty = self.track_y(stub.net)
-            low = stub.y - cut_half - end if stub.via else stub.y
-            cell.rect(self.stub_metal, kit.snap(stub.x - half), kit.snap(low), kit.snap(stub.x + half), kit.snap(ty + cut_half + end))
+            foot = cut_half + end if stub.via else 0.0
+            if stub.y <= ty:
+                low, high = stub.y - foot, ty + cut_half + end
+            else:
+                low, high = ty - cut_half - end, stub.y + foot
+            cell.rect(self.stub_metal, kit.snap(stub.x - half), kit.snap(low), kit.snap(stub.x + half), kit.snap(high))
             feet = [ty, stub.y] if stub.via else [ty]
             for y in feet:
                 cell.rect(cut, kit.snap(stub.x - cut_half), kit.snap(y - cut_half), kit.snap(stub.x + cut_half), kit.snap(y + cut_half))

@@ -41,10 +41,28 @@ def test_stubs_just_far_enough_apart_pass():
     wires.check()
 
 
-def test_stubs_of_one_net_may_touch():
+def test_stubs_of_one_net_may_coincide():
     wires = channel(("a",))
     wires.stub("a", 1.0, 0.0)
-    wires.stub("a", 1.2, 0.0)
+    wires.stub("a", 1.0, 2.0)
+    wires.check()
+
+
+# Closer stubs of one net merge their crossings' via3 cuts (via3.1_b at 0.2 um) or leave a met3 notch
+# (m3.2 at 0.5 um); 0.9 um is the pitch of two nets.
+@pytest.mark.parametrize("gap", [0.2, 0.5, 0.895])
+def test_stubs_of_one_net_too_close_fail(gap):
+    wires = channel(("a",))
+    wires.stub("a", 1.0, 0.0)
+    wires.stub("a", 1.0 + gap, 0.0)
+    with pytest.raises(RuleError, match="stubs of a and a"):
+        wires.check()
+
+
+def test_stubs_of_one_net_at_the_pitch_pass():
+    wires = channel(("a",))
+    wires.stub("a", 1.0, 0.0)
+    wires.stub("a", 1.9, 0.0)
     wires.check()
 
 

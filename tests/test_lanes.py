@@ -88,3 +88,22 @@ def test_a_pitch_just_under_the_metal_space_fails():
     with pytest.raises(RuleError, match="met2 space of 0.21"):
         Lanes(Cell("wires", "ihp-sg13g2"), 0.0, pitch=0.485)
     assert Lanes(Cell("wires", "ihp-sg13g2"), 0.0, pitch=0.49).pitch == 0.49
+
+
+# stubs below and above their track
+
+@pytest.mark.parametrize("foot", [5.0, 15.0])
+@pytest.mark.parametrize("via", [False, True])
+def test_each_cut_lies_in_its_stub_with_the_end_enclosure(foot, via):
+    wires = lanes()
+    wires.stub("a", 1.0, foot, via=via)
+    wires.draw()
+    cell, kit = wires.cell, wires.cell.kit
+    end = round(kit.rule("met1_enc_via_end") / kit.dbu)
+    cuts = [shape.bbox() for shape in cell.cell.shapes(cell.layer_index("via")).each()]
+    (stub,) = [shape.bbox() for shape in cell.cell.shapes(cell.layer_index("met1")).each()]
+    assert len(cuts) == (2 if via else 1)
+    for cut in cuts:
+        assert cut.enlarged(0, end).inside(stub), (cut, stub)
+    assert stub.bottom <= round(foot / kit.dbu) <= stub.top
+    assert stub.bottom <= round(wires.track_y("a") / kit.dbu) <= stub.top
