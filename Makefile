@@ -15,6 +15,7 @@ views:
 	for kit in $(KITS); do $(PYTHON) -m slicetile.cli build --kit $$kit || exit 1; done
 	$(PYTHON) tests/cases/try_primitives_a.py
 	$(PYTHON) tests/cases/try_primitives_b.py
+	$(PYTHON) tests/cases/try_lane_block.py
 
 # operating point at ss_cold on both kits, which stops the make where a figure misses its limit
 op: views
