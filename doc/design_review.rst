@@ -435,3 +435,39 @@ earlier extraction, and are not kept. The bank's figures on the extracted layout
        about 10 uA). Candidates: a floor on the sink's drive that leaves the balance alone, ``s`` frozen at a
        level nearer its write level, or a short reset of ``s`` after the release.
      - ``settling_error_lsb``; open in signoff/pending.
+   * - 35
+     - One description for two kits. sky130 contacts reach li and then met1, ihp-sg13g2 contacts reach
+       Metal1 directly, and IHP's Via1 (0.19 um) is wider than its Cont (0.16 um), so a primitive written
+       with sky130's layer names and sky130's habits (a metal column as wide as the contact) breaks V1.a,
+       V1.c and M1.d on IHP.
+     - blocks every IHP layout
+     - Layers are named by role in the generators, and each kit file maps the roles (on IHP ``li`` is
+       Metal1, ``met1`` to ``met4`` are Metal2 to Metal5 and ``met5`` is TopMetal1); roles a kit lacks are
+       not drawn. Widths and areas come from the kit's rules (a column as wide as its widest cut needs), so
+       the topology stays the same and every IHP pin sits one metal higher.
+     - ``tests/test_kit_ihp.py`` (roles, absent layers, every rule value against the deck's value of the
+       rule it cites); the trial cells of both kits in drc, lvs, pex and lef.
+   * - 36
+     - On ihp-sg13g2 the N+ implant of an NMOS is derived, so a Mos cell's drawn shapes start 0.3 um in
+       from the margin its neighbours must keep (pSD.j). The lane block placed devices by their drawn box,
+       and a two-finger NMOS's gate stub landed on its last source column: ibias was shorted to vss in the
+       bank's first IHP layout.
+     - short circuit, caught by LVS
+     - Every Mos carries its outline, and the lane block and the SwitchCap place and wire by it. The lane
+       block refuses a stub that comes within the met1 space of the device's own metal.
+     - ``tests/test_lane_block.py`` (a connectivity extraction of the offset pair on both kits, and the
+       refused stub just past its space); the trial cell ``try_lane_offset`` in both configurations.
+   * - 37
+     - The sky130 xhigh poly PCell allows a 0.5 um body, but Magic's full rules refuse it (P+poly.1a) and
+       pass 0.51 um.
+     - a legal-looking resistor fails sign-off
+     - The kit file's ``res_min_length`` is 0.51 um on sky130, with the reason in its comment.
+     - ``tests/test_polyres.py``; ``try_res_sweep`` in drc.
+   * - 38
+     - IHP's TopMetal1 must be 1.64 um wide and spaced (TM1.a, TM1.b), and the MIM's top plate is reached
+       only from it through Vmim. The memory cell's series resistor meets the top plate from below.
+     - costs area and fault reach on IHP
+     - The resistor's end climbs to a 1.64 um TopMetal1 pad, and the plate's top strap runs on TopMetal1.
+       A square plate below about 120 fF no longer reaches the resistor's end, so the IHP storage-capacitor
+       fault draws a 3.2 x 8.9 um plate (43.7 fF, an eighth of 350 fF).
+     - drc, lvs, pex and lef of ``memory_cell`` on ihp-sg13g2; the IHP ``storage_capacitor`` fault.
