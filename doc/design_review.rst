@@ -467,7 +467,6 @@ earlier extraction, and are not kept. The bank's figures on the extracted layout
      - IHP's TopMetal1 must be 1.64 um wide and spaced (TM1.a, TM1.b), and the MIM's top plate is reached
        only from it through Vmim. The memory cell's series resistor meets the top plate from below.
      - costs area and fault reach on IHP
-     - The resistor's end climbs to a 1.64 um TopMetal1 pad, and the plate's top strap runs on TopMetal1.
-       A square plate below about 120 fF no longer reaches the resistor's end, so the IHP storage-capacitor
+     - The resistor's end climbs through a small via stack to a 1.64 um TopMetal1 pad. A square plate below about 120 fF no longer reaches the resistor's end, so the IHP storage-capacitor
        fault draws a 3.2 x 8.9 um plate (43.7 fF, an eighth of 350 fF).
      - drc, lvs, pex and lef of ``memory_cell`` on ihp-sg13g2; the IHP ``storage_capacitor`` fault.
