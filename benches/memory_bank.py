@@ -409,13 +409,13 @@ def copy_figures(written, read, reference):
 
 def drift_figures(values, plan_, written, reference):
     """Settling and hold drift in LSB, each the largest gate difference times the local transconductance."""
-    ends = [values[f"end{number}"] for number in range(len(plan_.writes))]
+    ends = [needed(values, f"end{number}") for number in range(len(plan_.writes))]
     step = lsb(reference)
-    settling = [abs(transconductance(ends, written, values[f"slow{number}"])
-                    * (ends[judged] - values[f"slow{number}"])) / step
+    settling = [abs(transconductance(ends, written, needed(values, f"slow{number}"))
+                    * (ends[judged] - needed(values, f"slow{number}"))) / step
                 for number, (_, _, _, judged) in enumerate(plan_.slow)]
-    drift = [abs(transconductance(ends, written, values[f"parked{number}"])
-                 * (values[f"kept{number}"] - values[f"parked{number}"])) / step
+    drift = [abs(transconductance(ends, written, needed(values, f"parked{number}"))
+                 * (needed(values, f"kept{number}") - needed(values, f"parked{number}"))) / step
              for number in range(len(plan_.writes))]
     return {"settling_error_lsb": max(settling), "hold_drift_lsb": max(drift)}
 
@@ -605,21 +605,39 @@ LOOP_POINTS = (-2.0, 0.0, 2.0)    # currents written into cell 3 in the loop run
 
 
 def loop_figures(corner, sizing, netlist_text, gates, reference, kit="sky130"):
-    """Phase margin from AC runs of the opened loop, and from the overshoot of a small step at zero."""
+    """Phase margin from AC runs of the opened loop, and from the overshoot of a small step at zero.
+
+    Returns the figures that could be measured and a list of what could not, with the reason.
+    """
     folder = corner.folder
     gate = cell_node(netlist_text, 3, "g")
     broken = folder / "loop_netlist.spice"
     broken.write_text(held_netlist(netlist_text, gates, True, kit))
-    margins, cpu = {}, 0.0
+    result, missing, margins, cpu = {}, [], {}, 0.0
     for point in LOOP_POINTS:
         tag = f"{point:+.0f}".replace("+", "p").replace("-", "m")
         ac = folder / f"loop_ac_{tag}.sp"
         ac.write_text(loop_deck(corner, sizing, broken, "\n".join([
             "ac dec 40 1e5 1e10", f"let returned = v({gate})", "print real(returned) imag(returned)"]),
             f"{point * reference:.6g}"))
-        output, used = run_ngspice(ac, folder / f"loop_ac_{tag}.log")
-        cpu += used
-        margins[point] = phase_margin(*parse_ac(output))
+        try:
+            output, used = run_ngspice(ac, folder / f"loop_ac_{tag}.log")
+        except BenchError as error:
+            cpu = None
+            missing.append(f"loop at {point:+.0f}R: {error}")
+            continue
+        cpu = None if cpu is None else cpu + used
+        try:
+            margins[point] = phase_margin(*parse_ac(output))
+        except BenchError as error:
+            missing.append(f"loop at {point:+.0f}R: {error}")
+
+    if len(margins) == len(LOOP_POINTS):
+        worst = min(margins, key=lambda point: margins[point][1])
+        result.update({"phase_margin_deg": margins[worst][1], "phase_margin_at_r": worst,
+                       "crossover_mhz": max(frequency for frequency, _ in margins.values()) / 1e6})
+    if 0.0 in margins:
+        result["phase_margin_zero_deg"] = margins[0.0][1]
 
     held = folder / "loop_netlist_closed.spice"
     held.write_text(held_netlist(netlist_text, gates, False, kit))
@@ -632,20 +650,28 @@ def loop_figures(corner, sizing, netlist_text, gates, reference, kit="sky130"):
         f"meas tran peak max v({gate}) from=2n to=39n",
         f"meas tran dip min v({gate}) from=2n to=39n",
     ]), f"PWL(0 0 2n 0 2.05n {step:.6g})"))
-    step_output, used = run_ngspice(tran, folder / "loop_step.log")
-    cpu += used
-    values = parse_values(step_output, ["start", "final", "peak", "dip"])
-    overshoot = step_overshoot(values["start"], values["final"], values["peak"], values["dip"])
-    worst = min(margins, key=lambda point: margins[point][1])
-    return {
-        "phase_margin_deg": margins[worst][1], "phase_margin_at_r": worst,
-        "crossover_mhz": max(frequency for frequency, _ in margins.values()) / 1e6,
-        "phase_margin_zero_deg": margins[0.0][1],
-        # no measurable overshoot is taken as 0.01 %, whose two-pole margin is a lower bound
-        "phase_margin_step_deg": margin_from_overshoot(max(overshoot, 1e-4)),
-        "margin_check_deg": margin_difference(margins[0.0][1], margin_from_overshoot(max(overshoot, 1e-4))),
-        "step_overshoot_pct": 100 * overshoot, "loop_cpu_s": cpu,
-    }
+    try:
+        step_output, used = run_ngspice(tran, folder / "loop_step.log")
+    except BenchError as error:
+        cpu = None
+        missing.append(f"step at zero: {error}")
+    else:
+        cpu = None if cpu is None else cpu + used
+        try:
+            values = parse_values(step_output, ["start", "final", "peak", "dip"])
+            overshoot = step_overshoot(values["start"], values["final"], values["peak"], values["dip"])
+            result["step_overshoot_pct"] = 100 * overshoot
+            # no measurable overshoot is taken as 0.01 %, whose two-pole margin is a lower bound
+            result["phase_margin_step_deg"] = margin_from_overshoot(max(overshoot, 1e-4))
+            if 0.0 in margins:
+                result["margin_check_deg"] = margin_difference(margins[0.0][1], result["phase_margin_step_deg"])
+        except BenchError as error:
+            missing.append(f"step at zero: {error}")
+    if cpu is not None:
+        result["loop_cpu_s"] = cpu
+    else:
+        missing.append("loop_cpu_s: a loop run did not finish")
+    return result, missing
 
 
 def margin_difference(ac, step):
@@ -674,52 +700,123 @@ def step_overshoot(start, final, peak, dip):
     return (peak - final) / rise if rise > 0 else (final - dip) / -rise
 
 
+# the order in which the figures are printed
+ORDER = [
+    "copy_gain_error_pct", "copy_bow_lsb", "copy_offset_pct_of_threshold", "copy_error_lsb", "settling_error_lsb",
+    "hold_drift_lsb", "idd_ua", "vbus_pin_ua", "stage_offset_ua", "meter_check_pct", "phase_margin_deg",
+    "phase_margin_at_r", "crossover_mhz", "phase_margin_zero_deg", "phase_margin_step_deg", "margin_check_deg",
+    "step_overshoot_pct", "loop_cpu_s", "step_ps", "sim_ns", "transistors", "timepoints", "cpu_s", "tran_cpu_s",
+    "load_cpu_s", "check_cpu_s", "cpu_ms_per_ns_per_transistor",
+]
+
+
+def cost_figures(output, cpu, sim_ns, count):
+    """CPU figures of the pattern's run, from ngspice's own usage report and the process's CPU time.
+
+    The transient's time comes from ngspice and the whole run's from the operating system, so a run
+    whose transient outlasts the whole is a broken reading, not a cost.
+    """
+    usage = parse_usage(output)
+    if count <= 0:
+        raise BenchError("the bank has no transistors")
+    load = cpu - usage["tran_cpu_s"]
+    if load < 0:
+        raise BenchError(f"ngspice's transient took {usage['tran_cpu_s']:.3f} s of CPU, more than the whole run's {cpu:.3f} s")
+    return {
+        "timepoints": usage["timepoints"], "tran_cpu_s": usage["tran_cpu_s"], "load_cpu_s": load,
+        "cpu_ms_per_ns_per_transistor": 1e3 * usage["tran_cpu_s"] / sim_ns / count,
+    }
+
+
+def gather(result, missing, what, compute):
+    """Adds the figures that compute() returns, or what could not be measured and why."""
+    try:
+        result.update(compute())
+    except BenchError as error:
+        missing.append(f"{what}: {error}")
+
+
 def bench(corner, sizing, step, kit="sky130"):
+    """The figures of one corner's run, and a list of those that could not be measured, with the reason."""
     reference = sizing["currents"]["reference"]
     plan_ = plan()
     netlist_text = corner.netlist.read_text()
+    _, bodies = split_subcircuits(netlist_text)
+    if "memory_bank" not in bodies:
+        raise BenchError(f"{corner.netlist} has no memory_bank subcircuit")
     deck = corner.folder / "memory_bank.sp"
     netlist = corner.folder / "sensed_netlist.spice"
     netlist.write_text(sensed(netlist_text, kit))
     text = pattern_deck(corner, sizing, plan_, step, netlist_text, netlist)
     deck.write_text(text)
     output, cpu = run_ngspice(deck, corner.folder / "memory_bank.log")
-    values = parse_values(output, measure_names(plan_))
-    usage = parse_usage(output)
+    sim_ns = len(plan_.states) * STATE_NS
+    count = count_transistors(bodies["memory_bank"], bodies)
+    result = {"step_ps": step_ps(step), "sim_ns": sim_ns, "cpu_s": cpu}
+    missing = [] if count > 0 else [f"transistors: none in {corner.netlist}"]
+    if count > 0:
+        result["transistors"] = count
+    values, unread = read_measures(output, measure_names(plan_))
+    missing += [f"measure {name}: {reason}" for name, reason in unread.items()]
 
     written = [current * reference for _, _, current in plan_.writes]
-    read = [meter_reading(values[f"read{number}"], values[f"tare{cell}"]) for number, (_, cell, _) in enumerate(plan_.writes)]
-    result = copy_figures(written, read, reference)
-    result.update(drift_figures(values, plan_, written, reference))
-    result.update(supply_figures(values["supply"], values["vbus_pin"]))
-    result["stage_offset_ua"] = 1e6 * values["stage"]
 
-    # meter check: the DC point of bias source and transconductor at the frozen gate, bp and the meter's Vbus
-    largest = written.index(max(written))
-    check = corner.folder / "meter_check.sp"
-    check.write_text(meter_check_deck(corner, sizing, values[f"frozen{largest}"], values["bp"], kit))
-    check_output, check_cpu = run_ngspice(check, corner.folder / "meter_check.log")
-    result["meter_check_pct"] = 100 * abs(parse_check(check_output) - read[largest]) / (2 * reference)
+    def reads():
+        return [meter_reading(needed(values, f"read{number}"), needed(values, f"tare{cell}"))
+                for number, (_, cell, _) in enumerate(plan_.writes)]
 
-    # the loop in state 3: the parked and read cells hold zero, so cell 3 takes what the input writes
-    zero = corner.folder / "zero_gate.sp"
-    zero.write_text(zero_gate_deck(corner, sizing, values["bp"], kit))
-    zero_output, _ = run_ngspice(zero, corner.folder / "zero_gate.log")
-    gate = parse_values(zero_output, ["zero_gate"])["zero_gate"]
-    result.update(loop_figures(corner, sizing, netlist_text, {cell: gate for cell in (1, 2, 4)}, reference, kit))
+    gather(result, missing, "copy figures", lambda: copy_figures(written, reads(), reference))
+    gather(result, missing, "settling and hold drift", lambda: drift_figures(values, plan_, written, reference))
+    gather(result, missing, "supply current", lambda: supply_figures(needed(values, "supply"), needed(values, "vbus_pin")))
+    gather(result, missing, "stage offset", lambda: {"stage_offset_ua": 1e6 * needed(values, "stage")})
 
-    sim_ns = len(plan_.states) * STATE_NS
-    _, bodies = split_subcircuits(netlist_text)
-    count = count_transistors(bodies["memory_bank"], bodies)
-    if count == 0:
-        raise BenchError(f"no transistors in {corner.netlist}")
-    result.update({
-        "step_ps": step_ps(step), "sim_ns": sim_ns, "transistors": count, "timepoints": usage["timepoints"],
-        "cpu_s": cpu, "tran_cpu_s": usage["tran_cpu_s"], "load_cpu_s": cpu - usage["tran_cpu_s"],
-        "check_cpu_s": check_cpu,
-        "cpu_ms_per_ns_per_transistor": 1e3 * usage["tran_cpu_s"] / sim_ns / count,
-    })
-    return result
+    def meter_check():
+        # the DC point of bias source and transconductor at the frozen gate, bp and the meter's Vbus
+        largest = written.index(max(written))
+        read = meter_reading(needed(values, f"read{largest}"), needed(values, f"tare{plan_.writes[largest][1]}"))
+        check = corner.folder / "meter_check.sp"
+        check.write_text(meter_check_deck(corner, sizing, needed(values, f"frozen{largest}"), needed(values, "bp"), kit))
+        check_output, check_cpu = run_ngspice(check, corner.folder / "meter_check.log")
+        return {"meter_check_pct": 100 * abs(parse_check(check_output) - read) / (2 * reference), "check_cpu_s": check_cpu}
+
+    gather(result, missing, "meter check", meter_check)
+
+    def loop():
+        # the loop in state 3: the parked and read cells hold zero, so cell 3 takes what the input writes
+        zero = corner.folder / "zero_gate.sp"
+        zero.write_text(zero_gate_deck(corner, sizing, needed(values, "bp"), kit))
+        zero_output, _ = run_ngspice(zero, corner.folder / "zero_gate.log")
+        gate = parse_values(zero_output, ["zero_gate"])["zero_gate"]
+        figures, lost = loop_figures(corner, sizing, netlist_text, {cell: gate for cell in (1, 2, 4)}, reference, kit)
+        missing.extend(lost)
+        return figures
+
+    gather(result, missing, "write loop", loop)
+    gather(result, missing, "cost", lambda: cost_figures(output, cpu, sim_ns, count))
+    return {name: result[name] for name in ORDER if name in result}, missing
+
+
+def read_measures(text, names):
+    """The measures that ngspice printed as numbers, and for each expected one that it did not, the reason."""
+    values, unread = {}, {}
+    for key, value in re.findall(r"^\s*([a-z_]+\d*)\s*=\s*(\S+)", text, re.M | re.I):
+        key = key.lower()
+        if key in names:
+            if re.fullmatch(NUMBER, value) and math.isfinite(float(value)):
+                values[key] = float(value)
+                unread.pop(key, None)
+            else:
+                unread[key] = f"not a number: {value!r}"
+    for name in names:
+        if name not in values and name not in unread:
+            unread[name] = "ngspice gave no value"
+    return values, unread
+
+
+def needed(values, name):
+    if name not in values:
+        raise BenchError(f"measure {name} is missing")
+    return values[name]
 
 
 def main(argv=None, environment=None):
@@ -730,17 +827,20 @@ def main(argv=None, environment=None):
     try:
         step_ps(args.step)
         corner = corner_from(os.environ if environment is None else environment)
-        result = bench(corner, load_sizing(args.kit), args.step, args.kit)
+        result, missing = bench(corner, load_sizing(args.kit), args.step, args.kit)
     except BenchError as error:
         print(f"memory_cell bench: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     # the row bank_meter_check judges the meter; its figures are printed either way
-    if result["meter_check_pct"] > METER_LIMIT_PCT:
+    if result.get("meter_check_pct", 0) > METER_LIMIT_PCT:
         print(f"memory_cell bench: the meter disagrees with the DC point of the transconductor by more than "
               f"{METER_LIMIT_PCT:g} % of 2R", file=sys.stderr)
-    return 0
+    # every figure that could be measured is printed above, and the run still fails on the rest
+    for reason in missing:
+        print(f"memory_cell bench: not measured: {reason}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

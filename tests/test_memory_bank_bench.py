@@ -511,7 +511,7 @@ def environment(tmp_path):
 def test_meter_check_at_the_limit(monkeypatch, capsys, environment, margin, warned):
     # the figures are printed either way, and the row bank_meter_check judges the meter
     result = {"copy_bow_lsb": 0.2, "meter_check_pct": 1.0 + margin}
-    monkeypatch.setattr(bank, "bench", lambda corner, sizing, step, kit: result)
+    monkeypatch.setattr(bank, "bench", lambda corner, sizing, step, kit: (result, []))
     assert bank.main(["--step", "50p"], environment=environment) == 0
     out, err = capsys.readouterr()
     assert f"meter_check_pct = {1.0 + margin:.6g}" in out
@@ -657,10 +657,174 @@ def test_main_passes_the_kit_on(monkeypatch, capsys, environment):
 
     def record(corner, sizing, step, kit):
         seen.update(kit=kit, vbus=sizing["vbus"]["volts"])
-        return {"meter_check_pct": 0.5}
+        return {"meter_check_pct": 0.5}, []
 
     monkeypatch.setattr(bank, "bench", record)
     assert bank.main(["--step", "50p", "--kit", "ihp-sg13g2"], environment=environment) == 0
     assert seen == {"kit": "ihp-sg13g2", "vbus": 0.8}
     assert bank.main(["--step", "50p"], environment=environment) == 0
     assert seen["kit"] == "sky130"
+
+
+# a whole run on a stand-in ngspice: every figure that can be measured is printed, and the run fails on the rest
+
+RUN_NETLIST = """* nested bank with kit devices
+.subckt memory_cell vdd vss bus f_n
+Xtransconductor d g vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1
+Xbias_source d bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+Xbus_switch d b_n bus vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+.ends memory_cell
+
+.subckt memory_bank vdd vss bus freeze_1 freeze_2 freeze_3 freeze_4
+Xcell_1 vdd vss bus freeze_1 memory_cell
+Xcell_2 vdd vss bus freeze_2 memory_cell
+Xcell_3 vdd vss bus freeze_3 memory_cell
+Xcell_4 vdd vss bus freeze_4 memory_cell
+.ends memory_bank
+"""
+
+
+def pattern_output(changes=None, tran_s=50.0):
+    """The pattern run of an ideal cell whose reads equal its writes, with some measures changed."""
+    values, written = pattern_values()
+    for number, current in enumerate(written):
+        values[f"read{number}"] = -current
+        values[f"frozen{number}"] = values[f"end{number}"]
+    values.update({"stage": 2e-6, "bp": 0.7, "supply": -200e-6, "vbus_pin": 1e-10})
+    values.update({f"tare{cell}": 0.0 for cell in bank.CELLS})
+    values.update(changes or {})
+    return measure_output(values) + f"\nTransient timepoints = 16000\nTransient analysis time = {tran_s}\n"
+
+
+def step_output(overshoot):
+    start, final = 0.6, 0.61
+    return measure_output({"start": start, "final": final, "peak": final + overshoot * (final - start), "dip": start})
+
+
+class Stand_in:
+    """ngspice's output for each deck of the bench, by the deck's name."""
+
+    def __init__(self, pattern=None, overshoot=0.05, loops=None, cpu=60.0):
+        self.pattern = pattern or pattern_output()
+        self.overshoot = overshoot
+        self.loops = loops or {}
+        self.cpu = cpu
+
+    def __call__(self, deck, log):
+        name = deck.name
+        if name == "memory_bank.sp":
+            return self.pattern, self.cpu
+        if name == "meter_check.sp":
+            return "-i(vd) = 1.0e-05\n", 0.2
+        if name == "zero_gate.sp":
+            return measure_output({"zero_gate": ZERO_GATE}), 0.2
+        if name.startswith("loop_ac_"):
+            unity, pole = self.loops.get(name[len("loop_ac_"):-3], (2 * math.pi * 30e6, 2 * math.pi * 60e6))
+            return ac_output(*loop(unity, pole)), 1.0
+        if name == "loop_step.sp":
+            return step_output(self.overshoot), 1.0
+        raise AssertionError(f"unexpected deck {name}")
+
+
+@pytest.fixture
+def run_environment(environment, tmp_path):
+    (tmp_path / "bank.spice").write_text(RUN_NETLIST)
+    return environment
+
+
+def run_main(monkeypatch, capsys, environment, stand_in):
+    monkeypatch.setattr(bank, "run_ngspice", stand_in)
+    code = bank.main(["--step", "50p"], environment=environment)
+    out, err = capsys.readouterr()
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
+    return code, {name: float(value) for name, value in printed.items()}, err
+
+
+def test_a_whole_run_prints_every_figure(monkeypatch, capsys, run_environment):
+    code, printed, err = run_main(monkeypatch, capsys, run_environment, Stand_in())
+    assert code == 0, err
+    assert list(printed) == bank.ORDER
+    assert printed["copy_gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert printed["idd_ua"] == pytest.approx(200.0, rel=1e-6)
+    assert printed["load_cpu_s"] == pytest.approx(10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("overshoot", [1.01, 1.5])
+def test_a_step_past_100_percent_keeps_the_ac_margins(monkeypatch, capsys, run_environment, overshoot):
+    code, printed, err = run_main(monkeypatch, capsys, run_environment, Stand_in(overshoot=overshoot))
+    assert code == 1
+    assert printed["step_overshoot_pct"] == pytest.approx(100 * overshoot, rel=1e-6)
+    for name in ("phase_margin_deg", "phase_margin_zero_deg", "crossover_mhz", "copy_bow_lsb", "idd_ua"):
+        assert name in printed
+    assert "phase_margin_step_deg" not in printed and "margin_check_deg" not in printed
+    assert "not measured: step at zero" in err
+
+
+def test_a_step_just_under_100_percent_gives_its_margin(monkeypatch, capsys, run_environment):
+    code, printed, err = run_main(monkeypatch, capsys, run_environment, Stand_in(overshoot=0.99))
+    assert code == 0, err
+    assert printed["phase_margin_step_deg"] > 0
+
+
+def test_a_loop_point_without_crossover_keeps_the_others(monkeypatch, capsys, run_environment):
+    # at -2R the loop gain stays below 1, as when the transconductor is cut off
+    stand_in = Stand_in(loops={"m2": (2 * math.pi * 1e4, 2 * math.pi * 60e6)})
+    code, printed, err = run_main(monkeypatch, capsys, run_environment, stand_in)
+    assert code == 1
+    assert "phase_margin_zero_deg" in printed and "margin_check_deg" in printed
+    assert "phase_margin_deg" not in printed and "crossover_mhz" not in printed
+    assert "loop at -2R" in err and "below 1" in err
+
+
+@pytest.mark.parametrize("low, high", [("m2", "p2"), ("p2", "m2")])
+def test_the_worst_loop_point_in_either_order(monkeypatch, capsys, run_environment, low, high):
+    # a pole nearer the crossover leaves less margin
+    loops = {low: (2 * math.pi * 30e6, 2 * math.pi * 20e6), high: (2 * math.pi * 30e6, 2 * math.pi * 200e6)}
+    code, printed, err = run_main(monkeypatch, capsys, run_environment, Stand_in(loops=loops))
+    assert code == 0, err
+    assert printed["phase_margin_at_r"] == (-2 if low == "m2" else 2)
+    assert printed["phase_margin_deg"] < printed["phase_margin_zero_deg"]
+
+
+@pytest.mark.parametrize("tran_s, measured", [(60.001, False), (59.999, True)])
+def test_a_transient_longer_than_the_run_is_no_cost(monkeypatch, capsys, run_environment, tran_s, measured):
+    stand_in = Stand_in(pattern=pattern_output(tran_s=tran_s), cpu=60.0)
+    code, printed, err = run_main(monkeypatch, capsys, run_environment, stand_in)
+    assert ("load_cpu_s" in printed) == measured
+    assert code == (0 if measured else 1)
+    assert "copy_gain_error_pct" in printed and "phase_margin_deg" in printed
+    if not measured:
+        assert "more than the whole run" in err
+
+
+@pytest.mark.parametrize("value", ["nan", "garbled"])
+def test_a_garbled_supply_keeps_the_copy_figures(monkeypatch, capsys, run_environment, value):
+    stand_in = Stand_in(pattern=pattern_output({"supply": value}))
+    code, printed, err = run_main(monkeypatch, capsys, run_environment, stand_in)
+    assert code == 1
+    assert "idd_ua" not in printed and "vbus_pin_ua" not in printed
+    assert "copy_gain_error_pct" in printed and "hold_drift_lsb" in printed
+    assert "supply" in err
+
+
+def test_a_missing_read_loses_the_copy_figures(monkeypatch, capsys, run_environment):
+    text = "\n".join(line for line in pattern_output().splitlines() if not line.startswith("read7 "))
+    code, printed, err = run_main(monkeypatch, capsys, run_environment, Stand_in(pattern=text))
+    assert code == 1
+    assert "copy_gain_error_pct" not in printed and "meter_check_pct" in printed
+    assert "read7" in err
+
+
+def test_a_run_without_usage_loses_only_the_cost(monkeypatch, capsys, run_environment):
+    text = pattern_output().replace("Transient analysis time", "Transient time")
+    code, printed, err = run_main(monkeypatch, capsys, run_environment, Stand_in(pattern=text))
+    assert code == 1
+    assert "tran_cpu_s" not in printed and "cpu_ms_per_ns_per_transistor" not in printed
+    assert "cpu_s" in printed and "phase_margin_deg" in printed
+
+
+def test_measures_read_with_reasons():
+    text = measure_output({"tare": "-2.5e-08", "read0": "nan"})
+    values, unread = bank.read_measures(text, NAMES)
+    assert values == pytest.approx({"tare": -2.5e-8})
+    assert unread == {"read0": "not a number: 'nan'", "slow3": "ngspice gave no value"}
