@@ -216,9 +216,9 @@ MACRO memory_cell
       RECT 13.580 1.310 13.840 10.680 ;
       RECT 14.290 0.540 14.550 0.850 ;
       RECT 14.320 0.850 14.520 2.140 ;
-      RECT 14.970 2.375 15.230 14.600 ;
+      RECT 14.970 2.475 15.230 14.600 ;
       RECT 15.000 0.880 15.200 1.600 ;
-      RECT 15.000 1.850 15.200 2.375 ;
+      RECT 15.000 1.850 15.200 2.475 ;
       RECT 15.580 1.310 15.840 14.600 ;
       RECT 16.290 0.540 16.550 0.850 ;
       RECT 16.320 0.850 16.520 7.485 ;
@@ -251,9 +251,9 @@ MACRO memory_cell
       RECT 33.950 1.310 34.210 15.090 ;
       RECT 34.530 0.540 34.790 0.850 ;
       RECT 34.560 0.850 34.760 2.140 ;
-      RECT 35.410 2.475 35.670 12.640 ;
+      RECT 35.410 2.375 35.670 12.640 ;
       RECT 35.440 0.880 35.640 1.600 ;
-      RECT 35.440 1.850 35.640 2.475 ;
+      RECT 35.440 1.850 35.640 2.375 ;
       RECT 37.170 1.310 37.430 10.680 ;
       RECT 39.140 0.540 39.400 0.850 ;
       RECT 39.170 0.850 39.370 2.140 ;
@@ -307,7 +307,7 @@ MACRO memory_cell
       RECT 12.900 14.315 40.260 14.595 ;
       RECT 14.275 0.750 15.025 1.080 ;
       RECT 14.385 1.290 15.855 1.620 ;
-      RECT 14.385 2.375 15.245 2.705 ;
+      RECT 14.385 2.475 15.245 2.805 ;
       RECT 16.275 0.750 17.025 1.080 ;
       RECT 16.385 1.290 17.855 1.620 ;
       RECT 16.385 7.855 17.245 8.185 ;
@@ -328,7 +328,7 @@ MACRO memory_cell
       RECT 31.690 3.955 32.465 4.285 ;
       RECT 34.515 0.750 35.265 1.080 ;
       RECT 34.725 1.290 37.445 1.620 ;
-      RECT 34.725 2.475 35.685 2.805 ;
+      RECT 34.725 2.375 35.685 2.705 ;
       RECT 39.125 0.750 39.875 1.080 ;
       RECT 39.290 1.290 40.675 1.620 ;
       RECT 39.290 2.250 40.205 2.580 ;

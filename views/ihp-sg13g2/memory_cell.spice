@@ -9,7 +9,7 @@ Xm0 d g s b sg13_lv_nmos w=2u l=0.13u m=1
 .ends memory_cell_branch_cascode
 
 .subckt memory_cell_transconductor d g s b
-Xm0 d g s b sg13_lv_nmos w=0.6u l=0.5u m=1
+Xm0 d g s b sg13_lv_nmos w=0.4u l=0.5u m=1
 .ends memory_cell_transconductor
 
 .subckt memory_cell_cascode_bias d g s b
@@ -45,7 +45,7 @@ Xm0 d g s b sg13_lv_pmos w=1u l=0.13u m=1
 .ends memory_cell_dump_switch
 
 .subckt memory_cell_cascode_diode d g s b
-Xm0 d g s b sg13_lv_pmos w=0.4u l=0.3u m=1
+Xm0 d g s b sg13_lv_pmos w=0.6u l=0.3u m=1
 .ends memory_cell_cascode_diode
 
 .subckt memory_cell_cascode_off d g s b
