@@ -6,7 +6,7 @@ MACRO memory_cell
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN memory_cell -0.000 -0.000 ;
-  SIZE 45.810 BY 16.425 ;
+  SIZE 46.060 BY 16.425 ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
@@ -150,9 +150,9 @@ MACRO memory_cell
       RECT 24.915 1.170 25.125 1.600 ;
       RECT 24.915 1.855 25.125 4.495 ;
       RECT 28.120 0.540 28.420 15.595 ;
-      RECT 28.920 0.240 43.100 0.540 ;
+      RECT 28.920 0.240 43.480 0.540 ;
       RECT 28.920 0.540 29.220 15.595 ;
-      RECT 28.920 15.595 43.100 15.895 ;
+      RECT 28.920 15.595 43.480 15.895 ;
       RECT 31.705 1.795 31.915 3.755 ;
       RECT 32.215 1.170 32.425 1.600 ;
       RECT 32.215 1.795 32.425 3.755 ;
@@ -162,12 +162,12 @@ MACRO memory_cell
       RECT 39.165 1.780 39.375 2.210 ;
       RECT 39.955 1.170 40.165 1.600 ;
       RECT 39.955 1.780 40.165 2.210 ;
-      RECT 41.005 1.805 41.215 9.545 ;
-      RECT 41.885 1.170 42.095 1.600 ;
-      RECT 41.885 1.805 42.095 9.545 ;
-      RECT 42.800 0.540 43.100 15.595 ;
-      RECT 44.690 8.040 45.290 8.640 ;
-      RECT 44.690 10.075 45.290 10.675 ;
+      RECT 41.255 1.805 41.465 9.545 ;
+      RECT 42.135 1.170 42.345 1.600 ;
+      RECT 42.135 1.805 42.345 9.545 ;
+      RECT 43.180 0.540 43.480 15.595 ;
+      RECT 44.940 8.040 45.540 8.640 ;
+      RECT 44.940 10.075 45.540 10.675 ;
     LAYER Metal2 ;
       RECT 0.170 0.850 0.570 1.450 ;
       RECT 0.170 8.350 0.570 8.950 ;
@@ -240,9 +240,9 @@ MACRO memory_cell
       RECT 24.920 2.005 25.120 4.855 ;
       RECT 27.650 1.310 27.910 14.600 ;
       RECT 28.120 0.540 28.420 15.595 ;
-      RECT 28.920 0.240 43.100 0.540 ;
+      RECT 28.920 0.240 43.480 0.540 ;
       RECT 28.920 0.540 29.220 15.595 ;
-      RECT 28.920 15.595 43.100 15.895 ;
+      RECT 28.920 15.595 43.480 15.895 ;
       RECT 29.430 0.770 29.690 14.110 ;
       RECT 31.710 0.770 31.910 3.740 ;
       RECT 32.190 3.955 32.450 10.680 ;
@@ -260,18 +260,18 @@ MACRO memory_cell
       RECT 39.930 2.250 40.190 14.600 ;
       RECT 39.960 0.880 40.160 1.600 ;
       RECT 39.960 1.850 40.160 2.250 ;
-      RECT 40.400 1.310 40.660 15.090 ;
-      RECT 40.980 0.540 41.240 0.850 ;
-      RECT 41.010 0.850 41.210 9.510 ;
-      RECT 41.860 9.855 42.120 14.110 ;
-      RECT 41.890 0.880 42.090 1.600 ;
-      RECT 41.890 1.840 42.090 9.855 ;
-      RECT 42.330 1.310 42.590 13.130 ;
-      RECT 42.800 0.540 43.100 1.750 ;
-      RECT 42.800 1.750 43.200 2.350 ;
-      RECT 42.800 2.350 43.100 15.595 ;
-      RECT 44.690 8.040 45.290 8.640 ;
-      RECT 44.690 10.075 45.290 10.675 ;
+      RECT 40.530 1.310 40.790 15.090 ;
+      RECT 41.230 0.540 41.490 0.850 ;
+      RECT 41.260 0.850 41.460 9.510 ;
+      RECT 42.110 9.855 42.370 14.110 ;
+      RECT 42.140 0.880 42.340 1.600 ;
+      RECT 42.140 1.840 42.340 9.855 ;
+      RECT 42.710 1.310 42.970 13.130 ;
+      RECT 43.180 0.540 43.480 1.750 ;
+      RECT 43.180 1.750 43.580 2.350 ;
+      RECT 43.180 2.350 43.480 15.595 ;
+      RECT 44.940 8.040 45.540 8.640 ;
+      RECT 44.940 10.075 45.540 10.675 ;
     LAYER Metal3 ;
       RECT 0.170 0.850 0.570 1.450 ;
       RECT 0.170 8.350 0.570 8.950 ;
@@ -300,7 +300,7 @@ MACRO memory_cell
       RECT 9.635 0.750 10.995 1.080 ;
       RECT 10.270 1.290 11.655 1.620 ;
       RECT 10.270 9.855 11.045 10.185 ;
-      RECT 10.700 13.825 42.190 14.105 ;
+      RECT 10.700 13.825 42.440 14.105 ;
       RECT 11.835 0.750 13.195 1.080 ;
       RECT 12.470 1.290 13.855 1.620 ;
       RECT 12.470 3.955 13.245 4.285 ;
@@ -317,12 +317,12 @@ MACRO memory_cell
       RECT 19.425 9.855 20.175 10.185 ;
       RECT 21.590 10.395 22.190 10.675 ;
       RECT 22.115 0.750 25.095 1.080 ;
-      RECT 23.125 10.885 43.100 11.165 ;
-      RECT 23.925 12.845 42.660 13.125 ;
+      RECT 23.505 10.885 43.480 11.165 ;
+      RECT 24.305 12.845 43.040 13.125 ;
       RECT 24.380 1.290 27.925 1.620 ;
       RECT 24.380 4.855 25.165 5.185 ;
-      RECT 24.725 14.805 40.730 15.085 ;
-      RECT 24.820 10.395 45.290 10.675 ;
+      RECT 24.820 10.395 45.540 10.675 ;
+      RECT 25.105 14.805 40.860 15.085 ;
       RECT 29.415 0.750 32.415 1.080 ;
       RECT 31.690 1.290 34.225 1.620 ;
       RECT 31.690 3.955 32.465 4.285 ;
@@ -330,14 +330,14 @@ MACRO memory_cell
       RECT 34.725 1.290 37.445 1.620 ;
       RECT 34.725 2.375 35.685 2.705 ;
       RECT 39.125 0.750 39.875 1.080 ;
-      RECT 39.290 1.290 40.675 1.620 ;
+      RECT 39.290 1.290 40.805 1.620 ;
       RECT 39.290 2.250 40.205 2.580 ;
-      RECT 40.965 0.750 41.715 1.080 ;
-      RECT 41.175 1.290 42.605 1.620 ;
-      RECT 41.175 9.855 42.135 10.185 ;
-      RECT 42.800 1.750 43.200 2.350 ;
-      RECT 44.690 8.040 45.290 8.640 ;
-      RECT 44.690 10.075 45.290 10.395 ;
+      RECT 41.215 0.750 41.965 1.080 ;
+      RECT 41.425 1.290 42.985 1.620 ;
+      RECT 41.425 9.855 42.385 10.185 ;
+      RECT 43.180 1.750 43.580 2.350 ;
+      RECT 44.940 8.040 45.540 8.640 ;
+      RECT 44.940 10.075 45.540 10.395 ;
     LAYER Metal4 ;
       RECT 0.170 0.850 0.570 1.450 ;
       RECT 0.170 8.350 0.570 8.950 ;
@@ -351,33 +351,33 @@ MACRO memory_cell
       RECT 9.210 1.700 9.610 10.735 ;
       RECT 17.610 7.700 18.010 10.735 ;
       RECT 21.690 10.335 22.090 11.850 ;
-      RECT 23.225 4.700 23.625 11.225 ;
-      RECT 24.025 9.200 24.425 13.185 ;
-      RECT 24.825 10.700 25.225 15.145 ;
-      RECT 42.800 1.750 43.200 2.350 ;
-      RECT 44.790 8.040 45.190 8.640 ;
+      RECT 23.605 4.700 24.005 11.225 ;
+      RECT 24.405 9.200 24.805 13.185 ;
+      RECT 25.205 10.700 25.605 15.145 ;
+      RECT 43.180 1.750 43.580 2.350 ;
+      RECT 45.040 8.040 45.440 8.640 ;
     LAYER Metal5 ;
       RECT 1.000 0.950 9.610 1.350 ;
       RECT 1.000 1.700 9.610 2.100 ;
       RECT 1.000 2.450 3.010 2.850 ;
       RECT 1.000 3.200 5.210 3.600 ;
       RECT 1.000 3.950 7.410 4.350 ;
-      RECT 1.000 4.700 23.625 5.100 ;
+      RECT 1.000 4.700 24.005 5.100 ;
       RECT 1.000 5.450 1.400 5.850 ;
       RECT 1.000 6.200 3.810 6.600 ;
       RECT 1.000 6.950 6.010 7.350 ;
       RECT 1.000 7.700 18.010 8.100 ;
-      RECT 1.000 8.450 24.425 8.850 ;
-      RECT 1.000 9.200 24.425 9.600 ;
-      RECT 1.000 9.950 25.225 10.350 ;
-      RECT 1.000 10.700 25.225 11.100 ;
+      RECT 1.000 8.450 24.805 8.850 ;
+      RECT 1.000 9.200 24.805 9.600 ;
+      RECT 1.000 9.950 25.605 10.350 ;
+      RECT 1.000 10.700 25.605 11.100 ;
       RECT 1.000 11.450 22.090 11.850 ;
-      RECT 26.275 0.000 43.300 16.425 ;
-      RECT 44.170 7.520 45.810 9.160 ;
+      RECT 26.655 0.000 43.680 16.425 ;
+      RECT 44.420 7.520 46.060 9.160 ;
     LAYER TopMetal1 ;
-      RECT 26.875 0.600 42.100 7.520 ;
-      RECT 26.875 7.520 45.810 9.160 ;
-      RECT 26.875 9.160 42.100 15.825 ;
+      RECT 27.255 0.600 42.480 7.520 ;
+      RECT 27.255 7.520 46.060 9.160 ;
+      RECT 27.255 9.160 42.480 15.825 ;
   END
 END memory_cell
 
