@@ -470,3 +470,16 @@ earlier extraction, and are not kept. The bank's figures on the extracted layout
      - The resistor's end climbs through a small via stack to a 1.64 um TopMetal1 pad. A square plate below about 120 fF no longer reaches the resistor's end, so the IHP storage-capacitor
        fault draws a 3.2 x 8.9 um plate (43.7 fF, an eighth of 350 fF).
      - drc, lvs, pex and lef of ``memory_cell`` on ihp-sg13g2; the IHP ``storage_capacitor`` fault.
+   * - 39
+     - On ihp-sg13g2 at 1.08 V the cell's ``nc`` must satisfy two sides. With the operating-point deck's
+       first diode (0.2/0.13 um) the written cell's ``s`` sat at 0.12 V in the bank and its sink was in
+       triode. With a 0.15/1 um diode, which the bank needs, the deck failed at ss_cold: the local bias
+       of the PMOS cascode out of saturation by 23 mV and the frozen NMOS cascode's cut margin at 0.268 V.
+     - blocks the IHP operating point, or the bank's loop
+     - One ``nc`` for the cell and the bank (the 0.15/1 diode), a narrower transconductor (0.4/0.5 um, so
+       the gate sits about 40 mV higher at -2R) and a wider ``cascode_diode`` (0.6/0.3 um). The deck passes
+       with 7 mV of saturation and 0.311 V of cut margin. Tried and dropped: a short diode with a long
+       ``cascode_bias`` (``s`` only 0.14 V at ss_cold), and a wider NMOS cascode (settling twice as slow on
+       the extracted bank, phase margin down to 52.5 degrees).
+     - ``benches/memory_cell_op.py`` on both kits (make stops on a miss); the memory_cell bench on
+       ihp-sg13g2.

@@ -105,9 +105,12 @@ A few values are worth a note:
 - ``cascode_off`` is 2 um wide so that it overpowers the local bias current at once. At 0.42 um the
   cascode's gate took about 2 ns to reach ``pq`` at ss 85 C on the extracted cell, and the gate gained
   2.9 mV in that time (Design review, row 23).
-- On ihp-sg13g2 the transconductor is 0.6/0.5 um, so that the gate sits between 0.50 and 0.71 V at the
-  slow cold corner (see Operating point). A wider one puts the gate lower, and a frozen NMOS cascode with its gate at ``nc``
-  then comes too close to conducting from ``s`` into ``g``.
+- On ihp-sg13g2 the transconductor is 0.4/0.5 um, so that the gate sits between 0.54 and 0.80 V at the
+  slow cold corner (see Operating point). A wider one puts the gate lower, and a frozen NMOS cascode with
+  its gate at ``nc`` then comes too close to conducting from ``s`` into ``g``. The bank's ``nc`` (a 0.15/1
+  um diode) sits high enough to keep the written cell's sink saturated, and the narrower transconductor
+  and a 0.6/0.3 um ``cascode_diode`` were chosen so that the cut margin and the local bias still pass with
+  it (Design review, row 39). The saturation margin left at ss_cold is 7 mV, on the PMOS cascode at +2R.
 
 Ports
 -----
