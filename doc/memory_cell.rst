@@ -275,20 +275,23 @@ the cell in DRC (the kit's KLayout deck, and on sky130 also Magic's full rules),
 generator's netlist, extraction and LEF, and run the read-back bench at every corner of the kit on the
 extracted cell. Their reports are ``build/signoff/<configuration>/report.json``.
 
-Read-back on ihp-sg13g2, extracted cell, 50 ps step limit, signoff run on commit 174b81f (23 transistors,
+Read-back on ihp-sg13g2, extracted cell, 50 ps step limit, signoff run on commit 445b8be (23 transistors,
 375 ns):
 
-=======  ==============  ===========  ==========  ========  =========  ========
+=======  ===============  ===========  ==========  ========  =========  ========
 corner   read-back error  meter check  gain error  offset    gate step  CPU
-=======  ==============  ===========  ==========  ========  =========  ========
-tt       2.41 %          0.049 %      -1.86 %     -0.82 %   1.09 mV    7.1 s
-ss_cold  7.97 %          0.046 %      -5.79 %     -0.42 %   3.71 mV    6.8 s
-ss_hot   5.17 %          0.048 %      -4.58 %     +0.41 %   4.15 mV    7.1 s
-ff_cold  4.16 %          0.048 %      -1.52 %     -2.86 %   2.31 mV    7.8 s
-=======  ==============  ===========  ==========  ========  =========  ========
+=======  ===============  ===========  ==========  ========  =========  ========
+tt       3.83 %           0.048 %      -3.21 %     -1.10 %   1.94 mV    7.3 s
+ss_cold  9.51 %           0.045 %      -7.62 %     -0.57 %   5.28 mV    9.3 s
+ss_hot   10.08 %          0.045 %      -8.35 %     -1.30 %   7.36 mV    8.7 s
+ff_cold  4.36 %           0.048 %      -1.75 %     -2.93 %   2.93 mV    6.9 s
+=======  ===============  ===========  ==========  ========  =========  ========
 
-Errors are in % of 2R. The transient cost 0.74 to 0.85 ms per simulated ns and transistor. At 10 ps at tt
-the read-back error moved from 2.4054 % to 2.4056 %.
+Errors are in % of 2R. The transient cost 0.75 to 1.01 ms per simulated ns and transistor. The cell of
+commit 174b81f, with a 0.6/0.5 um transconductor, read back within 2.41 to 7.97 %; the narrower
+transconductor that the bank's ``nc`` needs (Design review, row 39) has less transconductance, so the same
+charge at the freeze is a larger current error. At 10 ps at tt the read-back error of 174b81f moved from
+2.4054 % to 2.4056 %.
 
 Open items and what is not checked yet
 --------------------------------------
@@ -299,8 +302,8 @@ Open items and what is not checked yet
   real stage, and the single-cell bench still drives it with the stand-in of the first cell. The bank's
   memory_cell bench judges the cell with the real stage (Memory bank); the read-back's row stays open.
 - Mismatch and noise.
-- On ihp-sg13g2 the read-back misses 1 % of 2R at every corner too, from 2.41 % at tt to 7.97 % at
-  ss_cold (commit 174b81f), mostly as gain error with the same stand-in stage.
+- On ihp-sg13g2 the read-back misses 1 % of 2R at every corner too, from 3.83 % at tt to 10.08 % at
+  ss_hot (commit 445b8be), mostly as gain error with the same stand-in stage.
 - The operating point of the ihp-sg13g2 cell at corners other than ss_cold. Exploratory runs of the
   operating-point deck at the other three corners (not kept) left the saturation and cut margins within
   0.04 V of their limits.
