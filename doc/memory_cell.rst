@@ -279,12 +279,12 @@ Read-back on ihp-sg13g2, extracted cell, 50 ps step limit, signoff run on commit
 375 ns):
 
 =======  ===============  ===========  ==========  ========  =========  ========
-corner   read-back error  meter check  gain error  offset    gate step  CPU
+corner   read-back error  meter check  gain error  offset    gate step  transient
 =======  ===============  ===========  ==========  ========  =========  ========
-tt       3.83 %           0.048 %      -3.21 %     -1.10 %   1.94 mV    7.3 s
-ss_cold  9.51 %           0.045 %      -7.62 %     -0.57 %   5.28 mV    9.3 s
-ss_hot   10.08 %          0.045 %      -8.35 %     -1.30 %   7.36 mV    8.7 s
-ff_cold  4.36 %           0.048 %      -1.75 %     -2.93 %   2.93 mV    6.9 s
+tt       3.83 %           0.048 %      -3.21 %     -1.10 %   1.94 mV    7.1 s
+ss_cold  9.51 %           0.045 %      -7.62 %     -0.57 %   5.28 mV    8.7 s
+ss_hot   10.08 %          0.045 %      -8.35 %     -1.30 %   7.36 mV    8.2 s
+ff_cold  4.36 %           0.048 %      -1.75 %     -2.93 %   2.93 mV    6.5 s
 =======  ===============  ===========  ==========  ========  =========  ========
 
 Errors are in % of 2R. The transient cost 0.75 to 1.01 ms per simulated ns and transistor. The cell of
