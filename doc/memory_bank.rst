@@ -3,16 +3,27 @@ Memory bank
 
 The memory bank is one ADC's set of four current memory cells on a shared bus, with everything they need
 to work on their own: the amplifier input stage that all four share, the hold line and its buffer, the
-bias lines and a switch driver for every switch. It is drawn and signed off on sky130 in DRC, LVS,
-extraction and LEF (``memory_bank`` in ``signoff/cyclic_adc_sky130.toml``). Its testbench is signoff's
+bias lines and a switch driver for every switch. The same generator draws it on sky130 and on
+ihp-sg13g2, and both are clean in DRC, LVS, extraction and LEF (``memory_bank`` in
+``signoff/cyclic_adc_sky130.toml`` and ``signoff/cyclic_adc_sg13g2.toml``). Its testbench is signoff's
 ``memory_cell`` bench, which writes, parks and reads back sixteen currents at full timing on the extracted
-bank at every corner.
+bank at every corner of each kit.
 
-.. image:: memory_bank.png
+.. figure:: memory_bank.png
    :width: 100%
+
+   sky130, 101.5 x 66.6 um
+
+.. figure:: memory_bank_ihp.png
+   :width: 100%
+
+   ihp-sg13g2, 108.6 x 81.6 um
 
 Design
 ------
+
+The design below is described with the sky130 sizes. The ihp-sg13g2 bank has the same topology and is
+described after it.
 
 Each cell (Current memory cell) holds its transconductor, storage capacitor, bias source and its half of
 the amplifier, the output branch. Only one cell of the bank is written in any state, so the part of the
@@ -85,6 +96,49 @@ Every switch gate of a cell (``f_n``, ``b_n``, ``h_n``, ``c_n``) is driven by it
 logic-level control port, so the controls are active high: ``freeze_k`` high freezes cell k, and
 ``to_bus_k``, ``to_hold_k`` and ``to_cmp_k`` high close its terminal switches.
 
+On ihp-sg13g2
+~~~~~~~~~~~~~
+
+Vbus is 0.8 V and the supply 1.08 to 1.32 V, so ``input_bias`` has 0.28 V of headroom at the low supply.
+The kit has no low-threshold PMOS, so the common gates (``input_cg``, ``replica_cg``, ``hold_cg``,
+``hold_shunt``) and ``ap_diode`` are ``sg13_lv_pmos``, short (0.13 um) where they sit on ``vcg``. The
+main differences in size, all in ``designs/cyclic_adc/sizing/ihp-sg13g2.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - sky130
+     - ihp-sg13g2
+   * - ``input_bias``
+     - 4.25/1 x 3
+     - 8/1 x 3
+   * - ``input_cg``
+     - 4.25/0.35 x 3, lvt
+     - 4/0.13 x 3
+   * - ``x_offset``
+     - 2.6/1 x 2
+     - 3.2/1, centred between the corners rather than at tt
+   * - ``an_source``, ``an_diode``
+     - 4.25/1 x 4, 2/0.5
+     - 8/1 x 4, 8/0.5
+   * - ``ap_diode``
+     - 3/0.5, lvt
+     - 6/0.3
+   * - ``nc_diode``
+     - 0.5/1.3
+     - 0.15/1, shared with the cell's operating point (Design review, row 39)
+   * - ``vcg_filter``
+     - 0.42/10
+     - 0.15/10
+   * - branch current and ``an`` cap
+     - 8 uA, 4 times
+     - 6 uA, 6 times
+
+At ss 85 C the cells' I_B is only about 13 uA, so a cell written at -2R keeps just 1.5 uA in its
+transconductor. With ``x_offset`` centred at tt the offset took the rest, the written gate fell to 0.04 V
+and the loop lost -2R at ss_hot; centring it between the corners keeps every corner in range.
+
 Ports
 -----
 
@@ -99,7 +153,7 @@ Ports
      - core supply
    * - ``vbus``
      - input
-     - bus potential (1.15 V), drives gates only
+     - bus potential (1.15 V on sky130, 0.8 V on ihp-sg13g2), drives gates only
    * - ``ibias``
      - input
      - master bias current, 5 uA into the bank
@@ -121,7 +175,8 @@ Testbench
 
 ``benches/memory_bank.py`` is a signoff command bench (``memory_cell`` in the configuration). signoff runs
 it once for each corner on the bank that Magic extracted, and it prints its figures as ``name = number``.
-The bench's own elements are ideal: the supply, ``vbus`` (1.15 V), 5 uA into ``ibias`` with a 1 GOhm
+``--kit`` selects the kit's sizing and device cards. The bench's own elements are ideal: the supply,
+``vbus`` (1.15 V or 0.8 V), 5 uA into ``ibias`` with a 1 GOhm
 output resistance, the two comparator inputs held at Vbus, 100 fF on the bus for the reference and the
 input, the written current from a supply of its own, and the meter.
 
@@ -186,6 +241,10 @@ onto Vbus.
    * - ``margin_check_deg``
      - difference between the AC margin at zero and the margin from a step's overshoot at zero
      - at most 15 degrees
+
+The bench prints every figure it could measure and exits non-zero if one is missing, so a run that
+loses a figure fails its rows rather than passing them. A step that overshoots past 100 % still leaves the
+AC margins.
 
 The loop runs start from a DC operating point of state 3: cell 3 written, cells 1 and 2 on the bus as if
 read, cell 4 on the hold line, and the three frozen gates held at the voltage where a cell holds zero by

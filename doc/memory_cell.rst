@@ -264,7 +264,7 @@ Metal5. The MIM lies between Metal5 and TopMetal1, so the bottom plate is Metal5
 reached through Vmim. TopMetal1 must be 1.64 um wide (TM1.a), so the resistor's end meets the top plate
 through a 1.64 um pad. The track pitch follows the kit's metal space (0.49 um against 0.42 um on sky130).
 IHP has no low-threshold PMOS, so the PMOS cascode and the switches are ``sg13_lv_pmos``. The cell takes
-45.81 x 16.425 um (752 um²), more than on sky130, because the PMOS row is longer. The pins are in the same
+46.06 x 16.425 um (757 um², signoff run on 445b8be), more than on sky130, because the PMOS row is longer. The pins are in the same
 order as on sky130.
 
 Sign-off
