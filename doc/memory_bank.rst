@@ -259,9 +259,9 @@ wrong sense.
 Figures
 -------
 
-The bank is clean in drc, lvs, pex and lef. Of its bench rows only the margin check passes: the write loop
+On sky130 the bank is clean in drc, lvs, pex and lef. Of its bench rows only the margin check passes: the write loop
 is stable at every corner, but after extraction it settles too slowly for the accuracy the rows ask. The figures below are
-from ``signoff run signoff/cyclic_adc_sky130.toml`` on commit 49e90fd, on the extracted bank at a 50 ps
+from ``signoff run signoff/cyclic_adc_sky130.toml`` on commit 49e90fd (the run on 445b8be gave the same values), on the extracted bank at a 50 ps
 step limit. ``make reports`` writes the same figures with the step check into Figure tables below.
 
 .. list-table::
@@ -339,6 +339,90 @@ step limit. ``make reports`` writes the same figures with the step check into Fi
      - 1.36 %
      - 0.98 %
      - 1.48 %
+
+On ihp-sg13g2 the bank is clean in drc, lvs, pex and lef too, and the same bench gives the figures below,
+from ``signoff run signoff/cyclic_adc_sg13g2.toml`` on commit 445b8be, on the extracted bank at a 50 ps
+step limit. The phase margin meets its row at tt, ss_cold and ss_hot, and the margin check at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - copy gain error
+     - within 0.05 %
+     - +10.88 %
+     - -11.46 %
+     - -10.86 %
+     - -4.44 %
+   * - copy bow
+     - 0.1 LSB
+     - 39.8 LSB
+     - 20.7 LSB
+     - 17.8 LSB
+     - 13.8 LSB
+   * - copy offset
+     - within 10 % of T
+     - +9.7 %
+     - -61.2 %
+     - -54.9 %
+     - +40.1 %
+   * - largest copy error
+     -
+     - 56.9 LSB
+     - 55.0 LSB
+     - 49.3 LSB
+     - 19.7 LSB
+   * - settling error
+     - 0.1 LSB
+     - 56.4 LSB
+     - 21.1 LSB
+     - 14.3 LSB
+     - 16.3 LSB
+   * - hold drift
+     - 0.05 LSB
+     - 1.80 LSB
+     - 37.0 LSB
+     - 14.5 LSB
+     - 1.22 LSB
+   * - phase margin (worst of -2R, 0, +2R)
+     - at least 60 degrees
+     - 62.7
+     - 69.1
+     - 64.5
+     - 57.0
+   * - highest crossover
+     -
+     - 62 MHz
+     - 60 MHz
+     - 43 MHz
+     - 97 MHz
+   * - margin at zero, AC / from a step
+     - within 15 degrees
+     - 65.2 / 65.5
+     - 73.6 / 67.0
+     - 68.4 / 65.5
+     - 63.4 / 59.0
+   * - supply current
+     - at most 130 uA
+     - 273 uA
+     - 218 uA
+     - 237 uA
+     - 308 uA
+   * - meter check
+     - at most 1 % of 2R
+     - 1.06 %
+     - 0.47 %
+     - 0.07 %
+     - 0.64 %
+
+The two kits miss the same rows for the same reasons. IHP's hold drift at ss_cold (37 LSB) is the one
+figure far worse than sky130's; it was not studied further. The ``vbus`` pin draws below 1 nA at every
+corner on both kits.
 
 On the schematic with wiring capacitances estimated before the layout (10 to 50 fF on the shared lines),
 the same bench gave a settling error of 1.3 LSB, a copy gain error of -0.5 %, a bow of 1.2 LSB, a hold drift
