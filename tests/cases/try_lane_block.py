@@ -1,6 +1,5 @@
 """Build the lane-block trial cell into build/try_lane/<kit>/, for a sign-off run of its DRC and LVS."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -8,14 +7,11 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from slicetile.cell import new_layout  # noqa: E402
-from slicetile.gds import write_gds  # noqa: E402
 from slicetile.kit import load_kit  # noqa: E402
 from slicetile.lane_block import lane_block  # noqa: E402
-from slicetile.lef import write_lef  # noqa: E402
-from slicetile.spice import write_spice  # noqa: E402
+from trial_views import chosen_kits, write_views  # noqa: E402
 
 OUT = ROOT / "build" / "try_lane"
-KITS = ["sky130", "ihp-sg13g2"]
 
 # the bank's x_offset with two narrow fingers, whose last column is source, beside its bias diode,
 # and a two-finger PMOS load with an untied source
@@ -29,19 +25,11 @@ SIZES = {"bias_diode": ["nmos", 2, 1, 1], "x_offset": ["nmos", 1.85, 1, 2],
 def build(kit_name):
     kit = load_kit(kit_name)
     cell = lane_block(kit, "try_lane_offset", PORTS, NMOS, PMOS, SIZES, layout=new_layout(kit))
-    out = OUT / kit.name
-    out.mkdir(parents=True, exist_ok=True)
-    write_gds(cell, out / f"{cell.name}.gds")
-    write_spice(cell, out / f"{cell.name}.spice")
-    write_lef(cell, out / f"{cell.name}.lef")
-    return out, cell
+    return write_views([cell], OUT / kit.name), cell
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--kit", choices=KITS, action="append", help="kit to build (default: both)")
-    arguments = parser.parse_args()
-    for kit_name in arguments.kit or KITS:
+    for kit_name in chosen_kits(__doc__):
         out, cell = build(kit_name)
         width, height = cell.size_um()
         print(f"{kit_name} {cell.name} {width:.3f} x {height:.3f} um in {out.relative_to(ROOT)}")

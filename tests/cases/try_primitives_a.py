@@ -1,6 +1,5 @@
 """Build the MOS, guard ring, via, strap and route trial cells into build/try_a/<kit>/ for signoff."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -8,38 +7,37 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from slicetile.cell import Cell, new_layout  # noqa: E402
-from slicetile.gds import write_gds  # noqa: E402
 from slicetile.kit import load_kit  # noqa: E402
-from slicetile.lef import write_lef  # noqa: E402
 from slicetile.primitives.guard_ring import guard_ring, outer_edge, ring_width  # noqa: E402
 from slicetile.primitives.mos import PIN_LENGTH, mos  # noqa: E402
 from slicetile.primitives.route import route, strap, via  # noqa: E402
-from slicetile.spice import write_spice  # noqa: E402
+from trial_views import chosen_kits, write_views  # noqa: E402
 
 OUT = ROOT / "build" / "try_a"
-KITS = ["sky130", "ihp-sg13g2"]
 GAP = 0.6
 
 # sizes for each kit and kind: minimum w and l, a long channel, many fingers with dummies and a
 # large device (w x fingers of 50 um), with a few in between
+SKY130_SIZES = [
+    dict(w=0.42, l=0.15),
+    dict(w=1, l=4),
+    dict(w=0.5, l=0.15, fingers=16, dummies=2),
+    dict(w=5, l=0.5, fingers=10),
+    dict(w=1, l=0.15, fingers=3, multiplier=2, dummies=1),
+]
+IHP_SIZES = [
+    dict(w=0.15, l=0.13),
+    dict(w=1, l=4),
+    dict(w=0.5, l=0.13, fingers=16, dummies=2),
+    dict(w=5, l=0.5, fingers=10),
+    dict(w=0.2, l=0.13, fingers=4, dummies=1),
+    dict(w=1, l=0.13, fingers=3, multiplier=2, dummies=1),
+    dict(w=2, l=1, fingers=2),
+]
 SWEEP = {
     "sky130": {
-        "nmos": [
-            dict(w=0.42, l=0.15),
-            dict(w=1, l=4),
-            dict(w=0.5, l=0.15, fingers=16, dummies=2),
-            dict(w=5, l=0.5, fingers=10),
-            dict(w=1, l=0.15, fingers=3, multiplier=2, dummies=1),
-            dict(w=2, l=1, fingers=2),
-        ],
-        "pmos": [
-            dict(w=0.42, l=0.15),
-            dict(w=1, l=4),
-            dict(w=0.5, l=0.15, fingers=16, dummies=2),
-            dict(w=5, l=0.5, fingers=10),
-            dict(w=1, l=0.15, fingers=3, multiplier=2, dummies=1),
-            dict(w=0.42, l=1, fingers=4, dummies=1),
-        ],
+        "nmos": SKY130_SIZES + [dict(w=2, l=1, fingers=2)],
+        "pmos": SKY130_SIZES + [dict(w=0.42, l=1, fingers=4, dummies=1)],
         "pmos_lvt": [
             dict(w=0.42, l=0.35),
             dict(w=1, l=4),
@@ -49,26 +47,7 @@ SWEEP = {
             dict(w=2, l=1, fingers=2),
         ],
     },
-    "ihp-sg13g2": {
-        "nmos": [
-            dict(w=0.15, l=0.13),
-            dict(w=1, l=4),
-            dict(w=0.5, l=0.13, fingers=16, dummies=2),
-            dict(w=5, l=0.5, fingers=10),
-            dict(w=0.2, l=0.13, fingers=4, dummies=1),
-            dict(w=1, l=0.13, fingers=3, multiplier=2, dummies=1),
-            dict(w=2, l=1, fingers=2),
-        ],
-        "pmos": [
-            dict(w=0.15, l=0.13),
-            dict(w=1, l=4),
-            dict(w=0.5, l=0.13, fingers=16, dummies=2),
-            dict(w=5, l=0.5, fingers=10),
-            dict(w=0.2, l=0.13, fingers=4, dummies=1),
-            dict(w=1, l=0.13, fingers=3, multiplier=2, dummies=1),
-            dict(w=2, l=1, fingers=2),
-        ],
-    },
+    "ihp-sg13g2": {"nmos": IHP_SIZES, "pmos": IHP_SIZES},
 }
 
 RING = {"nmos": ("p", "vss"), "pmos": ("n", "vdd"), "pmos_lvt": ("n", "vdd")}
@@ -247,20 +226,11 @@ def build(kit_name):
         cells += [nmos_cell(kit), pmos_cell(kit)]
     cells += [sweep_cell(kit, kind) for kind in SWEEP[kit.name]]
     cells.append(wiring_cell(kit))
-    out = OUT / kit.name
-    out.mkdir(parents=True, exist_ok=True)
-    for cell in cells:
-        write_gds(cell, out / f"{cell.name}.gds")
-        write_spice(cell, out / f"{cell.name}.spice")
-        write_lef(cell, out / f"{cell.name}.lef")
-    return out, cells
+    return write_views(cells, OUT / kit.name), cells
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--kit", choices=KITS, action="append", help="kit to build (default: both)")
-    arguments = parser.parse_args()
-    for kit_name in arguments.kit or KITS:
+    for kit_name in chosen_kits(__doc__):
         out, cells = build(kit_name)
         names = ", ".join(cell.name for cell in cells)
         print(f"wrote {names} to {out.relative_to(ROOT)}")

@@ -1,6 +1,5 @@
 """Build the MIM, resistor and switch-cap trial cells into build/try_b/<kit>/ for signoff."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -8,18 +7,15 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from slicetile.cell import Cell, new_layout  # noqa: E402
-from slicetile.gds import write_gds  # noqa: E402
 from slicetile.kit import load_kit  # noqa: E402
-from slicetile.lef import write_lef  # noqa: E402
 from slicetile.primitives.guard_ring import guard_ring, outer_edge  # noqa: E402
 from slicetile.primitives.mimcap import mimcap  # noqa: E402
 from slicetile.primitives.polyres import polyres, res_high_length, res_xhigh_length  # noqa: E402
 from slicetile.primitives.route import via  # noqa: E402
 from slicetile.primitives.switch_cap import switch_cap  # noqa: E402
-from slicetile.spice import write_spice  # noqa: E402
+from trial_views import chosen_kits, write_views  # noqa: E402
 
 OUT = ROOT / "build" / "try_b"
-KITS = ("sky130", "ihp-sg13g2")
 LIMITS = {"sky130": "signoff/cyclic_adc_sky130.limits.toml", "ihp-sg13g2": "signoff/cyclic_adc_sg13g2.limits.toml"}
 RING_WIDTH = 0.33
 TIE_LENGTH = 0.75
@@ -149,12 +145,7 @@ def build(kit_name):
         switch_cap(kit, 1.0, switch_l, 100, dummy=True, name="try_switch_cap"),
         switch_sweep(kit),
     ]
-    out = OUT / kit.name
-    out.mkdir(parents=True, exist_ok=True)
-    for cell in cells:
-        write_gds(cell, out / f"{cell.name}.gds")
-        write_spice(cell, out / f"{cell.name}.spice")
-        write_lef(cell, out / f"{cell.name}.lef")
+    out = write_views(cells, OUT / kit.name)
 
     # scratch sign-off configuration of these cells alone
     names = ", ".join(f'"{cell.name}"' for cell in cells)
@@ -167,10 +158,7 @@ def build(kit_name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--kit", choices=KITS, action="append", help="kit to build (default: both)")
-    arguments = parser.parse_args()
-    for kit_name in arguments.kit or KITS:
+    for kit_name in chosen_kits(__doc__):
         for cell in build(kit_name):
             print(kit_name, cell.name, "%.3f x %.3f um" % cell.size_um())
 
