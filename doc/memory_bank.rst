@@ -534,6 +534,23 @@ capacitors and the pattern keeps its loop moving. At a 10 ps step limit at tt (`
 commit df941c5, the same design) every figure moved by less than 0.1 LSB, 0.01 % or 0.1 degree, and the
 transient took 255 s and 64,500 time points instead of 70 s and 16,750. Figure tables gives both runs.
 
+On ihp-sg13g2 (``signoff run`` on 445b8be, 139 extracted transistors, 50 ps) the same transient took 78
+to 90 s of CPU per corner, with 15,500 to 16,600 time points, and the loop runs 26 to 37 s more:
+
+=======  =============  =========  =====================
+corner   transient CPU  loop runs  per ns and transistor
+=======  =============  =========  =====================
+tt       80.0 s         30.5 s     0.92 ms
+ss_cold  89.9 s         37.0 s     1.03 ms
+ss_hot   83.7 s         26.4 s     0.96 ms
+ff_cold  78.4 s         28.5 s     0.90 ms
+=======  =============  =========  =====================
+
+So on this bench IHP's models cost 1.2 to 1.3 times sky130's per ns and transistor, not the 2.7 times
+that the plan took from a ring oscillator. At a 10 ps step limit at tt (``signoff sim`` on 23c9f6f, the design of
+445b8be) every figure moved by less than 0.1 LSB, 0.1 % of T or 0.01 degree, and the transient took 274 s
+and 64,580 time points instead of 80 s and 15,990.
+
 The plan budgets the ``adc`` bench at 1.0 to 1.4 us of characterisation and 0.4 to 0.6 us of full
 conversions on about 500 transistors per run. At the bank's 0.85 ms per ns and transistor that is 10 to 14
 CPU minutes per run on sky130, and six runs per kit (four corners and two mismatch samples) take 60 to 85
