@@ -564,14 +564,16 @@ Open items and what is not checked yet
 --------------------------------------
 
 - Every row of the memory_cell bench but the margin check misses its limit at one corner or more on the
-  extracted bank (Figures); each stands in signoff/pending with its worst figure and what was tried. The layout's
+  extracted bank of each kit (Figures); each stands in signoff/pending with its worst figure and what was
+  tried. On ihp-sg13g2 the phase margin misses only at ff_cold (57.0 degrees). The layout's
   capacitance, the ``s`` node above all, costs most of the accuracy that the schematic shows.
 - The supply current is nearly twice the bank's row, and the area nearly three times the plan's.
-- The storage capacitor fault cannot be caught yet, because its row (phase margin) already fails. Its patch
-  draws 48 fF, the narrowest plate that builds.
+- The storage capacitor fault cannot be caught yet on either kit, because its row (phase margin) already
+  fails. Its patch draws 48 fF on sky130, the narrowest plate that builds, and 43.7 fF on ihp-sg13g2.
 - Mismatch, noise and the comparator blocks' own input are not in the bench; cells 1 and 3 park on ideal
   sources at Vbus.
-- The bank is not drawn on ihp-sg13g2 yet.
+- The supply current was not broken down on ihp-sg13g2, and its hold drift at ss_cold (37 LSB) was not
+  studied.
 
 Figure tables
 -------------
