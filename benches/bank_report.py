@@ -44,7 +44,7 @@ COST = {
     "bank_transistors": ("transistors", "{:g}"),
     "bank_timepoints": ("time points", "{:g}"),
     "bank_cpu": ("pattern CPU", "{:.1f} s"),
-    "bank_tran_cpu": ("of which transient", "{:.1f} s"),
+    "bank_tran": ("transient, elapsed as ngspice reports it", "{:.1f} s"),
     "bank_loop_cpu": ("loop runs CPU", "{:.1f} s"),
     "bank_cost": ("per ns and transistor", "{:.3f} ms"),
 }
@@ -96,7 +96,7 @@ def step_table(coarse, fine, corner):
     for row, (heading, form, _) in FIGURES.items():
         if row in coarse and row in fine and corner in coarse[row] and corner in fine[row]:
             lines += [f"   * - {heading}", f"     - {form.format(coarse[row][corner])}", f"     - {form.format(fine[row][corner])}"]
-    for row in ("bank_timepoints", "bank_tran_cpu"):
+    for row in ("bank_timepoints", "bank_cpu"):
         heading, form = COST[row]
         lines += [f"   * - {heading}", f"     - {form.format(coarse[row][corner])}", f"     - {form.format(fine[row][corner])}"]
     return lines

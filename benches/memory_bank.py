@@ -705,26 +705,23 @@ ORDER = [
     "copy_gain_error_pct", "copy_bow_lsb", "copy_offset_pct_of_threshold", "copy_error_lsb", "settling_error_lsb",
     "hold_drift_lsb", "idd_ua", "vbus_pin_ua", "stage_offset_ua", "meter_check_pct", "phase_margin_deg",
     "phase_margin_at_r", "crossover_mhz", "phase_margin_zero_deg", "phase_margin_step_deg", "margin_check_deg",
-    "step_overshoot_pct", "loop_cpu_s", "step_ps", "sim_ns", "transistors", "timepoints", "cpu_s", "tran_cpu_s",
-    "load_cpu_s", "check_cpu_s", "cpu_ms_per_ns_per_transistor",
+    "step_overshoot_pct", "loop_cpu_s", "step_ps", "sim_ns", "transistors", "timepoints", "cpu_s", "tran_s",
+    "check_cpu_s", "cpu_ms_per_ns_per_transistor",
 ]
 
 
 def cost_figures(output, cpu, sim_ns, count):
-    """CPU figures of the pattern's run, from ngspice's own usage report and the process's CPU time.
+    """Cost of the pattern's run: the process's CPU time per simulated ns and transistor.
 
-    The transient's time comes from ngspice and the whole run's from the operating system, so a run
-    whose transient outlasts the whole is a broken reading, not a cost.
+    ngspice reports its analysis times as elapsed time, which grows when other runs share the core, so
+    the transient's own time is printed for the record and the cost is taken from the CPU time.
     """
     usage = parse_usage(output)
     if count <= 0:
         raise BenchError("the bank has no transistors")
-    load = cpu - usage["tran_cpu_s"]
-    if load < 0:
-        raise BenchError(f"ngspice's transient took {usage['tran_cpu_s']:.3f} s of CPU, more than the whole run's {cpu:.3f} s")
     return {
-        "timepoints": usage["timepoints"], "tran_cpu_s": usage["tran_cpu_s"], "load_cpu_s": load,
-        "cpu_ms_per_ns_per_transistor": 1e3 * usage["tran_cpu_s"] / sim_ns / count,
+        "timepoints": usage["timepoints"], "tran_s": usage["tran_s"],
+        "cpu_ms_per_ns_per_transistor": 1e3 * cpu / sim_ns / count,
     }
 
 

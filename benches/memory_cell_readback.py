@@ -250,9 +250,9 @@ def parse_measures(text, count):
 
 
 def parse_usage(text):
-    """ngspice's own CPU seconds of the transient analysis and its time points, from 'rusage all'."""
+    """The transient analysis's time as ngspice reports it (elapsed seconds) and its time points, from 'rusage all'."""
     found = {}
-    for key, pattern in (("tran_cpu_s", r"Transient analysis time"), ("timepoints", r"Transient timepoints")):
+    for key, pattern in (("tran_s", r"Transient analysis time"), ("timepoints", r"Transient timepoints")):
         values = re.findall(rf"^{pattern}\s*=\s*(\S+)", text, re.M)
         if not values:
             raise BenchError(f"ngspice printed no '{pattern}'")
@@ -353,17 +353,16 @@ def readback(corner, sizing, step, kit="sky130"):
     check_output, check_cpu = run_ngspice(check, corner.folder / "meter_check.log")
     result["meter_check_pct"] = 100 * abs(parse_check(check_output) - read[largest]) / full_scale
 
-    # cost: the transient analysis scales with simulated time and devices, the rest of the run is
-    # mostly loading the models, a fixed cost per run
+    # cost: the process's CPU time; ngspice's own analysis time is elapsed time, which grows when other
+    # runs share the core, so it is printed for the record only
     sim_ns = 3 * STATE_NS * (len(currents) + 1)
     count = transistors(text, corner.netlist.read_text())
     if count == 0:
         raise BenchError(f"no transistors in {corner.netlist}")
     result.update({
         "step_ps": step_ps(step), "sim_ns": sim_ns, "transistors": count, "timepoints": usage["timepoints"],
-        "cpu_s": cpu, "tran_cpu_s": usage["tran_cpu_s"], "load_cpu_s": cpu - usage["tran_cpu_s"],
-        "check_cpu_s": check_cpu,
-        "cpu_ms_per_ns_per_transistor": 1e3 * usage["tran_cpu_s"] / sim_ns / count,
+        "cpu_s": cpu, "tran_s": usage["tran_s"], "check_cpu_s": check_cpu,
+        "cpu_ms_per_ns_per_transistor": 1e3 * cpu / sim_ns / count,
     })
     return result
 

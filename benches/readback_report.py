@@ -39,8 +39,7 @@ COST = {
     "readback_transistors": ("transistors", "{:g}"),
     "readback_timepoints": ("time points", "{:g}"),
     "readback_cpu": ("CPU", "{:.2f} s"),
-    "readback_tran_cpu": ("transient", "{:.2f} s"),
-    "readback_load_cpu": ("rest of the run", "{:.2f} s"),
+    "readback_tran": ("transient, elapsed as ngspice reports it", "{:.2f} s"),
     "readback_check_cpu": ("trivial deck", "{:.2f} s"),
     "readback_cost": ("per ns and transistor", "{:.3f} ms"),
 }

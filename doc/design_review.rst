@@ -483,3 +483,15 @@ earlier extraction, and are not kept. The bank's figures on the extracted layout
        the extracted bank, phase margin down to 52.5 degrees).
      - ``benches/memory_cell_op.py`` on both kits (make stops on a miss); the memory_cell bench on
        ihp-sg13g2.
+   * - 40
+     - ngspice reports its analysis times as elapsed time. In CI on two cores the bank's transient took
+       89.5 s by ngspice's report and 89.4 s of CPU by the operating system, and the bench, which took the
+       difference as model loading, refused the negative value and failed every row of the run. An RC
+       transient that shared its core with a busy loop for its first 30 s reported 157.6 s against 141.1 s
+       of CPU.
+     - voids the cost figures, and failed CI
+     - The cost per ns and transistor is the run's CPU time from the operating system, model loading
+       included (about 1 s of 80 s on the bank). ngspice's transient time is printed as ``tran_s`` for the
+       record, and the load figure is gone.
+     - ``tests/test_memory_bank_bench.py`` (a transient of 59.999, 60.001 and 90 s in a run of 60 s of
+       CPU); ``bank_cost`` and ``readback_cost``.

@@ -746,7 +746,9 @@ def test_a_whole_run_prints_every_figure(monkeypatch, capsys, run_environment):
     assert list(printed) == bank.ORDER
     assert printed["copy_gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
     assert printed["idd_ua"] == pytest.approx(200.0, rel=1e-6)
-    assert printed["load_cpu_s"] == pytest.approx(10.0, rel=1e-6)
+    # the cost is the run's CPU time (60 s) over 625 ns and the stand-in netlist's 12 transistors
+    assert printed["cpu_ms_per_ns_per_transistor"] == pytest.approx(1e3 * 60.0 / 625 / 12, rel=1e-6)
+    assert printed["tran_s"] == pytest.approx(50.0)
 
 
 @pytest.mark.parametrize("overshoot", [1.01, 1.5])
@@ -786,15 +788,14 @@ def test_the_worst_loop_point_in_either_order(monkeypatch, capsys, run_environme
     assert printed["phase_margin_deg"] < printed["phase_margin_zero_deg"]
 
 
-@pytest.mark.parametrize("tran_s, measured", [(60.001, False), (59.999, True)])
-def test_a_transient_longer_than_the_run_is_no_cost(monkeypatch, capsys, run_environment, tran_s, measured):
+@pytest.mark.parametrize("tran_s", [59.999, 60.001, 90.0])
+def test_the_cost_comes_from_cpu_time_whatever_the_elapsed_transient(monkeypatch, capsys, run_environment, tran_s):
+    # ngspice's analysis time is elapsed time and can outlast the run's CPU time when the core is shared
     stand_in = Stand_in(pattern=pattern_output(tran_s=tran_s), cpu=60.0)
     code, printed, err = run_main(monkeypatch, capsys, run_environment, stand_in)
-    assert ("load_cpu_s" in printed) == measured
-    assert code == (0 if measured else 1)
-    assert "copy_gain_error_pct" in printed and "phase_margin_deg" in printed
-    if not measured:
-        assert "more than the whole run" in err
+    assert code == 0, err
+    assert printed["tran_s"] == pytest.approx(tran_s)
+    assert printed["cpu_ms_per_ns_per_transistor"] == pytest.approx(1e3 * 60.0 / 625 / 12, rel=1e-6)
 
 
 @pytest.mark.parametrize("value", ["nan", "garbled"])
@@ -819,7 +820,7 @@ def test_a_run_without_usage_loses_only_the_cost(monkeypatch, capsys, run_enviro
     text = pattern_output().replace("Transient analysis time", "Transient time")
     code, printed, err = run_main(monkeypatch, capsys, run_environment, Stand_in(pattern=text))
     assert code == 1
-    assert "tran_cpu_s" not in printed and "cpu_ms_per_ns_per_transistor" not in printed
+    assert "tran_s" not in printed and "cpu_ms_per_ns_per_transistor" not in printed
     assert "cpu_s" in printed and "phase_margin_deg" in printed
 
 

@@ -181,7 +181,7 @@ def test_garbled_measure_fails(value):
 
 def test_usage_parses():
     usage = readback.parse_usage((CASES / "readback_rusage.txt").read_text())
-    assert usage == {"tran_cpu_s": pytest.approx(2.44056), "timepoints": 8729}
+    assert usage == {"tran_s": pytest.approx(2.44056), "timepoints": 8729}
 
 
 @pytest.mark.parametrize("text", ["", "Transient timepoints = 8729\n", "Transient analysis time = 2.4\n",
