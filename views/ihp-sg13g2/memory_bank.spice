@@ -84,7 +84,7 @@ Xrstore store g vss memory_cell_rstore
 .ends memory_cell
 
 .subckt bank_stage_ap_diode d g s b
-Xm0 d g s b sg13_lv_pmos w=6u l=0.3u m=1
+Xm0 d g s b sg13_lv_pmos w=6.75u l=0.3u m=1
 .ends bank_stage_ap_diode
 
 .subckt bank_stage_an_source d g s b
@@ -108,7 +108,7 @@ Xm0 d g s b sg13_lv_nmos w=3u l=0.13u m=1
 .ends bank_stage_an_mirror
 
 .subckt bank_stage_an_diode d g s b
-Xm0 d g s b sg13_lv_nmos w=8u l=0.5u m=1
+Xm0 d g s b sg13_lv_nmos w=9u l=0.5u m=1
 .ends bank_stage_an_diode
 
 .subckt bank_stage_x_diode d g s b
