@@ -495,3 +495,15 @@ earlier extraction, and are not kept. The bank's figures on the extracted layout
        record, and the load figure is gone.
      - ``tests/test_memory_bank_bench.py`` (a transient of 59.999, 60.001 and 90 s in a run of 60 s of
        CPU); ``bank_cost`` and ``readback_cost``.
+   * - 41
+     - On ihp-sg13g2 the write loop had 57.0 degrees of phase margin at ff_cold (crossover 97 MHz), under
+       the specification's 60, while the other corners had 62.7 to 69.1.
+     - blocks the phase margin row, and with it the storage capacitor fault
+     - ``an_diode`` and ``ap_diode`` an eighth wider (9/0.5 and 6.75/0.3 um), so each branch copies 8/9 of
+       its diode and the loop gain falls by that much at every corner: 61.7 to 71.1 degrees. The price is
+       about 10 % of crossover, and with it settling at ss_hot and ff_cold and copy gain at the ss corners
+       (signoff/pending gives the figures). Tried: series resistors of 3.5 and 5 kOhm (55.8 and 56.9
+       degrees at ff_cold; 3 kOhm is below the shortest rhigh), a wider ``x_diode`` (no crossover at the ss
+       corners), diodes 7.5 and 10 % wider (60.5 and 61.2), and a 400 or 450 fF storage capacitor (64.0 and
+       68.1, but copy gain -19 % at the ss corners).
+     - ``phase_margin_deg`` at every corner; the IHP ``storage_capacitor`` fault, now caught.

@@ -121,10 +121,10 @@ main differences in size, all in ``designs/cyclic_adc/sizing/ihp-sg13g2.toml``:
      - 3.2/1, centred between the corners rather than at tt
    * - ``an_source``, ``an_diode``
      - 4.25/1 x 4, 2/0.5
-     - 8/1 x 4, 8/0.5
+     - 8/1 x 4, 9/0.5
    * - ``ap_diode``
      - 3/0.5, lvt
-     - 6/0.3
+     - 6.75/0.3, so each branch copies 8/9 of its diode (Design review, row 41)
    * - ``nc_diode``
      - 0.5/1.3
      - 0.15/1, shared with the cell's operating point (Design review, row 39)
