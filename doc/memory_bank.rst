@@ -341,8 +341,9 @@ step limit. ``make reports`` writes the same figures with the step check into Fi
      - 1.48 %
 
 On ihp-sg13g2 the bank is clean in drc, lvs, pex and lef too, and the same bench gives the figures below,
-from ``signoff run signoff/cyclic_adc_sg13g2.toml`` on commit 445b8be, on the extracted bank at a 50 ps
-step limit. The phase margin meets its row at tt, ss_cold and ss_hot, and the margin check at every corner.
+from ``signoff run signoff/cyclic_adc_sg13g2.toml`` in the CI run on commit 4a35ef2, on the extracted bank
+at a 50 ps step limit. The phase margin, the meter check and the margin check meet their rows at every
+corner; the rest miss.
 
 .. list-table::
    :header-rows: 1
@@ -355,73 +356,75 @@ step limit. The phase margin meets its row at tt, ss_cold and ss_hot, and the ma
      - ff_cold
    * - copy gain error
      - within 0.05 %
-     - +10.88 %
-     - -11.46 %
-     - -10.86 %
-     - -4.44 %
+     - +9.85 %
+     - -15.85 %
+     - -16.14 %
+     - -2.87 %
    * - copy bow
      - 0.1 LSB
-     - 39.8 LSB
-     - 20.7 LSB
-     - 17.8 LSB
-     - 13.8 LSB
+     - 27.6 LSB
+     - 27.7 LSB
+     - 22.4 LSB
+     - 6.6 LSB
    * - copy offset
      - within 10 % of T
-     - +9.7 %
-     - -61.2 %
-     - -54.9 %
-     - +40.1 %
+     - +18.8 %
+     - -53.1 %
+     - -52.7 %
+     - +52.7 %
    * - largest copy error
      -
-     - 56.9 LSB
-     - 55.0 LSB
-     - 49.3 LSB
-     - 19.7 LSB
+     - 46.2 LSB
+     - 65.0 LSB
+     - 60.0 LSB
+     - 23.4 LSB
    * - settling error
      - 0.1 LSB
-     - 56.4 LSB
-     - 21.1 LSB
-     - 14.3 LSB
-     - 16.3 LSB
+     - 52.5 LSB
+     - 12.3 LSB
+     - 20.1 LSB
+     - 25.0 LSB
    * - hold drift
      - 0.05 LSB
-     - 1.80 LSB
-     - 37.0 LSB
-     - 14.5 LSB
-     - 1.22 LSB
+     - 1.72 LSB
+     - 40.1 LSB
+     - 14.3 LSB
+     - 1.55 LSB
    * - phase margin (worst of -2R, 0, +2R)
      - at least 60 degrees
-     - 62.7
-     - 69.1
-     - 64.5
-     - 57.0
+     - 64.0
+     - 71.1
+     - 66.6
+     - 61.7
    * - highest crossover
      -
-     - 62 MHz
-     - 60 MHz
-     - 43 MHz
-     - 97 MHz
+     - 56 MHz
+     - 53 MHz
+     - 39 MHz
+     - 82 MHz
    * - margin at zero, AC / from a step
      - within 15 degrees
-     - 65.2 / 65.5
-     - 73.6 / 67.0
-     - 68.4 / 65.5
-     - 63.4 / 59.0
+     - 67.2 / 65.9
+     - 75.9 / 68.8
+     - 70.7 / 66.7
+     - 64.8 / 63.8
    * - supply current
      - at most 130 uA
-     - 273 uA
-     - 218 uA
-     - 237 uA
-     - 308 uA
+     - 267 uA
+     - 214 uA
+     - 232 uA
+     - 300 uA
    * - meter check
      - at most 1 % of 2R
-     - 1.06 %
-     - 0.47 %
-     - 0.07 %
-     - 0.64 %
+     - 0.98 %
+     - 0.37 %
+     - 0.05 %
+     - 0.56 %
 
-The two kits miss the same rows for the same reasons. IHP's hold drift at ss_cold (37 LSB) is the one
-figure far worse than sky130's; it was not studied further. The ``vbus`` pin draws below 1 nA at every
+Apart from the phase margin and the meter check, which ihp-sg13g2 meets, the two kits miss the same rows
+for the same reasons. IHP's hold drift at ss_cold (40 LSB) is the one figure far worse than sky130's; it
+was not studied further. IHP's loop gain was lowered by an eighth for its phase margin at ff_cold (Design
+review, row 41). The ``vbus`` pin draws below 1 nA at every
 corner on both kits.
 
 On the schematic with wiring capacitances estimated before the layout (10 to 50 fF on the shared lines),
@@ -565,14 +568,16 @@ Open items and what is not checked yet
 
 - Every row of the memory_cell bench but the margin check misses its limit at one corner or more on the
   extracted bank of each kit (Figures); each stands in signoff/pending with its worst figure and what was
-  tried. On ihp-sg13g2 the phase margin misses only at ff_cold (57.0 degrees). The layout's
+  tried. On ihp-sg13g2 the phase margin and the meter check meet their rows. The layout's
   capacitance, the ``s`` node above all, costs most of the accuracy that the schematic shows.
 - The supply current is nearly twice the bank's row, and the area nearly three times the plan's.
-- The storage capacitor fault cannot be caught yet on either kit, because its row (phase margin) already
-  fails. Its patch draws 48 fF on sky130, the narrowest plate that builds, and 43.7 fF on ihp-sg13g2.
+- On sky130 the storage capacitor fault cannot be caught yet, because its row (phase margin) already
+  fails. Its patch draws 48 fF, the narrowest plate that builds. On ihp-sg13g2 the fault (43.7 fF) is
+  caught: the faults check passes in CI on 4a35ef2, and a run of it on 3a183f8 gave phase margins of -35 to
+  -13 degrees with the fault planted.
 - Mismatch, noise and the comparator blocks' own input are not in the bench; cells 1 and 3 park on ideal
   sources at Vbus.
-- The supply current was not broken down on ihp-sg13g2, and its hold drift at ss_cold (37 LSB) was not
+- The supply current was not broken down on ihp-sg13g2, and its hold drift at ss_cold (40 LSB) was not
   studied.
 
 Figure tables
