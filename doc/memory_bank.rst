@@ -528,40 +528,69 @@ cells' I_B, the three frozen cells' sinks fed through ``hold_push`` (about 13 uA
 Simulation cost
 ---------------
 
-The bench's transient covers 625 ns (50 states). On the extracted bank (148 transistors, 4 MIM capacitors,
-4 resistors and about 1,000 parasitic capacitors) at the 50 ps step limit it took 72 to 83 s of
-CPU per corner, 0.78 to 0.90 ms per simulated ns and transistor, with 16,000 to 17,500 time points; the
-three AC runs and the step took about 33 s more. That is 2.5 to 3 times the single cell's cost per ns and
-transistor on its extraction (about 0.3 ms at 50 ps), because the bank's extraction carries far more
-capacitors and the pattern keeps its loop moving. At a 10 ps step limit at tt (``make reports`` on
-commit df941c5, the same design) every figure moved by less than 0.1 LSB, 0.01 % or 0.1 degree, and the
-transient took 255 s and 64,500 time points instead of 70 s and 16,750. Figure tables gives both runs.
+The bench's transient covers 625 ns (50 states). Its cost is the CPU time of the pattern's ngspice run as
+the operating system counts it, model loading included, per simulated ns and extracted transistor
+(``cpu_ms_per_ns_per_transistor``). ngspice's own analysis times are elapsed time, so they are printed
+(``tran_s``) but not used (Design review, row 40). In the CI run on commit 4a35ef2 (a clean clone on two
+cores, two simulations at once, 50 ps step limit):
 
-On ihp-sg13g2 (``signoff run`` on 445b8be, 139 extracted transistors, 50 ps) the same transient took 78
-to 90 s of CPU per corner, with 15,500 to 16,600 time points, and the loop runs 26 to 37 s more:
+.. list-table::
+   :header-rows: 1
 
-=======  =============  =========  =====================
-corner   transient CPU  loop runs  per ns and transistor
-=======  =============  =========  =====================
-tt       80.0 s         30.5 s     0.92 ms
-ss_cold  89.9 s         37.0 s     1.03 ms
-ss_hot   83.7 s         26.4 s     0.96 ms
-ff_cold  78.4 s         28.5 s     0.90 ms
-=======  =============  =========  =====================
+   * - corner
+     - sky130 pattern CPU
+     - sky130 per ns and transistor
+     - ihp-sg13g2 pattern CPU
+     - ihp-sg13g2 per ns and transistor
+   * - tt
+     - 48.1 s
+     - 0.52 ms
+     - 70.4 s
+     - 0.81 ms
+   * - ss_cold
+     - 49.2 s
+     - 0.53 ms
+     - 74.6 s
+     - 0.86 ms
+   * - ss_hot
+     - 47.9 s
+     - 0.52 ms
+     - 69.9 s
+     - 0.80 ms
+   * - ff_cold
+     - 60.0 s
+     - 0.65 ms
+     - 83.3 s
+     - 0.96 ms
 
-So on this bench IHP's models cost 1.2 to 1.3 times sky130's per ns and transistor, not the 2.7 times
-that the plan took from a ring oscillator. At a 10 ps step limit at tt (``signoff sim`` on 23c9f6f, the design of
-445b8be) every figure moved by less than 0.1 LSB, 0.1 % of T or 0.01 degree, and the transient took 274 s
-and 64,580 time points instead of 80 s and 15,990.
+The sky130 bank has 148 extracted transistors and 16,000 to 17,500 time points, the ihp-sg13g2 bank 139
+and 15,500 to 16,700. The three AC runs and the step took another 20 to 24 s on sky130 and 32 to 36 s on
+ihp-sg13g2. So on this bench IHP's models cost about 1.5 times sky130's per ns and transistor, not the
+2.7 times that the plan took from a ring oscillator. The same figures vary between runs with the load of
+the machine: with other jobs on the same machine the sky130 bank took 72 to 83 s of CPU per corner and
+ihp-sg13g2 79 to 91 s (signoff runs on 445b8be).
+
+At a 10 ps step limit at tt every figure moved by less than 0.1 LSB, 0.01 % or 0.1 degree on both kits
+(sky130: ``make reports`` on df941c5, 255 s and 64,500 time points instead of 70 s and 16,750; ihp-sg13g2:
+``make reports`` on 4a35ef2, 229 s and 64,600 time points instead of 73 s and 16,000). Figure tables gives
+both runs of each kit.
+
+CI and the ``adc`` bench
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the same CI run ``make test`` took 1,032 s (17.2 minutes) on two cores. In signoff's sky130 run the
+spec check took 189 s and the fault check 212 s; in the ihp-sg13g2 run 273 s and 308 s. Each fault check
+re-runs the bank at every corner. That leaves about 43 minutes of the 60 for everything still to come.
 
 The plan budgets the ``adc`` bench at 1.0 to 1.4 us of characterisation and 0.4 to 0.6 us of full
-conversions on about 500 transistors per run. At the bank's 0.85 ms per ns and transistor that is 10 to 14
-CPU minutes per run on sky130, and six runs per kit (four corners and two mismatch samples) take 60 to 85
-CPU minutes, 30 to 43 minutes of a two-core machine before anything else runs. ihp-sg13g2 has not been
-measured on the bank; at the ring oscillator's ratio between the kits (about 2.7) its six runs would take
-another 80 to 115 minutes of two cores. The ``adc`` bench as planned therefore cannot fit in CI on two
-cores for both kits. It needs the plan's levers (both ADCs and every search in one run, fewer fit points,
-one tile conversion per corner) and a cheaper bank before it is built.
+conversions on about 500 transistors per run. At this run's 0.52 to 0.65 ms per ns and transistor that is
+6 to 11 CPU minutes per run on sky130, and at 0.80 to 0.96 ms 9 to 16 on ihp-sg13g2. Six runs per kit
+(four corners and two mismatch samples) take 36 to 65 CPU minutes on sky130 and 56 to 96 on ihp-sg13g2, so
+49 to 80 minutes of two cores for both kits, before the comparator and reference benches and before any
+fault re-runs the tile. The ``adc`` bench as planned therefore does not fit in the 43 minutes left. It
+needs the plan's levers (both ADCs and every search in one run, fewer fit points, one tile conversion per
+corner), a coarser step limit where the 10 ps check allows it, and faults that re-run only the corners
+they need.
 
 Open items and what is not checked yet
 --------------------------------------
@@ -584,4 +613,7 @@ Figure tables
 -------------
 
 .. include:: memory_bank_figures.rst
+   :start-line: 4
+
+.. include:: memory_bank_figures_ihp.rst
    :start-line: 4
