@@ -570,7 +570,7 @@ ihp-sg13g2. So on this bench IHP's models cost about 1.5 times sky130's per ns a
 the machine: with other jobs on the same machine the sky130 bank took 72 to 83 s of CPU per corner and
 ihp-sg13g2 79 to 91 s (signoff runs on 445b8be).
 
-At a 10 ps step limit at tt every figure moved by less than 0.1 LSB, 0.01 % or 0.1 degree on both kits
+At a 10 ps step limit at tt every figure moved by less than 0.1 LSB, 0.01 %, 0.1 % of T or 0.1 degree on both kits
 (sky130: ``make reports`` on df941c5, 255 s and 64,500 time points instead of 70 s and 16,750; ihp-sg13g2:
 ``make reports`` on 4a35ef2, 229 s and 64,600 time points instead of 73 s and 16,000). Figure tables gives
 both runs of each kit.
@@ -586,7 +586,7 @@ The plan budgets the ``adc`` bench at 1.0 to 1.4 us of characterisation and 0.4 
 conversions on about 500 transistors per run. At this run's 0.52 to 0.65 ms per ns and transistor that is
 6 to 11 CPU minutes per run on sky130, and at 0.80 to 0.96 ms 9 to 16 on ihp-sg13g2. Six runs per kit
 (four corners and two mismatch samples) take 36 to 65 CPU minutes on sky130 and 56 to 96 on ihp-sg13g2, so
-49 to 80 minutes of two cores for both kits, before the comparator and reference benches and before any
+46 to 81 minutes of two cores for both kits, before the comparator and reference benches and before any
 fault re-runs the tile. The ``adc`` bench as planned therefore does not fit in the 43 minutes left. It
 needs the plan's levers (both ADCs and every search in one run, fewer fit points, one tile conversion per
 corner), a coarser step limit where the 10 ps check allows it, and faults that re-run only the corners

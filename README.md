@@ -54,7 +54,15 @@ every failing item stands in `signoff/pending`.
 the open items of `signoff/pending` at the end. Both run at most three simulations at once (`make JOBS=2`
 sets fewer).
 
-TIMINGS
+On a fresh clone of commit 4a35ef2 with an empty HOME and `CI=true`, held to two cores of this machine,
+`.ci/run` passed and `make test` took 1,032 s (17.2 minutes). pytest took 16 s and the operating-point
+deck about 25 s of CPU, most of it on sky130, whose deck reads the kit's whole combined model library.
+signoff ran two simulations at once. On sky130 the drawn checks took about 25 s, the spec check 189 s
+(the bank's bench at four corners, about 50 to 60 s of CPU a corner plus 20 to 24 s for its loop runs,
+and the read-back) and the fault check 212 s, because the fault re-runs the bank's bench at every corner.
+On ihp-sg13g2 the drawn checks took about 45 s, the spec check 273 s (70 to 83 s of CPU a corner plus 32
+to 36 s for the loop runs) and the fault check 308 s. The memory bank datasheet gives the cost per
+simulated ns and transistor on each kit, and what the two kits leave of the 60 minutes for the ADC bench.
 
 While working on a bench, `signoff sim signoff/cyclic_adc_sky130.toml readback --corner tt` (or
 `memory_cell`, or the ihp-sg13g2 configuration) runs it at one corner (`--schematic` on the schematic
