@@ -130,6 +130,7 @@ nets of its own, and each kit's sign-off configuration lists them. ``tests/cases
      - six switch and capacitor sizes from 20 fF to 1 pF, with and without the dummy
      - the same
 
-Every trial cell passes drc, lvs, pex and lef on its kit in CI (``signoff run`` on each configuration).
+Every trial cell passes drc, lvs, pex and lef on its kit (``signoff run`` on each configuration in the CI
+run on commit 4a35ef2).
 On sky130 the shortest resistor body is 0.51 um, although the kit's PCell allows 0.5 um, because Magic's
 full rules refuse a 0.5 um body (P+poly.1a) and pass 0.51 um.
