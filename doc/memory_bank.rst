@@ -17,7 +17,7 @@ bank at every corner of each kit.
 .. figure:: memory_bank_ihp.png
    :width: 100%
 
-   ihp-sg13g2, 108.6 x 81.6 um
+   ihp-sg13g2, 108.6 x 82.6 um
 
 Design
 ------
@@ -513,9 +513,9 @@ for a bank:
 The stage block holds three MOS capacitors (``vcg_cap``, ``bp_cap``, ``ota_cap``, 160 um² of gate) and a
 10 um long ``vcg_filter``.
 
-On ihp-sg13g2 the bank takes 108.6 x 81.6 um (8,860 um², ``memory_bank.area_um2`` of the signoff run on
-445b8be): four cells of 46.1 x 16.4 um (3,026 um²), the stage block of 48.8 x 45.9 um (2,240 um²), the
-drivers of 32.6 x 25.6 um (834 um²), the hold-line capacitor of 10.8 x 19.8 um (214 um²) and 2,546 um² of
+On ihp-sg13g2 the bank takes 108.6 x 82.6 um (8,968 um², ``memory_bank.area_um2`` of the CI run on
+4a35ef2): four cells of 46.1 x 16.4 um (3,026 um²), the stage block of 48.8 x 46.9 um (2,289 um²), the
+drivers of 32.6 x 25.6 um (834 um²), the hold-line capacitor of 10.8 x 19.8 um (214 um²) and 2,605 um² of
 spine, jogs and space. That is 1.3 times the sky130 bank, where the plan aims at two thirds of it. Every
 IHP wire between the devices lies one metal higher, the metal spaces are wider (0.21 against 0.14 um) and
 the stage's devices are wider at the lower supply.
