@@ -520,7 +520,7 @@ spine, jogs and space. That is 1.3 times the sky130 bank, where the plan aims at
 IHP wire between the devices lies one metal higher, the metal spaces are wider (0.21 against 0.14 um) and
 the stage's devices are wider at the lower supply.
 
-The bench's average supply current on ihp-sg13g2 is 218 to 308 uA (Figures), against 221 to 261 uA on
+The bench's average supply current on ihp-sg13g2 is 214 to 300 uA (Figures), against 221 to 261 uA on
 sky130. It was not broken down by a DC point as above. The largest parts named in the sizing work are the
 cells' I_B, the three frozen cells' sinks fed through ``hold_push`` (about 13 uA each), the cells'
 ``cascode_bias`` on the bank's ``nc`` and ``an_source``.
