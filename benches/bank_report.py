@@ -122,6 +122,14 @@ def page(commit, corners, coarse, fine, title=KITS["sky130"][2]):
     return "\n".join(text)
 
 
+def build_views(kit):
+    """The kit's views from the checked-out sources, so that the page's commit is the design simulated."""
+    command = [sys.executable, "-m", "slicetile.cli", "build", "--kit", kit]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ReportError(f"{' '.join(command)} exited with {result.returncode}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+
+
 def simulate(command):
     """One signoff sim; it exits with 1 where a row is missed, and a run that gave no value fails in table()."""
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -157,6 +165,7 @@ def main(argv=None):
     try:
         commit = tree()
         corners = corners_of(config)
+        build_views(args.kit)
         coarse_out, fine_out = OUT / args.kit / "bank", OUT / args.kit / "bank_fine"
         simulate(["signoff", "sim", config, BENCH, "-j", args.jobs, "--out", str(coarse_out)])
         simulate(["signoff", "sim", config, BENCH, "--corner", FINE_CORNER, "-D", f"bank_step={FINE_STEP}", "--out", str(fine_out)])

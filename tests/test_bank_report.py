@@ -94,3 +94,35 @@ def test_each_kit_has_its_own_page_and_title(tmp_path):
 
 def test_an_unknown_kit_fails():
     assert report.main(["--kit", "nokit"]) == 1
+
+
+class Finished:
+    def __init__(self, returncode):
+        self.returncode, self.stdout, self.stderr = returncode, "", "refused"
+
+
+def test_the_views_are_built_before_any_simulation(monkeypatch):
+    commands = []
+
+    def run(command, **_):
+        commands.append(command)
+        return Finished(0 if "slicetile.cli" in command else 2)
+
+    monkeypatch.setattr(report.subprocess, "run", run)
+    monkeypatch.setattr(report, "tree", lambda: "commit abc1234")
+    assert report.main(["--kit", "ihp-sg13g2"]) == 1
+    assert commands[0][1:] == ["-m", "slicetile.cli", "build", "--kit", "ihp-sg13g2"]
+    assert commands[1][:2] == ["signoff", "sim"]
+
+
+def test_a_build_that_fails_stops_the_report(monkeypatch, capsys):
+    commands = []
+
+    def run(command, **_):
+        commands.append(command)
+        return Finished(1)
+
+    monkeypatch.setattr(report.subprocess, "run", run)
+    monkeypatch.setattr(report, "tree", lambda: "commit abc1234")
+    assert report.main(["--kit", "sky130"]) == 1
+    assert len(commands) == 1 and "exited with 1" in capsys.readouterr().err
