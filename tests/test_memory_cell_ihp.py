@@ -127,7 +127,7 @@ def test_the_lef_gives_the_drawn_size(cell):
     assert cell.bbox().left == 0 and cell.bbox().bottom == 0
 
 
-@pytest.mark.xfail(strict=True, reason="752 um2 (45.81 x 16.425 um) against the plan's 333 um2: the PMOS row sets the width")
+@pytest.mark.xfail(strict=True, reason="757 um2 (46.06 x 16.425 um) against the plan's 333 um2: the PMOS row sets the width")
 def test_area_within_the_plans_share(cell):
     width, height = cell.size_um()
     assert width * height <= PLANNED_AREA
