@@ -478,20 +478,20 @@ earlier extraction, and are not kept. The bank's figures on the extracted layout
      - blocks the IHP operating point, or the bank's loop
      - One ``nc`` for the cell and the bank (the 0.15/1 diode), a narrower transconductor (0.4/0.5 um, so
        the gate sits about 40 mV higher at -2R) and a wider ``cascode_diode`` (0.6/0.3 um). The deck passes
-       with 7 mV of saturation and 0.311 V of cut margin. Tried and dropped: a short diode with a long
+       with 7 mV of saturation and 0.311 V of cut margin (Memory cell operating point, run on b04c02e). Tried and dropped: a short diode with a long
        ``cascode_bias`` (``s`` only 0.14 V at ss_cold), and a wider NMOS cascode (settling twice as slow on
        the extracted bank, phase margin down to 52.5 degrees).
      - ``benches/memory_cell_op.py`` on both kits (make stops on a miss); the memory_cell bench on
        ihp-sg13g2.
    * - 40
-     - ngspice reports its analysis times as elapsed time. In CI on two cores the bank's transient took
-       89.5 s by ngspice's report and 89.4 s of CPU by the operating system, and the bench, which took the
-       difference as model loading, refused the negative value and failed every row of the run. An RC
-       transient that shared its core with a busy loop for its first 30 s reported 157.6 s against 141.1 s
-       of CPU.
+     - ngspice reports its analysis times as elapsed time. In a clean-clone CI run of 7fcff07 on two cores
+       the IHP bank's transient took 89.5 s by ngspice's report and 89.4 s of CPU by the operating system,
+       and the bench, which took the difference as model loading, refused the negative value and failed
+       every row of the run. An RC transient that shared its core with a busy loop for its first 30 s
+       reported 157.6 s against 141.1 s of CPU (an exploratory run, not kept).
      - voids the cost figures, and failed CI
      - The cost per ns and transistor is the run's CPU time from the operating system, model loading
-       included (about 1 s of 80 s on the bank). ngspice's transient time is printed as ``tran_s`` for the
+       included (about 1 s of 78 s on the sky130 bank in the signoff run on 445b8be). ngspice's transient time is printed as ``tran_s`` for the
        record, and the load figure is gone.
      - ``tests/test_memory_bank_bench.py`` (a transient of 59.999, 60.001 and 90 s in a run of 60 s of
        CPU); ``bank_cost`` and ``readback_cost``.
@@ -500,7 +500,8 @@ earlier extraction, and are not kept. The bank's figures on the extracted layout
        the specification's 60, while the other corners had 62.7 to 69.1.
      - blocks the phase margin row, and with it the storage capacitor fault
      - ``an_diode`` and ``ap_diode`` an eighth wider (9/0.5 and 6.75/0.3 um), so each branch copies 8/9 of
-       its diode and the loop gain falls by that much at every corner: 61.7 to 71.1 degrees. The price is
+       its diode and the loop gain falls by that much at every corner: 61.7 to 71.1 degrees (CI run on
+       4a35ef2, against 57.0 to 69.1 in the signoff run on 445b8be). The price is
        about 10 % of crossover, and with it settling at ss_hot and ff_cold and copy gain at the ss corners
        (signoff/pending gives the figures). Tried: series resistors of 3.5 and 5 kOhm (55.8 and 56.9
        degrees at ff_cold; 3 kOhm is below the shortest rhigh), a wider ``x_diode`` (no crossover at the ss
