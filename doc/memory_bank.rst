@@ -599,7 +599,10 @@ Open items and what is not checked yet
   extracted bank of each kit (Figures); each stands in signoff/pending with its worst figure and what was
   tried. On ihp-sg13g2 the phase margin and the meter check meet their rows. The layout's
   capacitance, the ``s`` node above all, costs most of the accuracy that the schematic shows.
-- The supply current is nearly twice the bank's row, and the area nearly three times the plan's.
+- The supply current is nearly twice the bank's row, and the area nearly three times the plan's. The
+  bank alone already draws more than the channel's 200 uA per ADC at every corner of both kits, before
+  the comparators and the reference are added, so the channel's supply row is missed already and stands
+  in signoff/pending with the bank's figures.
 - On sky130 the storage capacitor fault cannot be caught yet, because its row (phase margin) already
   fails. Its patch draws 48 fF, the narrowest plate that builds. On ihp-sg13g2 the fault (43.7 fF) is
   caught: the faults check passes in CI on 4a35ef2, and a run of it on 3a183f8 gave phase margins of -35 to
