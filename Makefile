@@ -7,9 +7,9 @@ CONFIGS := signoff/cyclic_adc_sky130.toml signoff/cyclic_adc_sg13g2.toml
 # signoff runs each corner of a bench as one ngspice thread; at most three at once
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
 
-.PHONY: all views op signoff test refresh picture reports clean
+.PHONY: all views op widespace signoff test refresh picture reports clean
 
-all: views op signoff
+all: views op widespace signoff
 
 views:
 	for kit in $(KITS); do $(PYTHON) -m slicetile.cli build --kit $$kit || exit 1; done
@@ -21,12 +21,18 @@ views:
 op: views
 	$(PYTHON) benches/memory_cell_op.py
 
+# space beside wide metal on ihp-sg13g2, which the kit's KLayout deck does not report
+IHP_LAYOUTS = build/ihp-sg13g2/*.gds build/try_*/ihp-sg13g2/*.gds
+widespace: views
+	$(PYTHON) -m slicetile.widespace --kit ihp-sg13g2 $(IHP_LAYOUTS)
+
 # both kits are signed off even where the first run fails
 signoff: views op
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 test: views
 	$(PYTHON) -m pytest -q
+	$(PYTHON) -m slicetile.widespace --kit ihp-sg13g2 $(IHP_LAYOUTS)
 	$(PYTHON) benches/memory_cell_op.py
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 	@echo "--- open items (signoff/pending) ---"

@@ -86,6 +86,13 @@ takes ``pmos_lvt`` where the kit has it, and the resistor's marker layers are li
 The rule values of the ihp-sg13g2 file are compared in pytest with the values of the kit's KLayout deck
 for the rule each one names (``tests/test_kit_ihp.py``).
 
+That deck does not report the wider space beside wide metal (M1.e and M1.f, and Mn.e and Mn.f on Metal2 to
+Metal5). It checks each as the separation between the metal and its own wide part, and KLayout's default
+shielding lets the wide line's copy in the metal hide its neighbours. ``make`` and ``make test`` therefore
+run our own check of these rules, ``python3 -m slicetile.widespace``, on every ihp-sg13g2 layout, with the
+values of the deck. The memory bank's spine columns are 0.4 um wide on sky130 but 0.39 um on ihp-sg13g2
+(``met3_wide_width``), so that they keep the plain 0.21 um space there.
+
 Primitives
 ----------
 

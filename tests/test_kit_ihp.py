@@ -37,7 +37,8 @@ def deck_values():
 def cited_value(comment, values, suffix=""):
     """The deck's value of the first rule that a comment names and the deck knows, or None.
 
-    A count that goes with a rule (the lines of a via array) is the deck's value of the rule plus _nr.
+    A count that goes with a rule (the lines of a via array) is the deck's value of the rule plus _nr, and the
+    width past which a rule applies is its value plus _w.
     """
     names = [comment.split()[0]] if comment else []
     names += re.findall(r"\(([A-Za-z0-9]+\.[a-z][a-z0-9]*)", comment)
@@ -134,7 +135,8 @@ def test_ihp_values_equal_the_cited_rules_of_the_deck():
     for key, comment in rule_comments("ihp-sg13g2").items():
         if not RULE_NAME.match(comment):
             continue
-        value = cited_value(comment, values, "_nr" if key.endswith("_lines") else "")
+        suffix = "_nr" if key.endswith("_lines") else "_w" if key.endswith("_wide_width") else ""
+        value = cited_value(comment, values, suffix)
         if value is None:
             continue
         checked += 1
@@ -151,6 +153,7 @@ def test_cited_value_reads_a_comment():
     assert cited_value("no rule in this kit", values) is None
     assert cited_value("", values) is None
     assert cited_value("V1.b1", {"V1_b1": 0.29, "V1_b1_nr": 3}, "_nr") == 3
+    assert cited_value("M4.e (Mn.e: wide metal)", {"Mn_e": 0.24, "Mn_e_w": 0.39}, "_w") == 0.39
 
 
 def test_a_value_unlike_its_rule_is_caught():

@@ -235,7 +235,24 @@ def ihp_bank():
 
 def test_column_pitch_is_the_column_and_the_kits_met3_space():
     assert design.column_pitch(KIT) == pytest.approx(0.7)
-    assert design.column_pitch(IHP) == pytest.approx(0.61)
+    # ihp-sg13g2 M4.e: beside met3 wider than 0.39 um the space is 0.24 um, so the columns are 0.39 um
+    assert design.column_width(IHP) == pytest.approx(0.39)
+    assert design.column_pitch(IHP) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("width, narrowed", [(0.38, 0.38), (0.39, 0.39), (0.395, 0.39)])
+def test_a_column_past_the_wide_metal_width_is_narrowed(monkeypatch, width, narrowed):
+    monkeypatch.setattr(design, "COLUMN_W", width)
+    assert design.column_width(IHP) == pytest.approx(narrowed)
+    assert design.column_width(KIT) == pytest.approx(width)
+
+
+def test_ihp_bank_keeps_the_space_beside_wide_metal(tmp_path):
+    from slicetile.cli import build
+    from slicetile.widespace import findings
+
+    (gds,) = [path for path in build("ihp-sg13g2", ["memory_bank"], tmp_path) if path.suffix == ".gds"]
+    assert findings(gds) == []
 
 
 def test_a_kit_without_a_stack_space_fails():

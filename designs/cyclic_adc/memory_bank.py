@@ -206,9 +206,15 @@ def bank_drivers(kit, sizes, layout=None):
                       bands=DRIVER_BANDS, right_pins=DRIVER_LINES, pin_order=DRIVER_LINES)
 
 
+def column_width(kit):
+    """COLUMN_W, or the kit's met3_wide_width where that is narrower, so that the columns keep the plain
+    met3 space (ihp-sg13g2 M4.e asks for 0.24 um beside met3 wider than 0.39 um)."""
+    return min(COLUMN_W, kit.rule("met3_wide_width"))
+
+
 def column_pitch(kit):
     """Met3 columns side by side at the kit's met3 space."""
-    return kit.snap(COLUMN_W + kit.rule("met3_space"))
+    return kit.snap(column_width(kit) + kit.rule("met3_space"))
 
 
 def stack_space(kit):
@@ -219,7 +225,7 @@ def stack_space(kit):
 
 def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
     kit = load_kit(kit)
-    pitch, space = column_pitch(kit), stack_space(kit)
+    pitch, space, column_w = column_pitch(kit), stack_space(kit), column_width(kit)
     sizes = sizing or load_sizing(kit.name)
     layout = layout if layout is not None else new_layout(kit)
     top = Cell(name, kit, layout)
@@ -269,7 +275,7 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
     spine_left = kit.snap(left_edge + SPINE_GAP)
 
     def column_x(net):
-        return kit.snap(spine_left + COLUMN_W / 2 + columns[net] * pitch)
+        return kit.snap(spine_left + column_w / 2 + columns[net] * pitch)
 
     # the hold capacitor's gate strip lies under the hold column; a wide capacitor widens the spine
     capacitor = hold_capacitor(kit, sizes, layout)
@@ -278,7 +284,7 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
     cap_x = kit.snap(column_x("hold") - (gate.box.left + gate.box.right) / 2 * kit.dbu)
     if cap_x + cap_box.left * kit.dbu < left_edge + CAP_CLEARANCE:
         raise RuleError(f"the hold capacitor of {name} reaches the left cells")
-    right_edge = kit.snap(max(spine_left + count * pitch - (pitch - COLUMN_W) + SPINE_GAP,
+    right_edge = kit.snap(max(spine_left + count * pitch - (pitch - column_w) + SPINE_GAP,
                               cap_x + cap_box.right * kit.dbu + CAP_CLEARANCE))
 
     # subcells: the left ones mirrored against the spine, the drivers with their right edge there
@@ -305,8 +311,8 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
     _, gate = top.child_pin_boxes(cap, "hold")[0]
     cut(top, kit, "via2", column_x("hold"), kit.snap((gate.bottom + gate.top) / 2 * kit.dbu))
     _, tap = top.child_pin_boxes(cap, "vss")[0]
-    stack = via(kit, "met1", "met3", COLUMN_W, 0.6, layout=layout)
-    top.place(stack, "hold_cap_vss", {"n": "vss"}, kit.snap(column_x("vss") - COLUMN_W / 2), kit.snap((tap.bottom + tap.top) / 2 * kit.dbu - 0.3))
+    stack = via(kit, "met1", "met3", column_w, 0.6, layout=layout)
+    top.place(stack, "hold_cap_vss", {"n": "vss"}, kit.snap(column_x("vss") - column_w / 2), kit.snap((tap.bottom + tap.top) / 2 * kit.dbu - 0.3))
 
     # spine: a met3 column a net, met4 jogs from the pins, a via3 at each crossing
     via3 = kit.rule("via3_size")
@@ -314,7 +320,7 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
     for net in columns:
         low, high = spans[net]
         x = column_x(net)
-        top.rect("met3", kit.snap(x - COLUMN_W / 2), low, kit.snap(x + COLUMN_W / 2), high)
+        top.rect("met3", kit.snap(x - column_w / 2), low, kit.snap(x + column_w / 2), high)
     for label, instance in placed.items():
         for port, net in instance.nets.items():
             for _, box in top.child_pin_boxes(instance, port):
@@ -326,7 +332,7 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
                     jogs.append((net, 0.0, bottom, right, upper))
                     continue
                 x = column_x(net)
-                start, end = min(left, x - COLUMN_W / 2), max(right, x + COLUMN_W / 2)
+                start, end = min(left, x - column_w / 2), max(right, x + column_w / 2)
                 top.rect("met4", kit.snap(start), bottom, kit.snap(end), upper)
                 middle = (bottom + upper) / 2
                 top.rect("via3", kit.snap(x - via3 / 2), kit.snap(middle - via3 / 2), kit.snap(x + via3 / 2), kit.snap(middle + via3 / 2))
@@ -338,7 +344,7 @@ def memory_bank(kit="sky130", sizing=None, layout=None, name="memory_bank"):
     for net in pinned:
         x = column_x(net)
         low = kit.snap(max(top_edge - PIN_LENGTH, highest + kit.rule("met4_space"))) if net in TOP_PINS else 0.0
-        box = (kit.snap(x - COLUMN_W / 2), low, kit.snap(x + COLUMN_W / 2), kit.snap(low + PIN_LENGTH))
+        box = (kit.snap(x - column_w / 2), low, kit.snap(x + column_w / 2), kit.snap(low + PIN_LENGTH))
         top.rect("via3", kit.snap(x - via3 / 2), kit.snap(low + PIN_LENGTH / 2 - via3 / 2), kit.snap(x + via3 / 2), kit.snap(low + PIN_LENGTH / 2 + via3 / 2))
         top.pin(net, "met4", box)
         jogs.append((net, *box))

@@ -34,9 +34,14 @@ ss_cold corner of each kit (sky130 at 1.62 V, ihp-sg13g2 at 1.08 V, both at -40 
 compare, read and capped, at -2R, 0 and +2R. It judges the overdrive of every conducting PMOS switch (at
 least 0.15 V), Vds - Vdsat of every device that must be saturated (at least 0) and the cut margin of the
 frozen cascodes (at least 0.3 V), and prints the worst of each with `pass` or `FAIL`. A figure that misses
-its limit, or a kit that cannot be simulated, stops the make there. Last come the two sign-off runs,
-`signoff run signoff/cyclic_adc_sky130.toml` and `signoff run signoff/cyclic_adc_sg13g2.toml`; the second
-runs even where the first fails.
+its limit, or a kit that cannot be simulated, stops the make there.
+
+Next, `python3 -m slicetile.widespace` checks the space beside wide metal on every ihp-sg13g2 layout
+(rules M1.e and M1.f, and Mn.e and Mn.f on Metal2 to Metal5). The kit's KLayout deck states these rules
+but does not report them, so two 0.40 um Metal4 lines 0.21 um apart pass the deck. The check prints
+`pass` or `FAIL` for each layout, and a finding or a layout that it cannot read stops the make. Last come
+the two sign-off runs, `signoff run signoff/cyclic_adc_sky130.toml` and
+`signoff run signoff/cyclic_adc_sg13g2.toml`; the second runs even where the first fails.
 
 Each sign-off run does the same on its kit. It checks every cell in DRC (the kit's KLayout deck, and on
 sky130 Magic's full rules too), LVS, extraction and LEF: the memory cell, the memory bank and the trial
@@ -50,9 +55,8 @@ read-back pattern (`memory_cell`, `benches/memory_bank.py --kit <kit>`, rows `co
 and re-runs the row it names. It prints one line per check and ends with its verdict, `SIGNOFF OPEN` while
 every failing item stands in `signoff/pending`.
 
-`make test` runs the same steps with pytest between the views and the operating-point deck, and prints
-the open items of `signoff/pending` at the end. Both run at most three simulations at once (`make JOBS=2`
-sets fewer).
+`make test` runs the same steps with pytest right after the views, and prints the open items of
+`signoff/pending` at the end. Both run at most three simulations at once (`make JOBS=2` sets fewer).
 
 On a fresh clone of commit 4a35ef2 with an empty HOME and `CI=true`, held to two cores of this machine,
 `.ci/run` passed and `make test` took 1,032 s (17.2 minutes). pytest took 16 s and the operating-point
