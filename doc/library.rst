@@ -138,6 +138,7 @@ nets of its own, and each kit's sign-off configuration lists them. ``tests/cases
      - the same
 
 Every trial cell passes drc, lvs, pex and lef on its kit (``signoff run`` on each configuration in the CI
-run on commit 4a35ef2).
+run on commit 4a35ef2), and on ihp-sg13g2 the wide-metal check too (``make test`` in the CI run on commit
+4e6d839).
 On sky130 the shortest resistor body is 0.51 um, although the kit's PCell allows 0.5 um, because Magic's
 full rules refuse a 0.5 um body (P+poly.1a) and pass 0.51 um.

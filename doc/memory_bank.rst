@@ -17,7 +17,7 @@ bank at every corner of each kit.
 .. figure:: memory_bank_ihp.png
    :width: 100%
 
-   ihp-sg13g2, 108.6 x 82.6 um
+   ihp-sg13g2, 108.5 x 82.6 um
 
 Design
 ------
@@ -341,7 +341,7 @@ step limit. ``make reports`` writes the same figures with the step check into Fi
      - 1.48 %
 
 On ihp-sg13g2 the bank is clean in drc, lvs, pex and lef too, and the same bench gives the figures below,
-from ``signoff run signoff/cyclic_adc_sg13g2.toml`` in the CI run on commit 4a35ef2, on the extracted bank
+from ``signoff run signoff/cyclic_adc_sg13g2.toml`` in the CI run on commit 4e6d839, on the extracted bank
 at a 50 ps step limit. The phase margin, the meter check and the margin check meet their rows at every
 corner; the rest miss.
 
@@ -356,7 +356,7 @@ corner; the rest miss.
      - ff_cold
    * - copy gain error
      - within 0.05 %
-     - +9.85 %
+     - +9.86 %
      - -15.85 %
      - -16.14 %
      - -2.87 %
@@ -386,10 +386,10 @@ corner; the rest miss.
      - 25.0 LSB
    * - hold drift
      - 0.05 LSB
-     - 1.72 LSB
+     - 1.70 LSB
      - 40.1 LSB
-     - 14.3 LSB
-     - 1.55 LSB
+     - 14.2 LSB
+     - 1.56 LSB
    * - phase margin (worst of -2R, 0, +2R)
      - at least 60 degrees
      - 64.0
@@ -407,7 +407,7 @@ corner; the rest miss.
      - 67.2 / 65.9
      - 75.9 / 68.8
      - 70.7 / 66.7
-     - 64.8 / 63.8
+     - 64.7 / 63.8
    * - supply current
      - at most 130 uA
      - 267 uA
@@ -513,12 +513,14 @@ for a bank:
 The stage block holds three MOS capacitors (``vcg_cap``, ``bp_cap``, ``ota_cap``, 160 um² of gate) and a
 10 um long ``vcg_filter``.
 
-On ihp-sg13g2 the bank takes 108.6 x 82.6 um (8,968 um², ``memory_bank.area_um2`` of the CI run on
-4a35ef2): four cells of 46.1 x 16.4 um (3,026 um²), the stage block of 48.8 x 46.9 um (2,289 um²), the
-drivers of 32.6 x 25.6 um (834 um²), the hold-line capacitor of 10.8 x 19.8 um (214 um²) and 2,605 um² of
+On ihp-sg13g2 the bank takes 108.5 x 82.6 um (8,964 um², ``memory_bank.area_um2`` of the CI run on
+4e6d839): four cells of 46.1 x 16.4 um (3,026 um²), the stage block of 48.8 x 46.9 um (2,289 um²), the
+drivers of 32.6 x 25.6 um (834 um²), the hold-line capacitor of 10.8 x 19.8 um (214 um²) and 2,601 um² of
 spine, jogs and space. That is 1.3 times the sky130 bank, where the plan aims at two thirds of it. Every
 IHP wire between the devices lies one metal higher, the metal spaces are wider (0.21 against 0.14 um) and
-the stage's devices are wider at the lower supply.
+the stage's devices are wider at the lower supply. The spine's columns are 0.39 um wide there, against
+0.4 um on sky130, because beside Metal4 wider than 0.39 um the kit asks for 0.24 um instead of 0.21 um
+(M4.e).
 
 The bench's average supply current on ihp-sg13g2 is 214 to 300 uA (Figures), against 221 to 261 uA on
 sky130. It was not broken down by a DC point as above. The largest parts named in the sizing work are the
@@ -572,7 +574,7 @@ ihp-sg13g2 79 to 91 s (signoff runs on 445b8be).
 
 At a 10 ps step limit at tt every figure moved by less than 0.1 LSB, 0.01 %, 0.1 % of T or 0.1 degree on both kits
 (sky130: ``make reports`` on df941c5, 255 s and 64,500 time points instead of 70 s and 16,750; ihp-sg13g2:
-``make reports`` on 4a35ef2, 229 s and 64,600 time points instead of 73 s and 16,000). Figure tables gives
+``make reports`` on 4e6d839, 136 s and 64,600 time points instead of 39 s and 16,000). Figure tables gives
 both runs of each kit.
 
 CI and the ``adc`` bench
@@ -605,8 +607,10 @@ Open items and what is not checked yet
   in signoff/pending with the bank's figures.
 - On sky130 the storage capacitor fault cannot be caught yet, because its row (phase margin) already
   fails. Its patch draws 48 fF, the narrowest plate that builds. On ihp-sg13g2 the fault (43.7 fF) is
-  caught: the faults check passes in CI on 4a35ef2, and a run of it on 3a183f8 gave phase margins of -35 to
-  -13 degrees with the fault planted.
+  caught. In the CI run on 4e6d839 the faults check passes, with phase margins of -34.8 to -12.7 degrees
+  with the fault planted. The catch is narrow at tt, where the faulted loop's step overshoots by 96 %.
+  Past 100 % the bench cannot derive a margin from the step and exits with an error, and signoff then
+  does not count the fault as caught.
 - Mismatch, noise and the comparator blocks' own input are not in the bench; cells 1 and 3 park on ideal
   sources at Vbus.
 - The supply current was not broken down on ihp-sg13g2, and its hold drift at ss_cold (40 LSB) was not
